@@ -1,0 +1,3 @@
+// gsl_fill_1: no logic
+module gsl_fill_1 ();
+endmodule

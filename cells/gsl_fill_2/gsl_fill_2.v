@@ -1,0 +1,3 @@
+// gsl_fill_2: no logic
+module gsl_fill_2 ();
+endmodule

@@ -1,0 +1,3 @@
+// gsl_fill_4: no logic
+module gsl_fill_4 ();
+endmodule

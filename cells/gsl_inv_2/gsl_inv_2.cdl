@@ -1,0 +1,5 @@
+* gsl_inv_2: inverter, drive 2 (output stack = 2 unit fingers, N 0.74 / P 1.12 um each). Hand-written.
+.SUBCKT gsl_inv_2 A Y VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1
+MP0 Y A VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1
+.ENDS

@@ -1,0 +1,3 @@
+// gsl_tap: no logic
+module gsl_tap ();
+endmodule

@@ -1,0 +1,128 @@
+# gaslice checks: build flat test layouts from cell GDS files.
+# Run as  klayout -zz -rd k=v ... -r tapped.py  or  $PYTHON_EXE tapped.py k=v ...  (same arguments).
+#
+#   mode=tapped  tap | cell | tap, flat, top cell named after the cell (so its hand CDL is used unchanged)
+#       -rd cell=<cell.gds> -rd name=<cell> -rd tap=<gsl_tap.gds> -rd out=<out.gds> [-rd taps_only=1]
+#       taps_only=1: the layout is tap | tap (used for the tap cell itself)
+#   mode=abut    every cell side by side between taps, plus a second row mirrored about y=row_height
+#                (pya.Trans M0 at y = 2*row_height) that shares the VDD rail; top cell "gsl_abut"
+#       -rd dir=<gds_dir> -rd cells=a,b,c -rd tap=<gsl_tap.gds> -rd out=<out.gds>
+#       -rd row_h=<um> -rd tap_pitch=<um>  (a tap is inserted before a cell would end farther than
+#       tap_pitch from the previous tap, as a placer must do; each row starts and ends with a tap)
+#
+# Cells are stepped by their prBoundary (189/4), never by the bbox. Every source cell is copied with
+# copy_tree into its own fresh cell and the result is flattened, so subcell names of different
+# files can never merge. Nothing is written except out.
+import sys
+try:
+    import pya  # klayout -zz -r, or the klayout python module ($PYTHON_EXE): 1.5 s faster start-up
+except ImportError:
+    import klayout.db as pya
+if "__file__" in globals() and not hasattr(pya, "Application"):  # plain python: k=v arguments
+    for _a in sys.argv[1:]:
+        if "=" in _a:
+            globals()[_a.split("=", 1)[0]] = _a.split("=", 1)[1]
+
+def fail(msg):
+    sys.stderr.write("tapped.py: " + msg + "\n")
+    sys.exit(2)
+
+def var(n, d=None):
+    v = globals().get(n, d)
+    if v is None:
+        fail("missing -rd " + n)
+    return v
+
+BND = (189, 4)
+
+class Src:
+    """One source GDS: its top cell and prBoundary box (dbu of the target layout)."""
+    def __init__(self, path, want=None):
+        self.ly = pya.Layout()
+        try:
+            self.ly.read(path)
+        except Exception as e:
+            fail("cannot read %s: %s" % (path, e))
+        tops = self.ly.top_cells()
+        if want is not None:
+            c = self.ly.cell(want)
+            if c is None:
+                fail("%s has no cell named %s" % (path, want))
+        else:
+            if len(tops) != 1:
+                fail("%s: expected one top cell, found %d" % (path, len(tops)))
+            c = tops[0]
+        self.cell = c
+        li = self.ly.find_layer(*BND)
+        bb = c.dbbox_per_layer(li) if li is not None else pya.DBox()
+        if bb.empty():
+            fail("%s: top cell %s has no prBoundary on 189/4" % (path, c.name))
+        self.box = bb  # um
+
+def place(top, src, x_um, y_um=0.0, mirror=False, cache={}):
+    ly = top.layout()
+    key = id(src)
+    if key not in cache:
+        nc = ly.create_cell(src.cell.name + "_src")
+        nc.copy_tree(src.cell)
+        cache[key] = nc
+    nc = cache[key]
+    dbu = ly.dbu
+    # left edge of prBoundary at x_um; bottom edge at y_um (mirror: about y_um)
+    dx = x_um - src.box.left
+    if mirror:
+        t = pya.DTrans(pya.DTrans.M0, pya.DVector(dx, y_um + src.box.bottom))
+    else:
+        t = pya.DTrans(pya.DVector(dx, y_um - src.box.bottom))
+    top.insert(pya.DCellInstArray(nc.cell_index(), t))
+    return src.box.width()
+
+def finish(ly, top, out):
+    top.flatten(-1, True)
+    for c in [c.cell_index() for c in ly.each_cell()]:
+        if c != top.cell_index():
+            ly.delete_cell(c)
+    ly.write(out)
+
+mode = var("mode")
+out = var("out")
+ly = pya.Layout()
+ly.dbu = 0.001
+tap = Src(var("tap"))
+
+if mode == "tapped":
+    name = var("name")
+    top = ly.create_cell(name + "__build")
+    x = place(top, tap, 0.0)
+    if str(globals().get("taps_only", "0")) != "1":
+        cell = Src(var("cell"), name)
+        x += place(top, cell, x)
+    x += place(top, tap, x)
+    top.name = name
+    finish(ly, top, out)
+    print("width_um %.3f" % x)
+elif mode == "abut":
+    gdir = var("dir")
+    names = [n for n in var("cells").split(",") if n]
+    row_h = float(var("row_h"))
+    pitch = float(var("tap_pitch"))
+    srcs = [Src(gdir + "/" + n + ".gds", n) for n in names]
+    top = ly.create_cell("gsl_abut")
+    tw = tap.box.width()
+    widths = []
+    for row, order in ((0, srcs), (1, list(reversed(srcs)))):
+        mir = row == 1
+        y = 2 * row_h if mir else 0.0
+        x = place(top, tap, 0.0, y, mir)
+        last_tap = tw / 2
+        for s in order:
+            if x + s.box.width() + tw / 2 - last_tap > pitch:
+                last_tap = x + tw / 2
+                x += place(top, tap, x, y, mir)
+            x += place(top, s, x, y, mir)
+        x += place(top, tap, x, y, mir)
+        widths.append(x)
+    finish(ly, top, out)
+    print("width_um %.3f %.3f" % tuple(widths))
+else:
+    fail("unknown mode " + mode)

@@ -1,0 +1,737 @@
+#include "checks/checks.h"
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <future>
+#include <map>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+#include <sys/wait.h>
+
+namespace gsl {
+
+namespace fs = std::filesystem;
+
+// ---------------------------------------------------------------- small helpers
+
+static std::string q(const std::string& s) {  // shell single-quote
+  std::string o = "'";
+  for (char c : s) o += (c == '\'') ? std::string("'\\''") : std::string(1, c);
+  return o + "'";
+}
+static std::string absp(const std::string& p) { return fs::absolute(p).lexically_normal().string(); }
+static std::string slurp(const std::string& p) {
+  std::ifstream f(p);
+  std::stringstream ss;
+  ss << f.rdbuf();
+  return ss.str();
+}
+static void spit(const std::string& p, const std::string& s) {
+  std::ofstream f(p);
+  f << s;
+  if (!f) throw std::runtime_error("cannot write " + p);
+}
+static std::vector<std::string> lines_of(const std::string& s) {
+  std::vector<std::string> v;
+  std::istringstream is(s);
+  std::string l;
+  while (std::getline(is, l)) v.push_back(l);
+  return v;
+}
+static std::vector<std::string> words(const std::string& s) {
+  std::vector<std::string> v;
+  std::istringstream is(s);
+  std::string w;
+  while (is >> w) v.push_back(w);
+  return v;
+}
+static std::string lower(std::string s) {
+  for (auto& c : s) c = (char)std::tolower((unsigned char)c);
+  return s;
+}
+static std::string fmt(const char* f, double v) {
+  char b[64];
+  std::snprintf(b, sizeof b, f, v);
+  return b;
+}
+// Run "cmd" in cwd with stdout+stderr to log; returns the exit code (-1 if it did not exit).
+static int sh(const std::string& cmd, const std::string& cwd, const std::string& log) {
+  std::string full = "cd " + q(cwd) + " && ( " + cmd + " ) > " + q(log) + " 2>&1";
+  int st = std::system(full.c_str());
+  if (st == -1 || !WIFEXITED(st)) return -1;
+  return WEXITSTATUS(st);
+}
+// Run and capture stdout (stderr to the log file if given).
+static std::string capture(const std::string& cmd, int* rc = nullptr) {
+  std::string out;
+  FILE* p = popen(cmd.c_str(), "r");
+  if (!p) return out;
+  char buf[4096];
+  size_t n;
+  while ((n = fread(buf, 1, sizeof buf, p)) > 0) out.append(buf, n);
+  int st = pclose(p);
+  if (rc) *rc = (st != -1 && WIFEXITED(st)) ? WEXITSTATUS(st) : -1;
+  return out;
+}
+static std::string tail_lines(const std::string& s, const std::string& key, size_t maxn = 3) {
+  std::string o;
+  size_t n = 0;
+  for (auto& l : lines_of(s))
+    if (l.find(key) != std::string::npos && n++ < maxn) o += (o.empty() ? "" : " | ") + l;
+  return o;
+}
+
+struct Clock {
+  std::chrono::steady_clock::time_point t0 = std::chrono::steady_clock::now();
+  double s() const {
+    return std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+  }
+};
+
+static std::string checks_dir(const Env& e) { return e.root + "/checks"; }
+static std::string klayout_path(const Env& e) { return e.kit + "/libs.tech/klayout"; }
+static std::string py(const Env& e) { return "KLAYOUT_PATH=" + q(klayout_path(e)) + " " + q(e.python); }
+
+static std::string tap_gds_for(const Env& env, const std::string& gds) {
+  std::string near = fs::path(absp(gds)).parent_path().string() + "/gsl_tap.gds";
+  if (fs::exists(near)) return near;
+  return absp(env.build + "/gds/gsl_tap.gds");
+}
+
+static CheckResult failed(const std::string& name, const std::string& why, double t = 0) {
+  CheckResult r;
+  r.name = name;
+  r.pass = false;
+  r.figure = "not run";
+  r.detail = why;
+  r.seconds = t;
+  return r;
+}
+
+// ---------------------------------------------------------------- input validation
+
+static bool looks_like_gds(const std::string& p) {
+  std::ifstream f(p, std::ios::binary);
+  unsigned char h[4] = {0, 0, 0, 0};
+  f.read((char*)h, 4);
+  // first record: HEADER, length 6, record type 0x00, data type 0x02
+  return f.gcount() == 4 && h[0] == 0x00 && h[1] == 0x06 && h[2] == 0x00 && h[3] == 0x02;
+}
+
+InputProblem validate_input(const CellSpec& spec, const std::string& gds) {
+  InputProblem p;
+  auto bad = [&](const std::string& r) { p.bad = true; p.reason = r; return p; };
+  if (!fs::exists(gds)) return bad("no such file " + gds);
+  if (fs::file_size(gds) == 0) return bad(gds + " is empty");
+  if (!looks_like_gds(gds)) return bad(gds + " is not a GDS stream file (no HEADER record)");
+  Env env = Env::detect("");
+  int rc = 0;
+  std::string out = capture(q(env.python) + " " + q(checks_dir(env) + "/inspect_gds.py") + " gds=" +
+                                q(absp(gds)) + " name=" + q(spec.name) + " grid_nm=5 2>&1",
+                            &rc);
+  std::set<std::string> labels;
+  std::vector<std::string> tops;
+  bool has_cell = false, seen = false;
+  long shapes = -1;
+  std::string offgrid;
+  for (auto& l : lines_of(out)) {
+    auto w = words(l);
+    if (w.empty()) continue;
+    if (w[0] == "error") return bad(gds + ": " + l.substr(6));
+    if (w[0] == "tops") { seen = true; tops.assign(w.begin() + 1, w.end()); }
+    if (w[0] == "has_cell" && w.size() > 1) has_cell = w[1] == "1";
+    if (w[0] == "shapes" && w.size() > 1) shapes = std::stol(w[1]);
+    if (w[0] == "label" && w.size() > 2) {
+      // text on a */25 (label) purpose, or TEXT 63/0 is not a pin label
+      if (w[1].size() > 3 && w[1].substr(w[1].size() - 3) == "/25") labels.insert(w[2]);
+    }
+    if (w[0] == "offgrid" && w.size() > 1 && w[1] != "0")
+      offgrid = w[1] + " shape(s) off the 5 nm grid, first at (" + w[2] + ", " + w[3] + ") um";
+  }
+  if (!seen) return bad("cannot inspect " + gds + " (inspect_gds.py rc " + std::to_string(rc) + "): " + out.substr(0, 300));
+  if (!has_cell) {
+    std::string t;
+    for (auto& s : tops) t += " " + s;
+    return bad(gds + " has no cell named " + spec.name + " (top cells:" + t + ")");
+  }
+  if (shapes <= 0) return bad(gds + ": cell " + spec.name + " is empty");
+  std::vector<std::string> need = spec.pins;
+  for (auto s : {spec.vdd, spec.vss})
+    if (std::find(need.begin(), need.end(), s) == need.end()) need.push_back(s);
+  std::string missing;
+  for (auto& n : need)
+    if (!labels.count(n)) missing += " " + n;
+  if (!missing.empty()) return bad(gds + ": pin(s) without a text label on a */25 layer:" + missing);
+  if (!offgrid.empty()) return bad(gds + ": " + offgrid);
+  return p;
+}
+
+// ---------------------------------------------------------------- flat test layouts
+
+static std::string build_flat(const CellSpec& spec, const Env& env, const std::string& gds,
+                              const std::string& dir, std::string& err) {
+  fs::create_directories(dir);
+  std::string out = dir + "/" + spec.name + ".gds";
+  std::string cmd = py(env) + " " + q(checks_dir(env) + "/tapped.py") + " mode=tapped name=" + q(spec.name) +
+                    " tap=" + q(tap_gds_for(env, gds)) + " out=" + q(out);
+  if (spec.kind == "tap")
+    cmd += " taps_only=1";  // tap | tap
+  else
+    cmd += " cell=" + q(absp(gds));
+  int rc = sh(cmd, dir, dir + "/tapped.log");
+  if (rc != 0 || !fs::exists(out)) {
+    err = "building tap|cell|tap failed (rc " + std::to_string(rc) + "): " + slurp(dir + "/tapped.log").substr(0, 300);
+    return "";
+  }
+  return out;
+}
+
+// ---------------------------------------------------------------- DRC
+
+static CheckResult drc_check(const std::string& flat, const std::string& top, const Env& env,
+                             const std::string& dir) {
+  Clock c;
+  CheckResult r;
+  r.name = "drc";
+  fs::create_directories(dir);
+  std::string deck = env.kit + "/libs.tech/klayout/tech/drc/run_drc.py";
+  int rc = sh(q(env.python) + " " + q(deck) + " --path=" + q(flat) + " --topcell=" + q(top) +
+                  " --no_density --run_dir=" + q(dir + "/out"),
+              dir, dir + "/drc.log");
+  int crc = 0;
+  std::string cnt = capture(q(env.python) + " " + q(checks_dir(env) + "/drc_count.py") + " " + q(dir + "/out"), &crc);
+  spit(dir + "/drc_count.txt", cnt);
+  long total = -1;
+  std::string rules, first;
+  for (auto& l : lines_of(cnt)) {
+    auto w = words(l);
+    if (w.size() >= 2 && w[0] == "total") total = std::stol(w[1]);
+    if (w.size() >= 3 && w[0] == "rule") rules += (rules.empty() ? "" : ", ") + w[1] + " x" + w[2];
+    if (w.size() >= 5 && w[0] == "first")
+      first = "first " + w[1] + " in cell " + w[2] + " at (" + w[3] + ", " + w[4] + ") um";
+  }
+  r.seconds = c.s();
+  if (total < 0) {
+    r.pass = false;
+    r.figure = "no result";
+    r.detail = "run_drc.py rc " + std::to_string(rc) + ", no _full.lyrdb; see " + dir + "/drc.log";
+    return r;
+  }
+  r.figure = std::to_string(total) + " errors";
+  // run_drc.py exits 1 on violations, other codes mean the run itself broke
+  r.pass = total == 0 && rc == 0;
+  if (total > 0)
+    r.detail = rules + "; " + first;
+  else if (rc != 0)
+    r.detail = "run_drc.py rc " + std::to_string(rc) + " with an empty report; see " + dir + "/drc.log";
+  return r;
+}
+
+// ---------------------------------------------------------------- LVS
+
+// Multi-finger devices: the kit deck runs Netlist.simplify on both netlists by default, and simplify
+// already includes combine_devices, which merges parallel MOS (same D/G/S/B nets, same L) by adding W.
+// So single-finger fingers drawn with shared diffusion against a CDL line "w=1.48u ng=2" match
+// without --combine_devices, and the total W is still compared exactly: measured on the kit's
+// sg13g2_inv_2 (2 fingers) between taps, the CDL "w=1.48u ng=2" and a CDL with two separate
+// w=0.74u devices pass, while w=0.74u (half width) fails, with and without --combine_devices.
+// The flag changes nothing, so it is not passed. (ng itself is not compared by the deck: a layout
+// with the right total W but another finger count passes LVS; finger count is a layout choice.)
+static CheckResult lvs_check(const std::string& flat, const std::string& top, const std::string& cdl,
+                             const Env& env, const std::string& dir) {
+  Clock c;
+  CheckResult r;
+  r.name = "lvs";
+  fs::create_directories(dir);
+  std::string deck = env.kit + "/libs.tech/klayout/tech/lvs/run_lvs.py";
+  std::string out = dir + "/out";
+  fs::remove_all(out);
+  int rc = sh(q(env.python) + " " + q(deck) + " --layout=" + q(flat) + " --netlist=" + q(absp(cdl)) +
+                  " --topcell=" + q(top) + " --run_dir=" + q(out),
+              dir, dir + "/lvs.log");
+  std::string stem = fs::path(flat).stem().string();
+  std::string log = slurp(out + "/" + stem + ".log");
+  bool congrats = log.find("Congratulations! Netlists match.") != std::string::npos;
+  std::string db = out + "/" + stem + ".lvsdb";
+  std::string grade = fs::exists(db) ? capture(q(env.python) + " " + q(checks_dir(env) + "/lvs_grade.py") + " " + q(db) + " 2>&1")
+                                     : std::string("error no lvsdb\nall_match 0\n");
+  spit(dir + "/lvs_grade.txt", grade);
+  bool all_match = grade.find("all_match 1") != std::string::npos;
+  r.seconds = c.s();
+  // run_lvs.py exits 0 on a mismatch and its summary says PASS even after a crash: require all three
+  r.pass = rc == 0 && congrats && all_match;
+  r.figure = r.pass ? "match" : "mismatch";
+  if (!r.pass) {
+    std::string why;
+    if (rc != 0) why += "run_lvs.py rc " + std::to_string(rc) + "; ";
+    if (!congrats) {
+      std::string e = tail_lines(log, "ERROR", 2);
+      why += "no 'Netlists match' in log" + (e.empty() ? std::string() : " (" + e.substr(0, 300) + ")") + "; ";
+    }
+    std::string m;
+    for (auto& l : lines_of(grade))
+      if (l.rfind("  ", 0) == 0 || l.rfind("error", 0) == 0 ||
+          (l.rfind("pair", 0) == 0 && l.find(" Match") == std::string::npos))
+        m += (m.empty() ? "" : "; ") + l.substr(l.find_first_not_of(' '));
+    if (m.size() > 600) m = m.substr(0, 600) + "...";
+    r.detail = why + m + " [" + dir + "]";
+  }
+  return r;
+}
+
+// ---------------------------------------------------------------- Magic extraction
+
+struct Netlist {
+  std::string path, subckt;
+  std::vector<std::string> ports;
+  int devices = 0;
+};
+
+static bool extract(const std::string& flat, const std::string& top, const Env& env, const std::string& dir,
+                    Netlist& nl, std::string& err) {
+  fs::create_directories(dir);
+  std::string tcl = dir + "/run.tcl";
+  spit(tcl, "set gsl_gds {" + flat + "}\nset gsl_top {" + top + "}\nset gsl_dir {" + dir +
+                "}\nset gsl_out {cell.spice}\nsource {" + checks_dir(env) + "/extract.tcl}\n");
+  std::string rcfile = env.kit + "/libs.tech/magic/ihp-sg13g2.magicrc";
+  fs::remove(dir + "/cell.spice");
+  int rc = sh("magic -dnull -noconsole -rcfile " + q(rcfile) + " " + q(tcl) + " </dev/null", dir, dir + "/magic.log");
+  nl.path = dir + "/cell.spice";
+  std::string s = slurp(nl.path);
+  if (s.empty()) {
+    err = "Magic extraction wrote no netlist (rc " + std::to_string(rc) + "); see " + dir + "/magic.log";
+    return false;
+  }
+  // join continuation lines
+  std::string joined;
+  for (auto& l : lines_of(s)) {
+    if (!l.empty() && l[0] == '+') joined += " " + l.substr(1);
+    else joined += "\n" + l;
+  }
+  bool in = false;
+  for (auto& l : lines_of(joined)) {
+    auto w = words(l);
+    if (w.empty()) continue;
+    std::string w0 = lower(w[0]);
+    if (w0 == ".subckt" && w.size() >= 2) {
+      if (!nl.subckt.empty()) { err = "extracted netlist has more than one subckt: " + nl.path; return false; }
+      nl.subckt = w[1];
+      nl.ports.assign(w.begin() + 2, w.end());
+      in = true;
+    } else if (w0 == ".ends") {
+      in = false;
+    } else if (in && (w0[0] == 'x' || w0[0] == 'm' || w0[0] == 'r' || w0[0] == 'd' || w0[0] == 'q')) {
+      nl.devices++;
+    }
+  }
+  if (nl.subckt.empty()) { err = "no .subckt in " + nl.path; return false; }
+  return true;
+}
+
+// ---------------------------------------------------------------- model vectors (Icarus Verilog)
+
+struct Vec {
+  std::vector<int> in, out;  // 0/1, -1 = x/z
+};
+
+// Runs the cell's Verilog model for every input combination (input k = bit k of the vector index)
+// and returns what the model gives; nothing is hand-typed.
+static bool model_vectors(const CellSpec& spec, const std::string& dir, std::vector<Vec>& vv, std::string& err) {
+  fs::create_directories(dir);
+  size_t n = spec.inputs.size();
+  if (n > 12) { err = "too many inputs for exhaustive simulation"; return false; }
+  std::ostringstream tb;
+  tb << "`timescale 1ns/1ps\nmodule gsl_tb;\n";
+  if (n) tb << "  reg [" << n - 1 << ":0] v;\n";
+  for (auto& o : spec.outputs) tb << "  wire o_" << o << ";\n";
+  tb << "  " << spec.name << " dut (";
+  bool first = true;
+  for (size_t k = 0; k < n; ++k) { tb << (first ? "" : ", ") << "." << spec.inputs[k] << "(v[" << k << "])"; first = false; }
+  for (auto& o : spec.outputs) { tb << (first ? "" : ", ") << "." << o << "(o_" << o << ")"; first = false; }
+  tb << ");\n  integer i;\n  initial begin\n";
+  tb << "    for (i = 0; i < " << (1u << n) << "; i = i + 1) begin\n";
+  if (n) tb << "      v = i;\n";
+  tb << "      #1;\n      $display(\"VEC";
+  for (size_t k = 0; k < n; ++k) tb << " %b";
+  for (size_t k = 0; k < spec.outputs.size(); ++k) tb << " %b";
+  tb << "\"";
+  for (size_t k = 0; k < n; ++k) tb << ", v[" << k << "]";
+  for (auto& o : spec.outputs) tb << ", o_" << o;
+  tb << ");\n    end\n    $finish;\n  end\nendmodule\n";
+  spit(dir + "/tb.v", tb.str());
+  int rc = sh("iverilog -g2012 -s gsl_tb -o tb.vvp tb.v " + q(absp(spec.verilog())), dir, dir + "/iverilog.log");
+  if (rc != 0) { err = "iverilog failed on " + spec.verilog() + ": " + slurp(dir + "/iverilog.log").substr(0, 300); return false; }
+  rc = sh("vvp -n tb.vvp", dir, dir + "/vvp.log");
+  vv.clear();
+  for (auto& l : lines_of(slurp(dir + "/vvp.log"))) {
+    auto w = words(l);
+    if (w.empty() || w[0] != "VEC") continue;
+    if (w.size() != 1 + n + spec.outputs.size()) continue;
+    Vec v;
+    for (size_t k = 0; k < n + spec.outputs.size(); ++k) {
+      int b = w[1 + k] == "1" ? 1 : w[1 + k] == "0" ? 0 : -1;
+      (k < n ? v.in : v.out).push_back(b);
+    }
+    vv.push_back(v);
+  }
+  if (vv.size() != (1u << n)) { err = "Verilog model printed " + std::to_string(vv.size()) + " vectors, expected " + std::to_string(1u << n); return false; }
+  return true;
+}
+
+// ---------------------------------------------------------------- ngspice
+
+struct Corner {
+  std::string name, mos, res;
+  double vdd, temp;
+};
+static const Corner kTT{"tt", "mos_tt", "res_typ", 1.20, 25};
+static const Corner kSS{"ss", "mos_ss", "res_wcs", 1.08, 125};
+
+// Instance line by pin name (Magic's port order differs from the CDL's).
+static bool dut_line(const CellSpec& spec, const Netlist& nl, std::string& line, std::string& err) {
+  std::set<std::string> ins(spec.inputs.begin(), spec.inputs.end()), outs(spec.outputs.begin(), spec.outputs.end());
+  line = "Xdut";
+  std::set<std::string> seen;
+  for (auto& p : nl.ports) {
+    std::string node;
+    if (p == spec.vdd) node = "vdd";
+    else if (p == spec.vss) node = "vss";
+    else if (ins.count(p)) node = "in_" + p;
+    else if (outs.count(p)) node = "out_" + p;
+    else { err = "extracted subckt port '" + p + "' is not a pin of " + spec.cdl(); return false; }
+    seen.insert(p);
+    line += " " + node;
+  }
+  std::string missing;
+  for (auto& p : spec.pins)
+    if (!seen.count(p)) missing += " " + p;
+  if (!seen.count(spec.vdd)) missing += " " + spec.vdd;
+  if (!seen.count(spec.vss)) missing += " " + spec.vss;
+  if (!missing.empty()) { err = "pin(s) not ports of the extracted netlist (unlabelled or not connected?):" + missing; return false; }
+  line += " " + nl.subckt;
+  return true;
+}
+
+static std::string deck_head(const Corner& c, const Netlist& nl, const std::string& title) {
+  std::ostringstream d;
+  d << "* gaslice " << title << " corner " << c.name << "\n"
+    << ".lib cornerMOSlv.lib " << c.mos << "\n"
+    << ".lib cornerRES.lib " << c.res << "\n"
+    << ".include " << nl.path << "\n"
+    << ".temp " << c.temp << "\n"
+    << ".option noinit\n"
+    // 1 Tohm from every node to ground: floating poly/fill islands (coupled by caps only) otherwise
+    // make the operating point singular; far too weak to hold up a real logic node
+    << ".option rshunt=1e12\n";
+  return d.str();
+}
+
+// Runs ngspice -b on deck in dir; returns "name -> value" of the .meas results (names lower case).
+static bool ngspice(const Env& env, const std::string& dir, const std::string& deck,
+                    std::map<std::string, double>& meas, std::string& err) {
+  spit(dir + "/deck.cir", deck);
+  fs::copy_file(env.kit + "/libs.tech/ngspice/.spiceinit", dir + "/.spiceinit", fs::copy_options::overwrite_existing);
+  std::string pdk_root = fs::path(env.kit).parent_path().string();
+  int rc = sh("PDK=ihp-sg13g2 PDK_ROOT=" + q(pdk_root) + " ngspice -b deck.cir", dir, dir + "/ngspice.log");
+  std::string log = slurp(dir + "/ngspice.log");
+  for (auto& l : lines_of(log)) {
+    auto w = words(l);
+    if (w.size() >= 3 && w[1] == "=" && w[0].rfind("s_", 0) == 0) {
+      try { meas[lower(w[0])] = std::stod(w[2]); } catch (...) {}
+    }
+  }
+  if (rc != 0 || meas.empty()) {
+    std::string e = tail_lines(log, "rror", 2);
+    err = "ngspice rc " + std::to_string(rc) + (e.empty() ? "" : ": " + e.substr(0, 300)) + "; see " + dir + "/ngspice.log";
+    return false;
+  }
+  return true;
+}
+
+static std::string bits_str(const CellSpec& spec, const Vec& v) {
+  std::string s;
+  for (size_t k = 0; k < spec.inputs.size(); ++k) s += (s.empty() ? "" : " ") + spec.inputs[k] + "=" + std::to_string(v.in[k]);
+  return s.empty() ? "(no inputs)" : s;
+}
+
+// Every input combination in one transient: slot T per vector, 50 ps input edges, 5 fF per output;
+// outputs sampled 0.1 ns before the end of each slot; high >= 0.9 VDD, low <= 0.1 VDD.
+static CheckResult sim_logic(const CellSpec& spec, const Corner& c, const Netlist& nl, const std::vector<Vec>& vv,
+                             const Env& env, const std::string& dir) {
+  Clock clk;
+  CheckResult r;
+  r.name = "sim_" + c.name;
+  fs::create_directories(dir);
+  std::string dut, err;
+  if (!dut_line(spec, nl, dut, err)) return failed(r.name, err, clk.s());
+  const double T = 2e-9, slew = 50e-12, cload = 5e-15, tsample = 0.1e-9;
+  std::ostringstream d;
+  d << deck_head(c, nl, "sim " + spec.name);
+  d << "Vvdd vdd 0 " << c.vdd << "\nVvss vss 0 0\n" << dut << "\n";
+  for (size_t k = 0; k < spec.inputs.size(); ++k) {
+    d << "Vin_" << spec.inputs[k] << " in_" << spec.inputs[k] << " 0 PWL(0 " << vv[0].in[k] * c.vdd;
+    for (size_t i = 1; i < vv.size(); ++i)
+      d << " " << i * T << " " << vv[i - 1].in[k] * c.vdd << " " << i * T + slew << " " << vv[i].in[k] * c.vdd;
+    d << ")\n";
+  }
+  for (auto& o : spec.outputs) d << "Cl_" << o << " out_" << o << " 0 " << cload << "\n";
+  d << ".tran 2p " << vv.size() * T << "\n";
+  for (size_t i = 0; i < vv.size(); ++i)
+    for (size_t j = 0; j < spec.outputs.size(); ++j)
+      d << ".meas tran s_" << i << "_" << j << " FIND v(out_" << spec.outputs[j] << ") AT=" << (i + 1) * T - tsample << "\n";
+  d << ".end\n";
+  std::map<std::string, double> m;
+  if (!ngspice(env, dir, d.str(), m, err)) return failed(r.name, err, clk.s());
+  int ok = 0;
+  double min_hi = 1e9, max_lo = -1e9;
+  std::string first_bad;
+  for (size_t i = 0; i < vv.size(); ++i) {
+    bool vec_ok = true;
+    for (size_t j = 0; j < spec.outputs.size(); ++j) {
+      std::string key = "s_" + std::to_string(i) + "_" + std::to_string(j);
+      int want = vv[i].out[j];
+      bool good = false;
+      double v = m.count(key) ? m[key] : NAN;
+      if (want == 1) { good = v >= 0.9 * c.vdd; min_hi = std::min(min_hi, v); }
+      else if (want == 0) { good = v <= 0.1 * c.vdd; max_lo = std::max(max_lo, v); }
+      if (!good) {
+        vec_ok = false;
+        if (first_bad.empty())
+          first_bad = bits_str(spec, vv[i]) + ": " + spec.outputs[j] + " = " + (std::isnan(v) ? std::string("no value") : fmt("%.3f V", v)) +
+                      ", model says " + (want < 0 ? std::string("x") : std::to_string(want));
+      }
+    }
+    ok += vec_ok;
+  }
+  r.seconds = clk.s();
+  r.pass = ok == (int)vv.size();
+  r.figure = std::to_string(ok) + "/" + std::to_string(vv.size()) + " vectors";
+  if (min_hi < 1e8) r.figure += ", min high " + fmt("%.3f V", min_hi);
+  if (max_lo > -1e8) r.figure += ", max low " + fmt("%.3f V", max_lo);
+  if (!r.pass) r.detail = first_bad + " (VDD " + fmt("%.2f V", c.vdd) + ", " + c.name + ")";
+  return r;
+}
+
+// Tie cell: supply ramps up in 1 ns (a real power-up, so a latch-like tie cell must come up by
+// itself); each output is loaded with 10 uA towards the opposite rail; level read at 19 ns must be
+// within 10 % of VDD of the rail the Verilog model gives.
+static CheckResult dc_tie(const CellSpec& spec, const Corner& c, const Netlist& nl, const std::vector<Vec>& vv,
+                          const Env& env, const std::string& dir) {
+  Clock clk;
+  CheckResult r;
+  r.name = "dc_" + c.name;
+  fs::create_directories(dir);
+  std::string dut, err;
+  if (!dut_line(spec, nl, dut, err)) return failed(r.name, err, clk.s());
+  if (vv.size() != 1) return failed(r.name, "tie cell with inputs", clk.s());
+  std::ostringstream d;
+  d << deck_head(c, nl, "tie " + spec.name);
+  d << "Vvdd vdd 0 PWL(0 0 1n " << c.vdd << ")\nVvss vss 0 0\n" << dut << "\n";
+  for (size_t j = 0; j < spec.outputs.size(); ++j) {
+    const std::string& o = spec.outputs[j];
+    if (vv[0].out[j] == 1) d << "Iload_" << o << " out_" << o << " vss 10u\n";       // sinks 10 uA to VSS
+    else if (vv[0].out[j] == 0) d << "Iload_" << o << " vdd out_" << o << " 10u\n";  // sources 10 uA from VDD
+    else return failed(r.name, "model gives x for " + o, clk.s());
+    d << "Cl_" << o << " out_" << o << " 0 5f\n";
+  }
+  d << ".tran 10p 20n\n";
+  for (size_t j = 0; j < spec.outputs.size(); ++j)
+    d << ".meas tran s_0_" << j << " FIND v(out_" << spec.outputs[j] << ") AT=19n\n";
+  d << ".end\n";
+  std::map<std::string, double> m;
+  if (!ngspice(env, dir, d.str(), m, err)) return failed(r.name, err, clk.s());
+  r.pass = true;
+  for (size_t j = 0; j < spec.outputs.size(); ++j) {
+    std::string key = "s_0_" + std::to_string(j);
+    double v = m.count(key) ? m[key] : NAN;
+    double rail = vv[0].out[j] ? c.vdd : 0.0;
+    bool good = std::fabs(v - rail) <= 0.1 * c.vdd;
+    r.figure += (r.figure.empty() ? "" : ", ") + spec.outputs[j] + " = " + fmt("%.3f V", v) + " @10uA";
+    if (!good) {
+      r.pass = false;
+      r.detail += spec.outputs[j] + " = " + fmt("%.3f V", v) + ", must be within " + fmt("%.3f V", 0.1 * c.vdd) +
+                  " of " + fmt("%.2f V", rail) + " under 10 uA (" + c.name + "); ";
+    }
+  }
+  r.seconds = clk.s();
+  return r;
+}
+
+// Tap cell (layout tap | tap): Magic's flat .ext must show the substrate node named VSS (an
+// untied substrate comes out as "sub!" or an a_..# node), and no NWell node apart from VDD (an
+// untied NWell comes out as a separate "w_..#" node of type nw). Checked by removing Cont, Activ
+// and pSD from a tap: each of these fails. The flat layout must contain NWell at all.
+static CheckResult tap_ties(const CellSpec& spec, const std::string& flat, const Env& env, const std::string& extdir) {
+  Clock clk;
+  CheckResult r;
+  r.name = "tap_ties";
+  std::string top = spec.name + "_x";
+  std::string ext = slurp(extdir + "/" + top + ".ext");
+  if (ext.empty()) return failed(r.name, "no " + extdir + "/" + top + ".ext", clk.s());
+  std::string insp = capture(q(env.python) + " " + q(checks_dir(env) + "/inspect_gds.py") + " gds=" + q(flat) +
+                             " name=" + q(spec.name) + " 2>&1");
+  long nwell = 0;
+  for (auto& l : lines_of(insp)) {
+    auto w = words(l);
+    if (w.size() >= 3 && w[0] == "layer" && w[1] == "31/0") nwell = std::stol(w[2]);
+  }
+  std::string sub, bad_wells;
+  for (auto& l : lines_of(ext)) {
+    auto w = words(l);
+    if (w.size() >= 2 && w[0] == "substrate") sub = w[1];
+    if (w.size() >= 7 && w[0] == "node") {
+      std::string name = w[1];
+      if (name.size() >= 2 && name.front() == '"') name = name.substr(1, name.size() - 2);
+      bool well = w[6] == "nw" || name.rfind("w_", 0) == 0;
+      if (well && name != spec.vdd) bad_wells += " " + name;
+    }
+  }
+  if (sub.size() >= 2 && sub.front() == '"') sub = sub.substr(1, sub.size() - 2);
+  r.seconds = clk.s();
+  r.figure = "substrate=" + (sub.empty() ? std::string("?") : sub) + ", NWell " + (bad_wells.empty() ? spec.vdd : "floating");
+  r.pass = nwell > 0 && sub == spec.vss && bad_wells.empty();
+  if (nwell == 0) r.detail += "no NWell (31/0) in the tap|tap layout; ";
+  if (sub != spec.vss) r.detail += "substrate node is '" + sub + "', not " + spec.vss + " (no working P+ tie); ";
+  if (!bad_wells.empty()) r.detail += "NWell node(s) not tied to " + spec.vdd + ":" + bad_wells + "; ";
+  return r;
+}
+
+static CheckResult fill_nodev(const Netlist& nl) {
+  CheckResult r;
+  r.name = "fill_nodev";
+  r.pass = nl.devices == 0;
+  r.figure = std::to_string(nl.devices) + " devices";
+  if (!r.pass) r.detail = "the extracted tap|fill|tap netlist has devices: " + nl.path;
+  return r;
+}
+
+// ---------------------------------------------------------------- per-cell driver
+
+std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& tmpl, const Env& env,
+                                         const std::string& gds, const std::string& rundir_in) {
+  (void)tmpl;
+  std::vector<CheckResult> res;
+  fs::create_directories(rundir_in);
+  std::string rundir = absp(rundir_in);
+  std::string err;
+  Clock c0;
+  std::string flat = build_flat(spec, env, gds, rundir + "/flat", err);
+  std::vector<std::string> names = {"drc", "lvs"};
+  if (spec.kind == "logic") names.insert(names.end(), {"sim_tt", "sim_ss"});
+  else if (spec.kind == "tie") names.insert(names.end(), {"dc_tt", "dc_ss"});
+  else if (spec.kind == "tap") names.push_back("tap_ties");
+  else if (spec.kind == "fill") names.push_back("fill_nodev");
+  else names.push_back("kind");
+  if (flat.empty()) {
+    for (auto& n : names) res.push_back(failed(n, err, c0.s()));
+    return res;
+  }
+  // DRC is the slow one (about 9 s of fixed start-up): run it beside the rest
+  auto drc = std::async(std::launch::async, [&] { return drc_check(flat, spec.name, env, rundir + "/drc"); });
+  res.push_back(CheckResult());  // placeholder for drc
+  res.push_back(lvs_check(flat, spec.name, spec.cdl(), env, rundir + "/lvs"));
+
+  Clock ce;
+  Netlist nl;
+  std::string eerr;
+  bool ext_ok = extract(flat, spec.name, env, rundir + "/ext", nl, eerr);
+  double text = ce.s();
+  if (spec.kind == "logic" || spec.kind == "tie") {
+    std::vector<Vec> vv;
+    std::string verr;
+    bool vok = model_vectors(spec, rundir + "/model", vv, verr);
+    for (const Corner* c : {&kTT, &kSS}) {
+      std::string n = (spec.kind == "logic" ? "sim_" : "dc_") + c->name;
+      if (!ext_ok) res.push_back(failed(n, eerr, text));
+      else if (!vok) res.push_back(failed(n, verr));
+      else if (spec.kind == "logic") res.push_back(sim_logic(spec, *c, nl, vv, env, rundir + "/" + n));
+      else res.push_back(dc_tie(spec, *c, nl, vv, env, rundir + "/" + n));
+    }
+  } else if (spec.kind == "tap") {
+    res.push_back(ext_ok ? tap_ties(spec, flat, env, rundir + "/ext") : failed("tap_ties", eerr));
+  } else if (spec.kind == "fill") {
+    res.push_back(ext_ok ? fill_nodev(nl) : failed("fill_nodev", eerr));
+  } else {
+    res.push_back(failed("kind", "unknown cell kind '" + spec.kind + "' in " + spec.dir + "/cell.conf"));
+  }
+  if (res.size() >= 3) res[2].seconds += text;  // extraction time counted with the first check after LVS
+  res[0] = drc.get();
+  return res;
+}
+
+// ---------------------------------------------------------------- abutment
+
+CheckResult run_abutment_check(const std::vector<CellSpec>& cells, const Template& tmpl, const Env& env,
+                               const std::string& gds_dir, const std::string& rundir_in) {
+  Clock clk;
+  fs::create_directories(rundir_in);
+  std::string rundir = absp(rundir_in);
+  std::string list, missing;
+  for (auto& c : cells) {
+    if (c.kind == "tap") continue;
+    if (!fs::exists(gds_dir + "/" + c.name + ".gds")) missing += " " + c.name;
+    list += (list.empty() ? "" : ",") + c.name;
+  }
+  if (!missing.empty()) return failed("abutment", "missing GDS in " + gds_dir + ":" + missing);
+  std::string tap = absp(gds_dir + "/gsl_tap.gds");
+  if (!fs::exists(tap)) return failed("abutment", "missing " + tap);
+  std::string out = rundir + "/gsl_abut.gds";
+  int rc = sh(py(env) + " " + q(checks_dir(env) + "/tapped.py") + " mode=abut dir=" + q(absp(gds_dir)) + " cells=" + q(list) +
+                  " tap=" + q(tap) + " out=" + q(out) + " row_h=" + tmpl.str("row_height") +
+                  " tap_pitch=" + tmpl.str("tap_max_pitch"),
+              rundir, rundir + "/tapped.log");
+  if (rc != 0 || !fs::exists(out))
+    return failed("abutment", "building the array failed: " + slurp(rundir + "/tapped.log").substr(0, 300), clk.s());
+  CheckResult r = drc_check(out, "gsl_abut", env, rundir + "/drc");
+  r.name = "abutment";
+  std::string w = slurp(rundir + "/tapped.log");
+  auto ws = words(w);
+  if (ws.size() >= 3 && ws[0] == "width_um") r.figure += ", rows " + ws[1] + " / " + ws[2] + " um";
+  r.seconds = clk.s();
+  return r;
+}
+
+// ---------------------------------------------------------------- JSON
+
+std::string json_escape(const std::string& s) {
+  std::string o;
+  for (unsigned char c : s) {
+    switch (c) {
+      case '"': o += "\\\""; break;
+      case '\\': o += "\\\\"; break;
+      case '\n': o += "\\n"; break;
+      case '\r': o += "\\r"; break;
+      case '\t': o += "\\t"; break;
+      default:
+        if (c < 0x20) { char b[8]; std::snprintf(b, sizeof b, "\\u%04x", c); o += b; }
+        else o += (char)c;
+    }
+  }
+  return o;
+}
+
+std::string report_json(const std::string& cell, const std::vector<CheckResult>& rs, const InputProblem& input) {
+  bool all = !input.bad && !rs.empty();
+  double t = 0;
+  for (auto& r : rs) { all = all && r.pass; t += r.seconds; }
+  std::ostringstream o;
+  o << "{\"cell\": \"" << json_escape(cell) << "\", \"pass\": " << (all ? "true" : "false")
+    << ", \"seconds\": " << fmt("%.2f", t) << ", \"input_problem\": "
+    << (input.bad ? "\"" + json_escape(input.reason) + "\"" : std::string("null")) << ", \"checks\": [";
+  for (size_t i = 0; i < rs.size(); ++i) {
+    auto& r = rs[i];
+    o << (i ? ", " : "") << "{\"name\": \"" << json_escape(r.name) << "\", \"pass\": " << (r.pass ? "true" : "false")
+      << ", \"figure\": \"" << json_escape(r.figure) << "\", \"detail\": \"" << json_escape(r.detail)
+      << "\", \"seconds\": " << fmt("%.2f", r.seconds) << "}";
+  }
+  o << "]}";
+  return o.str();
+}
+
+}  // namespace gsl

@@ -1,0 +1,55 @@
+// Grading of generated cell layouts: kit DRC, kit LVS, Magic extraction + ngspice simulation
+// against the cell's own Verilog model, DC tests for tie/tap/fill cells, and a 2-row abutment DRC.
+//
+// Cells are tapless, so every check runs on a FLAT layout "tap | cell | tap" (checks/tapped.py)
+// whose top cell carries the cell's name; the hand CDL is then used unchanged. The tap GDS is
+// gsl_tap.gds next to the cell's GDS (else <env.build>/gds/gsl_tap.gds).
+// Every check writes only inside the given rundir; logs stay there.
+#pragma once
+#include <string>
+#include <vector>
+
+#include "core/cell.h"
+#include "core/template.h"
+
+namespace gsl {
+
+struct CheckResult {
+  std::string name;    // drc | lvs | sim_tt | sim_ss | dc_tt | dc_ss | tap_ties | fill_nodev | abutment
+  bool pass = false;
+  std::string figure;  // short measured figure, e.g. "0 errors", "4/4 vectors"
+  std::string detail;  // on failure: failing rule, cell, coordinate (um) or reason
+  double seconds = 0;  // wall time of the check
+};
+
+struct InputProblem {
+  bool bad = false;
+  std::string reason;
+};
+
+// Cheap input sanity (about 0.2 s): not a GDS / unreadable / empty / no cell named like the cell /
+// a pin of the CDL (and VDD, VSS) without a text label / a coordinate off the 5 nm grid.
+InputProblem validate_input(const CellSpec&, const std::string& gds);
+
+// kind logic: drc, lvs, sim_tt, sim_ss
+// kind tie:   drc, lvs, dc_tt, dc_ss   (output level under 10 uA to the opposite rail)
+// kind tap:   drc, lvs, tap_ties        (layout tap | tap; NWell -> VDD, substrate -> VSS in Magic's extraction)
+// kind fill:  drc, lvs, fill_nodev      (no device in the extracted netlist)
+// DRC runs in a thread in parallel with the rest (about 10 s wall in total).
+std::vector<CheckResult> run_cell_checks(const CellSpec&, const Template&, const Env&,
+                                         const std::string& gds, const std::string& rundir);
+
+// All cells side by side between taps (a tap inserted whenever tap_max_pitch would be exceeded),
+// plus a second row in reverse order mirrored with pya.Trans M0 at y = 2*row_height, sharing the
+// VDD rail; pass = 0 kit DRC errors. The tap cell itself is not repeated in the list.
+CheckResult run_abutment_check(const std::vector<CellSpec>&, const Template&, const Env&,
+                               const std::string& gds_dir, const std::string& rundir);
+
+// {"cell": ..., "pass": all passed, "seconds": total, "input_problem": reason or null,
+//  "checks": [{"name","pass","figure","detail","seconds"}, ...]}
+std::string report_json(const std::string& cell, const std::vector<CheckResult>&,
+                        const InputProblem& input = InputProblem());
+
+std::string json_escape(const std::string&);
+
+}  // namespace gsl

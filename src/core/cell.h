@@ -1,0 +1,32 @@
+// A cell folder: cells/<name>/{<name>.cdl, <name>.v, cell.conf}. A new cell is a new folder.
+#pragma once
+#include <string>
+#include <vector>
+
+namespace gsl {
+
+struct Mos {
+  std::string name, d, g, s, b, model;  // model: sg13_lv_nmos / sg13_lv_pmos
+  long w = 0, l = 0;                      // nm, total width over all fingers
+  int ng = 1;
+  bool nmos() const { return model.find("nmos") != std::string::npos; }
+};
+
+struct CellSpec {
+  std::string name;
+  std::string dir;                 // cells/<name>
+  std::string kind;                // logic | tie | tap | fill
+  std::vector<std::string> pins;   // .SUBCKT order
+  std::vector<std::string> inputs, outputs;
+  std::string vdd = "VDD", vss = "VSS";
+  int sites = 0;                   // fixed width (tap, fill); 0 = solver decides
+  std::vector<Mos> devices;
+  std::string cdl() const { return dir + "/" + name + ".cdl"; }
+  std::string verilog() const { return dir + "/" + name + ".v"; }
+  bool is_supply(const std::string& n) const { return n == vdd || n == vss; }
+};
+
+CellSpec load_cell(const std::string& root, const std::string& name);
+std::vector<std::string> list_cells(const std::string& root);  // sorted by cells/ORDER then name
+
+}  // namespace gsl

@@ -1,0 +1,13 @@
+// Running the field's tools (klayout, magic, ngspice, iverilog, kit scripts) as child processes.
+#pragma once
+#include <string>
+
+namespace gsl {
+// Runs cmd through /bin/sh, stdout+stderr to logfile (if not empty); returns the exit status.
+int run(const std::string& cmd, const std::string& logfile = "");
+std::string read_file(const std::string& path);
+void write_file(const std::string& path, const std::string& text);
+bool exists(const std::string& path);
+void mkdirs(const std::string& path);
+std::string shell_quote(const std::string& s);
+}  // namespace gsl

@@ -1,0 +1,114 @@
+// gaslice: exact placer, layout generator and lab checker for the IHP SG13G2 slice template.
+//   gaslice place <cell> [--drop RULE]          solve only: width, lower bound, proven/gap, time
+//   gaslice gen <cell> [--drop RULE] [--out F]  solve and write the layout (default build/gds/<cell>.gds)
+//   gaslice check <cell> <file.gds> [--json F]  grade a layout: exit 0 pass, 1 fail, 2 bad input
+//   gaslice all [-j N]                          build every cell, check every cell, write build/reports
+#include <cstdio>
+#include <cstring>
+#include <iostream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "core/cell.h"
+#include "core/run.h"
+#include "core/template.h"
+#include "solver/placer.h"
+#include "views/gds.h"
+#ifndef GSL_NO_CHECKS
+#include "checks/checks.h"
+#endif
+
+using namespace gsl;
+
+namespace {
+
+struct Ctx {
+  Env env;
+  Template tmpl;
+  KitRules rules;
+};
+
+Ctx load_ctx(const char* argv0) {
+  Ctx c;
+  c.env = Env::detect(argv0);
+  c.tmpl.load(c.env.root + "/tech/gaslice.tmpl");
+  c.rules.load(c.env.rules_json());
+  // The template's tap pitch must respect the kit's latch-up rules (LU.a / LU.b)
+  double lu = std::min(c.rules.um("LU.a"), c.rules.um("LU.b"));
+  if (c.tmpl.num("tap_max_pitch") > 2 * lu)
+    throw std::runtime_error("template tap_max_pitch exceeds 2*LU.a of the kit");
+  return c;
+}
+
+Placement solve(const Ctx& c, const CellSpec& cell, const PlaceOptions& o) {
+  if (cell.kind == "tap" || cell.kind == "fill") return fixed_cell(cell, c.tmpl, c.rules);
+  return place_cell(cell, c.tmpl, c.rules, o);
+}
+
+void print_place(const Placement& p) {
+  std::printf("%s: width %d sites (%.2f um), lower bound %d, %s, wire %.2f um, %.2f s%s%s\n", p.cell.c_str(), p.sites,
+              p.width / 1000.0, p.lower_bound, p.proven ? "proven optimal" : ("gap: " + p.gap_note).c_str(),
+              p.wire / 1000.0, p.seconds, p.dropped.empty() ? "" : ", dropped: ",
+              p.dropped.empty() ? "" : p.dropped[0].c_str());
+}
+
+int usage() {
+  std::fprintf(stderr,
+               "usage: gaslice place <cell> [--drop RULE]\n"
+               "       gaslice gen <cell> [--drop RULE] [--out FILE.gds]\n"
+               "       gaslice check <cell> <file.gds> [--json FILE]\n"
+               "       gaslice all [-j N]\n");
+  return 2;
+}
+
+}  // namespace
+
+int cmd_all(Ctx& c, int jobs);
+
+int main(int argc, char** argv) {
+  if (argc < 2) return usage();
+  std::string cmd = argv[1];
+  std::vector<std::string> pos;
+  PlaceOptions opt;
+  std::string out, json;
+  int jobs = 0;
+  for (int i = 2; i < argc; ++i) {
+    std::string a = argv[i];
+    if (a == "--drop" && i + 1 < argc) opt.drop.insert(argv[++i]);
+    else if (a == "--out" && i + 1 < argc) out = argv[++i];
+    else if (a == "--json" && i + 1 < argc) json = argv[++i];
+    else if (a == "-j" && i + 1 < argc) jobs = std::atoi(argv[++i]);
+    else pos.push_back(a);
+  }
+  try {
+    Ctx c = load_ctx(argv[0]);
+    if (cmd == "place" && pos.size() == 1) {
+      CellSpec cell = load_cell(c.env.root, pos[0]);
+      print_place(solve(c, cell, opt));
+      return 0;
+    }
+    if (cmd == "gen" && pos.size() == 1) {
+      CellSpec cell = load_cell(c.env.root, pos[0]);
+      Placement p = solve(c, cell, opt);
+      print_place(p);
+      if (out.empty()) out = c.env.build + "/gds/" + cell.name + ".gds";
+      std::string err = write_gds(c.env, p, c.env.build + "/place", out);
+      if (!err.empty()) { std::fprintf(stderr, "%s\n", err.c_str()); return 1; }
+      std::printf("wrote %s\n", out.c_str());
+      return 0;
+    }
+#ifndef GSL_NO_CHECKS
+    if (cmd == "check" && pos.size() == 2) return cmd_check(c.env, c.tmpl, pos[0], pos[1], json);
+    if (cmd == "all") return cmd_all(c, jobs);
+#endif
+    return usage();
+  } catch (const std::exception& e) {
+    std::fprintf(stderr, "gaslice: %s\n", e.what());
+    return 2;
+  }
+}
+
+#ifdef GSL_NO_CHECKS
+int cmd_all(Ctx&, int) { return 2; }
+#endif

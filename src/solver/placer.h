@@ -1,0 +1,45 @@
+// Exact placer/router for one template row cell, solved with z3.
+// Variables: device (column) order and flip, diffusion sharing, gate-contact position,
+// Metal1 middle-track of every net and its extent, Metal2 pin track of every port.
+// Every constraint family is named after the kit rule it encodes; --drop <rule> removes one.
+#pragma once
+#include <set>
+#include <string>
+#include <vector>
+
+#include "core/cell.h"
+#include "core/template.h"
+
+namespace gsl {
+
+struct Rect { std::string layer; long x0, y0, x1, y1; std::string net; };
+struct PCellInst { std::string pcell, model, name; long x, y; long w, l; };  // origin = PCell origin
+struct PinShape { std::string net, layer; long x0, y0, x1, y1; };
+
+struct Placement {
+  std::string cell, kind;
+  int sites = 0;
+  long width = 0, height = 0;
+  int lower_bound = 0;      // sites: width-1 proven UNSAT => lower_bound == sites
+  bool proven = false;
+  std::string gap_note;
+  double seconds = 0;
+  long wire = 0;            // secondary objective (Metal1 + GatPoly length, nm)
+  std::vector<std::string> dropped;
+  std::vector<std::string> families;  // constraint families used
+  std::vector<PCellInst> pcells;
+  std::vector<Rect> rects;  // drawn shapes (layer names of the kit)
+  std::vector<PinShape> pins;
+};
+
+struct PlaceOptions {
+  std::set<std::string> drop;  // rule families to drop (e.g. "M1.b")
+  unsigned timeout_ms = 60000;
+};
+
+Placement place_cell(const CellSpec&, const Template&, const KitRules&, const PlaceOptions&);
+// Fixed cells with no devices (tap, fill): geometry from the template alone.
+Placement fixed_cell(const CellSpec&, const Template&, const KitRules&);
+void write_placement(const Placement&, const std::string& path);  // JSON for the KLayout script
+
+}  // namespace gsl

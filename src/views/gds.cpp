@@ -1,0 +1,25 @@
+#include "views/gds.h"
+
+#include "core/run.h"
+
+namespace gsl {
+
+std::string klayout_cmd(const Env& e) {
+  return "KLAYOUT_PATH=" + shell_quote(e.kit + "/libs.tech/klayout") + " klayout -zz";
+}
+
+std::string write_gds(const Env& e, const Placement& p, const std::string& placedir, const std::string& gds_path) {
+  mkdirs(placedir);
+  std::string js = placedir + "/" + p.cell + ".json";
+  write_placement(p, js);
+  std::string dir = gds_path.substr(0, gds_path.rfind('/'));
+  mkdirs(dir);
+  std::string log = placedir + "/" + p.cell + ".klayout.log";
+  int rc = run(klayout_cmd(e) + " -r " + shell_quote(e.root + "/klayout/gen_cell.py") + " -rd placement=" +
+                   shell_quote(js) + " -rd out=" + shell_quote(gds_path),
+               log);
+  if (rc != 0 || !exists(gds_path)) return "klayout failed for " + p.cell + " (see " + log + ")";
+  return "";
+}
+
+}  // namespace gsl
