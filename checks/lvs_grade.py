@@ -22,6 +22,15 @@ for cp in x.each_circuit_pair():
     n += 1
     st = str(cp.status())
     print("pair %s %s %s" % (nm(cp.first()), nm(cp.second()), st))
+    # Topology can match while labels sit on the wrong nets (e.g. A and Y swapped on an inverter):
+    # the deck's strict port mode then fails the run; name the nets here so the report says why.
+    k = 0
+    for np in x.each_net_pair(cp):
+        a, b = np.first(), np.second()
+        if a is not None and b is not None and a.name and b.name and a.name.upper() != b.name.upper() \
+                and not a.name.startswith("$") and k < 10:
+            print("  label %s on schematic net %s" % (a.name, b.name))
+            k += 1
     if st != "Match":
         ok = False
         k = 0

@@ -15,9 +15,7 @@
 #include "core/template.h"
 #include "solver/placer.h"
 #include "views/gds.h"
-#ifndef GSL_NO_CHECKS
-#include "checks/checks.h"
-#endif
+#include "core/flow.h"
 
 using namespace gsl;
 
@@ -64,7 +62,6 @@ int usage() {
 
 }  // namespace
 
-int cmd_all(Ctx& c, int jobs);
 
 int main(int argc, char** argv) {
   if (argc < 2) return usage();
@@ -98,17 +95,11 @@ int main(int argc, char** argv) {
       std::printf("wrote %s\n", out.c_str());
       return 0;
     }
-#ifndef GSL_NO_CHECKS
     if (cmd == "check" && pos.size() == 2) return cmd_check(c.env, c.tmpl, pos[0], pos[1], json);
-    if (cmd == "all") return cmd_all(c, jobs);
-#endif
+    if (cmd == "all") return cmd_all(c.env, c.tmpl, c.rules, jobs);
     return usage();
   } catch (const std::exception& e) {
     std::fprintf(stderr, "gaslice: %s\n", e.what());
     return 2;
   }
 }
-
-#ifdef GSL_NO_CHECKS
-int cmd_all(Ctx&, int) { return 2; }
-#endif

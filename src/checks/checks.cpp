@@ -409,10 +409,11 @@ static bool dut_line(const CellSpec& spec, const Netlist& nl, std::string& line,
     line += " " + node;
   }
   std::string missing;
-  for (auto& p : spec.pins)
+  std::vector<std::string> need = spec.pins;
+  for (auto s : {spec.vdd, spec.vss})
+    if (std::find(need.begin(), need.end(), s) == need.end()) need.push_back(s);
+  for (auto& p : need)
     if (!seen.count(p)) missing += " " + p;
-  if (!seen.count(spec.vdd)) missing += " " + spec.vdd;
-  if (!seen.count(spec.vss)) missing += " " + spec.vss;
   if (!missing.empty()) { err = "pin(s) not ports of the extracted netlist (unlabelled or not connected?):" + missing; return false; }
   line += " " + nl.subckt;
   return true;
@@ -602,6 +603,41 @@ static CheckResult tap_ties(const CellSpec& spec, const std::string& flat, const
   return r;
 }
 
+// LVS of a deviceless cell (tap, fill). The kit deck cannot compare a circuit without devices:
+// its extracted layout netlist has no circuit at all, so even a correct tap|tap gives "Netlists
+// don't match" (tried with --no_simplify and --top_lvl_pins too). Instead Magic's flat extraction
+// is compared with the hand CDL: the CDL has no device, the extracted netlist has none either, and
+// its ports are exactly the CDL pins, each its own net (Magic merges shorted ports into one port and
+// writes 'equiv "VDD" "VSS"' in the .ext; a VDD-VSS Metal1 short was checked to fail here).
+static CheckResult lvs_deviceless(const CellSpec& spec, const Netlist& nl, const std::string& extdir) {
+  Clock clk;
+  CheckResult r;
+  r.name = "lvs";
+  std::string ext = slurp(extdir + "/" + spec.name + "_x.ext");
+  std::string why;
+  if (!spec.devices.empty()) why += "CDL has " + std::to_string(spec.devices.size()) + " device(s) but the cell kind is " + spec.kind + "; ";
+  if (nl.devices) why += "layout has " + std::to_string(nl.devices) + " device(s); ";
+  for (auto& l : lines_of(ext)) {
+    auto w = words(l);
+    if (w.size() >= 3 && w[0] == "equiv") {
+      auto unq = [](std::string x) { return (x.size() >= 2 && x.front() == '"') ? x.substr(1, x.size() - 2) : x; };
+      std::string a = unq(w[1]), b = unq(w[2]);
+      if (a != b) why += "short: " + a + " = " + b + "; ";
+    }
+  }
+  std::set<std::string> ports(nl.ports.begin(), nl.ports.end()), pins(spec.pins.begin(), spec.pins.end());
+  if (ports.size() != nl.ports.size()) why += "duplicate port names; ";
+  for (auto& p : pins)
+    if (!ports.count(p)) why += "pin " + p + " is not a separate net of the layout; ";
+  for (auto& p : ports)
+    if (!pins.count(p)) why += "layout port " + p + " is not a CDL pin; ";
+  r.pass = why.empty();
+  r.figure = r.pass ? "match (Magic, deviceless)" : "mismatch";
+  r.detail = why.empty() ? "" : why + "[" + extdir + "]";
+  r.seconds = clk.s();
+  return r;
+}
+
 static CheckResult fill_nodev(const Netlist& nl) {
   CheckResult r;
   r.name = "fill_nodev";
@@ -635,13 +671,19 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
   // DRC is the slow one (about 9 s of fixed start-up): run it beside the rest
   auto drc = std::async(std::launch::async, [&] { return drc_check(flat, spec.name, env, rundir + "/drc"); });
   res.push_back(CheckResult());  // placeholder for drc
-  res.push_back(lvs_check(flat, spec.name, spec.cdl(), env, rundir + "/lvs"));
+  bool deviceless = spec.kind == "tap" || spec.kind == "fill";
+  if (!deviceless) res.push_back(lvs_check(flat, spec.name, spec.cdl(), env, rundir + "/lvs"));
 
   Clock ce;
   Netlist nl;
   std::string eerr;
   bool ext_ok = extract(flat, spec.name, env, rundir + "/ext", nl, eerr);
   double text = ce.s();
+  if (deviceless) {
+    res.push_back(ext_ok ? lvs_deviceless(spec, nl, rundir + "/ext") : failed("lvs", eerr));
+    res.back().seconds += text;
+    text = 0;
+  }
   if (spec.kind == "logic" || spec.kind == "tie") {
     std::vector<Vec> vv;
     std::string verr;

@@ -35,6 +35,8 @@ InputProblem validate_input(const CellSpec&, const std::string& gds);
 // kind tie:   drc, lvs, dc_tt, dc_ss   (output level under 10 uA to the opposite rail)
 // kind tap:   drc, lvs, tap_ties        (layout tap | tap; NWell -> VDD, substrate -> VSS in Magic's extraction)
 // kind fill:  drc, lvs, fill_nodev      (no device in the extracted netlist)
+// For tap and fill, "lvs" compares Magic's extraction with the hand CDL (no devices, ports = CDL
+// pins, no port shorted): the kit LVS deck cannot compare a circuit without devices.
 // DRC runs in a thread in parallel with the rest (about 10 s wall in total).
 std::vector<CheckResult> run_cell_checks(const CellSpec&, const Template&, const Env&,
                                          const std::string& gds, const std::string& rundir);

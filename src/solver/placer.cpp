@@ -282,11 +282,20 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
     if (res == z3::unknown) { out.gap_note = "width " + std::to_string(s) + " unknown (timeout)"; }
   }
   if (best < 0) throw std::runtime_error(cell.name + ": no feasible placement up to 64 sites");
+  // ---- proof: the same model with one site fewer must be UNSAT
   out.lower_bound = best;
-  out.proven = out.gap_note.empty();
-  if (!out.proven) {
-    // lower bound = last width proven UNSAT + 1
-    out.lower_bound = lo;
+  out.proven = true;
+  if (best > 1) {
+    z3::solver sv(ctx);
+    sv.set(prm);
+    make_solver(sv);
+    sv.add(sites == best - 1);
+    auto res = sv.check();
+    if (res != z3::unsat) {
+      out.proven = false;
+      out.lower_bound = lo;
+      out.gap_note = "width " + std::to_string(best - 1) + (res == z3::sat ? " sat?" : " not decided (timeout)");
+    }
   }
   // ---- secondary: minimise Metal1 + GatPoly length at the optimal width
   {

@@ -1,0 +1,157 @@
+#include "core/flow.h"
+
+#include <atomic>
+#include <chrono>
+#include <cstdio>
+#include <map>
+#include <mutex>
+#include <sstream>
+#include <thread>
+#include <unistd.h>
+
+#include "checks/checks.h"
+#include "core/cell.h"
+#include "core/run.h"
+#include "solver/placer.h"
+#include "views/gds.h"
+
+namespace gsl {
+
+namespace {
+std::string place_json(const Placement& p) {
+  std::ostringstream s;
+  s << "{\"sites\": " << p.sites << ", \"width_um\": " << p.width / 1000.0 << ", \"area_um2\": "
+    << p.width / 1000.0 * p.height / 1000.0 << ", \"lower_bound_sites\": " << p.lower_bound
+    << ", \"proven_optimal\": " << (p.proven ? "true" : "false") << ", \"gap\": \"" << json_escape(p.gap_note)
+    << "\", \"solve_seconds\": " << p.seconds << ", \"wire_um\": " << p.wire / 1000.0 << "}";
+  return s.str();
+}
+std::string with_place(std::string report, const Placement& p) {
+  auto b = report.find('{');
+  return report.insert(b + 1, "\"place\": " + place_json(p) + ", ");
+}
+void print_results(const std::string& cell, const std::vector<CheckResult>& rs) {
+  for (auto& r : rs)
+    std::printf("  %-11s %s  %s%s%s\n", r.name.c_str(), r.pass ? "PASS" : "FAIL", r.figure.c_str(),
+                r.pass || r.detail.empty() ? "" : "  -- ", r.pass ? "" : r.detail.c_str());
+}
+}  // namespace
+
+int cmd_check(const Env& env, const Template& t, const std::string& name, const std::string& gds,
+              const std::string& json) {
+  CellSpec cell;
+  try {
+    cell = load_cell(env.root, name);
+  } catch (const std::exception& e) {
+    std::fprintf(stderr, "bad input: %s\n", e.what());
+    return 2;
+  }
+  InputProblem ip = validate_input(cell, gds);
+  if (ip.bad) {
+    std::fprintf(stderr, "bad input: %s: %s\n", gds.c_str(), ip.reason.c_str());
+    if (!json.empty()) write_file(json, report_json(name, {}, ip));
+    return 2;
+  }
+  // run folder: private per run, under the build folder
+  std::string rundir = env.build + "/runs/check_" + name + "_" + std::to_string(::getpid());
+  mkdirs(rundir);
+  std::printf("checking %s (%s), run folder %s\n", name.c_str(), gds.c_str(), rundir.c_str());
+  auto rs = run_cell_checks(cell, t, env, gds, rundir);
+  print_results(name, rs);
+  bool ok = !rs.empty();
+  for (auto& r : rs) ok = ok && r.pass;
+  if (!json.empty()) write_file(json, report_json(name, rs));
+  std::printf("%s: %s\n", name.c_str(), ok ? "PASS" : "FAIL");
+  return ok ? 0 : 1;
+}
+
+int cmd_all(const Env& env, const Template& t, const KitRules& rules, int jobs) {
+  auto t0 = std::chrono::steady_clock::now();
+  if (jobs <= 0) jobs = (int)std::thread::hardware_concurrency();
+  std::vector<std::string> names = list_cells(env.root);
+  std::vector<CellSpec> cells;
+  std::map<std::string, Placement> placed;
+  std::string gdsdir = env.build + "/gds", reports = env.build + "/reports";
+  mkdirs(gdsdir);
+  mkdirs(reports);
+  // 1. solve and draw every cell
+  for (auto& n : names) {
+    CellSpec c = load_cell(env.root, n);
+    Placement p = (c.kind == "tap" || c.kind == "fill") ? fixed_cell(c, t, rules) : place_cell(c, t, rules, PlaceOptions());
+    std::string err = write_gds(env, p, env.build + "/place", gdsdir + "/" + n + ".gds");
+    if (!err.empty()) { std::fprintf(stderr, "%s\n", err.c_str()); return 1; }
+    std::printf("[gen] %-12s %2d sites %s %.2f s\n", n.c_str(), p.sites, p.proven ? "proven" : "GAP", p.seconds);
+    std::fflush(stdout);
+    cells.push_back(c);
+    placed[n] = p;
+  }
+  // 2. grade every cell, nproc at a time
+  std::map<std::string, std::vector<CheckResult>> results;
+  std::mutex mu;
+  std::atomic<size_t> next{0};
+  auto worker = [&]() {
+    for (size_t i; (i = next++) < cells.size();) {
+      const CellSpec& c = cells[i];
+      std::string rundir = env.build + "/runs/" + c.name;
+      run("rm -rf " + shell_quote(rundir));
+      mkdirs(rundir);
+      auto rs = run_cell_checks(c, t, env, gdsdir + "/" + c.name + ".gds", rundir);
+      write_file(reports + "/" + c.name + ".json", with_place(report_json(c.name, rs), placed[c.name]));
+      std::lock_guard<std::mutex> g(mu);
+      results[c.name] = rs;
+      bool ok = true;
+      for (auto& r : rs) ok = ok && r.pass;
+      std::printf("[check] %-12s %s\n", c.name.c_str(), ok ? "PASS" : "FAIL");
+      if (!ok) print_results(c.name, rs);
+      std::fflush(stdout);
+    }
+  };
+  std::vector<std::thread> pool;
+  for (int k = 0; k < jobs; ++k) pool.emplace_back(worker);
+  for (auto& th : pool) th.join();
+  // 3. abutment of the whole library, one row plus a mirrored row
+  std::string ab = env.build + "/runs/abutment";
+  run("rm -rf " + shell_quote(ab));
+  mkdirs(ab);
+  CheckResult abut = run_abutment_check(cells, t, env, gdsdir, ab);
+  std::printf("[check] abutment     %s %s %s\n", abut.pass ? "PASS" : "FAIL", abut.figure.c_str(), abut.detail.c_str());
+  // 4. summary
+  double total = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+  std::ostringstream md;
+  md << "# gaslice summary\n\nGenerated by `make` (`build/gaslice all`); every figure below comes from this run.\n"
+     << "Template: `tech/gaslice.tmpl`; rules read from the kit's `sg13g2_tech_default.json`.\n\n"
+     << "| cell | kind | sites | area um² | solver | solve s | DRC | abutment | LVS | tt | ss |\n"
+     << "|---|---|---|---|---|---|---|---|---|---|---|\n";
+  bool all_ok = abut.pass;
+  for (auto& c : cells) {
+    const Placement& p = placed[c.name];
+    auto& rs = results[c.name];
+    auto get = [&](std::initializer_list<const char*> keys) -> std::string {
+      for (auto k : keys)
+        for (auto& r : rs)
+          if (r.name == k) return std::string(r.pass ? "pass" : "**FAIL**") + " (" + r.figure + ")";
+      return "-";
+    };
+    for (auto& r : rs) all_ok = all_ok && r.pass;
+    char area[32];
+    std::snprintf(area, sizeof area, "%.4f", p.width / 1000.0 * p.height / 1000.0);
+    char secs[32];
+    std::snprintf(secs, sizeof secs, "%.2f", p.seconds);
+    md << "| " << c.name << " | " << c.kind << " | " << p.sites << " | " << area << " | "
+       << (p.proven ? "proven optimal" : "gap: " + p.gap_note) << " | " << secs << " | " << get({"drc"}) << " | "
+       << (abut.pass ? "pass" : "**FAIL**") << " | " << get({"lvs"}) << " | "
+       << get({"sim_tt", "dc_tt", "tap_ties", "fill_nodev"}) << " | " << get({"sim_ss", "dc_ss", "tap_ties", "fill_nodev"})
+       << " |\n";
+  }
+  md << "\nAbutment (all cells in one row between taps, plus a mirrored row sharing VDD): "
+     << (abut.pass ? "pass" : "**FAIL**") << " (" << abut.figure << ")\n\n";
+  char tot[64];
+  std::snprintf(tot, sizeof tot, "%.0f", total);
+  md << "Every cell solved with width-1 sites proven infeasible unless marked. Wall time of this run: " << tot
+     << " s with " << jobs << " jobs.\n";
+  write_file(reports + "/summary.md", md.str());
+  std::printf("wrote %s/summary.md (%s)\n", reports.c_str(), all_ok ? "all pass" : "FAILURES");
+  return all_ok ? 0 : 1;
+}
+
+}  // namespace gsl

@@ -1,0 +1,11 @@
+// The two top-level flows: grade one layout (check) and build + grade the whole library (all).
+#pragma once
+#include <string>
+#include "core/template.h"
+
+namespace gsl {
+class KitRules;
+// exit 0 pass, 1 fail, 2 bad input
+int cmd_check(const Env&, const Template&, const std::string& cell, const std::string& gds, const std::string& json);
+int cmd_all(const Env&, const Template&, const KitRules&, int jobs);
+}

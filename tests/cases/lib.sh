@@ -1,0 +1,4 @@
+# helpers shared by the test scripts
+damage() { klayout -zz -r tests/cases/damage.py -rd src="$1" -rd dst="$2" -rd mode="$3" ${4:+-rd arg="$4"}; }
+# expect_exit CODE cmd... : run, show output, fail unless the exit code matches
+expect_exit() { local want=$1; shift; "$@"; local got=$?; echo "exit $got (want $want)"; [ "$got" -eq "$want" ]; }

@@ -1,0 +1,21 @@
+# `make` wrote build/reports/summary.md; every cell of cells/ORDER is in it and every check passed,
+# every cell was solved to a proven optimum in under 10 s.
+set -e
+S=build/reports/summary.md
+test -f $S
+for c in $(grep -v '^#' cells/ORDER); do
+  grep -q "^| $c |" $S || { echo "missing $c"; exit 1; }
+  f=build/reports/$c.json
+  python3 - "$f" <<'PY'
+import json, sys
+r = json.load(open(sys.argv[1]))
+bad = [c["name"] for c in r["checks"] if not c["pass"]]
+p = r["place"]
+assert not bad, f"{r['cell']}: failing {bad}"
+assert p["proven_optimal"], f"{r['cell']}: not proven"
+assert p["solve_seconds"] < 10, f"{r['cell']}: solve {p['solve_seconds']} s"
+print(r["cell"], "ok", p["sites"], "sites", p["solve_seconds"], "s")
+PY
+done
+grep -q "Abutment .*: pass" $S
+! grep -q FAIL $S
