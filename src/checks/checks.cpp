@@ -241,8 +241,9 @@ static CheckResult drc_check(const std::string& flat, const std::string& top, co
 // without --combine_devices, and the total W is still compared exactly: measured on the kit's
 // sg13g2_inv_2 (2 fingers) between taps, the CDL "w=1.48u ng=2" and a CDL with two separate
 // w=0.74u devices pass, while w=0.74u (half width) fails, with and without --combine_devices.
-// The flag changes nothing, so it is not passed. (ng itself is not compared by the deck: a layout
-// with the right total W but another finger count passes LVS; finger count is a layout choice.)
+// The flag changes nothing, so it is not passed. ng itself is not compared by the deck (a layout
+// with the right total W but another finger count passes), so run_cell_checks adds a finger check
+// on Magic's per-finger extraction (finger_mismatch) to the "lvs" result.
 static CheckResult lvs_check(const std::string& flat, const std::string& top, const std::string& cdl,
                              const Env& env, const std::string& dir) {
   Clock c;
@@ -291,7 +292,23 @@ struct Netlist {
   std::string path, subckt;
   std::vector<std::string> ports;
   int devices = 0;
+  std::map<std::string, int> fingers;  // "sg13_lv_nmos w=740 l=130" (nm) -> count; Magic writes one device per finger
 };
+
+static long spice_nm(const std::string& v) {  // "0.74u", "740n", "1u"
+  if (v.empty()) return 0;
+  double scale = 1e3;
+  std::string n = v;
+  char u = (char)std::tolower((unsigned char)n.back());
+  if (u == 'u') { n.pop_back(); scale = 1e3; }
+  else if (u == 'n') { n.pop_back(); scale = 1.0; }
+  else if (u == 'm') { n.pop_back(); scale = 1e6; }
+  else scale = 1e9;  // plain metres
+  try { return std::lround(std::stod(n) * scale); } catch (...) { return 0; }
+}
+static std::string finger_key(const std::string& model, long w, long l) {
+  return model + " w=" + std::to_string(w) + "n l=" + std::to_string(l) + "n";
+}
 
 static bool extract(const std::string& flat, const std::string& top, const Env& env, const std::string& dir,
                     Netlist& nl, std::string& err) {
@@ -328,6 +345,15 @@ static bool extract(const std::string& flat, const std::string& top, const Env& 
       in = false;
     } else if (in && (w0[0] == 'x' || w0[0] == 'm' || w0[0] == 'r' || w0[0] == 'd' || w0[0] == 'q')) {
       nl.devices++;
+      if (w.size() >= 6 && w[5].find("mos") != std::string::npos) {
+        long wn = 0, ln = 0;
+        for (size_t i = 6; i < w.size(); ++i) {
+          std::string k = lower(w[i]);
+          if (k.rfind("w=", 0) == 0) wn = spice_nm(k.substr(2));
+          if (k.rfind("l=", 0) == 0) ln = spice_nm(k.substr(2));
+        }
+        nl.fingers[finger_key(w[5], wn, ln)]++;
+      }
     }
   }
   if (nl.subckt.empty()) { err = "no .subckt in " + nl.path; return false; }
@@ -519,9 +545,12 @@ static CheckResult sim_logic(const CellSpec& spec, const Corner& c, const Netlis
   return r;
 }
 
-// Tie cell: supply ramps up in 1 ns (a real power-up, so a latch-like tie cell must come up by
-// itself); each output is loaded with 10 uA towards the opposite rail; level read at 19 ns must be
-// within 10 % of VDD of the rail the Verilog model gives.
+// Tie cell: the supply ramps up in 1 ns with no load (a real power-up: a latch-like tie cell must
+// come up by itself; level read at 4.9 ns), then a 10 uA load towards the opposite rail ramps in
+// from 5 to 6 ns (level read at 19 ns). Both levels must be within 10 % of VDD of the rail the
+// Verilog model gives. The load is a current sink that fades out within ~0.05 V of the opposite rail,
+// like any real load; an ideal current source applied during power-up drove an undriven output to
+// -9 V, which no real load can do.
 static CheckResult dc_tie(const CellSpec& spec, const Corner& c, const Netlist& nl, const std::vector<Vec>& vv,
                           const Env& env, const std::string& dir) {
   Clock clk;
@@ -533,31 +562,38 @@ static CheckResult dc_tie(const CellSpec& spec, const Corner& c, const Netlist& 
   if (vv.size() != 1) return failed(r.name, "tie cell with inputs", clk.s());
   std::ostringstream d;
   d << deck_head(c, nl, "tie " + spec.name);
-  d << "Vvdd vdd 0 PWL(0 0 1n " << c.vdd << ")\nVvss vss 0 0\n" << dut << "\n";
+  d << "Vvdd vdd 0 PWL(0 0 1n " << c.vdd << ")\nVvss vss 0 0\nVld ld 0 PWL(0 0 5n 0 6n 1)\n" << dut << "\n";
   for (size_t j = 0; j < spec.outputs.size(); ++j) {
     const std::string& o = spec.outputs[j];
-    if (vv[0].out[j] == 1) d << "Iload_" << o << " out_" << o << " vss 10u\n";       // sinks 10 uA to VSS
-    else if (vv[0].out[j] == 0) d << "Iload_" << o << " vdd out_" << o << " 10u\n";  // sources 10 uA from VDD
+    if (vv[0].out[j] == 1)  // sinks 10 uA from the output to VSS
+      d << "Bload_" << o << " out_" << o << " vss I=10u*v(ld)*tanh(max(v(out_" << o << ",vss),0)/0.02)\n";
+    else if (vv[0].out[j] == 0)  // sources 10 uA from VDD into the output
+      d << "Bload_" << o << " vdd out_" << o << " I=10u*v(ld)*tanh(max(v(vdd,out_" << o << "),0)/0.02)\n";
     else return failed(r.name, "model gives x for " + o, clk.s());
     d << "Cl_" << o << " out_" << o << " 0 5f\n";
   }
   d << ".tran 10p 20n\n";
-  for (size_t j = 0; j < spec.outputs.size(); ++j)
-    d << ".meas tran s_0_" << j << " FIND v(out_" << spec.outputs[j] << ") AT=19n\n";
+  for (size_t j = 0; j < spec.outputs.size(); ++j) {
+    d << ".meas tran s_0_" << j << " FIND v(out_" << spec.outputs[j] << ") AT=4.9n\n";
+    d << ".meas tran s_1_" << j << " FIND v(out_" << spec.outputs[j] << ") AT=19n\n";
+  }
   d << ".end\n";
   std::map<std::string, double> m;
   if (!ngspice(env, dir, d.str(), m, err)) return failed(r.name, err, clk.s());
   r.pass = true;
   for (size_t j = 0; j < spec.outputs.size(); ++j) {
-    std::string key = "s_0_" + std::to_string(j);
-    double v = m.count(key) ? m[key] : NAN;
     double rail = vv[0].out[j] ? c.vdd : 0.0;
-    bool good = std::fabs(v - rail) <= 0.1 * c.vdd;
-    r.figure += (r.figure.empty() ? "" : ", ") + spec.outputs[j] + " = " + fmt("%.3f V", v) + " @10uA";
-    if (!good) {
-      r.pass = false;
-      r.detail += spec.outputs[j] + " = " + fmt("%.3f V", v) + ", must be within " + fmt("%.3f V", 0.1 * c.vdd) +
-                  " of " + fmt("%.2f V", rail) + " under 10 uA (" + c.name + "); ";
+    for (int k = 0; k < 2; ++k) {
+      std::string key = "s_" + std::to_string(k) + "_" + std::to_string(j);
+      double v = m.count(key) ? m[key] : NAN;
+      bool good = std::fabs(v - rail) <= 0.1 * c.vdd;
+      const char* what = k == 0 ? "after power-up, no load" : "under 10 uA";
+      r.figure += (r.figure.empty() ? "" : ", ") + spec.outputs[j] + " = " + fmt("%.3f V", v) + (k == 0 ? " @0uA" : " @10uA");
+      if (!good) {
+        r.pass = false;
+        r.detail += spec.outputs[j] + " = " + fmt("%.3f V", v) + " " + what + ", must be within " + fmt("%.3f V", 0.1 * c.vdd) +
+                    " of " + fmt("%.2f V", rail) + " (" + c.name + "); ";
+      }
     }
   }
   r.seconds = clk.s();
@@ -601,6 +637,28 @@ static CheckResult tap_ties(const CellSpec& spec, const std::string& flat, const
   if (sub != spec.vss) r.detail += "substrate node is '" + sub + "', not " + spec.vss + " (no working P+ tie); ";
   if (!bad_wells.empty()) r.detail += "NWell node(s) not tied to " + spec.vdd + ":" + bad_wells + "; ";
   return r;
+}
+
+// Finger check, part of "lvs": the kit deck compares only the total W of parallel devices (ng is
+// not compared, see lvs_check), so the hand CDL's finger count is checked here on Magic's
+// extraction, which writes one device per finger: the multiset {model, W/ng, L} over all fingers of
+// the CDL must equal the layout's. Example caught: CDL w=1.48u ng=2 drawn as one 1.48 um finger.
+static std::string finger_mismatch(const CellSpec& spec, const Netlist& nl) {
+  std::map<std::string, int> want;
+  for (auto& d : spec.devices) {
+    int ng = std::max(1, d.ng);
+    want[finger_key(d.model, std::lround((double)d.w / ng), d.l)] += ng;
+  }
+  if (want == nl.fingers) return "";
+  std::string o = "finger mismatch (CDL vs layout):";
+  std::set<std::string> keys;
+  for (auto& kv : want) keys.insert(kv.first);
+  for (auto& kv : nl.fingers) keys.insert(kv.first);
+  for (auto& k : keys) {
+    int a = want.count(k) ? want.at(k) : 0, b = nl.fingers.count(k) ? nl.fingers.at(k) : 0;
+    if (a != b) o += " " + k + ": " + std::to_string(a) + " vs " + std::to_string(b) + ";";
+  }
+  return o;
 }
 
 // LVS of a deviceless cell (tap, fill). The kit deck cannot compare a circuit without devices:
@@ -683,6 +741,14 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
     res.push_back(ext_ok ? lvs_deviceless(spec, nl, rundir + "/ext") : failed("lvs", eerr));
     res.back().seconds += text;
     text = 0;
+  } else {
+    CheckResult& lvs = res.back();
+    std::string fm = ext_ok ? finger_mismatch(spec, nl) : "finger check not run: " + eerr;
+    if (!fm.empty()) {
+      lvs.pass = false;
+      lvs.figure = "mismatch";
+      lvs.detail = fm + (lvs.detail.empty() ? "" : " | " + lvs.detail);
+    }
   }
   if (spec.kind == "logic" || spec.kind == "tie") {
     std::vector<Vec> vv;
@@ -764,7 +830,7 @@ std::string report_json(const std::string& cell, const std::vector<CheckResult>&
   for (auto& r : rs) { all = all && r.pass; t += r.seconds; }
   std::ostringstream o;
   o << "{\"cell\": \"" << json_escape(cell) << "\", \"pass\": " << (all ? "true" : "false")
-    << ", \"seconds\": " << fmt("%.2f", t) << ", \"input_problem\": "
+    << ", \"seconds_sum\": " << fmt("%.2f", t) << ", \"input_problem\": "
     << (input.bad ? "\"" + json_escape(input.reason) + "\"" : std::string("null")) << ", \"checks\": [";
   for (size_t i = 0; i < rs.size(); ++i) {
     auto& r = rs[i];

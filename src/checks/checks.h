@@ -47,7 +47,7 @@ std::vector<CheckResult> run_cell_checks(const CellSpec&, const Template&, const
 CheckResult run_abutment_check(const std::vector<CellSpec>&, const Template&, const Env&,
                                const std::string& gds_dir, const std::string& rundir);
 
-// {"cell": ..., "pass": all passed, "seconds": total, "input_problem": reason or null,
+// {"cell": ..., "pass": all passed, "seconds_sum": sum of check times (DRC runs in parallel, so wall is less), "input_problem": reason or null,
 //  "checks": [{"name","pass","figure","detail","seconds"}, ...]}
 std::string report_json(const std::string& cell, const std::vector<CheckResult>&,
                         const InputProblem& input = InputProblem());

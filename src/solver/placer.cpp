@@ -114,10 +114,11 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
   out.cell = cell.name;
   out.kind = cell.kind;
   out.dropped.assign(opt.drop.begin(), opt.drop.end());
-  out.families = {"Cnt.f", "Act.b", "M1.b", "Gat.b", "M1.d", "M1.c1", "V1.c1", "M2.b"};
+  // Rule families whose value the model encodes and which --drop can remove (for the solver lab).
+  out.families = {"Act.b", "M1.b", "Gat.b", "M1.d", "M1.c1", "V1.c1"};
   for (auto& d : opt.drop)
     if (std::find(out.families.begin(), out.families.end(), d) == out.families.end())
-      throw std::runtime_error("--drop " + d + ": no such constraint family (have Cnt.f Act.b M1.b Gat.b M1.d M1.c1 V1.c1 M2.b)");
+      throw std::runtime_error("--drop " + d + ": no such constraint family (droppable: Act.b M1.b Gat.b M1.d M1.c1 V1.c1)");
   Geo G = geometry(t, r, opt.drop);
   Problem P = build_problem(cell, t);
   const int C = (int)P.cols.size();
@@ -125,6 +126,9 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
   auto nid = [&](const std::string& n) { return P.id.count(n) ? P.id.at(n) : -1; };
 
   z3::context ctx;
+  // Every free coordinate is a whole number of manufacturing-grid steps.
+  const int grid = (int)t.nm("grid");
+  auto gvar = [&](const std::string& name) { return ctx.int_const(name.c_str()) * grid; };
   // ---- variables
   std::vector<std::vector<z3::expr>> at(C);
   for (int c = 0; c < C; ++c)
@@ -136,18 +140,18 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
     flipP.push_back(ctx.bool_const(("flipP_" + std::to_string(c)).c_str()));
     xcol.push_back(ctx.int_const(("xcol_" + std::to_string(c)).c_str()));
   }
-  for (int p = 0; p < C; ++p) xg.push_back(ctx.int_const(("xg_" + std::to_string(p)).c_str()));
+  for (int p = 0; p < C; ++p) xg.push_back(gvar("xg_" + std::to_string(p)));
   z3::expr sites = ctx.int_const("sites");
   z3::expr W = sites * (int)G.site;
   std::vector<z3::expr> trk, L, R, PL, PR, xc, pin;
   for (int n = 0; n < NN; ++n) {
     std::string s = P.nets[n];
     trk.push_back(ctx.bool_const(("hi_" + s).c_str()));
-    L.push_back(ctx.int_const(("L_" + s).c_str()));
-    R.push_back(ctx.int_const(("R_" + s).c_str()));
-    PL.push_back(ctx.int_const(("PL_" + s).c_str()));
-    PR.push_back(ctx.int_const(("PR_" + s).c_str()));
-    xc.push_back(ctx.int_const(("xc_" + s).c_str()));
+    L.push_back(gvar("L_" + s));
+    R.push_back(gvar("R_" + s));
+    PL.push_back(gvar("PL_" + s));
+    PR.push_back(gvar("PR_" + s));
+    xc.push_back(gvar("xc_" + s));
     pin.push_back(ctx.int_const(("pin_" + s).c_str()));
   }
 
@@ -258,9 +262,10 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
   z3::expr wire = ctx.int_val(0);
   for (int n = 0; n < NN; ++n) wire = wire + (R[n] - L[n]) + (PR[n] - PL[n]);
 
+  // A dropped family keeps its constraints with the rule value cut to one grid step (see geometry()):
+  // shapes of different nets still never touch, so the result is a spacing error, not a short.
   auto make_solver = [&](z3::solver& s) {
-    for (auto& [fam, e] : cons)
-      if (!opt.drop.count(fam)) s.add(e);
+    for (auto& ce : cons) s.add(ce.second);
   };
   // ---- width: smallest feasible number of sites, then prove width-1 infeasible
   int lo = 1;
@@ -303,8 +308,7 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
     z3::params op(ctx);
     op.set("timeout", opt.timeout_ms);
     o.set(op);
-    for (auto& [fam, e] : cons)
-      if (!opt.drop.count(fam)) o.add(e);
+    for (auto& ce : cons) o.add(ce.second);
     o.add(sites == best);
     // tertiary: gate contacts close to their gates (short, low-resistance poly)
     z3::expr pull = ctx.int_val(0);
