@@ -1,5 +1,7 @@
 # gaslice checks: count kit DRC errors from a run_drc.py run folder (python, no klayout needed).
-#   python drc_count.py <run_dir>
+#   python drc_count.py <run_dir> [dx_um]
+# dx_um: x of the graded cell inside the test layout (tap | cell | tap), so that the coordinate
+# printed is in the cell's own frame, as the student drew it.
 # Uses only the merged *_full.lyrdb (the stdout "Rule X: N error(s)" lines miss the main deck).
 # Prints: "total N", then "rule <name> <count>" per rule, then "first <rule> <cell> <x_um> <y_um>".
 # Exit 3 when no _full.lyrdb exists (DRC did not run to the end).
@@ -21,7 +23,8 @@ for it in root.iter("item"):
         v = it.find("values")
         txt = " ".join((x.text or "") for x in v.iter("value")) if v is not None else ""
         m = re.search(r"\(?(-?[0-9.]+),(-?[0-9.]+)", txt)
-        xy = (m.group(1), m.group(2)) if m else ("?", "?")
+        dx = float(sys.argv[2]) if len(sys.argv) > 2 else 0.0
+        xy = ("%.3f" % (float(m.group(1)) - dx), m.group(2)) if m else ("?", "?")
         first = (cat, cell, xy[0], xy[1])
 print("total %d" % sum(cnt.values()))
 for k, v in sorted(cnt.items()):

@@ -195,7 +195,7 @@ static std::string build_flat(const CellSpec& spec, const Env& env, const std::s
 // ---------------------------------------------------------------- DRC
 
 static CheckResult drc_check(const std::string& flat, const std::string& top, const Env& env,
-                             const std::string& dir) {
+                             const std::string& dir, double dx_um = 0) {
   Clock c;
   CheckResult r;
   r.name = "drc";
@@ -205,7 +205,7 @@ static CheckResult drc_check(const std::string& flat, const std::string& top, co
                   " --no_density --run_dir=" + q(dir + "/out"),
               dir, dir + "/drc.log");
   int crc = 0;
-  std::string cnt = capture(q(env.python) + " " + q(checks_dir(env) + "/drc_count.py") + " " + q(dir + "/out"), &crc);
+  std::string cnt = capture(q(env.python) + " " + q(checks_dir(env) + "/drc_count.py") + " " + q(dir + "/out") + " " + fmt("%.3f", dx_um), &crc);
   spit(dir + "/drc_count.txt", cnt);
   long total = -1;
   std::string rules, first;
@@ -709,7 +709,8 @@ static CheckResult fill_nodev(const Netlist& nl) {
 
 std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& tmpl, const Env& env,
                                          const std::string& gds, const std::string& rundir_in) {
-  (void)tmpl;
+  // the graded cell sits right of one tap cell in the flat test layout
+  const double dx = tmpl.num("tap_sites") * tmpl.num("site_width");
   std::vector<CheckResult> res;
   fs::create_directories(rundir_in);
   std::string rundir = absp(rundir_in);
@@ -727,7 +728,7 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
     return res;
   }
   // DRC is the slow one (about 9 s of fixed start-up): run it beside the rest
-  auto drc = std::async(std::launch::async, [&] { return drc_check(flat, spec.name, env, rundir + "/drc"); });
+  auto drc = std::async(std::launch::async, [&] { return drc_check(flat, spec.name, env, rundir + "/drc", dx); });
   res.push_back(CheckResult());  // placeholder for drc
   bool deviceless = spec.kind == "tap" || spec.kind == "fill";
   if (!deviceless) res.push_back(lvs_check(flat, spec.name, spec.cdl(), env, rundir + "/lvs"));

@@ -1,0 +1,93 @@
+# The gaslice row template
+
+All numbers live in one file, [`tech/gaslice.tmpl`](../tech/gaslice.tmpl); the solver
+(`src/core/template.cpp`), the KLayout generator (`klayout/template.py`), the checks and the tests
+read it from there. Rule values are never copied into the template: the tool reads them from the
+kit's `libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json` at run time and every
+constraint of the placer carries the rule's name (see `src/solver/placer.cpp`, `geometry()`).
+
+The reference is the kit's own row: `CoreSite`, 0.48 × 3.78 µm, Metal1 pins, a substrate tie under
+VSS and an NWell tie under VDD inside every cell (see `../shared/kitref.md`, §1).
+
+## Site and row
+
+| key | value | why |
+|---|---|---|
+| `site_name` | `GslSite` | our own SITE, so a flow never mistakes a gaslice cell for a kit cell |
+| `site_width` | 0.48 | = CoreSite width and the Metal2 pitch; every cell width is a multiple |
+| `row_height` | 3.78 | = CoreSite height: gaslice and kit cells can share a row and its rails |
+
+## Rails
+
+`rail_width` 0.44 centred on the cell's bottom (VSS) and top (VDD) edge, 0.22 inside the cell —
+the kit's rails exactly, so rails continue across a gaslice/kit boundary. The rails carry the
+logic supply only; the driver's own supply is reserved on Metal3 (below) and never touches them.
+
+## Device bands
+
+| key | value | why |
+|---|---|---|
+| `nmos_activ_y0` | 0.40 | VSS rail edge (0.22) + M1.b (0.18): a signal S/D strip of the PCell (Metal1 over the full finger) clears the rail |
+| `nmos_finger_wmax` | 0.74 | the kit's unit NMOS finger; wider devices are split into fingers (CDL `ng`) |
+| `pmos_activ_y1` | 3.31 | the SG13_dev `pmos` PCell draws its own pSD 0.30 beyond Activ; at 3.31 that pSD ends at 3.61, so a row mirrored about VDD keeps pSD.b (0.31) across the rail (0.34) |
+| `pmos_finger_wmax` | 1.12 | the kit's unit PMOS finger (P/N 1.51 as in sg13g2_inv_1) |
+
+The kit fits its Activ a little higher (PMOS up to 3.195 with its own pSD): it draws its own
+pSD, we instantiate the kit's PCells and live with theirs.
+
+## Middle channel
+
+Two horizontal Metal1 tracks between the bands, 0.21 wide so that Via1 (0.19) has V1.c
+enclosure (0.01) without a local pad:
+
+| key | value | why |
+|---|---|---|
+| `m1_track_lo_y` | 1.425 | lower edge 1.32 = NMOS Activ top (1.14) + M1.b |
+| `m1_track_hi_y` | 1.905 | the two poly pads (`poly_pad` 0.30 = Cnt.a + 2·Cnt.d) are exactly Gat.b apart; upper edge 2.01 is M1.b below the widest PMOS finger (2.19) |
+
+Gate contacts sit on the pad of the net's track (Cnt.e from Activ: 0.205 ≥ 0.14). Which net uses
+which track, where its contact and pin sit, and the order and flip of the devices are the solver's
+choice.
+
+## Wells and implant
+
+| key | value | why |
+|---|---|---|
+| `nwell_y0` | 1.70 | between NMOS Activ + NW.d (1.45) and PMOS Activ − NW.c (1.88); the kit uses 1.75 |
+| `nwell_y1` | 4.17 | covers the tap cell's N+ tie (top 3.93) with NW.e (0.24); = the kit's NWell top |
+| `psd_y0`, `psd_y1` | 1.89, 3.61 | a pSD band that covers the PCells' own pSD boxes entirely, so adjacent PMOS never leave a pSD.b notch; the tap cell has no band (its N+ tie is there) |
+
+## Pins
+
+Signal pins are vertical Metal2 strips (`m2_pin_w` 0.20 = M2.a, y 0.60…3.18) on the tracks
+`m2_offset + k·m2_pitch` = 0.24 + 0.48k, i.e. at site centres: a pin is never on a cell edge, so two
+abutted cells can never put pins on the same track, and M2.b (0.21) holds between neighbouring
+tracks (0.28). The Via1 that joins the pin to its Metal1 track segment is a solver variable. The
+kit puts its pins on Metal1; a router reaches ours on Metal2 directly.
+
+## Taps
+
+gaslice logic cells are tapless; `gsl_tap` (`tap_sites` 2) ties the substrate (P+ under VSS) and the
+NWell (N+ under VDD) with plain Activ/Cont/Metal1 (no PCell labels, so LVS sees shorts, not
+devices). `tie_activ_h` 0.30 = Cnt.a + 2·Cnt.c; `tie_margin_x` 0.24 keeps NW.e at a row end and
+gives Act.d area. The kit's latch-up rules LU.a / LU.b allow 20 µm from any diffusion to a tie, so
+`tap_max_pitch` is 38.40 µm (80 sites, ≤ 2·LU.a; the tool refuses a template that exceeds it). The
+abutment check inserts taps at that pitch.
+
+## Driver supply (reserved)
+
+`drv_supply_layer` Metal3, stripes 0.60 wide at y 1.14 (VSSX) and 2.64 (VDDX): the segmented
+driver (issue 5) takes its output-stage supply there, never from the shared Metal1 rails.
+
+## Mixing gaslice and kit cells in one block
+
+- Same row height and rails: a row may hold both, but the placer needs rows of both SITEs or a
+  SITE alias (`GslSite` and `CoreSite` are the same size; declare both in the LEF).
+- Kit cells carry their own ties; gaslice cells need `gsl_tap` at most every 38.40 µm. A row that
+  holds kit cells within 20 µm of every gaslice diffusion is tied too, but the checks here assume
+  taps.
+- Keep a kit cell's NWell tie (N+ at y 3.63…3.93) away from gaslice pSD: our band ends at 3.61 in
+  x inside our cells; the kit's tie sits inside its own cell, so abutment is clean. The
+  combination is not yet checked by DRC in this project (issue 4 does it in a block).
+- Pins: kit pins on Metal1, ours on Metal2 at site centres; Metal2 tracks of a block should use
+  offset 0.24, pitch 0.48 (the ORFS platform's `make_tracks.tcl` differs: override it).
