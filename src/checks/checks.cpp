@@ -1,6 +1,7 @@
 #include "checks/checks.h"
 
 #include <algorithm>
+#include <atomic>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
@@ -13,6 +14,7 @@
 #include <sstream>
 #include <stdexcept>
 #include <sys/wait.h>
+#include <thread>
 
 namespace gsl {
 
@@ -310,6 +312,8 @@ static std::string finger_key(const std::string& model, long w, long l) {
   return model + " w=" + std::to_string(w) + "n l=" + std::to_string(l) + "n";
 }
 
+static bool parse_netlist(const std::string& path, Netlist& nl, std::string& err);
+
 static bool extract(const std::string& flat, const std::string& top, const Env& env, const std::string& dir,
                     Netlist& nl, std::string& err) {
   fs::create_directories(dir);
@@ -320,11 +324,18 @@ static bool extract(const std::string& flat, const std::string& top, const Env& 
   fs::remove(dir + "/cell.spice");
   int rc = sh("magic -dnull -noconsole -rcfile " + q(rcfile) + " " + q(tcl) + " </dev/null", dir, dir + "/magic.log");
   nl.path = dir + "/cell.spice";
-  std::string s = slurp(nl.path);
-  if (s.empty()) {
+  if (slurp(nl.path).empty()) {
     err = "Magic extraction wrote no netlist (rc " + std::to_string(rc) + "); see " + dir + "/magic.log";
     return false;
   }
+  return parse_netlist(nl.path, nl, err);
+}
+
+// Reads an extracted netlist written by extract(): one subckt, its ports, device and finger counts.
+static bool parse_netlist(const std::string& path, Netlist& nl, std::string& err) {
+  nl.path = path;
+  std::string s = slurp(path);
+  if (s.empty()) { err = "no netlist " + path; return false; }
   // join continuation lines
   std::string joined;
   for (auto& l : lines_of(s)) {
@@ -445,7 +456,8 @@ static bool dut_line(const CellSpec& spec, const Netlist& nl, std::string& line,
   return true;
 }
 
-static std::string deck_head(const Corner& c, const Netlist& nl, const std::string& title) {
+static std::string deck_head(const Corner& c, const Netlist& nl, const std::string& title,
+                             const std::string& rshunt = "1e12") {
   std::ostringstream d;
   d << "* gaslice " << title << " corner " << c.name << "\n"
     << ".lib cornerMOSlv.lib " << c.mos << "\n"
@@ -455,7 +467,7 @@ static std::string deck_head(const Corner& c, const Netlist& nl, const std::stri
     << ".option noinit\n"
     // 1 Tohm from every node to ground: floating poly/fill islands (coupled by caps only) otherwise
     // make the operating point singular; far too weak to hold up a real logic node
-    << ".option rshunt=1e12\n";
+    << ".option rshunt=" << rshunt << "\n";
   return d.str();
 }
 
@@ -489,6 +501,8 @@ static std::string bits_str(const CellSpec& spec, const Vec& v) {
 
 // Every input combination in one transient: slot T per vector, 50 ps input edges, 5 fF per output;
 // outputs sampled 0.1 ns before the end of each slot; high >= 0.9 VDD, low <= 0.1 VDD.
+// Kind tristate: vectors where the model gives z are simulated but not graded for a logic value
+// (the figure counts driven vectors only); z_tt / z_ss prove the high-impedance state instead.
 static CheckResult sim_logic(const CellSpec& spec, const Corner& c, const Netlist& nl, const std::vector<Vec>& vv,
                              const Env& env, const std::string& dir) {
   Clock clk;
@@ -515,11 +529,16 @@ static CheckResult sim_logic(const CellSpec& spec, const Corner& c, const Netlis
   d << ".end\n";
   std::map<std::string, double> m;
   if (!ngspice(env, dir, d.str(), m, err)) return failed(r.name, err, clk.s());
-  int ok = 0;
+  int ok = 0, skipped = 0;
   double min_hi = 1e9, max_lo = -1e9;
   std::string first_bad;
+  const bool tri = spec.kind == "tristate";
   for (size_t i = 0; i < vv.size(); ++i) {
     bool vec_ok = true;
+    if (tri && std::all_of(vv[i].out.begin(), vv[i].out.end(), [](int b) { return b < 0; })) {
+      ++skipped;
+      continue;
+    }
     for (size_t j = 0; j < spec.outputs.size(); ++j) {
       std::string key = "s_" + std::to_string(i) + "_" + std::to_string(j);
       int want = vv[i].out[j];
@@ -537,8 +556,10 @@ static CheckResult sim_logic(const CellSpec& spec, const Corner& c, const Netlis
     ok += vec_ok;
   }
   r.seconds = clk.s();
-  r.pass = ok == (int)vv.size();
-  r.figure = std::to_string(ok) + "/" + std::to_string(vv.size()) + " vectors";
+  int graded = (int)vv.size() - skipped;
+  r.pass = ok == graded && graded > 0;
+  r.figure = std::to_string(ok) + "/" + std::to_string(graded) + (skipped ? " driven vectors (" + std::to_string(skipped) + " z not graded)" : " vectors");
+  if (graded == 0) r.detail = "no driven vector in the model";
   if (min_hi < 1e8) r.figure += ", min high " + fmt("%.3f V", min_hi);
   if (max_lo > -1e8) r.figure += ", max low " + fmt("%.3f V", max_lo);
   if (!r.pass) r.detail = first_bad + " (VDD " + fmt("%.2f V", c.vdd) + ", " + c.name + ")";
@@ -705,6 +726,324 @@ static CheckResult fill_nodev(const Netlist& nl) {
   return r;
 }
 
+// ---------------------------------------------------------------- tri-state lab (labs/tristate/lab.conf)
+
+// Limits and choices of the tri-state lab, read at run time from labs/tristate/lab.conf (key value
+// lines, '#' comments); no limit is written in code. A missing key fails the check that needs it.
+struct LabConf {
+  std::string path, err;
+  std::map<std::string, std::string> kv;
+  struct Ref { std::string kit, from, to; };
+  std::map<std::string, Ref> ref;  // ref <our cell> <kit cell> <data input> <output>
+  std::vector<std::string> ref_order;
+  std::vector<std::string> candidates;  // candidate <mos> <res> <vdd> <temp>
+
+  bool num(const std::string& k, double& v, std::string& why) const {
+    auto it = kv.find(k);
+    if (it == kv.end()) { why = "no key '" + k + "' in " + path; return false; }
+    try { v = std::stod(it->second); } catch (...) { why = "key '" + k + "' in " + path + " is not a number"; return false; }
+    return true;
+  }
+  bool str(const std::string& k, std::string& v, std::string& why) const {
+    auto it = kv.find(k);
+    if (it == kv.end()) { why = "no key '" + k + "' in " + path; return false; }
+    v = it->second;
+    return true;
+  }
+};
+
+static LabConf load_lab(const Env& env) {
+  LabConf L;
+  L.path = env.root + "/labs/tristate/lab.conf";
+  std::string s = slurp(L.path);
+  if (s.empty()) { L.err = "cannot read " + L.path; return L; }
+  for (auto& l : lines_of(s)) {
+    auto h = l.find('#');
+    auto w = words(h == std::string::npos ? l : l.substr(0, h));
+    if (w.empty()) continue;
+    if (w[0] == "ref") {
+      if (w.size() != 5) { L.err = "bad ref line in " + L.path + ": " + l; return L; }
+      L.ref[w[1]] = {w[2], w[3], w[4]};
+      L.ref_order.push_back(w[1]);
+    } else if (w[0] == "candidate") {
+      if (w.size() != 5) { L.err = "bad candidate line in " + L.path + ": " + l; return L; }
+      L.candidates.push_back(w[1] + " " + w[2] + " " + w[3] + " " + w[4]);
+    } else {
+      std::string rest;
+      for (size_t i = 1; i < w.size(); ++i) rest += (i > 1 ? " " : "") + w[i];
+      L.kv[w[0]] = rest;
+    }
+  }
+  return L;
+}
+
+// "<mos> <res> <vdd> <temp>" -> Corner
+static bool parse_corner(const std::string& s, Corner& c, std::string& why) {
+  auto w = words(s);
+  if (w.size() != 4) { why = "corner '" + s + "' is not '<mos> <res> <vdd> <temp>'"; return false; }
+  try {
+    c.mos = w[0];
+    c.res = w[1];
+    c.vdd = std::stod(w[2]);
+    c.temp = std::stod(w[3]);
+  } catch (...) { why = "corner '" + s + "': bad number"; return false; }
+  c.name = w[0] + " " + fmt("%.2f V", c.vdd) + " " + fmt("%g C", c.temp);
+  return true;
+}
+
+static std::string kit_spice(const Env& env) { return env.kit + "/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"; }
+
+// A circuit to instantiate: subckt name and its port order.
+struct Dut {
+  std::string subckt;
+  std::vector<std::string> ports;
+};
+
+// Port order of a kit cell, read from the kit's spice netlist (which is included, never copied).
+static bool kit_dut(const Env& env, const std::string& cell, Dut& d, std::string& err) {
+  std::string s = slurp(kit_spice(env));
+  if (s.empty()) { err = "cannot read " + kit_spice(env); return false; }
+  std::string joined;
+  for (auto& l : lines_of(s)) {
+    if (!l.empty() && l[0] == '+') joined += " " + l.substr(1);
+    else joined += "\n" + l;
+  }
+  for (auto& l : lines_of(joined)) {
+    auto w = words(l);
+    if (w.size() >= 2 && lower(w[0]) == ".subckt" && w[1] == cell) {
+      d.subckt = cell;
+      d.ports.assign(w.begin() + 2, w.end());
+      return true;
+    }
+  }
+  err = "no subckt " + cell + " in " + kit_spice(env);
+  return false;
+}
+
+// Our hand CDL as a simulation netlist (pre-layout): M lines become X calls of the kit's MOS
+// subcircuits; written into the run folder.
+static bool schematic_dut(const CellSpec& spec, const std::string& dir, Dut& d, std::string& path, std::string& err) {
+  std::string s = slurp(spec.cdl());
+  if (s.empty()) { err = "cannot read " + spec.cdl(); return false; }
+  std::ostringstream o;
+  o << "* " << spec.name << " from " << spec.cdl() << " (M -> X for the PSP subcircuits)\n";
+  for (auto& l : lines_of(s)) {
+    auto w = words(l);
+    if (w.empty() || w[0][0] == '*') continue;
+    std::string w0 = lower(w[0]);
+    if (w0 == ".subckt") o << ".subckt " << spec.name << "_sch" << l.substr(l.find(w[1]) + w[1].size()) << "\n";
+    else if (w0[0] == 'm') o << "X" << l << "\n";
+    else o << l << "\n";
+  }
+  fs::create_directories(dir);
+  path = dir + "/" + spec.name + "_sch.spice";
+  spit(path, o.str());
+  d.subckt = spec.name + "_sch";
+  d.ports = spec.pins;
+  for (auto p : {spec.vdd, spec.vss})
+    if (std::find(d.ports.begin(), d.ports.end(), p) == d.ports.end()) { err = spec.cdl() + " has no pin " + p; return false; }
+  return true;
+}
+
+static Dut netlist_dut(const Netlist& nl) { return Dut{nl.subckt, nl.ports}; }
+
+// Instance line by pin name; every port must be mapped.
+static bool inst(const std::string& name, const Dut& d, const std::map<std::string, std::string>& node, std::string& line,
+                 std::string& err) {
+  line = name;
+  for (auto& p : d.ports) {
+    auto it = node.find(p);
+    if (it == node.end()) { err = d.subckt + " port " + p + " has no connection in the bench"; return false; }
+    line += " " + it->second;
+  }
+  line += " " + d.subckt;
+  return true;
+}
+
+// Static bench: one DUT instance per state, each with its own VDD and VSS sources so that the
+// supply currents are measured per state. Inputs tie to the shared nodes hi / lo. The output is
+// free, held at a rail by an ideal source, or pulled to a rail through rpull.
+enum ZMode { kFree, kHeldLo, kHeldHi, kPullLo, kPullHi };
+struct StaticInst {
+  const Dut* dut;
+  std::vector<int> in;
+  ZMode z;
+};
+// Writes the elements into d and the op-point read-out into ctl; names s_<tag><k>_{idd,iss,vz}.
+static bool static_bench(const CellSpec& spec, const std::vector<StaticInst>& v, double rpull, const std::string& tag,
+                         std::ostringstream& d, std::ostringstream& ctl, std::string& err) {
+  if (spec.outputs.size() != 1) { err = "bench wants exactly one output"; return false; }
+  for (size_t k = 0; k < v.size(); ++k) {
+    std::string K = tag + std::to_string(k);
+    std::map<std::string, std::string> node;
+    node[spec.vdd] = "vdd_" + K;
+    node[spec.vss] = "vss_" + K;
+    for (size_t i = 0; i < spec.inputs.size(); ++i) node[spec.inputs[i]] = v[k].in[i] ? "hi" : "lo";
+    node[spec.outputs[0]] = "z_" + K;
+    std::string line;
+    if (!inst("X" + K, *v[k].dut, node, line, err)) return false;
+    d << line << "\nVdd_" << K << " vdd_" << K << " 0 {vsup}\nVss_" << K << " vss_" << K << " 0 0\n";
+    switch (v[k].z) {
+      case kFree: break;
+      case kHeldLo: d << "Vz_" << K << " z_" << K << " lo 0\n"; break;
+      case kHeldHi: d << "Vz_" << K << " z_" << K << " hi 0\n"; break;
+      case kPullLo: d << "Rz_" << K << " z_" << K << " lo " << rpull << "\n"; break;
+      case kPullHi: d << "Rz_" << K << " z_" << K << " hi " << rpull << "\n"; break;
+    }
+    ctl << "let s_" << K << "_idd = -i(vdd_" << K << ")\nprint s_" << K << "_idd\n"
+        << "let s_" << K << "_iss = i(vss_" << K << ")\nprint s_" << K << "_iss\n"
+        << "let s_" << K << "_vz = v(z_" << K << ")\nprint s_" << K << "_vz\n";
+  }
+  return true;
+}
+
+// Head of a lab deck: corner, shared supply nodes, the kit library netlist included in place.
+static std::string lab_head(const Corner& c, const std::string& title, const std::vector<std::string>& includes) {
+  std::ostringstream d;
+  d << "* gaslice " << title << " corner " << c.name << "\n"
+    << ".lib cornerMOSlv.lib " << c.mos << "\n"
+    << ".lib cornerRES.lib " << c.res << "\n";
+  for (auto& i : includes) d << ".include " << i << "\n";
+  d << ".temp " << c.temp << "\n"
+    << ".param vsup=" << c.vdd << "\n"
+    // leakage is read in pA: the shunt from every node to ground (needed by the extracted netlist's
+    // floating islands, see deck_head) is raised to 1e15 ohm, 1.2 fA per node at VDD
+    << ".option rshunt=1e15\n"
+    << "Vhi hi 0 {vsup}\nVlo lo 0 0\n";
+  return d.str();
+}
+
+static std::string bits_str(const CellSpec& spec, const std::vector<int>& in) {
+  Vec v;
+  v.in = in;
+  return bits_str(spec, v);
+}
+
+static double meas_of(const std::map<std::string, double>& m, const std::string& k) {
+  auto it = m.find(k);
+  return it == m.end() ? NAN : it->second;
+}
+// leakage current of a static instance: the larger of the two supply-pin currents
+static double leak_of(const std::map<std::string, double>& m, const std::string& K) {
+  return std::max(meas_of(m, "s_" + K + "_idd"), meas_of(m, "s_" + K + "_iss"));
+}
+static std::string amps(double a) {
+  if (std::isnan(a)) return "n/a";
+  double x = std::fabs(a);
+  if (x < 1e-9) return fmt("%.1f pA", a * 1e12);
+  if (x < 1e-6) return fmt("%.2f nA", a * 1e9);
+  return fmt("%.2f uA", a * 1e6);
+}
+
+static std::vector<size_t> z_vectors(const std::vector<Vec>& vv) {
+  std::vector<size_t> z;
+  for (size_t i = 0; i < vv.size(); ++i)
+    if (!vv[i].out.empty() && std::all_of(vv[i].out.begin(), vv[i].out.end(), [](int b) { return b < 0; })) z.push_back(i);
+  return z;
+}
+
+// z_tt / z_ss: in every state where the Verilog model gives z (TE_B = 1, both A values) the output
+// must follow a weak pull (lab z_pull_ohm) to VDD and to VSS to within z_rail_frac * VDD of the
+// rail, and the static current of each supply pin must stay below z_iddq_<corner> (leakage only).
+static CheckResult z_check(const CellSpec& spec, const Corner& c, const Netlist& nl, const std::vector<Vec>& vv,
+                           const LabConf& lab, const Env& env, const std::string& dir) {
+  Clock clk;
+  std::string name = "z_" + c.name, why;
+  if (!lab.err.empty()) return failed(name, lab.err);
+  double rpull, frac, ibound;
+  if (!lab.num("z_pull_ohm", rpull, why) || !lab.num("z_rail_frac", frac, why) || !lab.num("z_iddq_" + c.name, ibound, why))
+    return failed(name, why);
+  auto zv = z_vectors(vv);
+  if (zv.empty()) return failed(name, "the Verilog model never gives z");
+  fs::create_directories(dir);
+  Dut ours = netlist_dut(nl);
+  std::vector<StaticInst> insts;
+  for (size_t i : zv)
+    for (ZMode z : {kPullHi, kPullLo}) insts.push_back({&ours, vv[i].in, z});
+  std::ostringstream d, ctl;
+  if (!static_bench(spec, insts, rpull, "p", d, ctl, why)) return failed(name, why, clk.s());
+  std::string deck = lab_head(c, "z " + spec.name, {nl.path}) + d.str() + ".control\nop\n" + ctl.str() + ".endc\n.end\n";
+  std::map<std::string, double> m;
+  std::string err;
+  if (!ngspice(env, dir, deck, m, err)) return failed(name, err, clk.s());
+  CheckResult r;
+  r.name = name;
+  r.pass = true;
+  double worst_dv = 0, worst_i = 0;
+  for (size_t k = 0; k < insts.size(); ++k) {
+    std::string K = "p" + std::to_string(k);
+    double vz = meas_of(m, "s_" + K + "_vz"), il = leak_of(m, K);
+    double rail = insts[k].z == kPullHi ? c.vdd : 0.0, dv = std::fabs(vz - rail);
+    if (!(dv <= frac * c.vdd) || std::isnan(dv)) {
+      r.pass = false;
+      r.detail += bits_str(spec, insts[k].in) + ", pull to " + (rail > 0 ? "VDD" : "VSS") + ": " + spec.outputs[0] + " = " +
+                  fmt("%.3f V", vz) + ", must be within " + fmt("%.3f V", frac * c.vdd) + " of the rail; ";
+    }
+    if (!(il < ibound) || std::isnan(il)) {
+      r.pass = false;
+      r.detail += bits_str(spec, insts[k].in) + ", pull to " + (rail > 0 ? "VDD" : "VSS") + ": supply current " + amps(il) +
+                  " >= " + amps(ibound) + " (not leakage only); ";
+    }
+    worst_dv = std::max(worst_dv, std::isnan(dv) ? 1e9 : dv);
+    worst_i = std::max(worst_i, std::isnan(il) ? 1e9 : il);
+  }
+  r.figure = std::to_string(insts.size()) + " states, rail " + fmt("%.1f mV", worst_dv * 1e3) + " off max, I " + amps(worst_i) +
+             " max (< " + amps(ibound) + ")";
+  if (!r.pass) r.detail += "(" + c.name + ", pull " + fmt("%g ohm", rpull) + ")";
+  r.seconds = clk.s();
+  return r;
+}
+
+// leak_hot: the tri-stated states (model z, both A values) at the lab's hot corner, the output held
+// at VSS and at VDD by an ideal source (a bus driven by another cell); per A value the worst of the
+// two, as the larger supply-pin current. The identical bench runs on the kit cell named by the
+// lab's ref line, from the kit's own spice netlist; fail if ours > leakage_multiple * kit.
+static CheckResult leak_hot(const CellSpec& spec, const Netlist& nl, const std::vector<Vec>& vv, const LabConf& lab,
+                            const Env& env, const std::string& dir) {
+  Clock clk;
+  std::string name = "leak_hot", why, hc;
+  if (!lab.err.empty()) return failed(name, lab.err);
+  double mult;
+  Corner c;
+  if (!lab.num("leakage_multiple", mult, why) || !lab.str("hot_corner", hc, why) || !parse_corner(hc, c, why))
+    return failed(name, why);
+  auto rit = lab.ref.find(spec.name);
+  if (rit == lab.ref.end()) return failed(name, "no 'ref " + spec.name + " ...' line in " + lab.path);
+  Dut kit, ours = netlist_dut(nl);
+  if (!kit_dut(env, rit->second.kit, kit, why)) return failed(name, why);
+  auto zv = z_vectors(vv);
+  if (zv.empty()) return failed(name, "the Verilog model never gives z");
+  fs::create_directories(dir);
+  std::vector<StaticInst> insts;
+  for (size_t i : zv)
+    for (const Dut* dd : {&ours, &kit})
+      for (ZMode z : {kHeldLo, kHeldHi}) insts.push_back({dd, vv[i].in, z});
+  std::ostringstream d, ctl;
+  if (!static_bench(spec, insts, 0, "h", d, ctl, why)) return failed(name, why, clk.s());
+  std::string deck = lab_head(c, "leak_hot " + spec.name, {nl.path, kit_spice(env)}) + d.str() + ".control\nop\n" + ctl.str() +
+                     ".endc\n.end\n";
+  std::map<std::string, double> m;
+  if (!ngspice(env, dir, deck, m, why)) return failed(name, why, clk.s());
+  CheckResult r;
+  r.name = name;
+  r.pass = true;
+  size_t k = 0;
+  for (size_t i : zv) {
+    double o = std::max(leak_of(m, "h" + std::to_string(k)), leak_of(m, "h" + std::to_string(k + 1)));
+    double q = std::max(leak_of(m, "h" + std::to_string(k + 2)), leak_of(m, "h" + std::to_string(k + 3)));
+    k += 4;
+    std::string st = bits_str(spec, vv[i].in);
+    r.figure += (r.figure.empty() ? "" : "; ") + st + ": " + amps(o) + " vs " + amps(q) + " (" + fmt("%.2fx", o / q) + ")";
+    if (!(o <= mult * q) || std::isnan(o) || std::isnan(q)) {
+      r.pass = false;
+      r.detail += st + ": " + amps(o) + " > " + fmt("%g", mult) + " x " + rit->second.kit + " " + amps(q) + "; ";
+    }
+  }
+  r.figure += " vs " + rit->second.kit + " at " + c.name + ", limit " + fmt("%gx", mult);
+  r.seconds = clk.s();
+  return r;
+}
+
 // ---------------------------------------------------------------- per-cell driver
 
 std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& tmpl, const Env& env,
@@ -719,6 +1058,7 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
   std::string flat = build_flat(spec, env, gds, rundir + "/flat", err);
   std::vector<std::string> names = {"drc", "lvs"};
   if (spec.kind == "logic") names.insert(names.end(), {"sim_tt", "sim_ss"});
+  else if (spec.kind == "tristate") names.insert(names.end(), {"sim_tt", "sim_ss", "z_tt", "z_ss", "leak_hot"});
   else if (spec.kind == "tie") names.insert(names.end(), {"dc_tt", "dc_ss"});
   else if (spec.kind == "tap") names.push_back("tap_ties");
   else if (spec.kind == "fill") names.push_back("fill_nodev");
@@ -762,6 +1102,22 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
       else if (spec.kind == "logic") res.push_back(sim_logic(spec, *c, nl, vv, env, rundir + "/" + n));
       else res.push_back(dc_tie(spec, *c, nl, vv, env, rundir + "/" + n));
     }
+  } else if (spec.kind == "tristate") {
+    std::vector<Vec> vv;
+    std::string verr;
+    bool vok = model_vectors(spec, rundir + "/model", vv, verr);
+    LabConf lab = load_lab(env);
+    auto gate = [&](const std::string& n) -> bool {
+      if (!ext_ok) res.push_back(failed(n, eerr, text));
+      else if (!vok) res.push_back(failed(n, verr));
+      else return true;
+      return false;
+    };
+    for (const Corner* c : {&kTT, &kSS})
+      if (gate("sim_" + c->name)) res.push_back(sim_logic(spec, *c, nl, vv, env, rundir + "/sim_" + c->name));
+    for (const Corner* c : {&kTT, &kSS})
+      if (gate("z_" + c->name)) res.push_back(z_check(spec, *c, nl, vv, lab, env, rundir + "/z_" + c->name));
+    if (gate("leak_hot")) res.push_back(leak_hot(spec, nl, vv, lab, env, rundir + "/leak_hot"));
   } else if (spec.kind == "tap") {
     res.push_back(ext_ok ? tap_ties(spec, flat, env, rundir + "/ext") : failed("tap_ties", eerr));
   } else if (spec.kind == "fill") {
@@ -802,6 +1158,402 @@ CheckResult run_abutment_check(const std::vector<CellSpec>& cells, const Templat
   std::string w = slurp(rundir + "/tapped.log");
   auto ws = words(w);
   if (ws.size() >= 3 && ws[0] == "width_um") r.figure += ", rows " + ws[1] + " / " + ws[2] + " um";
+  r.seconds = clk.s();
+  return r;
+}
+
+// ---------------------------------------------------------------- comparison with the kit (docs/comparison.md)
+
+namespace {
+
+struct Side {  // one circuit at one corner
+  double rise = NAN, fall = NAN, cin = NAN, leak_en = NAN, leak_z = NAN;
+};
+struct LibFig {
+  double area = NAN, rise = NAN, fall = NAN, cin = NAN, leak_en = NAN, leak_z = NAN;
+};
+struct CornerFig {
+  Side ext, sch, kit;
+  LibFig lib;
+  std::string err;
+};
+struct CmpRow {
+  std::string ours, kit, from, to;
+  double area = NAN;
+  double w_ours = 0, w_kit = 0;  // total transistor width, um
+  int n_ours = 0, n_kit = 0;     // transistor count
+  CornerFig c[2];                // tt, ss
+  std::string leak_hot;
+};
+
+// total width and count of the MOS devices of a kit cell, from the kit's spice netlist
+void kit_width(const Env& env, const std::string& cell, double& w, int& n) {
+  std::string s = slurp(kit_spice(env));
+  bool in = false;
+  w = 0;
+  n = 0;
+  for (auto& l : lines_of(s)) {
+    auto ws = words(l);
+    if (ws.empty()) continue;
+    std::string w0 = lower(ws[0]);
+    if (w0 == ".subckt") in = ws.size() > 1 && ws[1] == cell;
+    else if (w0 == ".ends") in = false;
+    else if (in && w0[0] == 'x' && l.find("mos") != std::string::npos) {
+      ++n;
+      for (auto& t : ws)
+        if (lower(t).rfind("w=", 0) == 0) w += spice_nm(lower(t).substr(2)) / 1000.0;
+    }
+  }
+}
+
+// Liberty figures of the kit cells at one corner (checks/liberty.py reads the kit's .lib in place)
+bool liberty_figs(const Env& env, const std::string& lib, const std::vector<CmpRow>& rows, double slew_ns, double load_pf,
+                  std::map<std::string, LibFig>& out, double thr[4], std::string& err) {
+  std::string arcs;
+  for (auto& r : rows) arcs += (arcs.empty() ? "" : ",") + r.kit + ":" + r.from + ":" + r.to;
+  std::string path = env.kit + "/libs.ref/sg13g2_stdcell/lib/" + lib;
+  std::string o = capture(q(env.python) + " " + q(checks_dir(env) + "/liberty.py") + " lib=" + q(path) + " arcs=" + q(arcs) +
+                          " slew=" + fmt("%g", slew_ns) + " load=" + fmt("%g", load_pf) + " 2>&1");
+  auto val = [](const std::string& s) { return s == "-" ? NAN : std::stod(s); };
+  bool have_thr = false;
+  for (auto& l : lines_of(o)) {
+    auto w = words(l);
+    if (w.empty()) continue;
+    try {
+      if (w[0] == "error") err += l.substr(6) + "; ";
+      else if (w[0] == "thresholds" && w.size() == 5) {
+        for (int i = 0; i < 4; ++i) thr[i] = std::stod(w[1 + i]);
+        have_thr = true;
+      } else if (w[0] == "area" && w.size() == 3) out[w[1]].area = val(w[2]);
+      else if (w[0] == "leak" && w.size() == 5) {
+        out[w[1]].leak_en = std::isnan(val(w[3])) ? val(w[2]) : val(w[3]);
+        out[w[1]].leak_z = val(w[4]);
+      } else if (w[0] == "cap" && w.size() == 4) {
+        for (auto& r : rows)
+          if (r.kit == w[1] && r.from == w[2]) out[w[1]].cin = val(w[3]);
+      } else if (w[0] == "delay" && w.size() == 6) {
+        out[w[1]].rise = val(w[4]);
+        out[w[1]].fall = val(w[5]);
+      }
+    } catch (...) { err += "unreadable line '" + l + "'; "; }
+  }
+  if (!have_thr) err += "liberty.py gave no thresholds: " + o.substr(0, 200) + "; ";
+  return err.empty();
+}
+
+// One ngspice run per cell and corner: static leakage states (op) and the delay / input charge
+// transient, on our extracted netlist, our hand CDL (pre-layout) and the kit's spice netlist.
+void bench_cell(const CellSpec& spec, const Netlist& nl, const Corner& c, const CmpRow& row, const std::vector<Vec>& vv,
+                const double thr[4], double slew_ns, double load_ff, const Env& env, const std::string& dir, CornerFig& f) {
+  std::string err;
+  Dut ext = netlist_dut(nl), sch, kit;
+  std::string sch_path;
+  if (!schematic_dut(spec, dir, sch, sch_path, err) || !kit_dut(env, row.kit, kit, err)) { f.err = err; return; }
+  // data-input pair: two vectors that differ only in the data input, both driven, outputs differ
+  size_t fi = std::find(spec.inputs.begin(), spec.inputs.end(), row.from) - spec.inputs.begin();
+  if (fi == spec.inputs.size() || spec.outputs.size() != 1 || spec.outputs[0] != row.to) {
+    f.err = "ref line names pins " + row.from + " -> " + row.to + " that " + spec.name + " does not have";
+    return;
+  }
+  const Vec* base = nullptr;
+  bool noninv = false;
+  for (auto& a : vv)
+    for (auto& b : vv) {
+      if (base || a.in[fi] != 0 || b.in[fi] != 1) continue;
+      bool same = true;
+      for (size_t k = 0; k < a.in.size(); ++k) same = same && (k == fi || a.in[k] == b.in[k]);
+      if (same && a.out[0] >= 0 && b.out[0] >= 0 && a.out[0] != b.out[0]) { base = &a; noninv = b.out[0] == 1; }
+    }
+  if (!base) { f.err = "no vector pair toggles " + row.to + " by " + row.from; return; }
+  std::vector<size_t> en, zv = z_vectors(vv);
+  for (size_t i = 0; i < vv.size(); ++i)
+    if (vv[i].out[0] >= 0) en.push_back(i);
+  std::vector<StaticInst> st;
+  for (const Dut* d : {&ext, &kit}) {
+    for (size_t i : en) st.push_back({d, vv[i].in, kFree});
+    for (size_t i : zv)
+      for (ZMode z : {kHeldLo, kHeldHi}) st.push_back({d, vv[i].in, z});
+  }
+  std::ostringstream d, ctl;
+  if (!static_bench(spec, st, 0, "l", d, ctl, err)) { f.err = err; return; }
+  // transient: the data input rises at t1 and falls at t2; linear ramps whose lower-upper
+  // threshold time is slew_ns (thresholds from the Liberty file), load_ff on the output
+  const double ramp = slew_ns * 1e-9 / ((thr[1] - thr[0]) / 100.0), t1 = 0.2e-9, t2 = 2.7e-9, tend = 5.2e-9;
+  const double vin = c.vdd * thr[2] / 100.0, vout = c.vdd * thr[3] / 100.0;
+  std::ostringstream m;
+  const char* tags[3] = {"e", "s", "k"};
+  const Dut* duts[3] = {&ext, &sch, &kit};
+  for (int t = 0; t < 3; ++t) {
+    std::string T = tags[t];
+    std::map<std::string, std::string> node{{spec.vdd, "hi"}, {spec.vss, "lo"}, {spec.outputs[0], "o_" + T}};
+    for (size_t k = 0; k < spec.inputs.size(); ++k) node[spec.inputs[k]] = k == fi ? "i_" + T : (base->in[k] ? "hi" : "lo");
+    std::string line;
+    if (!inst("Xd" + T, *duts[t], node, line, err)) { f.err = err; return; }
+    d << line << "\nVi_" << T << " i_" << T << " 0 PWL(0 0 " << t1 << " 0 " << t1 + ramp << " {vsup} " << t2 << " {vsup} "
+      << t2 + ramp << " 0)\nCl_" << T << " o_" << T << " 0 " << load_ff << "f\n";
+    const char* up = noninv ? "RISE" : "FALL";
+    const char* dn = noninv ? "FALL" : "RISE";
+    m << "meas tran s_d" << T << "_a TRIG v(i_" << T << ") VAL=" << vin << " RISE=1 TARG v(o_" << T << ") VAL=" << vout << " " << up
+      << "=1\n"
+      << "meas tran s_d" << T << "_b TRIG v(i_" << T << ") VAL=" << vin << " FALL=1 TARG v(o_" << T << ") VAL=" << vout << " " << dn
+      << "=1\n"
+      << "meas tran s_q" << T << "_a INTEG i(vi_" << T << ") FROM=" << t1 - 20e-12 << " TO=" << t2 - 20e-12 << "\n"
+      << "meas tran s_q" << T << "_b INTEG i(vi_" << T << ") FROM=" << t2 - 20e-12 << " TO=" << tend << "\n";
+  }
+  std::string deck = lab_head(c, "compare " + spec.name, {nl.path, sch_path, kit_spice(env)}) + d.str() + ".control\nop\n" +
+                     ctl.str() + "tran 1p " + fmt("%g", tend) + "\n" + m.str() + ".endc\n.end\n";
+  std::map<std::string, double> r;
+  fs::create_directories(dir);
+  if (!ngspice(env, dir, deck, r, err)) { f.err = err; return; }
+  Side* sides[3] = {&f.ext, &f.sch, &f.kit};
+  for (int t = 0; t < 3; ++t) {
+    std::string T = tags[t];
+    double a = meas_of(r, "s_d" + T + "_a") * 1e12, b = meas_of(r, "s_d" + T + "_b") * 1e12;
+    // input a rises: output rises if non-inverting
+    sides[t]->rise = noninv ? a : b;
+    sides[t]->fall = noninv ? b : a;
+    // the source delivers -i; charge in on the rise plus charge out on the fall, over 2 VDD
+    double qa = -meas_of(r, "s_q" + T + "_a"), qb = meas_of(r, "s_q" + T + "_b");
+    sides[t]->cin = (qa + qb) / (2 * c.vdd) * 1e15;
+  }
+  // leakage power, pW: mean over the states, each state's larger supply-pin current times VDD
+  size_t k = 0;
+  for (Side* s : {&f.ext, &f.kit}) {
+    double se = 0, sz = 0;
+    for (size_t i = 0; i < en.size(); ++i) se += leak_of(r, "l" + std::to_string(k++));
+    for (size_t i = 0; i < 2 * zv.size(); ++i) sz += leak_of(r, "l" + std::to_string(k++));
+    s->leak_en = se / en.size() * c.vdd * 1e12;
+    s->leak_z = zv.empty() ? NAN : sz / (2 * zv.size()) * c.vdd * 1e12;
+  }
+}
+
+std::string n1(double v, const char* f = "%.1f") { return std::isnan(v) ? std::string("-") : fmt(f, v); }
+std::string rf(double r, double f) { return n1(r, "%.0f") + "/" + n1(f, "%.0f"); }
+double mean2(double a, double b) { return (a + b) / 2; }
+
+}  // namespace
+
+CheckResult run_comparison(const std::vector<CompareCell>& cells, const Env& env, const std::string& rundir_in,
+                           const std::string& out_md, int jobs) {
+  Clock clk;
+  fs::create_directories(rundir_in);
+  std::string rundir = absp(rundir_in), why;
+  LabConf lab = load_lab(env);
+  if (!lab.err.empty()) return failed("comparison", lab.err);
+  double slew, load_ff;
+  std::string libs[2], hc;
+  Corner hot;
+  if (!lab.num("compare_slew_ns", slew, why) || !lab.num("compare_load_ff", load_ff, why) || !lab.str("liberty_tt", libs[0], why) ||
+      !lab.str("liberty_ss", libs[1], why) || !lab.str("hot_corner", hc, why) || !parse_corner(hc, hot, why))
+    return failed("comparison", why);
+  const Corner* corners[2] = {&kTT, &kSS};
+
+  // rows: the lab's ref lines whose cell was built and extracted
+  std::vector<CmpRow> rows;
+  std::map<std::string, const CompareCell*> by;
+  for (auto& c : cells) by[c.spec.name] = &c;
+  for (auto& n : lab.ref_order) {
+    if (!by.count(n)) continue;
+    CmpRow r;
+    r.ours = n;
+    r.kit = lab.ref.at(n).kit;
+    r.from = lab.ref.at(n).from;
+    r.to = lab.ref.at(n).to;
+    r.area = by[n]->area_um2;
+    r.leak_hot = by[n]->leak_hot;
+    for (auto& d : by[n]->spec.devices) { r.w_ours += d.w / 1000.0; ++r.n_ours; }
+    kit_width(env, r.kit, r.w_kit, r.n_kit);
+    rows.push_back(r);
+  }
+  if (rows.empty()) return failed("comparison", "no cell of " + lab.path + " ref lines was built");
+
+  // Liberty figures, one liberty.py run per corner
+  std::map<std::string, LibFig> lib[2];
+  double thr[2][4];
+  for (int ci = 0; ci < 2; ++ci)
+    if (!liberty_figs(env, libs[ci], rows, slew, load_ff * 1e-3, lib[ci], thr[ci], why)) return failed("comparison", why);
+
+  // model vectors and netlists
+  std::vector<std::vector<Vec>> vvs(rows.size());
+  std::vector<Netlist> nls(rows.size());
+  for (size_t i = 0; i < rows.size(); ++i) {
+    const CompareCell& cc = *by[rows[i].ours];
+    if (!parse_netlist(cc.netlist, nls[i], why) || !model_vectors(cc.spec, rundir + "/" + rows[i].ours + "/model", vvs[i], why))
+      return failed("comparison", rows[i].ours + ": " + why);
+  }
+
+  // hot-corner evidence: the lab's candidate corners on the probe cells (ours and kit, tri-stated)
+  std::string probe_s;
+  lab.str("hot_probe", probe_s, why);
+  std::vector<size_t> probe;
+  for (auto& p : words(probe_s))
+    for (size_t i = 0; i < rows.size(); ++i)
+      if (rows[i].ours == p && !z_vectors(vvs[i]).empty()) probe.push_back(i);
+  std::vector<Corner> cand(lab.candidates.size());
+  for (size_t i = 0; i < cand.size(); ++i)
+    if (!parse_corner(lab.candidates[i], cand[i], why)) return failed("comparison", why);
+  // per candidate, per probe: worst tri-stated leakage current, ours and kit
+  std::vector<std::vector<std::pair<double, double>>> hotfig(cand.size(), std::vector<std::pair<double, double>>(probe.size(), {NAN, NAN}));
+  std::vector<std::string> hoterr(cand.size());
+
+  // jobs: 2 per row (tt, ss) + 1 per candidate
+  struct Job { int kind; size_t a; int b; };
+  std::vector<Job> todo;
+  for (size_t i = 0; i < rows.size(); ++i)
+    for (int ci = 0; ci < 2; ++ci) todo.push_back({0, i, ci});
+  for (size_t i = 0; i < cand.size(); ++i) todo.push_back({1, i, 0});
+  std::atomic<size_t> next{0};
+  auto worker = [&]() {
+    for (size_t j; (j = next++) < todo.size();) {
+      const Job& jb = todo[j];
+      if (jb.kind == 0) {
+        const CmpRow& r = rows[jb.a];
+        bench_cell(by[r.ours]->spec, nls[jb.a], *corners[jb.b], r, vvs[jb.a], thr[jb.b], slew, load_ff, env,
+                   rundir + "/" + r.ours + "/" + corners[jb.b]->name, rows[jb.a].c[jb.b]);
+      } else {
+        const Corner& c = cand[jb.a];
+        std::ostringstream d, ctl;
+        std::vector<std::string> inc{kit_spice(env)};
+        std::vector<Dut> kits(probe.size()), exts(probe.size());
+        std::vector<std::vector<StaticInst>> per(probe.size());
+        std::string err;
+        bool ok = true;
+        for (size_t p = 0; p < probe.size() && ok; ++p) {
+          size_t i = probe[p];
+          inc.push_back(nls[i].path);
+          exts[p] = netlist_dut(nls[i]);
+          ok = kit_dut(env, rows[i].kit, kits[p], err);
+          for (size_t v : z_vectors(vvs[i]))
+            for (const Dut* dd : {&exts[p], &kits[p]})
+              for (ZMode z : {kHeldLo, kHeldHi}) per[p].push_back({dd, vvs[i][v].in, z});
+          ok = ok && static_bench(by[rows[i].ours]->spec, per[p], 0, "c" + std::to_string(p) + "_", d, ctl, err);
+        }
+        std::map<std::string, double> m;
+        std::string dir = rundir + "/hot_" + std::to_string(jb.a);
+        fs::create_directories(dir);
+        if (ok)
+          ok = ngspice(env, dir, lab_head(c, "hot-corner candidate", inc) + d.str() + ".control\nop\n" + ctl.str() + ".endc\n.end\n", m, err);
+        if (!ok) { hoterr[jb.a] = err; continue; }
+        for (size_t p = 0; p < probe.size(); ++p) {
+          double o = 0, q2 = 0;
+          for (size_t k = 0; k < per[p].size(); ++k) {
+            double v = leak_of(m, "c" + std::to_string(p) + "_" + std::to_string(k));
+            if (per[p][k].dut == &exts[p]) o = std::max(o, v);
+            else q2 = std::max(q2, v);
+          }
+          hotfig[jb.a][p] = {o, q2};
+        }
+      }
+    }
+  };
+  std::vector<std::thread> pool;
+  for (int k = 0; k < std::max(1, jobs); ++k) pool.emplace_back(worker);
+  for (auto& t : pool) t.join();
+
+  // ---- the page
+  std::ostringstream md;
+  std::string errs;
+  for (auto& r : rows)
+    for (int ci = 0; ci < 2; ++ci)
+      if (!r.c[ci].err.empty()) errs += r.ours + " " + corners[ci]->name + ": " + r.c[ci].err + "; ";
+  for (size_t i = 0; i < cand.size(); ++i)
+    if (!hoterr[i].empty()) errs += "candidate " + cand[i].name + ": " + hoterr[i] + "; ";
+  md << "# gaslice cells vs the kit's standard cells\n\n"
+     << "Generated by `build/gaslice all` (code: `run_comparison` in `src/checks/checks.cpp`, limits and cell pairs in "
+     << "`labs/tristate/lab.conf`); every number comes from that run. Kit figures are read at run time from "
+     << "`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell` (spice netlist, Liberty).\n\n"
+     << "Benches (one ngspice run per cell and corner, identical for every circuit): delay from the data input, "
+     << "input ramp " << fmt("%g", slew) << " ns between the Liberty slew thresholds (" << fmt("%g", thr[0][0]) << "-"
+     << fmt("%g", thr[0][1]) << " %), " << fmt("%g", load_ff) << " fF on the output, other inputs at a state that passes the data "
+     << "input, " << fmt("%g", thr[0][2]) << " % to " << fmt("%g", thr[0][3]) << " %; C_in = charge drawn by the data input over its rise "
+     << "and fall, / (2 VDD) (Miller included); leakage = mean over the states of the larger supply-pin current x VDD: enabled = "
+     << "every state the Verilog model drives, Z = every state it gives z, with the output held at VSS and at VDD by an ideal source. "
+     << "`ours` = Magic extraction of the generated layout (devices + parasitic C), `sch` = our hand CDL before layout, "
+     << "`kit` = the kit's spice netlist (devices with junction areas, no wiring C), `lib` = the kit Liberty (delay "
+     << "interpolated at " << fmt("%g", slew) << " ns / " << fmt("%g", load_ff * 1e-3) << " pF; its mean leakage over the "
+     << "states it lists). Ours of drive 1 have no kit cell of equal drive and are set against drive 2.\n\n";
+  for (int ci = 0; ci < 2; ++ci) {
+    const Corner& c = *corners[ci];
+    md << "## " << c.mos << ", " << fmt("%.2f", c.vdd) << " V, " << fmt("%g", c.temp) << " C (Liberty `" << libs[ci] << "`)\n\n"
+       << "| ours | kit | area µm² ours / kit | delay ps rise/fall: ours · sch · kit · lib | C_in fF: ours · kit · lib | "
+       << "leak enabled pW: ours · kit · lib | leak Z pW: ours · kit · lib |\n|---|---|---|---|---|---|---|\n";
+    for (auto& r : rows) {
+      const CornerFig& f = r.c[ci];
+      const LibFig& L = lib[ci][r.kit];
+      md << "| " << r.ours << " | " << r.kit << " | " << n1(r.area, "%.2f") << " / " << n1(L.area, "%.2f") << " | "
+         << rf(f.ext.rise, f.ext.fall) << " · " << rf(f.sch.rise, f.sch.fall) << " · " << rf(f.kit.rise, f.kit.fall) << " · "
+         << rf(L.rise, L.fall) << " | " << n1(f.ext.cin, "%.2f") << " · " << n1(f.kit.cin, "%.2f") << " · " << n1(L.cin, "%.2f")
+         << " | " << n1(f.ext.leak_en, "%.0f") << " · " << n1(f.kit.leak_en, "%.0f") << " · " << n1(L.leak_en, "%.0f") << " | "
+         << n1(f.ext.leak_z, "%.0f") << " · " << n1(f.kit.leak_z, "%.0f") << " · " << n1(L.leak_z, "%.0f") << " |\n";
+    }
+    md << "\n";
+  }
+  // hot corner
+  md << "## Hot corner (standby leakage, `leak_hot`)\n\n"
+     << "Configured: `hot_corner " << hc << "`. Worst tri-stated leakage current (both A values, output held at either rail) "
+     << "at each candidate corner of the lab file:\n\n| corner |";
+  for (size_t p : probe) md << " " << rows[p].ours << " · " << rows[p].kit << " |";
+  md << "\n|---|";
+  for (size_t p = 0; p < probe.size(); ++p) md << "---|";
+  md << "\n";
+  int best = -1;
+  double bestv = -1;
+  for (size_t i = 0; i < cand.size(); ++i) {
+    md << "| " << cand[i].name << " |";
+    double s = 0;
+    for (size_t p = 0; p < probe.size(); ++p) {
+      md << " " << amps(hotfig[i][p].first) << " · " << amps(hotfig[i][p].second) << " |";
+      s += hotfig[i][p].second;
+    }
+    md << "\n";
+    if (s > bestv) { bestv = s; best = (int)i; }
+  }
+  bool hot_is_max = best >= 0 && cand[best].mos == hot.mos && cand[best].vdd == hot.vdd && cand[best].temp == hot.temp;
+  md << "\n" << (best < 0 ? std::string("No candidate ran.") :
+                 hot_is_max ? "The configured hot corner is the candidate with the highest kit leakage in this run."
+                            : "**The configured hot corner is not the highest-leakage candidate in this run (" + cand[best].name + " is).**")
+     << "\n\n| ours | leak_hot (ours vs kit) |\n|---|---|\n";
+  for (auto& r : rows)
+    if (!r.leak_hot.empty()) md << "| " << r.ours << " | " << r.leak_hot << " |\n";
+
+  // sentences from the measured numbers
+  md << "\n## Where ours is bigger or slower, and why\n\n";
+  std::vector<std::string> bigger, slower;
+  for (auto& r : rows) {
+    const LibFig& L = lib[0][r.kit];
+    double ar = r.area / L.area;
+    if (ar > 1.02)
+      bigger.push_back(r.ours + " " + fmt("%.2fx", ar) + " of " + r.kit + " with " + fmt("%.2fx", r.w_ours / r.w_kit) + " its transistor width (" +
+                       std::to_string(r.n_ours) + " vs " + std::to_string(r.n_kit) + " devices)");
+    const CornerFig& f = r.c[0];
+    double o = mean2(f.ext.rise, f.ext.fall), s = mean2(f.sch.rise, f.sch.fall), k = mean2(f.kit.rise, f.kit.fall);
+    if (o > 1.05 * k)
+      slower.push_back(r.ours + " " + fmt("%.0f", o) + " vs " + fmt("%.0f ps", k) + " (" + fmt("%.0f", s) + " ps before layout, so " +
+                       fmt("%.0f", std::max(0.0, o - s)) + " ps from layout parasitics)");
+  }
+  auto join = [](const std::vector<std::string>& v) {
+    std::string o;
+    for (size_t i = 0; i < v.size(); ++i) o += (i ? "; " : "") + v[i];
+    return o;
+  };
+  md << (bigger.empty() ? std::string("No cell of ours is more than 2 % larger than its kit counterpart. ")
+                        : "Larger than the kit counterpart: " + join(bigger) +
+                              ". Where the width ratio is at or below the area ratio the extra area is layout (our template's "
+                              "row and the placer's rules), not the netlist. ")
+     << (slower.empty() ? std::string("No cell of ours is more than 5 % slower than the kit's spice netlist at tt. ")
+                        : "Slower than the kit's spice netlist at tt (mean of rise and fall): " + join(slower) +
+                              "; the rest of each gap is the circuit (stage count and sizing), since the kit's spice netlist "
+                              "carries no wiring capacitance. ")
+     << "Liberty delays of the kit's tri-state cells are lower than the kit spice bench at the same 10 fF because its "
+     << "load index counts the Z pin's own capacitance in the total.\n";
+  if (!errs.empty()) md << "\n**Bench errors:** " << errs << "\n";
+  spit(out_md, md.str());
+
+  CheckResult r;
+  r.name = "comparison";
+  r.pass = errs.empty() && hot_is_max;
+  r.figure = std::to_string(rows.size()) + " cells, " + std::to_string(cand.size()) + " hot-corner candidates";
+  r.detail = errs + (hot_is_max ? "" : "configured hot corner is not the highest-leakage candidate");
   r.seconds = clk.s();
   return r;
 }

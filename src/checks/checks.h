@@ -32,6 +32,12 @@ struct InputProblem {
 InputProblem validate_input(const CellSpec&, const std::string& gds);
 
 // kind logic: drc, lvs, sim_tt, sim_ss
+// kind tristate: drc, lvs, sim_tt, sim_ss (driven vectors only), z_tt, z_ss, leak_hot
+//   z_<c>:    every state the model gives z, output pulled to VDD and to VSS through z_pull_ohm:
+//             the output within z_rail_frac*VDD of the rail, each supply pin's current < z_iddq_<c>
+//   leak_hot: the z states at hot_corner, output held at either rail; per A value the worst
+//             supply-pin current must be <= leakage_multiple x the kit cell of its 'ref' line
+//   (all limits from labs/tristate/lab.conf)
 // kind tie:   drc, lvs, dc_tt, dc_ss   (output level under 10 uA to the opposite rail)
 // kind tap:   drc, lvs, tap_ties        (layout tap | tap; NWell -> VDD, substrate -> VSS in Magic's extraction)
 // kind fill:  drc, lvs, fill_nodev      (no device in the extracted netlist)
@@ -53,5 +59,22 @@ std::string report_json(const std::string& cell, const std::vector<CheckResult>&
                         const InputProblem& input = InputProblem());
 
 std::string json_escape(const std::string&);
+
+// One cell for the kit comparison: its spec, placed area and extracted netlist (from run_cell_checks'
+// run folder <rundir>/ext/cell.spice), and its leak_hot figure if any.
+struct CompareCell {
+  CellSpec spec;
+  double area_um2 = 0;
+  std::string netlist;
+  std::string leak_hot;
+};
+// docs/comparison.md: for every 'ref' line of labs/tristate/lab.conf whose cell is given, area, data-input
+// delay, input capacitance and leakage (enabled / tri-stated) at tt and ss, for our extracted layout,
+// our hand CDL, the kit's spice netlist (same bench, one ngspice run per cell and corner) and the kit
+// Liberty; plus the hot-corner evidence (lab 'candidate' corners) and generated sentences. Writes
+// only into rundir and out_md. pass = every bench ran and the configured hot corner is the
+// highest-leakage candidate.
+CheckResult run_comparison(const std::vector<CompareCell>&, const Env&, const std::string& rundir,
+                           const std::string& out_md, int jobs);
 
 }  // namespace gsl

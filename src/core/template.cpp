@@ -57,6 +57,9 @@ static std::string deck_key(std::string r) {
 }
 double KitRules::um(const std::string& rule) const {
   auto it = v_.find(deck_key(rule));
+  // the deck states Metal2..Metal5 once, as Mn_* (M2.b is Mn_b)
+  if (it == v_.end() && rule.size() > 2 && rule[0] == 'M' && rule[1] >= '2' && rule[1] <= '5')
+    it = v_.find("Mn" + deck_key(rule.substr(2)));
   if (it == v_.end()) throw std::runtime_error("kit rule " + rule + " not in " + path);
   return it->second;
 }

@@ -2,6 +2,8 @@
 
 #include <algorithm>
 #include <chrono>
+#include <cstdio>
+#include <cstdlib>
 #include <cmath>
 #include <fstream>
 #include <map>
@@ -121,26 +123,31 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
       throw std::runtime_error("--drop " + d + ": no such constraint family (droppable: Act.b M1.b Gat.b M1.d M1.c1 V1.c1)");
   Geo G = geometry(t, r, opt.drop);
   Problem P = build_problem(cell, t);
-  const int C = (int)P.cols.size();
-  const int NN = (int)P.nets.size();
+  // All fingers, NMOS first: finger i is in the NMOS row iff i < NF.
+  std::vector<Finger> F = P.fn;
+  F.insert(F.end(), P.fp.begin(), P.fp.end());
+  const int NF = (int)P.fn.size(), FF = (int)F.size(), NN = (int)P.nets.size();
+  auto nrow = [&](int i) { return i < NF; };
   auto nid = [&](const std::string& n) { return P.id.count(n) ? P.id.at(n) : -1; };
+  if (2 * G.pitch - G.devw < (opt.drop.count("Act.b") ? 0 : r.nm("Act.b")))
+    throw std::runtime_error("template: two pitches do not clear Act.b between unshared fingers");
 
+  if (const char* v = std::getenv("GSL_ZP")) { std::string a(v); z3::set_param(a.substr(0, a.find('=')).c_str(), a.substr(a.find('=') + 1).c_str()); }
   z3::context ctx;
   // Every free coordinate is a whole number of manufacturing-grid steps.
   const int grid = (int)t.nm("grid");
   auto gvar = [&](const std::string& name) { return ctx.int_const(name.c_str()) * grid; };
+  auto I = [&](long v) { return ctx.int_val((int64_t)v); };
   // ---- variables
-  std::vector<std::vector<z3::expr>> at(C);
-  for (int c = 0; c < C; ++c)
-    for (int p = 0; p < C; ++p)
-      at[c].push_back(ctx.bool_const(("at_" + std::to_string(c) + "_" + std::to_string(p)).c_str()));
-  std::vector<z3::expr> flipN, flipP, xcol, xg;
-  for (int c = 0; c < C; ++c) {
-    flipN.push_back(ctx.bool_const(("flipN_" + std::to_string(c)).c_str()));
-    flipP.push_back(ctx.bool_const(("flipP_" + std::to_string(c)).c_str()));
-    xcol.push_back(ctx.int_const(("xcol_" + std::to_string(c)).c_str()));
+  // Gate columns on the poly pitch: finger i's gate is at x0 + pitch * k_i (a break between
+  // unshared fingers is two pitches, which clears Act.b; checked above).
+  std::vector<z3::expr> x, k, flip;  // gate centre, column and orientation of every finger
+  z3::expr x0 = gvar("x0");
+  for (int i = 0; i < FF; ++i) {
+    k.push_back(ctx.int_const(("k_" + F[i].dev + (nrow(i) ? "_n" : "_p")).c_str()));
+    x.push_back(x0 + k.back() * (int)G.pitch);
+    flip.push_back(ctx.bool_const(("flip_" + F[i].dev).c_str()));
   }
-  for (int p = 0; p < C; ++p) xg.push_back(gvar("xg_" + std::to_string(p)));
   z3::expr sites = ctx.int_const("sites");
   z3::expr W = sites * (int)G.site;
   std::vector<z3::expr> trk, L, R, PL, PR, xc, pin;
@@ -154,113 +161,184 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
     xc.push_back(gvar("xc_" + s));
     pin.push_back(ctx.int_const(("pin_" + s).c_str()));
   }
-
-  // Named constraint store: (family, expr)
   std::vector<std::pair<std::string, z3::expr>> cons;
   auto add = [&](const std::string& fam, const z3::expr& e) { cons.emplace_back(fam, e); };
 
-  // ---- placement: permutation of columns onto slots
-  for (int c = 0; c < C; ++c) {
-    z3::expr_vector v(ctx);
-    for (int p = 0; p < C; ++p) v.push_back(at[c][p]);
-    add("order", z3::atleast(v, 1) && z3::atmost(v, 1));
-    for (int p = 0; p < C; ++p) add("order", z3::implies(at[c][p], xcol[c] == xg[p]));
-  }
-  for (int p = 0; p < C; ++p) {
-    z3::expr_vector v(ctx);
-    for (int c = 0; c < C; ++c) v.push_back(at[c][p]);
-    add("order", z3::atleast(v, 1) && z3::atmost(v, 1));
-  }
-  // Net id of a diffusion side of a column's device; -2 where the row is empty at that column.
-  auto side = [&](int c, bool nrow, bool right) -> z3::expr {
-    int f = nrow ? P.cols[c].n : P.cols[c].p;
-    if (f < 0) return ctx.int_val(-2);
-    const Finger& F = nrow ? P.fn[f] : P.fp[f];
-    auto code = [&](const std::string& s) { return ctx.int_val(P.id.count(s) ? P.id.at(s) : (s == cell.vdd ? 1000 : 1001)); };
-    z3::expr fl = nrow ? flipN[c] : flipP[c];
-    // unflipped: a on the left, b on the right
-    return right ? z3::ite(fl, code(F.a), code(F.b)) : z3::ite(fl, code(F.b), code(F.a));
-  };
-  auto slot_side = [&](int p, bool nrow, bool right) {
-    z3::expr e = ctx.int_val(-2);
-    for (int c = 0; c < C; ++c) e = z3::ite(at[c][p], side(c, nrow, right), e);
-    return e;
-  };
-  // Cnt.f / Act.b: adjacent slots share diffusion (pitch) only if the touching nets are equal in both rows.
-  for (int p = 0; p + 1 < C; ++p) {
-    z3::expr ok = ctx.bool_val(true);
-    for (bool nrow : {true, false}) {
-      z3::expr a = slot_side(p, nrow, true), b = slot_side(p + 1, nrow, false);
-      ok = ok && (a == -2 || b == -2 || a == b);
+  // ---- placement. Two fingers of one row either share a diffusion (gate pitch, Cnt.f, equal nets
+  // on the touching sides) or keep Act.b between their Activ (break pitch).
+  auto right_net = [&](int i) { return std::make_pair(F[i].a, F[i].b); };  // (left, right) unflipped
+  (void)right_net;
+  for (int i = 0; i < FF; ++i) {
+    add("order", k[i] >= 0 && k[i] < 2 * FF);
+    add("Act.b", x[i] - (int)(G.devw / 2) >= (int)G.act_edge && x[i] + (int)(G.devw / 2) + (int)G.act_edge <= W);
+    for (int j = i + 1; j < FF; ++j) {
+      z3::expr d = k[j] - k[i];
+      if (nrow(i) == nrow(j)) {
+        // (net on a side unflipped, flipped)
+        auto side = [&](int q, bool right) { return std::make_pair(right ? F[q].b : F[q].a, right ? F[q].a : F[q].b); };
+        auto eqcond = [&](int k1, bool r1, int k2, bool r2) {
+          auto s1 = side(k1, r1), s2 = side(k2, r2);
+          z3::expr c = ctx.bool_val(false);
+          // Gat.d / Cnt.b: PCells of unequal width cannot share a diffusion (the narrower finger's
+          // gate end-cap would face the wider finger's Activ, and their contacts would overlap)
+          if (F[k1].w != F[k2].w) return c;
+          for (int f1 = 0; f1 < 2; ++f1)
+            for (int f2 = 0; f2 < 2; ++f2) {
+              const std::string& n1 = f1 ? s1.second : s1.first;
+              const std::string& n2 = f2 ? s2.second : s2.first;
+              if (n1 == n2) c = c || ((f1 ? flip[k1] : !flip[k1]) && (f2 ? flip[k2] : !flip[k2]));
+            }
+          return c;
+        };
+        // adjacent columns share the diffusion between them (Cnt.f pitch): equal nets there;
+        // otherwise Act.b needs the break (two pitches)
+        int brk_cols = (int)ceil_div(G.brk, G.pitch);
+        add("Act.b", d >= brk_cols || d <= -brk_cols || (d == 1 && eqcond(i, true, j, false)) ||
+                         (d == -1 && eqcond(j, true, i, false)));
+        if (F[i].dev == F[j].dev) add("order", d > 0);  // fingers of one device are interchangeable
+      } else {
+        // an NMOS and a PMOS finger in one column: the same gate net (one poly), or a cut column
+        // (N gate net on the lower track, P gate net on the upper one: Gat.b between the pads)
+        int gi = nid(F[i].g), gj = nid(F[j].g);
+        if (F[i].g != F[j].g) add("Gat.b", z3::implies(d == 0, !trk[gi] && trk[gj]));
+      }
     }
-    add("Cnt.f", xg[p + 1] - xg[p] >= (int)G.pitch);
-    add("Act.b", xg[p + 1] - xg[p] == z3::ite(ok, ctx.int_val((int)G.pitch), ctx.int_val((int)G.brk)));
   }
-  add("Act.b", xg[0] - (int)(G.devw / 2) >= (int)G.act_edge);
-  add("Act.b", xg[C - 1] + (int)(G.devw / 2) + (int)G.act_edge <= W);
-  add("order", sites >= 1 && sites <= 64);
+
+  // mirror symmetry: a cell and its mirror image are equally good (tracks sit at site centres), so
+  // keep only solutions whose first finger lies in the left half
+  add("order", 2 * x[0] <= W);
 
   // ---- routing
-  std::vector<std::vector<std::pair<z3::expr, bool>>> terms(NN);  // x, is_nmos_row
-  std::vector<std::vector<z3::expr>> gcols(NN);
-  for (int c = 0; c < C; ++c) {
-    for (bool nrow : {true, false}) {
-      int f = nrow ? P.cols[c].n : P.cols[c].p;
-      if (f < 0) continue;
-      const Finger& F = nrow ? P.fn[f] : P.fp[f];
-      z3::expr fl = nrow ? flipN[c] : flipP[c];
-      int na = nid(F.a), nb = nid(F.b);
-      if (na >= 0) terms[na].push_back({xcol[c] + z3::ite(fl, ctx.int_val((int)G.hp), ctx.int_val(-(int)G.hp)), nrow});
-      if (nb >= 0) terms[nb].push_back({xcol[c] + z3::ite(fl, ctx.int_val(-(int)G.hp), ctx.int_val((int)G.hp)), nrow});
+  // Every S/D terminal of a signal net reaches its net's Metal1 track segment in the channel (its
+  // strip is extended to the track), or a Metal2 strap over its own row (Via1 on the strip), or both.
+  struct Term { z3::expr x; bool n; z3::expr m1, s2; int finger; };
+  std::vector<std::vector<Term>> terms(NN);
+  std::vector<std::vector<int>> gf(NN);  // gate fingers per net
+  int hp = (int)G.hp;
+  long sn_y = t.nm("m2_strap_n_y"), sp_y = t.nm("m2_strap_p_y");
+  for (int i = 0; i < FF; ++i) {
+    for (int side = 0; side < 2; ++side) {
+      int n = nid(side ? F[i].b : F[i].a);
+      if (n < 0) continue;
+      std::string tag = P.nets[n] + "_" + std::to_string(i) + "_" + std::to_string(side);
+      z3::expr xx = x[i] + (side ? z3::ite(flip[i], I(-hp), I(hp)) : z3::ite(flip[i], I(hp), I(-hp)));
+      terms[n].push_back({xx, nrow(i), ctx.bool_const(("m1_" + tag).c_str()), ctx.bool_const(("s2_" + tag).c_str()), i});
     }
-    gcols[nid(P.cols[c].gate)].push_back(xcol[c]);
+    gf[nid(F[i].g)].push_back(i);
   }
   std::vector<bool> is_port(NN, false);
   for (auto& p : cell.pins) if (nid(p) >= 0) is_port[nid(p)] = true;
-  int sh = (int)G.strip_half;
+  int sh = (int)G.strip_half, gl2 = (int)(G.gl / 2);
+  long m2b = r.nm("M2.b"), m2d_len = ceil_div(long(std::llround(r.um("M2.d") * 1e6)), t.nm("m2_strap_w"));
+  m2d_len = ceil_div(m2d_len, 5) * 5;
+  // A net may own one vertical Metal2 riser on a Metal2 track (a port's riser is its pin). It joins
+  // the net's Metal1 segment by a Via1 and may run on down/up into the net's NMOS-/PMOS-row strap.
+  std::vector<z3::expr> used, sN, sP, SNL, SNR, SPL, SPR, hasR, extN, extP;
   for (int n = 0; n < NN; ++n) {
-    add("M1.b", L[n] >= (int)G.m1_edge && R[n] + (int)G.m1_edge <= W);
-    add("M1.d", R[n] - L[n] >= (int)G.m1d_len);
-    for (auto& tm : terms[n]) add("strip", L[n] <= tm.first - sh && R[n] >= tm.first + sh);
-    if (!gcols[n].empty()) {
+    std::string s = P.nets[n];
+    hasR.push_back(ctx.bool_const(("riser_" + s).c_str()));
+    extN.push_back(ctx.bool_const(("riserN_" + s).c_str()));
+    extP.push_back(ctx.bool_const(("riserP_" + s).c_str()));
+    used.push_back(ctx.bool_const(("m1used_" + s).c_str()));
+    sN.push_back(ctx.bool_const(("strapN_" + s).c_str()));
+    sP.push_back(ctx.bool_const(("strapP_" + s).c_str()));
+    SNL.push_back(gvar("SNL_" + s)); SNR.push_back(gvar("SNR_" + s));
+    SPL.push_back(gvar("SPL_" + s)); SPR.push_back(gvar("SPR_" + s));
+  }
+  for (int n = 0; n < NN; ++n) {
+    bool needs_m1 = !gf[n].empty();  // a gate contact lands on Metal1
+    z3::expr any_m1 = ctx.bool_val(needs_m1), anyN = ctx.bool_val(false), anyP = ctx.bool_val(false);
+    z3::expr linkN = ctx.bool_val(false), linkP = ctx.bool_val(false);
+    for (auto& tm : terms[n]) {
+      const Finger& f = F[tm.finger];
+      long vy = tm.n ? sn_y : sp_y;
+      bool fits = tm.n ? (G.yn0 + f.w >= vy + (long)G.via_ext && G.yn0 <= vy - (long)G.via_ext)
+                       : (G.yp1 - f.w <= vy - (long)G.via_ext && G.yp1 >= vy + (long)G.via_ext);
+      if (!fits) add("V1.c1", !tm.s2);
+      add("route", tm.m1 || tm.s2);
+      add("strip", z3::implies(tm.m1, L[n] <= tm.x - sh && R[n] >= tm.x + sh));
+      z3::expr SL = tm.n ? SNL[n] : SPL[n], SR = tm.n ? SNR[n] : SPR[n];
+      add("V1.c1", z3::implies(tm.s2, SL <= tm.x - (int)G.via_ext && SR >= tm.x + (int)G.via_ext));
+      any_m1 = any_m1 || tm.m1;
+      (tm.n ? anyN : anyP) = (tm.n ? anyN : anyP) || tm.s2;
+      (tm.n ? linkN : linkP) = (tm.n ? linkN : linkP) || (tm.m1 && tm.s2);
+    }
+    add("route", used[n] == any_m1 && sN[n] == anyN && sP[n] == anyP);
+    // the net's islands (Metal1 segment, NMOS-row strap, PMOS-row strap) form one connected net
+    // islands of the net: Metal1 segment, NMOS-row strap, PMOS-row strap, riser; all joined
+    add("route", z3::implies(sN[n], (used[n] && linkN) || extN[n]) && z3::implies(sP[n], (used[n] && linkP) || extP[n]) &&
+                     z3::implies(extN[n], hasR[n] && sN[n]) && z3::implies(extP[n], hasR[n] && sP[n]) &&
+                     z3::implies(hasR[n], used[n] || extN[n] || extP[n]));
+    if (is_port[n]) add("pin", hasR[n]);
+    {
+      z3::expr xv = pin[n] * (int)G.m2pitch + (int)G.m2off;
+      add("V1.c1", z3::implies(hasR[n], pin[n] >= 0 && pin[n] < sites) && z3::implies(!hasR[n], pin[n] == -1) &&
+                       z3::implies(hasR[n] && used[n], L[n] <= xv - (int)G.via_ext && R[n] >= xv + (int)G.via_ext));
+      long hw = t.nm("m2_pin_w") / 2;
+      add("M2.b", z3::implies(extN[n], SNL[n] <= xv - (int)hw && SNR[n] >= xv + (int)hw));
+      add("M2.b", z3::implies(extP[n], SPL[n] <= xv - (int)hw && SPR[n] >= xv + (int)hw));
+    }
+    add("M2.b", z3::implies(sN[n], SNL[n] >= (int)(m2b / 2) && SNR[n] + (int)(m2b / 2) <= W && SNR[n] - SNL[n] >= (int)m2d_len));
+    add("M2.b", z3::implies(sP[n], SPL[n] >= (int)(m2b / 2) && SPR[n] + (int)(m2b / 2) <= W && SPR[n] - SPL[n] >= (int)m2d_len));
+    add("M1.b", z3::implies(used[n], L[n] >= (int)G.m1_edge && R[n] + (int)G.m1_edge <= W));
+    add("M1.d", z3::implies(used[n], R[n] - L[n] >= (int)G.m1d_len));
+    if (!gf[n].empty()) {
       add("M1.c1", L[n] <= xc[n] - (int)G.cont_ext && R[n] >= xc[n] + (int)G.cont_ext);
-      for (auto& x : gcols[n]) add("poly", PL[n] <= x - (int)(G.gl / 2) && PR[n] >= x + (int)(G.gl / 2));
+      for (int i : gf[n]) add("poly", PL[n] <= x[i] - gl2 && PR[n] >= x[i] + gl2);
       add("poly", PL[n] <= xc[n] - (int)G.pad_half && PR[n] >= xc[n] + (int)G.pad_half);
       add("Gat.b", PL[n] >= (int)G.poly_edge && PR[n] + (int)G.poly_edge <= W);
     } else {
       add("poly", PL[n] == 0 && PR[n] == 0 && xc[n] == 0);
     }
-    if (is_port[n]) {
-      z3::expr xv = pin[n] * (int)G.m2pitch + (int)G.m2off;
-      add("V1.c1", pin[n] >= 0 && pin[n] < sites && L[n] <= xv - (int)G.via_ext && R[n] >= xv + (int)G.via_ext);
-    } else {
-      add("pin", pin[n] == -1);
-    }
+    add("route", z3::implies(!used[n], L[n] == 0 && R[n] == 0));
+    add("route", z3::implies(!sN[n], SNL[n] == 0 && SNR[n] == 0) && z3::implies(!sP[n], SPL[n] == 0 && SPR[n] == 0));
   }
   for (int a = 0; a < NN; ++a)
     for (int b = 0; b < NN; ++b) {
       if (a == b) continue;
       if (a < b) {
-        // same track: Metal1 segments apart by M1.b (and never touching: a short)
-        add("M1.b", z3::implies(trk[a] == trk[b], R[a] + (int)G.m1b <= L[b] || R[b] + (int)G.m1b <= L[a]));
-        if (!gcols[a].empty() && !gcols[b].empty())
+        add("M1.b", z3::implies(used[a] && used[b] && trk[a] == trk[b], R[a] + (int)G.m1b <= L[b] || R[b] + (int)G.m1b <= L[a]));
+        add("M2.b", z3::implies(sN[a] && sN[b], SNR[a] + (int)m2b <= SNL[b] || SNR[b] + (int)m2b <= SNL[a]));
+        add("M2.b", z3::implies(sP[a] && sP[b], SPR[a] + (int)m2b <= SPL[b] || SPR[b] + (int)m2b <= SPL[a]));
+        if (!gf[a].empty() && !gf[b].empty())
           add("Gat.b", z3::implies(trk[a] == trk[b], PR[a] + (int)G.gatb <= PL[b] || PR[b] + (int)G.gatb <= PL[a]));
-        if (is_port[a] && is_port[b]) add("M2.b", pin[a] != pin[b]);
+        add("M2.b", z3::implies(hasR[a] && hasR[b], pin[a] != pin[b]));
+        // a riser that runs into a row keeps M2.b from the other nets' straps there
+        {
+          long hw = t.nm("m2_pin_w") / 2;
+          for (int k = 0; k < 2; ++k) {
+            int u = k ? b : a, v = k ? a : b;
+            z3::expr xu = pin[u] * (int)G.m2pitch + (int)G.m2off;
+            add("M2.b", z3::implies(extN[u] && sN[v], SNR[v] + (int)m2b <= xu - (int)hw || SNL[v] >= xu + (int)hw + (int)m2b));
+            add("M2.b", z3::implies(extP[u] && sP[v], SPR[v] + (int)m2b <= xu - (int)hw || SPL[v] >= xu + (int)hw + (int)m2b));
+          }
+        }
+        // strips that cross the gap between the tracks: an N strip going up to the upper track and
+        // a P strip going down to the lower one
+        for (auto& ta : terms[a])
+          for (auto& tb : terms[b]) {
+            if (ta.n == tb.n) continue;
+            z3::expr both = ta.m1 && tb.m1 && (ta.n ? (trk[a] && !trk[b]) : (!trk[a] && trk[b]));
+            z3::expr d = ta.x - tb.x;
+            add("M1.b", z3::implies(both, d >= 2 * sh + (int)G.m1b || d <= -(2 * sh + (int)G.m1b)));
+          }
       }
-      // a crossing strip of b (N-row terminal with b on hi, P-row terminal with b on lo) blocks a's track
+      // a crossing strip of b (N terminal with b on the upper track, P terminal with b on the lower) blocks a's track
       for (auto& tm : terms[b]) {
-        z3::expr crosses = tm.second ? (trk[b] && !trk[a]) : (!trk[b] && trk[a]);
-        add("M1.b", z3::implies(crosses, tm.first - sh >= R[a] + (int)G.m1b || tm.first + sh + (int)G.m1b <= L[a]));
+        z3::expr crosses = used[a] && tm.m1 && (tm.n ? (trk[b] && !trk[a]) : (!trk[b] && trk[a]));
+        add("M1.b", z3::implies(crosses, tm.x - sh >= R[a] + (int)G.m1b || tm.x + sh + (int)G.m1b <= L[a]));
       }
-      // poly of a (on a's track) clear of every gate column of b
-      if (!gcols[a].empty())
-        for (auto& x : gcols[b])
-          add("Gat.b", PR[a] + (int)G.gatb <= x - (int)(G.gl / 2) || PL[a] >= x + (int)(G.gl / 2) + (int)G.gatb);
+      // poly of a (bar and pad on a's track) clear of every gate column of b that reaches that track
+      if (!gf[a].empty())
+        for (int i : gf[b]) {
+          z3::expr reaches = nrow(i) ? (!trk[a] || trk[b]) : (trk[a] || !trk[b]);
+          add("Gat.b", z3::implies(reaches, PR[a] + (int)G.gatb <= x[i] - gl2 || PL[a] >= x[i] + gl2 + (int)G.gatb));
+        }
     }
-  // The pad sits on the net's own gate poly bar, away from the other track's pad (fixed by the template).
 
   z3::expr wire = ctx.int_val(0);
-  for (int n = 0; n < NN; ++n) wire = wire + (R[n] - L[n]) + (PR[n] - PL[n]);
+  for (int n = 0; n < NN; ++n) wire = wire + (R[n] - L[n]) + (PR[n] - PL[n]) + (SNR[n] - SNL[n]) + (SPR[n] - SPL[n]);
 
   // A dropped family keeps its constraints with the rule value cut to one grid step (see geometry()):
   // shapes of different nets still never touch, so the result is a spacing error, not a short.
@@ -268,11 +346,8 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
     for (auto& ce : cons) s.add(ce.second);
   };
   // ---- width: smallest feasible number of sites, then prove width-1 infeasible
-  int lo = 1;
-  {
-    // trivial lower bound: the devices' diffusion must fit
-    lo = (int)std::max<long>(1, ceil_div((C - 1) * G.pitch + G.devw + 2 * G.act_edge, G.site));
-  }
+  long nmax = std::max<long>(NF, FF - NF);
+  int lo = (int)std::max<long>(1, ceil_div((nmax - 1) * G.pitch + G.devw + 2 * G.act_edge, G.site));
   z3::params prm(ctx);
   prm.set("timeout", opt.timeout_ms);
   int best = -1;
@@ -283,43 +358,60 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
     make_solver(sv);
     sv.add(sites == s);
     auto res = sv.check();
+    if (std::getenv("GSL_TRACE")) std::fprintf(stderr, "  sites %d: %s at %.2f s\n", s, res == z3::sat ? "sat" : res == z3::unsat ? "unsat" : "unknown", std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count());
     if (res == z3::sat) { best = s; mdl = sv.get_model(); break; }
-    if (res == z3::unknown) { out.gap_note = "width " + std::to_string(s) + " unknown (timeout)"; }
+    if (res == z3::unknown) out.gap_note = "width " + std::to_string(s) + " not decided (timeout)";
   }
   if (best < 0) throw std::runtime_error(cell.name + ": no feasible placement up to 64 sites");
-  // ---- proof: the same model with one site fewer must be UNSAT
+  // ---- proof: the same model with one site fewer is UNSAT (already shown by the search unless
+  // the search started at the arithmetic lower bound)
   out.lower_bound = best;
-  out.proven = true;
-  if (best > 1) {
+  out.proven = out.gap_note.empty();
+  if (out.proven && best == lo && best > 1) {
     z3::solver sv(ctx);
     sv.set(prm);
     make_solver(sv);
     sv.add(sites == best - 1);
-    auto res = sv.check();
-    if (res != z3::unsat) {
-      out.proven = false;
-      out.lower_bound = lo;
-      out.gap_note = "width " + std::to_string(best - 1) + (res == z3::sat ? " sat?" : " not decided (timeout)");
-    }
+    if (sv.check() != z3::unsat) out.proven = false;
   }
-  // ---- secondary: minimise Metal1 + GatPoly length at the optimal width
+  if (!out.proven) out.lower_bound = lo;
+  // ---- secondary, at the optimal width: Metal1 + Metal2 + GatPoly length plus the distance of each
+  // gate contact from its gate (short, low-resistance poly). Anytime descent with a time budget:
+  // each step asks for a strictly better cost; UNSAT proves the cost optimal.
   {
-    z3::optimize o(ctx);
-    z3::params op(ctx);
-    op.set("timeout", opt.timeout_ms);
-    o.set(op);
-    for (auto& ce : cons) o.add(ce.second);
-    o.add(sites == best);
-    // tertiary: gate contacts close to their gates (short, low-resistance poly)
     z3::expr pull = ctx.int_val(0);
     for (int n = 0; n < NN; ++n)
-      if (!gcols[n].empty()) {
-        z3::expr d = xc[n] - gcols[n][0];
+      if (!gf[n].empty()) {
+        z3::expr d = xc[n] - x[gf[n][0]];
         pull = pull + z3::ite(d >= 0, d, -d);
       }
-    o.minimize(wire);
-    o.minimize(pull);
-    if (o.check() == z3::sat) mdl = o.get_model();
+    z3::expr cost = wire + pull;
+    z3::solver sv(ctx);
+    make_solver(sv);
+    sv.add(sites == best);
+    auto tc = std::chrono::steady_clock::now();
+    long c = (long)mdl.eval(cost, true).get_numeral_int64();
+    out.wire_optimal = false;
+    for (;;) {
+      double left = opt.wire_budget_s - std::chrono::duration<double>(std::chrono::steady_clock::now() - tc).count();
+      if (left <= 0) break;
+      z3::params p2(ctx);
+      p2.set("timeout", (unsigned)(left * 1000) + 1);
+      sv.set(p2);
+      sv.push();
+      sv.add(cost < (int)c);
+      auto res = sv.check();
+      if (res == z3::sat) {
+        mdl = sv.get_model();
+        c = (long)mdl.eval(cost, true).get_numeral_int64();
+        sv.pop();
+        continue;
+      }
+      sv.pop();
+      if (res == z3::unsat) out.wire_optimal = true;
+      break;
+    }
+    if (std::getenv("GSL_TRACE")) std::fprintf(stderr, "  cost %ld (%s) at %.2f s\n", c, out.wire_optimal ? "optimal" : "budget", std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count());
   }
   out.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
   auto iv = [&](const z3::expr& e) { return (long)mdl.eval(e, true).get_numeral_int64(); };
@@ -331,63 +423,70 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
 
   // ---- geometry
   long yn0 = G.yn0, yp1 = G.yp1;
+  long vs = r.nm("V1.a") / 2;
   auto tracky = [&](int n) { return bv(trk[n]) ? G.yhi : G.ylo; };
   long th = G.tw / 2;
   auto rect = [&](const std::string& layer, long x0, long y0, long x1, long y1, const std::string& net = "") {
     out.rects.push_back({layer, std::min(x0, x1), std::min(y0, y1), std::max(x0, x1), std::max(y0, y1), net});
   };
-  for (int c = 0; c < C; ++c) {
-    long x = iv(xcol[c]);
-    const Column& col = P.cols[c];
-    long ntop = 0, pbot = 0;
-    for (bool nrow : {true, false}) {
-      int f = nrow ? col.n : col.p;
-      if (f < 0) continue;
-      const Finger& F = nrow ? P.fn[f] : P.fp[f];
-      bool fl = bv(nrow ? flipN[c] : flipP[c]);
-      long y = nrow ? yn0 : yp1 - F.w;
-      if (nrow) ntop = yn0 + F.w; else pbot = yp1 - F.w;
-      // PCell origin is its Activ lower-left corner; the gate is centred at devw/2
-      // (a flipped finger only swaps which net is on which side; the PCell is symmetric)
-      out.pcells.push_back({nrow ? "nmos" : "pmos", F.model, F.dev, x - G.devw / 2, y, F.w, F.l});
-      for (int s2 = 0; s2 < 2; ++s2) {
-        const std::string& net = (s2 == 0) == !fl ? F.a : F.b;  // left side when s2==0
-        long sx = x + (s2 == 0 ? -G.hp : G.hp);
-        if (net == cell.vss && nrow) rect("Metal1", sx - sh, 0, sx + sh, yn0 + F.w, net);
-        else if (net == cell.vdd && !nrow) rect("Metal1", sx - sh, yp1 - F.w, sx + sh, G.H, net);
-        else if (P.id.count(net)) {
-          long ty = tracky(P.id.at(net));
-          if (nrow) rect("Metal1", sx - sh, yn0, sx + sh, ty + th, net);
+  for (int i = 0; i < FF; ++i) {
+    long xi = iv(x[i]);
+    const Finger& f = F[i];
+    bool n = nrow(i), fl = bv(flip[i]);
+    long y = n ? yn0 : yp1 - f.w;
+    // PCell origin is its Activ lower-left corner; the gate is centred at devw/2
+    out.pcells.push_back({n ? "nmos" : "pmos", f.model, f.dev, xi - G.devw / 2, y, f.w, f.l});
+    for (int s2 = 0; s2 < 2; ++s2) {
+      const std::string& net = (s2 == 0) == !fl ? f.a : f.b;  // left side when s2 == 0
+      long sx = xi + (s2 == 0 ? -G.hp : G.hp);
+      if (net == cell.vss && n) rect("Metal1", sx - sh, 0, sx + sh, yn0 + f.w, net);
+      else if (net == cell.vdd && !n) rect("Metal1", sx - sh, yp1 - f.w, sx + sh, G.H, net);
+      else if (P.id.count(net)) {
+        int ni = P.id.at(net);
+        const Term* tm = nullptr;
+        for (auto& tt : terms[ni]) if (tt.finger == i && iv(tt.x) == sx) tm = &tt;
+        long ty = tracky(ni);
+        if (tm && bv(tm->m1)) {
+          if (n) rect("Metal1", sx - sh, yn0, sx + sh, ty + th, net);
           else rect("Metal1", sx - sh, ty - th, sx + sh, yp1, net);
-        } else {
-          throw std::runtime_error(cell.name + ": " + F.dev + " has supply net " + net + " in the wrong row");
         }
+        if (tm && bv(tm->s2)) {
+          long vy = n ? sn_y : sp_y;
+          rect("Via1", sx - vs, vy - vs, sx + vs, vy + vs, net);
+          // Metal1 landing: V1.c / V1.c1 around the via, and M1.d area together with the strip
+          long ph = t.nm("strap_via_pad_h") / 2;
+          long pw = std::max<long>(vs + r.nm("V1.c"), ceil_div(ceil_div(long(std::llround(r.um("M1.d") * 1e6)), 2 * ph), 10) * 5);
+          rect("Metal1", sx - pw, vy - ph, sx + pw, vy + ph, net);
+        }
+      } else {
+        throw std::runtime_error(cell.name + ": " + f.dev + " has supply net " + net + " in the wrong row");
       }
     }
-    // gate poly through the channel to the net's pad
-    int gn = nid(col.gate);
-    long ty = tracky(gn);
-    long ylo_p = col.n >= 0 ? ntop : ty - G.pad_half;
-    long yhi_p = col.p >= 0 ? pbot : ty + G.pad_half;
-    ylo_p = std::min(ylo_p, ty - G.pad_half);
-    yhi_p = std::max(yhi_p, ty + G.pad_half);
-    rect("GatPoly", x - G.gl / 2, ylo_p, x + G.gl / 2, yhi_p, col.gate);
+    // gate poly from the finger's Activ to its net's bar on the net's track
+    long ty = tracky(nid(f.g));
+    if (n) rect("GatPoly", xi - G.gl / 2, yn0 + f.w, xi + G.gl / 2, ty + G.pad_half, f.g);
+    else rect("GatPoly", xi - G.gl / 2, ty - G.pad_half, xi + G.gl / 2, yp1 - f.w, f.g);
   }
-  long cs = r.nm("Cnt.a") / 2, vs = r.nm("V1.a") / 2;
+  long cs = r.nm("Cnt.a") / 2;
+  long sw2 = t.nm("m2_strap_w") / 2;
   for (int n = 0; n < NN; ++n) {
     long ty = tracky(n);
-    rect("Metal1", iv(L[n]), ty - th, iv(R[n]), ty + th, P.nets[n]);
-    if (!gcols[n].empty()) {
+    if (bv(used[n])) rect("Metal1", iv(L[n]), ty - th, iv(R[n]), ty + th, P.nets[n]);
+    if (bv(sN[n])) rect("Metal2", iv(SNL[n]), sn_y - sw2, iv(SNR[n]), sn_y + sw2, P.nets[n]);
+    if (bv(sP[n])) rect("Metal2", iv(SPL[n]), sp_y - sw2, iv(SPR[n]), sp_y + sw2, P.nets[n]);
+    if (!gf[n].empty()) {
       rect("GatPoly", iv(PL[n]), ty - G.pad_half, iv(PR[n]), ty + G.pad_half, P.nets[n]);
-      long x = iv(xc[n]);
-      rect("Cont", x - cs, ty - cs, x + cs, ty + cs, P.nets[n]);
+      long xx = iv(xc[n]);
+      rect("Cont", xx - cs, ty - cs, xx + cs, ty + cs, P.nets[n]);
     }
-    if (is_port[n]) {
+    if (bv(hasR[n])) {
       long xv = iv(pin[n]) * G.m2pitch + G.m2off;
-      rect("Via1", xv - vs, ty - vs, xv + vs, ty + vs, P.nets[n]);
       long hw = t.nm("m2_pin_w") / 2;
-      rect("Metal2", xv - hw, t.nm("m2_pin_y0"), xv + hw, t.nm("m2_pin_y1"), P.nets[n]);
-      out.pins.push_back({P.nets[n], "Metal2", xv - hw, t.nm("m2_pin_y0"), xv + hw, t.nm("m2_pin_y1")});
+      if (bv(used[n])) rect("Via1", xv - vs, ty - vs, xv + vs, ty + vs, P.nets[n]);
+      long y0 = bv(extN[n]) ? sn_y - sw2 : t.nm("m2_pin_y0");
+      long y1 = bv(extP[n]) ? sp_y + sw2 : t.nm("m2_pin_y1");
+      rect("Metal2", xv - hw, y0, xv + hw, y1, P.nets[n]);
+      if (is_port[n]) out.pins.push_back({P.nets[n], "Metal2", xv - hw, y0, xv + hw, y1});
     }
   }
   return out;

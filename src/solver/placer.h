@@ -24,7 +24,8 @@ struct Placement {
   bool proven = false;
   std::string gap_note;
   double seconds = 0;
-  long wire = 0;            // secondary objective (Metal1 + GatPoly length, nm)
+  long wire = 0;            // secondary objective (Metal1 + Metal2 + GatPoly length, nm)
+  bool wire_optimal = false;  // secondary objective proven optimal within its budget
   std::vector<std::string> dropped;
   std::vector<std::string> families;  // constraint families used
   std::vector<PCellInst> pcells;
@@ -34,7 +35,8 @@ struct Placement {
 
 struct PlaceOptions {
   std::set<std::string> drop;  // rule families to drop (e.g. "M1.b")
-  unsigned timeout_ms = 60000;
+  unsigned timeout_ms = 20000;  // per width query; beyond it the width is reported as a gap
+  double wire_budget_s = 2.0;   // anytime budget for the secondary objective
 };
 
 Placement place_cell(const CellSpec&, const Template&, const KitRules&, const PlaceOptions&);

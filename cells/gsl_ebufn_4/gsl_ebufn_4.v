@@ -1,0 +1,4 @@
+// gsl_ebufn_4: behavioural model, tri-state buffer with active-low enable
+module gsl_ebufn_4 (input A, input TE_B, output Z);
+  assign Z = TE_B ? 1'bz : A;
+endmodule

@@ -1,0 +1,4 @@
+// gsl_einvn_2: behavioural model, tri-state inverter with active-low enable
+module gsl_einvn_2 (input A, input TE_B, output Z);
+  assign Z = TE_B ? 1'bz : ~A;
+endmodule

@@ -1,0 +1,11 @@
+* gsl_einvn_4: tri-state inverter, drive 4, active-low enable (Z = !A when TE_B = 0, else high impedance).
+* Output stack VDD-P(TE_B)-P(A)-Z-N(A)-N(TE)-VSS, 4 unit fingers (N 0.74 / P 1.12 um each), A devices
+* next to Z as in the kit's einvn; TE = !TE_B from a small inverter. Hand-written.
+.SUBCKT gsl_einvn_4 A TE_B Z VDD VSS
+MN0 Z A n1 VSS sg13_lv_nmos w=2.96u l=0.13u ng=4 m=1
+MN1 n1 TE VSS VSS sg13_lv_nmos w=2.96u l=0.13u ng=4 m=1
+MP0 Z A p1 VDD sg13_lv_pmos w=4.48u l=0.13u ng=4 m=1
+MP1 p1 TE_B VDD VDD sg13_lv_pmos w=4.48u l=0.13u ng=4 m=1
+MN2 TE TE_B VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+MP2 TE TE_B VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+.ENDS

@@ -1,0 +1,4 @@
+// gsl_mux2_1: behavioural model, 2:1 multiplexer
+module gsl_mux2_1 (input A0, input A1, input S, output X);
+  assign X = S ? A1 : A0;
+endmodule
