@@ -322,7 +322,8 @@ static bool extract(const std::string& flat, const std::string& top, const Env& 
                 "}\nset gsl_out {cell.spice}\nsource {" + checks_dir(env) + "/extract.tcl}\n");
   std::string rcfile = env.kit + "/libs.tech/magic/ihp-sg13g2.magicrc";
   fs::remove(dir + "/cell.spice");
-  int rc = sh("magic -dnull -noconsole -rcfile " + q(rcfile) + " " + q(tcl) + " </dev/null", dir, dir + "/magic.log");
+  // a broken layout can make Magic's extractor loop; 300 s is far above any cell here (0.3 s)
+  int rc = sh("timeout 300 magic -dnull -noconsole -rcfile " + q(rcfile) + " " + q(tcl) + " </dev/null", dir, dir + "/magic.log");
   nl.path = dir + "/cell.spice";
   if (slurp(nl.path).empty()) {
     err = "Magic extraction wrote no netlist (rc " + std::to_string(rc) + "); see " + dir + "/magic.log";
@@ -472,12 +473,17 @@ static std::string deck_head(const Corner& c, const Netlist& nl, const std::stri
 }
 
 // Runs ngspice -b on deck in dir; returns "name -> value" of the .meas results (names lower case).
+// single_thread: ngspice here runs two busy threads per process; with several decks in parallel on
+// few cores they starve each other (4 decks at once: 11 s instead of 2.8 s with one thread each).
 static bool ngspice(const Env& env, const std::string& dir, const std::string& deck,
-                    std::map<std::string, double>& meas, std::string& err) {
+                    std::map<std::string, double>& meas, std::string& err, bool single_thread = false) {
   spit(dir + "/deck.cir", deck);
-  fs::copy_file(env.kit + "/libs.tech/ngspice/.spiceinit", dir + "/.spiceinit", fs::copy_options::overwrite_existing);
+  if (single_thread)
+    spit(dir + "/.spiceinit", "set num_threads=1\n" + slurp(env.kit + "/libs.tech/ngspice/.spiceinit"));
+  else
+    fs::copy_file(env.kit + "/libs.tech/ngspice/.spiceinit", dir + "/.spiceinit", fs::copy_options::overwrite_existing);
   std::string pdk_root = fs::path(env.kit).parent_path().string();
-  int rc = sh("PDK=ihp-sg13g2 PDK_ROOT=" + q(pdk_root) + " ngspice -b deck.cir", dir, dir + "/ngspice.log");
+  int rc = sh("PDK=ihp-sg13g2 PDK_ROOT=" + q(pdk_root) + " timeout 300 ngspice -b deck.cir", dir, dir + "/ngspice.log");
   std::string log = slurp(dir + "/ngspice.log");
   for (auto& l : lines_of(log)) {
     auto w = words(l);
@@ -965,7 +971,7 @@ static CheckResult z_check(const CellSpec& spec, const Corner& c, const Netlist&
   std::string deck = lab_head(c, "z " + spec.name, {nl.path}) + d.str() + ".control\nop\n" + ctl.str() + ".endc\n.end\n";
   std::map<std::string, double> m;
   std::string err;
-  if (!ngspice(env, dir, deck, m, err)) return failed(name, err, clk.s());
+  if (!ngspice(env, dir, deck, m, err, true)) return failed(name, err, clk.s());
   CheckResult r;
   r.name = name;
   r.pass = true;
@@ -1023,7 +1029,7 @@ static CheckResult leak_hot(const CellSpec& spec, const Netlist& nl, const std::
   std::string deck = lab_head(c, "leak_hot " + spec.name, {nl.path, kit_spice(env)}) + d.str() + ".control\nop\n" + ctl.str() +
                      ".endc\n.end\n";
   std::map<std::string, double> m;
-  if (!ngspice(env, dir, deck, m, why)) return failed(name, why, clk.s());
+  if (!ngspice(env, dir, deck, m, why, true)) return failed(name, why, clk.s());
   CheckResult r;
   r.name = name;
   r.pass = true;
@@ -1301,10 +1307,10 @@ void bench_cell(const CellSpec& spec, const Netlist& nl, const Corner& c, const 
       << "meas tran s_q" << T << "_b INTEG i(vi_" << T << ") FROM=" << t2 - 20e-12 << " TO=" << tend << "\n";
   }
   std::string deck = lab_head(c, "compare " + spec.name, {nl.path, sch_path, kit_spice(env)}) + d.str() + ".control\nop\n" +
-                     ctl.str() + "tran 1p " + fmt("%g", tend) + "\n" + m.str() + ".endc\n.end\n";
+                     ctl.str() + "tran 10p " + fmt("%g", tend) + "\n" + m.str() + ".endc\n.end\n";
   std::map<std::string, double> r;
   fs::create_directories(dir);
-  if (!ngspice(env, dir, deck, r, err)) { f.err = err; return; }
+  if (!ngspice(env, dir, deck, r, err, true)) { f.err = err; return; }
   Side* sides[3] = {&f.ext, &f.sch, &f.kit};
   for (int t = 0; t < 3; ++t) {
     std::string T = tags[t];
@@ -1432,7 +1438,7 @@ CheckResult run_comparison(const std::vector<CompareCell>& cells, const Env& env
         std::string dir = rundir + "/hot_" + std::to_string(jb.a);
         fs::create_directories(dir);
         if (ok)
-          ok = ngspice(env, dir, lab_head(c, "hot-corner candidate", inc) + d.str() + ".control\nop\n" + ctl.str() + ".endc\n.end\n", m, err);
+          ok = ngspice(env, dir, lab_head(c, "hot-corner candidate", inc) + d.str() + ".control\nop\n" + ctl.str() + ".endc\n.end\n", m, err, true);
         if (!ok) { hoterr[jb.a] = err; continue; }
         for (size_t p = 0; p < probe.size(); ++p) {
           double o = 0, q2 = 0;
@@ -1471,18 +1477,19 @@ CheckResult run_comparison(const std::vector<CompareCell>& cells, const Env& env
      << "`ours` = Magic extraction of the generated layout (devices + parasitic C), `sch` = our hand CDL before layout, "
      << "`kit` = the kit's spice netlist (devices with junction areas, no wiring C), `lib` = the kit Liberty (delay "
      << "interpolated at " << fmt("%g", slew) << " ns / " << fmt("%g", load_ff * 1e-3) << " pF; its mean leakage over the "
-     << "states it lists). Ours of drive 1 have no kit cell of equal drive and are set against drive 2.\n\n";
+     << "states it lists; for the tri-state cells its load index counts the Z pin's own capacitance in the total, so its "
+     << "delays sit below the kit spice bench). Ours of drive 1 have no kit cell of equal drive and are set against drive 2.\n\n";
   for (int ci = 0; ci < 2; ++ci) {
     const Corner& c = *corners[ci];
     md << "## " << c.mos << ", " << fmt("%.2f", c.vdd) << " V, " << fmt("%g", c.temp) << " C (Liberty `" << libs[ci] << "`)\n\n"
-       << "| ours | kit | area µm² ours / kit | delay ps rise/fall: ours · sch · kit · lib | C_in fF: ours · kit · lib | "
+       << "| ours | kit | area µm² ours / kit | delay ps rise/fall: ours · sch · kit · lib | C_in fF: ours · sch · kit · lib | "
        << "leak enabled pW: ours · kit · lib | leak Z pW: ours · kit · lib |\n|---|---|---|---|---|---|---|\n";
     for (auto& r : rows) {
       const CornerFig& f = r.c[ci];
       const LibFig& L = lib[ci][r.kit];
       md << "| " << r.ours << " | " << r.kit << " | " << n1(r.area, "%.2f") << " / " << n1(L.area, "%.2f") << " | "
          << rf(f.ext.rise, f.ext.fall) << " · " << rf(f.sch.rise, f.sch.fall) << " · " << rf(f.kit.rise, f.kit.fall) << " · "
-         << rf(L.rise, L.fall) << " | " << n1(f.ext.cin, "%.2f") << " · " << n1(f.kit.cin, "%.2f") << " · " << n1(L.cin, "%.2f")
+         << rf(L.rise, L.fall) << " | " << n1(f.ext.cin, "%.2f") << " · " << n1(f.sch.cin, "%.2f") << " · " << n1(f.kit.cin, "%.2f") << " · " << n1(L.cin, "%.2f")
          << " | " << n1(f.ext.leak_en, "%.0f") << " · " << n1(f.kit.leak_en, "%.0f") << " · " << n1(L.leak_en, "%.0f") << " | "
          << n1(f.ext.leak_z, "%.0f") << " · " << n1(f.kit.leak_z, "%.0f") << " · " << n1(L.leak_z, "%.0f") << " |\n";
     }
@@ -1516,36 +1523,61 @@ CheckResult run_comparison(const std::vector<CompareCell>& cells, const Env& env
   for (auto& r : rows)
     if (!r.leak_hot.empty()) md << "| " << r.ours << " | " << r.leak_hot << " |\n";
 
-  // sentences from the measured numbers
+  // sentences from the measured numbers (tt)
   md << "\n## Where ours is bigger or slower, and why\n\n";
-  std::vector<std::string> bigger, slower;
-  for (auto& r : rows) {
-    const LibFig& L = lib[0][r.kit];
-    double ar = r.area / L.area;
-    if (ar > 1.02)
-      bigger.push_back(r.ours + " " + fmt("%.2fx", ar) + " of " + r.kit + " with " + fmt("%.2fx", r.w_ours / r.w_kit) + " its transistor width (" +
-                       std::to_string(r.n_ours) + " vs " + std::to_string(r.n_kit) + " devices)");
-    const CornerFig& f = r.c[0];
-    double o = mean2(f.ext.rise, f.ext.fall), s = mean2(f.sch.rise, f.sch.fall), k = mean2(f.kit.rise, f.kit.fall);
-    if (o > 1.05 * k)
-      slower.push_back(r.ours + " " + fmt("%.0f", o) + " vs " + fmt("%.0f ps", k) + " (" + fmt("%.0f", s) + " ps before layout, so " +
-                       fmt("%.0f", std::max(0.0, o - s)) + " ps from layout parasitics)");
-  }
   auto join = [](const std::vector<std::string>& v) {
     std::string o;
-    for (size_t i = 0; i < v.size(); ++i) o += (i ? "; " : "") + v[i];
+    for (size_t i = 0; i < v.size(); ++i) o += (i ? (i + 1 == v.size() ? " and " : ", ") : "") + v[i];
     return o;
   };
-  md << (bigger.empty() ? std::string("No cell of ours is more than 2 % larger than its kit counterpart. ")
-                        : "Larger than the kit counterpart: " + join(bigger) +
-                              ". Where the width ratio is at or below the area ratio the extra area is layout (our template's "
-                              "row and the placer's rules), not the netlist. ")
-     << (slower.empty() ? std::string("No cell of ours is more than 5 % slower than the kit's spice netlist at tt. ")
-                        : "Slower than the kit's spice netlist at tt (mean of rise and fall): " + join(slower) +
-                              "; the rest of each gap is the circuit (stage count and sizing), since the kit's spice netlist "
-                              "carries no wiring capacitance. ")
-     << "Liberty delays of the kit's tri-state cells are lower than the kit spice bench at the same 10 fF because its "
-     << "load index counts the Z pin's own capacitance in the total.\n";
+  auto shortname = [](const std::string& n) { return n.rfind("gsl_", 0) == 0 ? n.substr(4) : n; };
+  std::vector<std::string> big_layout, big_netlist, slow_para, slow_circ, cin_layout, cin_circ;
+  double wr_lo = 1e9, wr_hi = 0, para_lo = 1e9, para_hi = 0;
+  for (auto& r : rows) {
+    const LibFig& L = lib[0][r.kit];
+    double ar = r.area / L.area, wr = r.w_ours / r.w_kit;
+    if (ar > 1.02) {
+      (wr <= ar ? big_layout : big_netlist).push_back(shortname(r.ours) + " " + fmt("%.2fx", ar));
+      if (wr <= ar) { wr_lo = std::min(wr_lo, wr); wr_hi = std::max(wr_hi, wr); }
+    }
+    const CornerFig& f = r.c[0];
+    double o = mean2(f.ext.rise, f.ext.fall), sc = mean2(f.sch.rise, f.sch.fall), k = mean2(f.kit.rise, f.kit.fall);
+    if (o > 1.05 * k) {
+      if (sc <= 1.05 * k) {  // the hand netlist is not slower: the gap is the layout
+        slow_para.push_back(shortname(r.ours));
+        para_lo = std::min(para_lo, o - sc);
+        para_hi = std::max(para_hi, o - sc);
+      } else {
+        slow_circ.push_back(shortname(r.ours) + " " + fmt("%.0f", o) + " vs " + fmt("%.0f ps", k) + " (netlist " + fmt("%+.0f", sc - k) +
+                            ", layout " + fmt("%+.0f", o - sc) + ", " + fmt("%.2fx", wr) + " the width)");
+      }
+    }
+    if (f.ext.cin > 1.2 * f.kit.cin) {
+      std::string t = shortname(r.ours) + " " + fmt("%.1f", f.ext.cin) + " vs " + fmt("%.1f", f.kit.cin);
+      (f.sch.cin <= 1.2 * f.kit.cin ? cin_layout : cin_circ).push_back(t + " (" + fmt("%.1f", f.sch.cin) + " before layout)");
+    }
+  }
+  if (big_layout.empty() && big_netlist.empty()) md << "No cell of ours is more than 2 % larger than its kit counterpart. ";
+  if (!big_layout.empty())
+    md << "Ours is larger for " << join(big_layout) << " with " << fmt("%.2f", wr_lo) << "-" << fmt("%.2fx", wr_hi)
+       << " the kit's transistor width, so the extra area is layout (our template's row and the placer's rules), not the netlist. ";
+  if (!big_netlist.empty()) md << "Larger with more transistor width than the kit: " << join(big_netlist) << ". ";
+  if (slow_para.empty() && slow_circ.empty()) md << "No cell of ours is more than 5 % slower than the kit's spice netlist at tt. ";
+  if (!slow_para.empty())
+    md << "At tt " << join(slow_para) << " are more than 5 % slower than the kit's spice netlist while their hand netlist is not: "
+       << "the gap (" << fmt("%.0f", para_lo) << "-" << fmt("%.0f ps", para_hi)
+       << ") is the layout's wiring capacitance, which the kit's spice netlist does not carry. ";
+  if (!slow_circ.empty())
+    md << "Slower already as a netlist (mean of rise and fall at tt, parts in ps, our total transistor width against the kit's): "
+       << join(slow_circ) << ". ";
+  if (!cin_layout.empty() || !cin_circ.empty()) {
+    md << "The data input loads more than 1.2x the kit's";
+    if (!cin_circ.empty()) md << " by circuit for " << join(cin_circ) << " fF";
+    if (!cin_circ.empty() && !cin_layout.empty()) md << ", and";
+    if (!cin_layout.empty()) md << " by layout capacitance for " << join(cin_layout) << " fF";
+    md << ".";
+  }
+  md << "\n";
   if (!errs.empty()) md << "\n**Bench errors:** " << errs << "\n";
   spit(out_md, md.str());
 

@@ -14,6 +14,7 @@
 #include "core/run.h"
 #include "solver/placer.h"
 #include "views/gds.h"
+#include "views/lef.h"
 
 namespace gsl {
 
@@ -84,6 +85,13 @@ int cmd_all(const Env& env, const Template& t, const KitRules& rules, int jobs) 
     std::fflush(stdout);
     cells.push_back(c);
     placed[n] = p;
+  }
+  // LEF view of the library, written from the same geometry (lef/gaslice.lef, committed)
+  {
+    std::vector<Placement> ps;
+    for (auto& c : cells) ps.push_back(placed[c.name]);
+    mkdirs(env.root + "/lef");
+    write_file(env.root + "/lef/gaslice.lef", lef_text(t, cells, ps));
   }
   // 2. grade every cell, nproc at a time
   std::map<std::string, std::vector<CheckResult>> results;
@@ -184,7 +192,16 @@ int cmd_all(const Env& env, const Template& t, const KitRules& rules, int jobs) 
      << (int)(cmpr.seconds + 0.5) << " s), written to `docs/comparison.md`" << (cmpr.detail.empty() ? "" : "; " + cmpr.detail) << "\n\n";
   char tot[64];
   std::snprintf(tot, sizeof tot, "%.0f", total);
-  md << "Every cell solved with width-1 sites proven infeasible unless marked. Wall time of this run: " << tot
+  for (auto& c : cells) {
+    const Placement& p = placed[c.name];
+    if (p.seconds > 10)
+      md << "- " << c.name << ": solve took " << (int)p.seconds << " s (over 10 s): "
+         << (p.proven ? "nearly all of it is the UNSAT proof that one site fewer cannot be placed and routed"
+                      : "width " + std::to_string(p.sites) + " found, " + p.gap_note + "; lower bound " +
+                            std::to_string(p.lower_bound) + " sites (the fingers must fit)")
+         << ".\n";
+  }
+  md << "\nEvery cell solved with width-1 sites proven infeasible unless marked. Wall time of this run: " << tot
      << " s with " << jobs << " jobs.\n";
   write_file(reports + "/summary.md", md.str());
   std::printf("wrote %s/summary.md (%s)\n", reports.c_str(), all_ok ? "all pass" : "FAILURES");

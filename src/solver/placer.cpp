@@ -225,6 +225,9 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
       z3::expr xx = x[i] + (side ? z3::ite(flip[i], I(-hp), I(hp)) : z3::ite(flip[i], I(hp), I(-hp)));
       terms[n].push_back({xx, nrow(i), ctx.bool_const(("m1_" + tag).c_str()), ctx.bool_const(("s2_" + tag).c_str()), i});
     }
+    if (nid(F[i].g) < 0)
+      throw std::runtime_error(cell.name + ": " + F[i].dev + " has its gate on supply net " + F[i].g +
+                               "; use a tie cell (gsl_tiehi / gsl_tielo) instead");
     gf[nid(F[i].g)].push_back(i);
   }
   std::vector<bool> is_port(NN, false);
@@ -350,31 +353,58 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
   int lo = (int)std::max<long>(1, ceil_div((nmax - 1) * G.pitch + G.devw + 2 * G.act_edge, G.site));
   z3::params prm(ctx);
   prm.set("timeout", opt.timeout_ms);
+  auto trace = [&](const char* what, int s, z3::check_result res) {
+    if (std::getenv("GSL_TRACE"))
+      std::fprintf(stderr, "  %s sites %d: %s at %.2f s\n", what, s,
+                   res == z3::sat ? "sat" : res == z3::unsat ? "unsat" : "unknown",
+                   std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count());
+  };
+  // Feasibility is monotone in the width (a placement fits any wider cell), so: find any placement,
+  // then walk down; the first UNSAT width w proves w+1 optimal.
   int best = -1;
   z3::model mdl(ctx);
-  for (int s = lo; s <= 64; ++s) {
-    z3::solver sv(ctx);
-    sv.set(prm);
-    make_solver(sv);
-    sv.add(sites == s);
-    auto res = sv.check();
-    if (std::getenv("GSL_TRACE")) std::fprintf(stderr, "  sites %d: %s at %.2f s\n", s, res == z3::sat ? "sat" : res == z3::unsat ? "unsat" : "unknown", std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count());
-    if (res == z3::sat) { best = s; mdl = sv.get_model(); break; }
-    if (res == z3::unknown) out.gap_note = "width " + std::to_string(s) + " not decided (timeout)";
-  }
-  if (best < 0) throw std::runtime_error(cell.name + ": no feasible placement up to 64 sites");
-  // ---- proof: the same model with one site fewer is UNSAT (already shown by the search unless
-  // the search started at the arithmetic lower bound)
-  out.lower_bound = best;
-  out.proven = out.gap_note.empty();
-  if (out.proven && best == lo && best > 1) {
-    z3::solver sv(ctx);
-    sv.set(prm);
-    make_solver(sv);
+  z3::solver sv(ctx);
+  sv.set(prm);
+  make_solver(sv);
+  sv.push();
+  sv.add(sites >= lo && sites <= 64);
+  auto res0 = sv.check();
+  trace("any", 0, res0);
+  if (res0 != z3::sat) throw std::runtime_error(cell.name + ": no feasible placement up to 64 sites");
+  mdl = sv.get_model();
+  best = (int)mdl.eval(sites, true).get_numeral_int64();
+  sv.pop();
+  out.proven = false;
+  int lb = lo;
+  while (best > lo) {
+    sv.push();
     sv.add(sites == best - 1);
-    if (sv.check() != z3::unsat) out.proven = false;
+    auto res = sv.check();
+    trace("try", best - 1, res);
+    if (res == z3::sat) { mdl = sv.get_model(); best = best - 1; sv.pop(); continue; }
+    sv.pop();
+    if (res == z3::unsat) {
+      out.proven = true;
+      lb = best;
+      if (std::getenv("GSL_VERIFY")) {  // debugging aid: re-check the proof with a fresh solver
+        z3::solver f(ctx);
+        make_solver(f);
+        f.add(sites == best - 1);
+        std::fprintf(stderr, "  fresh check at %d: %s\n", best - 1, f.check() == z3::unsat ? "unsat" : "NOT unsat");
+      }
+    }
+    else out.gap_note = "width " + std::to_string(best - 1) + " not decided in " + std::to_string(opt.timeout_ms / 1000) + " s";
+    break;
   }
-  if (!out.proven) out.lower_bound = lo;
+  if (best == lo) { out.proven = true; lb = best; }  // lo is an arithmetic bound: the fingers must fit
+  out.lower_bound = lb;
+  {
+    z3::solver s2(ctx);
+    s2.set(prm);
+    make_solver(s2);
+    s2.add(sites == best);
+    if (s2.check() == z3::sat) mdl = s2.get_model();
+  }
   // ---- secondary, at the optimal width: Metal1 + Metal2 + GatPoly length plus the distance of each
   // gate contact from its gate (short, low-resistance poly). Anytime descent with a time budget:
   // each step asks for a strictly better cost; UNSAT proves the cost optimal.
@@ -439,6 +469,7 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
     for (int s2 = 0; s2 < 2; ++s2) {
       const std::string& net = (s2 == 0) == !fl ? f.a : f.b;  // left side when s2 == 0
       long sx = xi + (s2 == 0 ? -G.hp : G.hp);
+      rect("Metal1", sx - sh, y, sx + sh, y + f.w, net);  // = the PCell's own S/D strip (for the LEF's OBS)
       if (net == cell.vss && n) rect("Metal1", sx - sh, 0, sx + sh, yn0 + f.w, net);
       else if (net == cell.vdd && !n) rect("Metal1", sx - sh, yp1 - f.w, sx + sh, G.H, net);
       else if (P.id.count(net)) {
@@ -509,11 +540,15 @@ Placement fixed_cell(const CellSpec& cell, const Template& t, const KitRules& r)
     out.rects.push_back({"Activ", x0, -h, x1, h, cell.vss});
     // pSD over the whole cell width: pSD.c1 around the tie and pSD.k (minimum area)
     out.rects.push_back({"pSD", 0, -h - r.nm("pSD.c1"), out.width, h + r.nm("pSD.c1"), cell.vss});
-    out.rects.push_back({"Activ", x0, H - h, x1, H + h, cell.vdd});
+    // N+ tie just below the VDD rail, inside the tap's own row: a tie centred on the rail would come
+    // within pSD.d1 of the pSD band of the row mirrored about VDD (the band ends at psd_y1)
+    long ny1 = H - t.nm("rail_width") / 2, ny0 = ny1 - 2 * h;
+    out.rects.push_back({"Activ", x0, ny0, x1, ny1, cell.vdd});
+    out.rects.push_back({"Metal1", x0, ny0 + r.nm("Cnt.c") - r.nm("M1.c1"), x1, H, cell.vdd});
     long a = r.nm("Cnt.a"), b = r.nm("Cnt.b"), enc = r.nm("Cnt.c");
     for (long x = x0 + enc; x + a <= x1 - enc; x += a + b) {
       out.rects.push_back({"Cont", x, -a / 2, x + a, a / 2, cell.vss});
-      out.rects.push_back({"Cont", x, H - a / 2, x + a, H + a / 2, cell.vdd});
+      out.rects.push_back({"Cont", x, (ny0 + ny1) / 2 - a / 2, x + a, (ny0 + ny1) / 2 + a / 2, cell.vdd});
     }
   }
   return out;

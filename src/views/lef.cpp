@@ -1,0 +1,72 @@
+#include "views/lef.h"
+
+#include <cstdio>
+#include <sstream>
+
+namespace gsl {
+
+namespace {
+std::string um(long nm) {
+  char b[32];
+  std::snprintf(b, sizeof b, "%.3f", nm / 1000.0);
+  return b;
+}
+std::string rect(long x0, long y0, long x1, long y1) {
+  return "RECT " + um(x0) + " " + um(y0) + " " + um(x1) + " " + um(y1) + " ;";
+}
+}  // namespace
+
+std::string lef_text(const Template& t, const std::vector<CellSpec>& cells, const std::vector<Placement>& ps) {
+  std::ostringstream o;
+  const std::string site = t.str("site_name");
+  long H = t.nm("row_height"), rw = t.nm("rail_width") / 2;
+  o << "# gaslice cell LEF, written by build/gaslice all from the placer's geometry and tech/gaslice.tmpl.\n"
+    << "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n"
+    << "SITE " << site << "\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE " << um(t.nm("site_width")) << " BY " << um(H)
+    << " ;\nEND " << site << "\n\n";
+  for (size_t i = 0; i < cells.size(); ++i) {
+    const CellSpec& c = cells[i];
+    const Placement& p = ps[i];
+    std::string cls = c.kind == "tap" ? "CORE WELLTAP" : c.kind == "fill" ? "CORE SPACER" : c.kind == "tie" ? "CORE TIEHIGH" : "CORE";
+    if (c.kind == "tie") cls = c.name.find("lo") != std::string::npos ? "CORE TIELOW" : "CORE TIEHIGH";
+    o << "MACRO " << c.name << "\n  CLASS " << cls << " ;\n  ORIGIN 0 0 ;\n  FOREIGN " << c.name << " 0 0 ;\n  SIZE "
+      << um(p.width) << " BY " << um(H) << " ;\n  SYMMETRY X Y ;\n  SITE " << site << " ;\n";
+    for (const auto& pin : c.pins) {
+      bool in = false, outp = false;
+      for (auto& s : c.inputs) in = in || s == pin;
+      for (auto& s : c.outputs) outp = outp || s == pin;
+      o << "  PIN " << pin << "\n";
+      if (pin == c.vdd || pin == c.vss) {
+        o << "    DIRECTION INOUT ;\n    USE " << (pin == c.vdd ? "POWER" : "GROUND") << " ;\n    SHAPE ABUTMENT ;\n"
+          << "    PORT\n      LAYER Metal1 ;\n        " << rect(0, (pin == c.vdd ? H : 0) - rw, p.width, (pin == c.vdd ? H : 0) + rw)
+          << "\n    END\n";
+      } else {
+        o << "    DIRECTION " << (in ? "INPUT" : outp ? "OUTPUT" : "INOUT") << " ;\n    USE SIGNAL ;\n    PORT\n";
+        for (auto& s : p.pins)
+          if (s.net == pin) o << "      LAYER " << s.layer << " ;\n        " << rect(s.x0, s.y0, s.x1, s.y1) << "\n";
+        o << "    END\n";
+      }
+      o << "  END " << pin << "\n";
+    }
+    // everything else the cell draws on the routing layers is an obstruction
+    std::ostringstream m1, m2;
+    for (auto& r : p.rects) {
+      bool is_pin = false;
+      for (auto& s : p.pins) is_pin = is_pin || (r.layer == s.layer && r.x0 == s.x0 && r.y0 == s.y0 && r.x1 == s.x1 && r.y1 == s.y1);
+      if (is_pin) continue;
+      if (r.layer == "Metal1") m1 << "      " << rect(r.x0, r.y0, r.x1, r.y1) << "\n";
+      if (r.layer == "Metal2") m2 << "      " << rect(r.x0, r.y0, r.x1, r.y1) << "\n";
+    }
+    if (!m1.str().empty() || !m2.str().empty()) {
+      o << "  OBS\n";
+      if (!m1.str().empty()) o << "    LAYER Metal1 ;\n" << m1.str();
+      if (!m2.str().empty()) o << "    LAYER Metal2 ;\n" << m2.str();
+      o << "  END\n";
+    }
+    o << "END " << c.name << "\n\n";
+  }
+  o << "END LIBRARY\n";
+  return o.str();
+}
+
+}  // namespace gsl

@@ -54,7 +54,7 @@ choice.
 | key | value | why |
 |---|---|---|
 | `nwell_y0` | 1.70 | between NMOS Activ + NW.d (1.45) and PMOS Activ − NW.c (1.88); the kit uses 1.75 |
-| `nwell_y1` | 4.17 | covers the tap cell's N+ tie (top 3.93) with NW.e (0.24); = the kit's NWell top |
+| `nwell_y1` | 4.17 | = the kit's NWell top; merges with the NWell of the row mirrored about VDD |
 | `psd_y0`, `psd_y1` | 1.89, 3.61 | a pSD band that covers the PCells' own pSD boxes entirely, so adjacent PMOS never leave a pSD.b notch; the tap cell has no band (its N+ tie is there) |
 
 ## Pins
@@ -69,7 +69,7 @@ kit puts its pins on Metal1; a router reaches ours on Metal2 directly.
 
 gaslice logic cells are tapless; `gsl_tap` (`tap_sites` 2) ties the substrate (P+ under VSS) and the
 NWell (N+ under VDD) with plain Activ/Cont/Metal1 (no PCell labels, so LVS sees shorts, not
-devices). `tie_activ_h` 0.30 = Cnt.a + 2·Cnt.c; `tie_margin_x` 0.24 keeps NW.e at a row end and
+devices). `tie_activ_h` 0.30 = Cnt.a + 2·Cnt.c. The P+ tie is centred on VSS; the N+ tie sits just below the VDD rail (3.26…3.56, strapped to it on Metal1), not centred on it as in the kit: a tie centred on the rail ends 0.02 from the pSD band (top 3.61) of the row mirrored about VDD, under pSD.d1 (0.03), as the abutment check showed; `tie_margin_x` 0.24 keeps NW.e at a row end and
 gives Act.d area. The kit's latch-up rules LU.a / LU.b allow 20 µm from any diffusion to a tie, so
 `tap_max_pitch` is 38.40 µm (80 sites, ≤ 2·LU.a; the tool refuses a template that exceeds it). The
 abutment check inserts taps at that pitch.
@@ -86,8 +86,8 @@ driver (issue 5) takes its output-stage supply there, never from the shared Meta
 - Kit cells carry their own ties; gaslice cells need `gsl_tap` at most every 38.40 µm. A row that
   holds kit cells within 20 µm of every gaslice diffusion is tied too, but the checks here assume
   taps.
-- Keep a kit cell's NWell tie (N+ at y 3.63…3.93) away from gaslice pSD: our band ends at 3.61 in
-  x inside our cells; the kit's tie sits inside its own cell, so abutment is clean. The
-  combination is not yet checked by DRC in this project (issue 4 does it in a block).
+- A kit cell's NWell tie (N+ at y 3.63…3.93) is 0.02 from our pSD band (top 3.61): a kit cell in
+  the mirrored row right above a gaslice PMOS would break pSD.d1 (0.03). Mixed blocks need a
+  row of one family per VDD rail pair until this is resolved (not yet checked by DRC here).
 - Pins: kit pins on Metal1, ours on Metal2 at site centres; Metal2 tracks of a block should use
   offset 0.24, pitch 0.48 (the ORFS platform's `make_tracks.tcl` differs: override it).
