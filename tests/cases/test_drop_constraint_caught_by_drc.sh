@@ -1,7 +1,5 @@
 # Dropping a spacing family in the solver gives a layout the kit DRC rejects, with that rule named.
 set -e; source tests/cases/lib.sh; T=$1
 build/gaslice gen gsl_inv_1 --drop M1.b --out $T/inv1_noM1b.gds
-set +e
-out=$(build/gaslice check gsl_inv_1 $T/inv1_noM1b.gds); rc=$?
-echo "$out"
-[ $rc -eq 1 ] && echo "$out" | grep -E "drc +FAIL.*M1\.b"
+expect_caught gsl_inv_1 $T/inv1_noM1b.gds "drc" | tee $T/out.txt
+grep -E "drc +FAIL.*M1\.b" $T/out.txt

@@ -1,7 +1,4 @@
 # A copy of gsl_mux2_1 with the data (A0) and select (S) labels exchanged must fail, the check named.
 set -e; source tests/cases/lib.sh; T=$1
 damage build/gds/gsl_mux2_1.gds $T/mux2_swap.gds swap_labels A0,S
-set +e
-out=$(build/gaslice check gsl_mux2_1 $T/mux2_swap.gds); rc=$?
-echo "$out"
-[ $rc -eq 1 ] && echo "$out" | grep -E "^  (lvs|sim_tt) +FAIL"
+expect_caught gsl_mux2_1 $T/mux2_swap.gds "lvs|sim_tt"

@@ -1,7 +1,4 @@
 # Two pins of an asymmetric cell swapped (buffer A <-> X): LVS must fail and be named.
 set -e; source tests/cases/lib.sh; T=$1
 damage build/gds/gsl_buf_1.gds $T/buf1_swap.gds swap_labels A,X
-set +e
-out=$(build/gaslice check gsl_buf_1 $T/buf1_swap.gds); rc=$?
-echo "$out"
-[ $rc -eq 1 ] && echo "$out" | grep -E "lvs +FAIL"
+expect_caught gsl_buf_1 $T/buf1_swap.gds "lvs"

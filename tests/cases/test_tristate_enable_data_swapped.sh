@@ -1,7 +1,4 @@
 # A copy of gsl_einvn_2 with the enable (TE_B) and data (A) labels exchanged must fail, the check named.
 set -e; source tests/cases/lib.sh; T=$1
 damage build/gds/gsl_einvn_2.gds $T/einvn2_swap.gds swap_labels A,TE_B
-set +e
-out=$(build/gaslice check gsl_einvn_2 $T/einvn2_swap.gds); rc=$?
-echo "$out"
-[ $rc -eq 1 ] && echo "$out" | grep -E "^  (lvs|sim_tt|z_tt) +FAIL"
+expect_caught gsl_einvn_2 $T/einvn2_swap.gds "lvs|sim_tt|z_tt"
