@@ -17,8 +17,14 @@ Both work on a fresh machine of the `chip` kind (Debian 13, the kit in `$PDK_ROO
 ngspice, iverilog on PATH). `make` creates `.venv/` with the pinned `z3-solver` wheel and builds
 with CMake into `build/`. `.ci/run` runs `make test` (which runs `make` first).
 
-Measured here (4 cores): `make` from a clean clone about 2 min; `make test` adds about 30 s.
-CI total time: see the last line of `.ci/run`'s output (under 5 minutes on this machine).
+Measured here (4 cores, a clean clone, 2026-12-16): `.ci/run` (that is `make test`: `make`, then the
+tests) took 351 s in all; the tests alone about 70 s. Placement takes about 2 minutes of it (the
+tri-state drive-4 cells and the muxes are the slow proofs), the checks run 4 cells at a time.
+
+Known limit: the placer's secondary objective (wire length) runs on a wall-clock budget (2 s), so
+on a slower or busier machine a cell can come out with the same width but a different routing, and
+the committed `lef/gaslice.lef` and `docs/comparison.md` may then differ slightly from a rebuild.
+The width and its optimality proof do not depend on the machine.
 
 ## Solver
 
