@@ -24,7 +24,8 @@ tri-state drive-4 cells and the muxes are the slow proofs), the checks run 4 cel
 Known limit: the placer's secondary objective (wire length) runs on a wall-clock budget (2 s), so
 on a slower or busier machine a cell can come out with the same width but a different routing, and
 the committed `lef/gaslice.lef` and `docs/comparison.md` may then differ slightly from a rebuild.
-The width and its optimality proof do not depend on the machine.
+The width and its proof do not depend on the machine either, except where a width query hits its
+20 s timeout: the summary then states the gap (today gsl_ebufn_4: 14 sites found, 13 undecided).
 
 ## Solver
 
