@@ -1,4 +1,5 @@
 #include "checks/checks.h"
+#include "core/run.h"
 
 #include <algorithm>
 #include <atomic>
@@ -22,23 +23,11 @@ namespace fs = std::filesystem;
 
 // ---------------------------------------------------------------- small helpers
 
-static std::string q(const std::string& s) {  // shell single-quote
-  std::string o = "'";
-  for (char c : s) o += (c == '\'') ? std::string("'\\''") : std::string(1, c);
-  return o + "'";
-}
+// shell quoting, file and process helpers are the core's (src/core/run.h)
+static std::string q(const std::string& s) { return shell_quote(s); }
 static std::string absp(const std::string& p) { return fs::absolute(p).lexically_normal().string(); }
-static std::string slurp(const std::string& p) {
-  std::ifstream f(p);
-  std::stringstream ss;
-  ss << f.rdbuf();
-  return ss.str();
-}
-static void spit(const std::string& p, const std::string& s) {
-  std::ofstream f(p);
-  f << s;
-  if (!f) throw std::runtime_error("cannot write " + p);
-}
+static std::string slurp(const std::string& p) { return read_file(p); }
+static void spit(const std::string& p, const std::string& s) { write_file(p, s); }
 static std::vector<std::string> lines_of(const std::string& s) {
   std::vector<std::string> v;
   std::istringstream is(s);
@@ -62,12 +51,9 @@ static std::string fmt(const char* f, double v) {
   std::snprintf(b, sizeof b, f, v);
   return b;
 }
-// Run "cmd" in cwd with stdout+stderr to log; returns the exit code (-1 if it did not exit).
+// Run "cmd" in cwd with stdout+stderr to log; returns the exit code.
 static int sh(const std::string& cmd, const std::string& cwd, const std::string& log) {
-  std::string full = "cd " + q(cwd) + " && ( " + cmd + " ) > " + q(log) + " 2>&1";
-  int st = std::system(full.c_str());
-  if (st == -1 || !WIFEXITED(st)) return -1;
-  return WEXITSTATUS(st);
+  return run("cd " + q(cwd) + " && " + cmd, log);
 }
 // Run and capture stdout (stderr to the log file if given).
 static std::string capture(const std::string& cmd, int* rc = nullptr) {
