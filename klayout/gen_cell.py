@@ -29,11 +29,19 @@ for net, y in (("VSS", tp["vss_rail_y"]), ("VDD", tp["vdd_rail_y"])):
     top.shapes(L("Metal1.text")).insert(pya.DText(net, pya.DTrans(pya.DVector(W / 2, y))))
 top.shapes(L("NWell")).insert(box(0, tp["nwell_y0"], W, tp["nwell_y1"]))
 if pl.get("kind") != "tap":  # the tap's N+ NWell tie sits where the band would end
-    top.shapes(L("pSD")).insert(box(0, tp["psd_y0"], W, tp["psd_y1"]))
+    # the band stays EXTB.c away from every poly resistor's EXTBlock: the placer lists the cut x-ranges
+    x = 0.0
+    for c0, c1 in sorted(pl.get("psd_cuts", [])) + [(W, W)]:
+        if c0 > x:
+            top.shapes(L("pSD")).insert(box(x, tp["psd_y0"], c0, tp["psd_y1"]))
+        x = max(x, c1)
 top.shapes(L("prBoundary")).insert(box(0, 0, W, H))
 
 for p in pl["pcells"]:
-    params = {"model": p["model"], "w": "%gu" % p["w"], "l": "%gu" % p["l"], "ng": "1", "m": "1"}
+    if p["pcell"] in ("rppd", "rsil"):  # poly resistor: body along y, origin at the body's lower-left corner
+        params = {"w": "%gu" % p["w"], "l": "%gu" % p["l"], "m": "1"}
+    else:
+        params = {"model": p["model"], "w": "%gu" % p["w"], "l": "%gu" % p["l"], "ng": "1", "m": "1"}
     pc = ly.create_cell(p["pcell"], "SG13_dev", params)
     if pc is None:
         raise SystemExit("SG13_dev PCell %s not found: set KLAYOUT_PATH to the kit's klayout folder" % p["pcell"])

@@ -54,6 +54,8 @@ CellSpec load_cell(const std::string& root, const std::string& name) {
     else if (k == "inputs") c.inputs = split(v, ',');
     else if (k == "outputs") c.outputs = split(v, ',');
     else if (k == "sites") c.sites = std::stoi(v);
+    else if (k == "drv_vdd") c.drv_vdd = v;
+    else if (k == "drv_vss") c.drv_vss = v;
   }
   std::ifstream cdl(c.cdl());
   if (!cdl) throw std::runtime_error("cell " + name + ": missing hand-written CDL " + c.cdl());
@@ -84,6 +86,23 @@ CellSpec load_cell(const std::string& root, const std::string& name) {
         else if (k == "NG") m.ng = std::stoi(v);
       }
       c.devices.push_back(m);
+    } else if (in && t0[0] == 'R') {
+      // poly resistor: 3 nodes (the kit deck crashes on the 2-node form), then the model
+      if (t.size() < 5) throw std::runtime_error(c.cdl() + ": short resistor line (want R a b sub model w= l=): " + line);
+      Res r;
+      r.name = t[0]; r.a = t[1]; r.b = t[2]; r.sub = t[3]; r.model = t[4];
+      if (r.model != "rppd" && r.model != "rsil")
+        throw std::runtime_error(c.cdl() + ": resistor " + r.name + " model '" + r.model + "' (want rppd or rsil, 3 nodes)");
+      for (size_t i = 5; i < t.size(); ++i) {
+        auto eq = t[i].find('=');
+        if (eq == std::string::npos) continue;
+        std::string k = upper(t[i].substr(0, eq)), v = t[i].substr(eq + 1);
+        if (k == "W") r.w = value_nm(v);
+        else if (k == "L") r.l = value_nm(v);
+        else if (k == "M" && v != "1") throw std::runtime_error(c.cdl() + ": resistor " + r.name + ": only m=1 is placed");
+      }
+      if (r.w <= 0 || r.l <= 0) throw std::runtime_error(c.cdl() + ": resistor " + r.name + " needs w= and l=");
+      c.resistors.push_back(r);
     }
   }
   if (c.pins.empty()) throw std::runtime_error(c.cdl() + ": no .SUBCKT " + name);

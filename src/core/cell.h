@@ -12,6 +12,12 @@ struct Mos {
   bool nmos() const { return model.find("nmos") != std::string::npos; }
 };
 
+// Poly resistor (CDL "R<name> a b sub rppd w= l= m=1", the kit deck's 3-terminal form).
+struct Res {
+  std::string name, a, b, sub, model;  // model: rppd / rsil
+  long w = 0, l = 0;                   // nm
+};
+
 struct CellSpec {
   std::string name;
   std::string dir;                 // cells/<name>
@@ -21,6 +27,11 @@ struct CellSpec {
   std::string vdd = "VDD", vss = "VSS";
   int sites = 0;                   // fixed width (tap, fill); 0 = solver decides
   std::vector<Mos> devices;
+  std::vector<Res> resistors;
+  // driver supply nets (cell.conf drv_vdd / drv_vss): they enter on the template's Metal3 stripes,
+  // never on the Metal1 rails; a MOS source on them reaches its stripe through a Metal2 strap
+  std::string drv_vdd, drv_vss;
+  bool is_drv_supply(const std::string& n) const { return !n.empty() && (n == drv_vdd || n == drv_vss); }
   std::string cdl() const { return dir + "/" + name + ".cdl"; }
   std::string verilog() const { return dir + "/" + name + ".v"; }
   bool is_supply(const std::string& n) const { return n == vdd || n == vss; }

@@ -11,6 +11,8 @@
 #include <stdexcept>
 #include <z3++.h>
 
+#include "solver/segment.h"
+
 namespace gsl {
 
 namespace {
@@ -104,6 +106,7 @@ Problem build_problem(const CellSpec& c, const Template& t) {
   };
   for (auto& f : P.fn) { add(f.g); add(f.a); add(f.b); }
   for (auto& f : P.fp) { add(f.g); add(f.a); add(f.b); }
+  for (auto& rs : c.resistors) { add(rs.a); add(rs.b); }
   for (auto& p : c.pins) add(p);
   return P;
 }
@@ -212,8 +215,7 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
   // ---- routing
   // Every S/D terminal of a signal net reaches its net's Metal1 track segment in the channel (its
   // strip is extended to the track), or a Metal2 strap over its own row (Via1 on the strip), or both.
-  struct Term { z3::expr x; bool n; z3::expr m1, s2; int finger; };
-  std::vector<std::vector<Term>> terms(NN);
+  std::vector<std::vector<Term>> terms(NN);  // Term: solver/segment.h
   std::vector<std::vector<int>> gf(NN);  // gate fingers per net
   int hp = (int)G.hp;
   long sn_y = t.nm("m2_strap_n_y"), sp_y = t.nm("m2_strap_p_y");
@@ -223,15 +225,16 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
       if (n < 0) continue;
       std::string tag = P.nets[n] + "_" + std::to_string(i) + "_" + std::to_string(side);
       z3::expr xx = x[i] + (side ? z3::ite(flip[i], I(-hp), I(hp)) : z3::ite(flip[i], I(hp), I(-hp)));
-      terms[n].push_back({xx, nrow(i), ctx.bool_const(("m1_" + tag).c_str()), ctx.bool_const(("s2_" + tag).c_str()), i});
+      terms[n].push_back({xx, nrow(i), ctx.bool_const(("m1_" + tag).c_str()), ctx.bool_const(("s2_" + tag).c_str()), i, ctx.bool_val(true)});
     }
     if (nid(F[i].g) < 0)
       throw std::runtime_error(cell.name + ": " + F[i].dev + " has its gate on supply net " + F[i].g +
                                "; use a tie cell (gsl_tiehi / gsl_tielo) instead");
     gf[nid(F[i].g)].push_back(i);
   }
+  ResModel RM = res_model(ctx, cell, t, r, gvar, nid, terms);  // poly resistors: their heads are terminals too
   std::vector<bool> is_port(NN, false);
-  for (auto& p : cell.pins) if (nid(p) >= 0) is_port[nid(p)] = true;
+  for (auto& p : cell.pins) if (nid(p) >= 0 && !cell.is_drv_supply(p)) is_port[nid(p)] = true;  // driver supply: Metal3 pin
   int sh = (int)G.strip_half, gl2 = (int)(G.gl / 2);
   long m2b = r.nm("M2.b"), m2d_len = ceil_div(long(std::llround(r.um("M2.d") * 1e6)), t.nm("m2_strap_w"));
   m2d_len = ceil_div(m2d_len, 5) * 5;
@@ -254,12 +257,15 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
     z3::expr any_m1 = ctx.bool_val(needs_m1), anyN = ctx.bool_val(false), anyP = ctx.bool_val(false);
     z3::expr linkN = ctx.bool_val(false), linkP = ctx.bool_val(false);
     for (auto& tm : terms[n]) {
-      const Finger& f = F[tm.finger];
       long vy = tm.n ? sn_y : sp_y;
-      bool fits = tm.n ? (G.yn0 + f.w >= vy + (long)G.via_ext && G.yn0 <= vy - (long)G.via_ext)
-                       : (G.yp1 - f.w <= vy - (long)G.via_ext && G.yp1 >= vy + (long)G.via_ext);
+      bool fits = true;  // a resistor head gets its own via landing (res_draw)
+      if (tm.finger >= 0) {
+        const Finger& f = F[tm.finger];
+        fits = tm.n ? (G.yn0 + f.w >= vy + (long)G.via_ext && G.yn0 <= vy - (long)G.via_ext)
+                    : (G.yp1 - f.w <= vy - (long)G.via_ext && G.yp1 >= vy + (long)G.via_ext);
+      }
       if (!fits) add("V1.c1", !tm.s2);
-      add("route", tm.m1 || tm.s2);
+      add("route", z3::implies(tm.on, tm.m1 || tm.s2) && z3::implies(!tm.on, !tm.m1 && !tm.s2));
       add("strip", z3::implies(tm.m1, L[n] <= tm.x - sh && R[n] >= tm.x + sh));
       z3::expr SL = tm.n ? SNL[n] : SPL[n], SR = tm.n ? SNR[n] : SPR[n];
       add("V1.c1", z3::implies(tm.s2, SL <= tm.x - (int)G.via_ext && SR >= tm.x + (int)G.via_ext));
@@ -270,7 +276,9 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
     add("route", used[n] == any_m1 && sN[n] == anyN && sP[n] == anyP);
     // the net's islands (Metal1 segment, NMOS-row strap, PMOS-row strap) form one connected net
     // islands of the net: Metal1 segment, NMOS-row strap, PMOS-row strap, riser; all joined
-    add("route", z3::implies(sN[n], (used[n] && linkN) || extN[n]) && z3::implies(sP[n], (used[n] && linkP) || extP[n]) &&
+    // (a driver-supply strap is joined to its Metal3 stripe by Via2 instead, solver/segment.cpp)
+    z3::expr stripe = ctx.bool_val(cell.is_drv_supply(P.nets[n]));
+    add("route", z3::implies(sN[n], (used[n] && linkN) || extN[n] || stripe) && z3::implies(sP[n], (used[n] && linkP) || extP[n] || stripe) &&
                      z3::implies(extN[n], hasR[n] && sN[n]) && z3::implies(extP[n], hasR[n] && sP[n]) &&
                      z3::implies(hasR[n], used[n] || extN[n] || extP[n]));
     if (is_port[n]) add("pin", hasR[n]);
@@ -340,6 +348,14 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
         }
     }
 
+  {  // poly resistors and the driver supply (solver/segment.cpp)
+    std::vector<FingerPos> fp;
+    for (int i = 0; i < FF; ++i) fp.push_back({x[i], G.devw, nrow(i)});
+    std::vector<bool> has_gate(NN);
+    for (int n = 0; n < NN; ++n) has_gate[n] = !gf[n].empty();
+    res_constraints(RM, add, W, fp, P.nets, has_gate, PL, PR, used, trk, L, R, terms, G.m1b);
+    drv_constraints(cell, add, P.nets, terms, used, hasR);
+  }
   z3::expr wire = ctx.int_val(0);
   for (int n = 0; n < NN; ++n) wire = wire + (R[n] - L[n]) + (PR[n] - PL[n]) + (SNR[n] - SNL[n]) + (SPR[n] - SPL[n]);
 
@@ -520,6 +536,8 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
       if (is_port[n]) out.pins.push_back({P.nets[n], "Metal2", xv - hw, y0, xv + hw, y1});
     }
   }
+  res_draw(RM, t, r, terms, P.nets, iv, bv, out.width, out);
+  drv_draw(cell, t, r, out.width, out);
   return out;
 }
 
@@ -577,6 +595,8 @@ void write_placement(const Placement& p, const std::string& path) {
     f << (i ? "," : "") << "\n  {\"net\": \"" << r.net << "\", \"layer\": \"" << r.layer << "\", \"box\": [" << um(r.x0)
       << ", " << um(r.y0) << ", " << um(r.x1) << ", " << um(r.y1) << "]}";
   }
+  f << "],\n \"psd_cuts\": [";
+  for (size_t i = 0; i < p.psd_cuts.size(); ++i) f << (i ? ", " : "") << "[" << um(p.psd_cuts[i].first) << ", " << um(p.psd_cuts[i].second) << "]";
   f << "]\n}\n";
 }
 

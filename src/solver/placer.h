@@ -31,6 +31,7 @@ struct Placement {
   std::vector<PCellInst> pcells;
   std::vector<Rect> rects;  // drawn shapes (layer names of the kit)
   std::vector<PinShape> pins;
+  std::vector<std::pair<long, long>> psd_cuts;  // x ranges without the pSD band (around poly resistors)
 };
 
 struct PlaceOptions {
