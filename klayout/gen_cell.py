@@ -45,7 +45,8 @@ for p in pl["pcells"]:
     pc = ly.create_cell(p["pcell"], "SG13_dev", params)
     if pc is None:
         raise SystemExit("SG13_dev PCell %s not found: set KLAYOUT_PATH to the kit's klayout folder" % p["pcell"])
-    top.insert(pya.DCellInstArray(pc.cell_index(), pya.DTrans(pya.DVector(p["x"], p["y"]))))
+    tr = pya.DTrans(pya.DVector(p["x"], p["y"])) * pya.DTrans(int(p.get("rot", 0)) // 90, False, 0.0, 0.0)
+    top.insert(pya.DCellInstArray(pc.cell_index(), tr))
 
 for r in pl["rects"]:
     top.shapes(L(r["layer"])).insert(box(*r["box"]))

@@ -424,8 +424,8 @@ static bool dut_line(const CellSpec& spec, const Netlist& nl, std::string& line,
   std::set<std::string> seen;
   for (auto& p : nl.ports) {
     std::string node;
-    if (p == spec.vdd) node = "vdd";
-    else if (p == spec.vss) node = "vss";
+    if (p == spec.vdd || p == spec.drv_vdd) node = "vdd";  // the driver's own supply at the same voltage
+    else if (p == spec.vss || p == spec.drv_vss) node = "vss";
     else if (ins.count(p)) node = "in_" + p;
     else if (outs.count(p)) node = "out_" + p;
     else { err = "extracted subckt port '" + p + "' is not a pin of " + spec.cdl(); return false; }
@@ -524,7 +524,7 @@ static CheckResult sim_logic(const CellSpec& spec, const Corner& c, const Netlis
   int ok = 0, skipped = 0;
   double min_hi = 1e9, max_lo = -1e9;
   std::string first_bad;
-  const bool tri = spec.kind == "tristate";
+  const bool tri = spec.kind == "tristate" || spec.kind == "segment";
   for (size_t i = 0; i < vv.size(); ++i) {
     bool vec_ok = true;
     if (tri && std::all_of(vv[i].out.begin(), vv[i].out.end(), [](int b) { return b < 0; })) {
@@ -744,9 +744,9 @@ struct LabConf {
   }
 };
 
-static LabConf load_lab(const Env& env) {
+static LabConf load_conf(const std::string& path) {
   LabConf L;
-  L.path = env.root + "/labs/tristate/lab.conf";
+  L.path = path;
   std::string s = slurp(L.path);
   if (s.empty()) { L.err = "cannot read " + L.path; return L; }
   for (auto& l : lines_of(s)) {
@@ -768,6 +768,7 @@ static LabConf load_lab(const Env& env) {
   }
   return L;
 }
+static LabConf load_lab(const Env& env) { return load_conf(env.root + "/labs/tristate/lab.conf"); }
 
 // "<mos> <res> <vdd> <temp>" -> Corner
 static bool parse_corner(const std::string& s, Corner& c, std::string& why) {
@@ -825,6 +826,7 @@ static bool schematic_dut(const CellSpec& spec, const std::string& dir, Dut& d, 
     std::string w0 = lower(w[0]);
     if (w0 == ".subckt") o << ".subckt " << spec.name << "_sch" << l.substr(l.find(w[1]) + w[1].size()) << "\n";
     else if (w0[0] == 'm') o << "X" << l << "\n";
+    else if (w0[0] == 'r' && w.size() >= 5 && (w[4] == "rppd" || w[4] == "rsil")) o << "X" << l << "\n";  // r3_cmc subckt
     else o << l << "\n";
   }
   fs::create_directories(dir);
@@ -870,6 +872,8 @@ static bool static_bench(const CellSpec& spec, const std::vector<StaticInst>& v,
     std::map<std::string, std::string> node;
     node[spec.vdd] = "vdd_" + K;
     node[spec.vss] = "vss_" + K;
+    if (!spec.drv_vdd.empty()) node[spec.drv_vdd] = "vdd_" + K;  // driver supply: same source, its current counted
+    if (!spec.drv_vss.empty()) node[spec.drv_vss] = "vss_" + K;
     for (size_t i = 0; i < spec.inputs.size(); ++i) node[spec.inputs[i]] = v[k].in[i] ? "hi" : "lo";
     node[spec.outputs[0]] = "z_" + K;
     std::string line;
@@ -1036,6 +1040,66 @@ static CheckResult leak_hot(const CellSpec& spec, const Netlist& nl, const std::
   return r;
 }
 
+// ---------------------------------------------------------------- driver segments (kind segment)
+
+// series_r: output resistance of every driven state (the Verilog model gives 0 or 1), PAD held by an
+// ideal source 10 % of VDD away from the rail it is driven to (the switch in its linear region, as in
+// a terminated voltage-mode driver), R = 0.1 VDD / |I(PAD)|, on the extracted netlist and on the hand CDL
+// (switch + rppd before layout), both in one tt deck. The layout must keep the CDL's series
+// resistance within series_r_tol (cell.conf): a shorted or bypassed resistor leaves the switch alone.
+static CheckResult series_r(const CellSpec& spec, const Netlist& nl, const std::vector<Vec>& vv, const LabConf& conf,
+                            const Env& env, const std::string& dir) {
+  Clock clk;
+  std::string name = "series_r", why;
+  if (!conf.err.empty()) return failed(name, conf.err);
+  double tol;
+  if (!conf.num("series_r_tol", tol, why)) return failed(name, why);
+  if (spec.resistors.empty()) return failed(name, spec.cdl() + " has no series resistor");
+  if (spec.outputs.size() != 1) return failed(name, "a segment has one output");
+  Dut ext = netlist_dut(nl), sch;
+  std::string sch_path;
+  if (!schematic_dut(spec, dir, sch, sch_path, why)) return failed(name, why);
+  std::ostringstream d, ctl;
+  std::vector<size_t> on;
+  for (size_t i = 0; i < vv.size(); ++i)
+    if (vv[i].out[0] >= 0) on.push_back(i);
+  if (on.empty()) return failed(name, "the Verilog model never drives " + spec.outputs[0]);
+  for (size_t k = 0; k < on.size(); ++k)
+    for (int t = 0; t < 2; ++t) {
+      std::string K = (t ? "s" : "e") + std::to_string(k);
+      std::map<std::string, std::string> node{{spec.vdd, "hi"}, {spec.vss, "lo"}, {spec.outputs[0], "p_" + K}};
+      if (!spec.drv_vdd.empty()) node[spec.drv_vdd] = "hi";
+      if (!spec.drv_vss.empty()) node[spec.drv_vss] = "lo";
+      for (size_t i = 0; i < spec.inputs.size(); ++i) node[spec.inputs[i]] = vv[on[k]].in[i] ? "hi" : "lo";
+      std::string line;
+      if (!inst("X" + K, t ? sch : ext, node, line, why)) return failed(name, why, clk.s());
+      bool up = vv[on[k]].out[0] == 1;
+      d << line << "\nVp_" << K << " p_" << K << " 0 {" << (up ? "0.9*vsup" : "0.1*vsup") << "}\n";
+      ctl << "let s_" << K << " = " << fmt("%g", 0.1 * kTT.vdd) << " / abs(i(vp_" << K << "))\nprint s_" << K << "\n";
+    }
+  fs::create_directories(dir);
+  std::string deck = lab_head(kTT, "series_r " + spec.name, {nl.path, sch_path}) + d.str() + ".control\nop\n" + ctl.str() + ".endc\n.end\n";
+  std::map<std::string, double> m;
+  if (!ngspice(env, dir, deck, m, why, true)) return failed(name, why, clk.s());
+  CheckResult r;
+  r.name = name;
+  r.pass = true;
+  for (size_t k = 0; k < on.size(); ++k) {
+    double re = meas_of(m, "s_e" + std::to_string(k)), rs = meas_of(m, "s_s" + std::to_string(k));
+    double dev = re / rs - 1;
+    std::string st = bits_str(spec, vv[on[k]].in);
+    r.figure += (r.figure.empty() ? "" : "; ") + st + ": " + fmt("%.1f", re) + " vs CDL " + fmt("%.1f ohm", rs) + " (" + fmt("%+.2f %%", dev * 100) + ")";
+    if (!(std::fabs(dev) <= tol)) {
+      r.pass = false;
+      r.detail += st + ": output resistance " + fmt("%.1f ohm", re) + " against the CDL's " + fmt("%.1f ohm", rs) + ", off by more than " +
+                  fmt("%g %%", tol * 100) + " (series resistor shorted or bypassed?); ";
+    }
+  }
+  r.figure += " at tt, PAD 0.1 VDD from its rail";
+  r.seconds = clk.s();
+  return r;
+}
+
 // ---------------------------------------------------------------- per-cell driver
 
 std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& tmpl, const Env& env,
@@ -1051,6 +1115,7 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
   std::vector<std::string> names = {"drc", "lvs"};
   if (spec.kind == "logic") names.insert(names.end(), {"sim_tt", "sim_ss"});
   else if (spec.kind == "tristate") names.insert(names.end(), {"sim_tt", "sim_ss", "z_tt", "z_ss", "leak_hot"});
+  else if (spec.kind == "segment") names.insert(names.end(), {"sim_tt", "sim_ss", "z_tt", "z_ss", "series_r"});
   else if (spec.kind == "tie") names.insert(names.end(), {"dc_tt", "dc_ss"});
   else if (spec.kind == "tap") names.push_back("tap_ties");
   else if (spec.kind == "fill") names.push_back("fill_nodev");
@@ -1110,6 +1175,20 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
     for (const Corner* c : {&kTT, &kSS})
       if (gate("z_" + c->name)) res.push_back(z_check(spec, *c, nl, vv, lab, env, rundir + "/z_" + c->name));
     if (gate("leak_hot")) res.push_back(leak_hot(spec, nl, vv, lab, env, rundir + "/leak_hot"));
+  } else if (spec.kind == "segment") {
+    // driver segment: logic and Z as a tri-state cell, limits from its own cell.conf, plus series_r
+    std::vector<Vec> vv;
+    std::string verr;
+    bool vok = model_vectors(spec, rundir + "/model", vv, verr);
+    LabConf conf = load_conf(spec.dir + "/cell.conf");
+    for (std::string n : {"sim_tt", "sim_ss", "z_tt", "z_ss", "series_r"}) {
+      if (!ext_ok) { res.push_back(failed(n, eerr, text)); continue; }
+      if (!vok) { res.push_back(failed(n, verr)); continue; }
+      const Corner& c = n.find("ss") != std::string::npos ? kSS : kTT;
+      if (n[0] == 's' && n[1] == 'i') res.push_back(sim_logic(spec, c, nl, vv, env, rundir + "/" + n));
+      else if (n[0] == 'z') res.push_back(z_check(spec, c, nl, vv, conf, env, rundir + "/" + n));
+      else res.push_back(series_r(spec, nl, vv, conf, env, rundir + "/" + n));
+    }
   } else if (spec.kind == "tap") {
     res.push_back(ext_ok ? tap_ties(spec, flat, env, rundir + "/ext") : failed("tap_ties", eerr));
   } else if (spec.kind == "fill") {

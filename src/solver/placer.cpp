@@ -353,7 +353,7 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
     for (int i = 0; i < FF; ++i) fp.push_back({x[i], G.devw, nrow(i)});
     std::vector<bool> has_gate(NN);
     for (int n = 0; n < NN; ++n) has_gate[n] = !gf[n].empty();
-    res_constraints(RM, add, W, fp, P.nets, has_gate, PL, PR, used, trk, L, R, terms, G.m1b);
+    res_constraints(RM, add, W, fp, P.nets, has_gate, PL, PR, used, trk, L, R, terms, G.m1b, G.ylo - G.tw / 2);
     drv_constraints(cell, add, P.nets, terms, used, hasR);
   }
   z3::expr wire = ctx.int_val(0);
@@ -581,7 +581,7 @@ void write_placement(const Placement& p, const std::string& path) {
   for (size_t i = 0; i < p.pcells.size(); ++i) {
     auto& c = p.pcells[i];
     f << (i ? "," : "") << "\n  {\"pcell\": \"" << c.pcell << "\", \"model\": \"" << c.model << "\", \"name\": \"" << c.name
-      << "\", \"x\": " << um(c.x) << ", \"y\": " << um(c.y) << ", \"w\": " << um(c.w) << ", \"l\": " << um(c.l) << "}";
+      << "\", \"x\": " << um(c.x) << ", \"y\": " << um(c.y) << ", \"w\": " << um(c.w) << ", \"l\": " << um(c.l) << ", \"rot\": " << c.rot << "}";
   }
   f << "],\n \"rects\": [";
   for (size_t i = 0; i < p.rects.size(); ++i) {

@@ -13,7 +13,7 @@
 namespace gsl {
 
 struct Rect { std::string layer; long x0, y0, x1, y1; std::string net; };
-struct PCellInst { std::string pcell, model, name; long x, y; long w, l; };  // origin = PCell origin
+struct PCellInst { std::string pcell, model, name; long x, y; long w, l; int rot = 0; };  // origin = PCell origin, rot degrees
 struct PinShape { std::string net, layer; long x0, y0, x1, y1; };
 
 struct Placement {

@@ -20,6 +20,7 @@ struct Term {
   z3::expr m1, s2;   // reaches the net's Metal1 track segment / the net's Metal2 strap of its row
   int finger;        // >= 0: finger index; < 0: resistor head, resistor index -1 - finger
   z3::expr on;       // the terminal exists (a resistor's orientation decides which head a net uses)
+  int head = 0;      // resistor head: 1 lower / 2 upper head of an upright body, 3 end of a lying body
 };
 
 using AddFn = std::function<void(const std::string&, const z3::expr&)>;
@@ -39,14 +40,23 @@ struct ResGeo {
   long keep_res;    // body to body: 2 Sal.c + Sal.b
   long edge;        // body side to the cell edge: a neighbour's PMOS pSD may reach over the edge
   long cut;         // pSD band cut beyond the body's sides: Sal.c + EXTB.c
+  // lying body (along x, rotated 90 degrees), below the NWell band and the pSD band
+  long ext;         // pSD / EXTBlock beyond the body's ends: head + Rppd.d
+  long keep_f;      // extent (ext) to any finger's Activ: pSD.d (N+), EXTB.c (P+ own pSD) in x
+  long keep_bar;    // body end to a gate-net poly bar: head + Gat.b
+  long edge_h;      // extent to the cell edge: max(pSD.d - Act.b / 2, EXTB.b / 2)
+  long keep_res_x;  // x extent to x extent of two resistors: Sal.b
 };
 
 struct ResModel {
   ResGeo g;
   std::vector<Res> res;
   std::vector<z3::expr> xr;    // left side of the body (nm)
-  std::vector<z3::expr> flip;  // false: terminal a on the lower head, b on the upper head
-  std::vector<long> y0;        // body bottom (fixed: the upper head pad sits on the upper track)
+  std::vector<z3::expr> flip;  // false: terminal a on the lower (left) head, b on the upper (right) head
+  std::vector<z3::expr> horiz; // the body lies along x (else it stands along y)
+  std::vector<long> y0;        // upright body's bottom (fixed: the upper head pad sits on the upper track)
+  std::vector<z3::expr> forced;  // orientation fixed where only one fits the row
+  std::vector<long> yb;        // lying body's bottom (fixed: its head pads clear the VSS rail by M1.b)
 };
 
 // Variables and the resistor heads as router terminals (appended to terms).
@@ -61,7 +71,7 @@ void res_constraints(const ResModel& m, const AddFn& add, const z3::expr& W, con
                      const std::vector<std::string>& nets, const std::vector<bool>& has_gate,
                      const std::vector<z3::expr>& PL, const std::vector<z3::expr>& PR, const std::vector<z3::expr>& used,
                      const std::vector<z3::expr>& trk, const std::vector<z3::expr>& L, const std::vector<z3::expr>& R,
-                     const std::vector<std::vector<Term>>& terms, long m1b);
+                     const std::vector<std::vector<Term>>& terms, long m1b, long lo_track_y0);
 
 using IntFn = std::function<long(const z3::expr&)>;
 using BoolFn = std::function<bool(const z3::expr&)>;

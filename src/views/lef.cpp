@@ -41,7 +41,8 @@ std::string lef_text(const Template& t, const std::vector<CellSpec>& cells, cons
           << "    PORT\n      LAYER Metal1 ;\n        " << rect(0, (pin == c.vdd ? H : 0) - rw, p.width, (pin == c.vdd ? H : 0) + rw)
           << "\n    END\n";
       } else {
-        o << "    DIRECTION " << (in ? "INPUT" : outp ? "OUTPUT" : "INOUT") << " ;\n    USE SIGNAL ;\n    PORT\n";
+        std::string use = pin == c.drv_vdd ? "POWER" : pin == c.drv_vss ? "GROUND" : "SIGNAL";  // driver supply: Metal3 stripe
+        o << "    DIRECTION " << (in ? "INPUT" : outp ? "OUTPUT" : "INOUT") << " ;\n    USE " << use << " ;\n    PORT\n";
         for (auto& s : p.pins)
           if (s.net == pin) o << "      LAYER " << s.layer << " ;\n        " << rect(s.x0, s.y0, s.x1, s.y1) << "\n";
         o << "    END\n";

@@ -4,6 +4,8 @@
 #   drop_label  arg=NET          the text label (x/25) of NET is removed
 #   swap_labels arg=NET1,NET2    the labels (and pin shapes' text) of two nets are exchanged
 #   empty                        a layout with the top cell but no shapes
+#   short_res   [arg=N]          a Metal1 strip across the N-th (default first) poly resistor's body,
+#                                from its lower head pad to its upper one: the series resistor is shorted
 import pya
 ly = pya.Layout()
 ly.read(src)  # noqa: F821
@@ -30,6 +32,17 @@ elif m == "empty":
     for c in list(ly.each_cell()):
         c.clear_shapes()
         c.clear_insts()
+elif m == "short_res":
+    pr = ly.find_layer(128, 0)  # PolyRes: the resistor body of the rppd/rsil PCell
+    bodies = []
+    for it in top.begin_shapes_rec(pr) if pr is not None else []:
+        bodies.append(it.shape().dbbox().transformed(it.dtrans()))
+    bodies.sort(key=lambda b: (b.left, b.bottom))
+    if not bodies:
+        raise SystemExit("short_res: no poly resistor (PolyRes 128/0) in " + src)  # noqa: F821
+    b = bodies[int(a or 0)]
+    # the PCell's head pads sit 0.13-0.43 um beyond the body: 0.2 um reaches into both
+    top.shapes(ly.layer(8, 0)).insert(pya.DBox(b.center().x - 0.08, b.bottom - 0.2, b.center().x + 0.08, b.top + 0.2))
 else:
     raise SystemExit("unknown mode " + m)
 ly.write(dst)  # noqa: F821

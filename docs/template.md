@@ -76,8 +76,32 @@ abutment check inserts taps at that pitch.
 
 ## Driver supply (reserved)
 
-`drv_supply_layer` Metal3, stripes 0.60 wide at y 1.14 (VSSX) and 2.64 (VDDX): the segmented
-driver (issue 5) takes its output-stage supply there, never from the shared Metal1 rails.
+`drv_supply_layer` Metal3, stripes 0.60 wide at y 0.61 (VSSX) and 3.00 (VDDX): the segmented
+driver (issue 5) takes its output-stage supply there, never from the shared Metal1 rails. The
+stripes lie exactly over the Metal2 straps of the device rows (`m2_strap_n_y`, `m2_strap_p_y`; the
+placer refuses a template where they differ): a switch source on the driver supply is joined by Via1
+to its row's strap and the strap by Via2 (stacked on the Via1) to the stripe, so the supply never
+touches Metal1 beyond the source strips. Every driver cell draws both stripes over its full width,
+so the stripes run on through a row of segments. (They were first reserved at 1.14 / 2.64, where a
+Via2 has no Metal2 of the rows to land on.)
+
+## Poly resistors (driver segments)
+
+A CDL line `R<name> a b VSS rppd w= l= m=1` (the kit deck's 3-node form) becomes an SG13_dev `rppd`
+PCell placed by the solver like a device: its x, its orientation (upright or lying) and which
+terminal takes which head are variables (`src/solver/segment.cpp`). Both orientations keep the body
+below `nwell_y0`, so its bulk is the substrate (the CDL's third node must be VSS):
+
+- upright (short bodies, l ≤ 0.79 µm here): the upper head pad is centred on the upper Metal1 track,
+  the lower one above the VSS rail; the pSD band is cut around it (EXTB.c);
+- lying (l up to the cell width, w ≤ 1 µm here): body along x with its head pads M1.b above the VSS
+  rail; the pads reach the lower track or the NMOS-row strap; the resistor's EXTBlock ends EXTB.c
+  below the pSD band, so the band stays whole; a pSD fill under it down to y 0 closes the pSD.b gap
+  to a substrate tie of the row mirrored about VSS.
+
+Spacings are the kit's rules by name (Sal.c/d, EXTB.b/c, pSD.b/d, Gat.b, M1.b) plus the PCell's own
+extents, which are themselves rule sums (head = Rppd.c + Cnt.a + Cnt.d, EXTBlock = head + Rppd.d).
+w and l must be multiples of 10 nm: the PCell centres its label on the body, which must stay on grid.
 
 ## Mixing gaslice and kit cells in one block
 
