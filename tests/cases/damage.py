@@ -4,8 +4,8 @@
 #   drop_label  arg=NET          the text label (x/25) of NET is removed
 #   swap_labels arg=NET1,NET2    the labels (and pin shapes' text) of two nets are exchanged
 #   empty                        a layout with the top cell but no shapes
-#   short_res   [arg=N]          a Metal1 strip across the N-th (default first) poly resistor's body,
-#                                from its lower head pad to its upper one: the series resistor is shorted
+#   short_res   [arg=N]          a Metal1 strip over the N-th (default first, from the left) poly
+#                                resistor, from one head contact to the other: the resistor is shorted
 import pya
 ly = pya.Layout()
 ly.read(src)  # noqa: F821
@@ -33,16 +33,22 @@ elif m == "empty":
         c.clear_shapes()
         c.clear_insts()
 elif m == "short_res":
-    pr = ly.find_layer(128, 0)  # PolyRes: the resistor body of the rppd/rsil PCell
-    bodies = []
-    for it in top.begin_shapes_rec(pr) if pr is not None else []:
-        bodies.append(it.shape().dbbox().transformed(it.dtrans()))
-    bodies.sort(key=lambda b: (b.left, b.bottom))
-    if not bodies:
-        raise SystemExit("short_res: no poly resistor (PolyRes 128/0) in " + src)  # noqa: F821
-    b = bodies[int(a or 0)]
-    # the PCell's head pads sit 0.13-0.43 um beyond the body: 0.2 um reaches into both
-    top.shapes(ly.layer(8, 0)).insert(pya.DBox(b.center().x - 0.08, b.bottom - 0.2, b.center().x + 0.08, b.top + 0.2))
+    # the head contacts of each rppd/rsil PCell instance; the strip joins their centres
+    cont = ly.find_layer(6, 0)
+    heads = []
+    for inst in top.each_inst():
+        c = inst.cell
+        if c.basic_name() not in ("rppd", "rsil") and not c.name.startswith(("rppd", "rsil")):
+            continue
+        pts = [s.dbbox().transformed(inst.dcplx_trans).center() for s in c.shapes(cont).each()]
+        if len(pts) == 2:
+            heads.append(sorted(pts, key=lambda p: (p.x, p.y)))
+    heads.sort(key=lambda h: (h[0].x, h[0].y))
+    if not heads:
+        raise SystemExit("short_res: no poly resistor PCell in " + src)  # noqa: F821
+    p0, p1 = heads[int(a or 0)]
+    hw = 0.08
+    top.shapes(ly.layer(8, 0)).insert(pya.DBox(min(p0.x, p1.x) - hw, min(p0.y, p1.y) - hw, max(p0.x, p1.x) + hw, max(p0.y, p1.y) + hw))
 else:
     raise SystemExit("unknown mode " + m)
 ly.write(dst)  # noqa: F821
