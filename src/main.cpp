@@ -2,7 +2,8 @@
 //   gaslice place <cell> [--drop RULE]          solve only: width, lower bound, proven/gap, time
 //   gaslice gen <cell> [--drop RULE] [--out F]  solve and write the layout (default build/gds/<cell>.gds)
 //   gaslice check <cell> <file.gds> [--json F]  grade a layout: exit 0 pass, 1 fail, 2 bad input
-//   gaslice all [-j N]                          build every cell, check every cell, write build/reports
+//   gaslice size [-j N]                         size the driver from the kit models (driver/sizing.conf, docs/driver-sizing.md)
+//   gaslice all [-j N]                          size the driver, build every cell, check every cell, write build/reports
 #include <cstdio>
 #include <cstring>
 #include <iostream>
@@ -16,6 +17,7 @@
 #include "solver/placer.h"
 #include "views/gds.h"
 #include "core/flow.h"
+#include "driver/sizing.h"
 
 using namespace gsl;
 
@@ -56,6 +58,7 @@ int usage() {
                "usage: gaslice place <cell> [--drop RULE]\n"
                "       gaslice gen <cell> [--drop RULE] [--out FILE.gds]\n"
                "       gaslice check <cell> <file.gds> [--json FILE]\n"
+               "       gaslice size [-j N]\n"
                "       gaslice all [-j N]\n");
   return 2;
 }
@@ -96,6 +99,7 @@ int main(int argc, char** argv) {
       return 0;
     }
     if (cmd == "check" && pos.size() == 2) return cmd_check(c.env, c.tmpl, pos[0], pos[1], json);
+    if (cmd == "size" && pos.empty()) return cmd_size(c.env, c.tmpl, jobs);
     if (cmd == "all") return cmd_all(c.env, c.tmpl, c.rules, jobs);
     return usage();
   } catch (const std::exception& e) {

@@ -12,6 +12,7 @@
 #include "checks/checks.h"
 #include "core/cell.h"
 #include "core/run.h"
+#include "driver/sizing.h"
 #include "solver/placer.h"
 #include "views/gds.h"
 #include "views/lef.h"
@@ -77,6 +78,15 @@ int cmd_all(const Env& env, const Template& t, const KitRules& rules, int jobs) 
     ts = now;
   };
   if (jobs <= 0) jobs = (int)std::thread::hardware_concurrency();
+  // 0. driver sizing from the kit's models (driver/sizing.conf, docs/driver-sizing.md): the driver cells read it
+  bool sized = false;
+  try {
+    sized = cmd_size(env, t, jobs) == 0;
+  } catch (const std::exception& e) {
+    std::fprintf(stderr, "[size] FAIL: %s\n", e.what());
+  }
+  std::fflush(stdout);
+  stage("driver sizing (ngspice on the kit's models)");
   std::vector<std::string> names = list_cells(env.root);
   std::vector<CellSpec> cells;
   std::map<std::string, Placement> placed;
@@ -199,7 +209,9 @@ int cmd_all(const Env& env, const Template& t, const KitRules& rules, int jobs) 
     }
     md << "\n";
   }
-  all_ok = all_ok && cmpr.pass;
+  all_ok = all_ok && cmpr.pass && sized;
+  md << "Driver sizing from the kit's models: " << (sized ? "pass" : "**FAIL**")
+     << ", written to `driver/sizing.conf` and `docs/driver-sizing.md`\n\n";
   md << "Comparison with the kit's cells: " << (cmpr.pass ? "pass" : "**FAIL**") << " (" << cmpr.figure << ", "
      << (int)(cmpr.seconds + 0.5) << " s), written to `docs/comparison.md`" << (cmpr.detail.empty() ? "" : "; " + cmpr.detail) << "\n\n";
   char tot[64];

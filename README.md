@@ -42,7 +42,8 @@ OR-Tools' C++ headers here want C++20 while the project is C++17.
 build/gaslice place <cell> [--drop RULE]          # solve only: width, lower bound, proven/gap, time
 build/gaslice gen <cell> [--drop RULE] [--out F]  # solve and draw (default build/gds/<cell>.gds)
 build/gaslice check <cell> <file.gds> [--json F]  # grade a layout: exit 0 pass, 1 fail, 2 bad input
-build/gaslice all [-j N]                          # what make runs
+build/gaslice size [-j N]                         # driver sizing from the kit's models (docs/driver-sizing.md)
+build/gaslice all [-j N]                          # what make runs (sizing, then every cell)
 ```
 
 `--drop` removes one rule family from the placer (Act.b, M1.b, Gat.b, M1.d, M1.c1, V1.c1): its
@@ -58,6 +59,8 @@ value is cut to one grid step, shapes still never touch, and the kit DRC then na
 | `src/solver/` | the exact placer/router (z3) |
 | `src/views/` | layout output (GDS through KLayout) |
 | `src/checks/` | DRC, LVS, extraction, simulation, abutment graders |
+| `src/driver/` | driver sizing: sweeps the kit's corners with ngspice, searches slices/switches/resistor |
+| `driver/` | `sizing/sizing.in` (the designer's choices), `sizing/*.cir` (benches), `sizing.conf` (the generated design) |
 | `klayout/` | KLayout Python: the PCell-based cell generator |
 | `checks/` | KLayout Python and Magic Tcl used by the graders |
 | `tests/` | `run.sh` and `cases/` (damaged copies are made by script at test time) |
