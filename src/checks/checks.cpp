@@ -520,7 +520,7 @@ static CheckResult sim_logic(const CellSpec& spec, const Corner& c, const Netlis
       d << ".meas tran s_" << i << "_" << j << " FIND v(out_" << spec.outputs[j] << ") AT=" << (i + 1) * T - tsample << "\n";
   d << ".end\n";
   std::map<std::string, double> m;
-  if (!ngspice(env, dir, d.str(), m, err)) return failed(r.name, err, clk.s());
+  if (!ngspice(env, dir, d.str(), m, err, true)) return failed(r.name, err, clk.s());
   int ok = 0, skipped = 0;
   double min_hi = 1e9, max_lo = -1e9;
   std::string first_bad;
@@ -592,7 +592,7 @@ static CheckResult dc_tie(const CellSpec& spec, const Corner& c, const Netlist& 
   }
   d << ".end\n";
   std::map<std::string, double> m;
-  if (!ngspice(env, dir, d.str(), m, err)) return failed(r.name, err, clk.s());
+  if (!ngspice(env, dir, d.str(), m, err, true)) return failed(r.name, err, clk.s());
   r.pass = true;
   for (size_t j = 0; j < spec.outputs.size(); ++j) {
     double rail = vv[0].out[j] ? c.vdd : 0.0;
