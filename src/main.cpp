@@ -15,6 +15,7 @@
 #include "core/run.h"
 #include "core/template.h"
 #include "solver/placer.h"
+#include "solver/compose.h"
 #include "views/gds.h"
 #include "core/flow.h"
 #include "driver/sizing.h"
@@ -43,6 +44,8 @@ Ctx load_ctx(const char* argv0) {
 
 Placement solve(const Ctx& c, const CellSpec& cell, const PlaceOptions& o) {
   if (cell.kind == "tap" || cell.kind == "fill") return fixed_cell(cell, c.tmpl, c.rules);
+  if (!cell.parts.empty())
+    return compose_cell(cell, [&](const std::string& n) { return solve(c, load_cell(c.env.root, n), o); }, c.tmpl, c.rules);
   return place_cell(cell, c.tmpl, c.rules, o);
 }
 

@@ -55,6 +55,16 @@ CellSpec load_cell(const std::string& root, const std::string& name) {
     else if (k == "outputs") c.outputs = split(v, ',');
     else if (k == "sites") c.sites = std::stoi(v);
     else if (k == "drv_vdd") c.drv_vdd = v;
+    else if (k == "parts") c.parts = split(v, ',');
+    else if (k == "join" || k == "port" || k == "bus") {
+      std::vector<std::string> w;
+      std::istringstream ws(v);
+      for (std::string x; ws >> x;) w.push_back(x);
+      if (w.size() < 2) throw std::runtime_error(c.dir + "/cell.conf: '" + k + "' wants a net and part.pin names");
+      if (k == "bus") c.buses.insert(w[0]);
+      (k == "port" ? c.ports : c.joins).push_back(w);
+    }
+    else if (k == "place_timeout_s") c.place_timeout_s = (unsigned)std::stoul(v);
     else if (k == "drv_vss") c.drv_vss = v;
   }
   std::ifstream cdl(c.cdl());

@@ -1,5 +1,6 @@
 // A cell folder: cells/<name>/{<name>.cdl, <name>.v, cell.conf}. A new cell is a new folder.
 #pragma once
+#include <set>
 #include <string>
 #include <vector>
 
@@ -26,6 +27,11 @@ struct CellSpec {
   std::vector<std::string> inputs, outputs;
   std::string vdd = "VDD", vss = "VSS";
   int sites = 0;                   // fixed width (tap, fill); 0 = solver decides
+  // a composed cell (cell.conf parts / join / port): its parts side by side, joined on Metal3
+  std::vector<std::string> parts;
+  std::vector<std::vector<std::string>> joins, ports;  // "net part.pin part.pin ..." / "port part.pin"
+  std::set<std::string> buses;     // joins whose Metal3 track spans the cell (cell.conf "bus")
+  unsigned place_timeout_s = 0;    // cell.conf place_timeout_s: per width query, for large cells (0 = default)
   std::vector<Mos> devices;
   std::vector<Res> resistors;
   // driver supply nets (cell.conf drv_vdd / drv_vss): they enter on the template's Metal3 stripes,

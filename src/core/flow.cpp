@@ -6,6 +6,7 @@
 #include <map>
 #include <mutex>
 #include <sstream>
+#include <stdexcept>
 #include <thread>
 #include <unistd.h>
 
@@ -13,6 +14,7 @@
 #include "core/cell.h"
 #include "core/run.h"
 #include "driver/sizing.h"
+#include "solver/compose.h"
 #include "solver/placer.h"
 #include "views/gds.h"
 #include "views/lef.h"
@@ -96,7 +98,11 @@ int cmd_all(const Env& env, const Template& t, const KitRules& rules, int jobs) 
   // 1. solve and draw every cell
   for (auto& n : names) {
     CellSpec c = load_cell(env.root, n);
-    Placement p = (c.kind == "tap" || c.kind == "fill") ? fixed_cell(c, t, rules) : place_cell(c, t, rules, PlaceOptions());
+    Placement p = (c.kind == "tap" || c.kind == "fill") ? fixed_cell(c, t, rules)
+                  : !c.parts.empty() ? compose_cell(c, [&](const std::string& part) {
+                      if (!placed.count(part)) throw std::runtime_error(c.name + ": part " + part + " must come earlier in cells/ORDER");
+                      return placed.at(part); }, t, rules)
+                  : place_cell(c, t, rules, PlaceOptions());
     std::string err = write_gds(env, p, env.build + "/place", gdsdir + "/" + n + ".gds");
     if (!err.empty()) { std::fprintf(stderr, "%s\n", err.c_str()); return 1; }
     std::printf("[gen] %-12s %2d sites %s %.2f s\n", n.c_str(), p.sites, p.proven ? "proven" : "GAP", p.seconds);

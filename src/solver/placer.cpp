@@ -368,7 +368,8 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
   long nmax = std::max<long>(NF, FF - NF);
   int lo = (int)std::max<long>(1, ceil_div((nmax - 1) * G.pitch + G.devw + 2 * G.act_edge, G.site));
   z3::params prm(ctx);
-  prm.set("timeout", opt.timeout_ms);
+  const unsigned timeout_ms = cell.place_timeout_s ? cell.place_timeout_s * 1000 : opt.timeout_ms;
+  prm.set("timeout", timeout_ms);
   auto trace = [&](const char* what, int s, z3::check_result res) {
     if (std::getenv("GSL_TRACE"))
       std::fprintf(stderr, "  %s sites %d: %s at %.2f s\n", what, s,
@@ -409,7 +410,7 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
         std::fprintf(stderr, "  fresh check at %d: %s\n", best - 1, f.check() == z3::unsat ? "unsat" : "NOT unsat");
       }
     }
-    else out.gap_note = "width " + std::to_string(best - 1) + " not decided in " + std::to_string(opt.timeout_ms / 1000) + " s";
+    else out.gap_note = "width " + std::to_string(best - 1) + " not decided in " + std::to_string(timeout_ms / 1000) + " s";
     break;
   }
   if (best == lo) { out.proven = true; lb = best; }  // lo is an arithmetic bound: the fingers must fit
