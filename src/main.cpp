@@ -7,6 +7,7 @@
 #include <cstdio>
 #include <cstring>
 #include <iostream>
+#include <map>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -14,8 +15,8 @@
 #include "core/cell.h"
 #include "core/run.h"
 #include "core/template.h"
-#include "solver/placer.h"
 #include "solver/compose.h"
+#include "solver/placer.h"
 #include "views/gds.h"
 #include "core/flow.h"
 #include "driver/sizing.h"
@@ -45,7 +46,12 @@ Ctx load_ctx(const char* argv0) {
 Placement solve(const Ctx& c, const CellSpec& cell, const PlaceOptions& o) {
   if (cell.kind == "tap" || cell.kind == "fill") return fixed_cell(cell, c.tmpl, c.rules);
   if (!cell.parts.empty())
-    return compose_cell(cell, [&](const std::string& n) { return solve(c, load_cell(c.env.root, n), o); }, c.tmpl, c.rules);
+  {
+    std::map<std::string, Placement> memo;  // a part used several times is solved once
+    return compose_cell(cell, [&](const std::string& n) {
+      if (!memo.count(n)) memo[n] = solve(c, load_cell(c.env.root, n), o);
+      return memo.at(n); }, c.tmpl, c.rules);
+  }
   return place_cell(cell, c.tmpl, c.rules, o);
 }
 

@@ -1100,6 +1100,36 @@ static CheckResult series_r(const CellSpec& spec, const Netlist& nl, const std::
   return r;
 }
 
+// tiling (kind array): the array is tile_count copies of tile_cell on the tile's own width, its pins
+// tile_pins<k> on the same track in every copy (checks/tiling.py); the tile's GDS is taken from
+// beside the graded file, else from build/gds.
+static CheckResult tiling(const CellSpec& spec, const std::string& gds, const Env& env, const std::string& dir) {
+  Clock clk;
+  std::string name = "tiling", why, tile, n, pins;
+  LabConf conf = load_conf(spec.dir + "/cell.conf");
+  if (!conf.str("tile_cell", tile, why) || !conf.str("tile_count", n, why) || !conf.str("tile_pins", pins, why)) return failed(name, why);
+  std::string near = fs::path(absp(gds)).parent_path().string() + "/" + tile + ".gds";
+  std::string tgds = fs::exists(near) ? near : absp(env.build + "/gds/" + tile + ".gds");
+  if (!fs::exists(tgds)) return failed(name, "no " + tgds + " (generate " + tile + " first)");
+  fs::create_directories(dir);
+  std::string out = capture(q(env.python) + " " + q(checks_dir(env) + "/tiling.py") + " gds=" + q(absp(gds)) + " name=" + q(spec.name) +
+                            " tile=" + q(tgds) + " tile_name=" + q(tile) + " count=" + q(n) + " pins=" + q(pins) + " 2>&1");
+  spit(dir + "/tiling.txt", out);
+  CheckResult r;
+  r.name = name;
+  r.pass = out.find("\nok 1") != std::string::npos || out.rfind("ok 1", 0) == 0;
+  std::string pitch;
+  for (auto& l : lines_of(out)) {
+    auto w = words(l);
+    if (w.size() >= 2 && w[0] == "pitch_um") pitch = w[1];
+    if (!w.empty() && (w[0] == "bad" || w[0] == "error")) r.detail += l.substr(l.find(' ') + 1) + "; ";
+  }
+  r.figure = n + " x " + tile + ", pitch " + (pitch.empty() ? "?" : pitch) + " um" + (r.pass ? ", pins " + pins + " on one track each" : "");
+  if (!r.pass && r.detail.empty()) r.detail = "tiling.py: " + out.substr(0, 300);
+  r.seconds = clk.s();
+  return r;
+}
+
 // ---------------------------------------------------------------- per-cell driver
 
 std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& tmpl, const Env& env,
@@ -1115,6 +1145,7 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
   std::vector<std::string> names = {"drc", "lvs"};
   if (spec.kind == "logic") names.insert(names.end(), {"sim_tt", "sim_ss"});
   else if (spec.kind == "tristate") names.insert(names.end(), {"sim_tt", "sim_ss", "z_tt", "z_ss", "leak_hot"});
+  else if (spec.kind == "array") names.insert(names.end(), {"tiling"});
   else if (spec.kind == "segment") names.insert(names.end(), {"sim_tt", "sim_ss", "z_tt", "z_ss", "series_r"});
   else if (spec.kind == "tie") names.insert(names.end(), {"dc_tt", "dc_ss"});
   else if (spec.kind == "tap") names.push_back("tap_ties");
@@ -1127,6 +1158,14 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
   // DRC is the slow one (about 9 s of fixed start-up): run it beside the rest
   auto drc = std::async(std::launch::async, [&] { return drc_check(flat, spec.name, env, rundir + "/drc", dx); });
   res.push_back(CheckResult());  // placeholder for drc
+  if (spec.kind == "array") {
+    // an array of tiles graded as one cell: the tiles' devices are checked in the tile itself, so
+    // here DRC, LVS against the array's CDL (which includes the tile's) and the tiling
+    res.push_back(lvs_check(flat, spec.name, spec.cdl(), env, rundir + "/lvs"));
+    res.push_back(tiling(spec, gds, env, rundir + "/tiling"));
+    res[0] = drc.get();
+    return res;
+  }
   bool deviceless = spec.kind == "tap" || spec.kind == "fill";
   if (!deviceless) res.push_back(lvs_check(flat, spec.name, spec.cdl(), env, rundir + "/lvs"));
 
@@ -1210,7 +1249,7 @@ CheckResult run_abutment_check(const std::vector<CellSpec>& cells, const Templat
   std::string rundir = absp(rundir_in);
   std::string list, missing;
   for (auto& c : cells) {
-    if (c.kind == "tap") continue;
+    if (c.kind == "tap" || c.kind == "array") continue;  // an array carries its tiles' own taps; graded as a whole
     if (!fs::exists(gds_dir + "/" + c.name + ".gds")) missing += " " + c.name;
     list += (list.empty() ? "" : ",") + c.name;
   }

@@ -4,6 +4,9 @@
 #   drop_label  arg=NET          the text label (x/25) of NET is removed
 #   swap_labels arg=NET1,NET2    the labels (and pin shapes' text) of two nets are exchanged
 #   empty                        a layout with the top cell but no shapes
+#   widen       arg=X_UM         one site (0.48 um) of empty row inserted at x = X_UM of the top cell:
+#                                shapes right of it move, shapes across it stretch (rails, wells,
+#                                stripes, buses), so one tile of an array becomes one site too wide
 #   short_res   [arg=N]          a Metal1 strip over the N-th (default first, from the left) poly
 #                                resistor, from one head contact to the other: the resistor is shorted
 import pya
@@ -49,6 +52,28 @@ elif m == "short_res":
     p0, p1 = heads[int(a or 0)]
     hw = 0.08
     top.shapes(ly.layer(8, 0)).insert(pya.DBox(min(p0.x, p1.x) - hw, min(p0.y, p1.y) - hw, max(p0.x, p1.x) + hw, max(p0.y, p1.y) + hw))
+elif m == "widen":
+    x = float(a)
+    d = 0.48
+    for li in ly.layer_indexes():
+        for sh in list(top.shapes(li).each()):
+            if sh.is_text():
+                if sh.text.trans.disp.x * ly.dbu >= x:
+                    sh.transform(pya.DTrans(pya.DVector(d, 0)))
+                continue
+            b = sh.dbbox()
+            if b.left >= x:
+                sh.transform(pya.DTrans(pya.DVector(d, 0)))
+            elif b.right > x:
+                if not sh.is_box():
+                    raise SystemExit("widen: a non-box shape crosses x = %g" % x)
+                sh.dbox = pya.DBox(b.left, b.bottom, b.right + d, b.top)
+    for inst in list(top.each_inst()):
+        b = inst.dbbox()
+        if b.left >= x:
+            inst.transform(pya.DTrans(pya.DVector(d, 0)))
+        elif b.right > x:
+            raise SystemExit("widen: an instance crosses x = %g" % x)
 else:
     raise SystemExit("unknown mode " + m)
 ly.write(dst)  # noqa: F821
