@@ -18,7 +18,7 @@ Placement compose_cell(const CellSpec& c, const std::function<Placement(const st
   for (auto& name : c.parts) {
     Placement p = part(name);
     all_proven = all_proven && p.proven;
-    out.seconds += p.seconds;
+    // out.seconds stays the composition's own time: the parts report their solve times themselves
     out.wire += p.wire;
     for (auto pc : p.pcells) { pc.x += x; out.pcells.push_back(pc); }
     for (auto rc : p.rects) { rc.x0 += x; rc.x1 += x; out.rects.push_back(rc); }

@@ -68,12 +68,11 @@ elif m == "widen":
                 if not sh.is_box():
                     raise SystemExit("widen: a non-box shape crosses x = %g" % x)
                 sh.dbox = pya.DBox(b.left, b.bottom, b.right + d, b.top)
+    # PCell instances go with their origin (a PCell's own well/implant margin may reach over the
+    # boundary between two parts)
     for inst in list(top.each_inst()):
-        b = inst.dbbox()
-        if b.left >= x:
+        if inst.dcplx_trans.disp.x >= x:
             inst.transform(pya.DTrans(pya.DVector(d, 0)))
-        elif b.right > x:
-            raise SystemExit("widen: an instance crosses x = %g" % x)
 else:
     raise SystemExit("unknown mode " + m)
 ly.write(dst)  # noqa: F821
