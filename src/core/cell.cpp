@@ -64,7 +64,7 @@ CellSpec load_cell(const std::string& root, const std::string& name) {
       if (k == "bus") c.buses.insert(w[0]);
       (k == "port" ? c.ports : c.joins).push_back(w);
     }
-    else if (k == "place_timeout_s") c.place_timeout_s = (unsigned)std::stoul(v);
+    else if (k == "place_rlimit") c.place_rlimit = std::stoull(v);
     else if (k == "drv_vss") c.drv_vss = v;
   }
   std::ifstream cdl(c.cdl());

@@ -31,7 +31,7 @@ struct CellSpec {
   std::vector<std::string> parts;
   std::vector<std::vector<std::string>> joins, ports;  // "net part.pin part.pin ..." / "port part.pin"
   std::set<std::string> buses;     // joins whose Metal3 track spans the cell (cell.conf "bus")
-  unsigned place_timeout_s = 0;    // cell.conf place_timeout_s: per width query, for large cells (0 = default)
+  unsigned long long place_rlimit = 0;  // cell.conf place_rlimit: z3 resource limit per width query, for large cells (0 = default)
   std::vector<Mos> devices;
   std::vector<Res> resistors;
   // driver supply nets (cell.conf drv_vdd / drv_vss): they enter on the template's Metal3 stripes,

@@ -135,23 +135,34 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
   if (2 * G.pitch - G.devw < (opt.drop.count("Act.b") ? 0 : r.nm("Act.b")))
     throw std::runtime_error("template: two pitches do not clear Act.b between unshared fingers");
 
-  if (const char* v = std::getenv("GSL_ZP")) { std::string a(v); z3::set_param(a.substr(0, a.find('=')).c_str(), a.substr(a.find('=') + 1).c_str()); }
   z3::context ctx;
   // Every free coordinate is a whole number of manufacturing-grid steps.
   const int grid = (int)t.nm("grid");
-  auto gvar = [&](const std::string& name) { return ctx.int_const(name.c_str()) * grid; };
+  // Every variable is bounded (a cell is at most max_sites wide), which also lets z3 reduce the
+  // integer model to a finite (bit-level) one.
+  const int max_sites = 64;
+  const long max_steps = max_sites * t.nm("site_width") / grid;
+  std::vector<std::pair<z3::expr, std::pair<long, long>>> bounded;
+  auto gvar = [&](const std::string& name) {
+    z3::expr v = ctx.int_const(name.c_str());
+    bounded.push_back({v, {0, max_steps}});
+    return v * grid;
+  };
   auto I = [&](long v) { return ctx.int_val((int64_t)v); };
   // ---- variables
   // Gate columns on the poly pitch: finger i's gate is at x0 + pitch * k_i (a break between
   // unshared fingers is two pitches, which clears Act.b; checked above).
   std::vector<z3::expr> x, k, flip;  // gate centre, column and orientation of every finger
   z3::expr x0 = gvar("x0");
+  bounded.back().second.first = -2L * (long)F.size() * G.pitch / grid;  // x0 may lie left of the cell
   for (int i = 0; i < FF; ++i) {
     k.push_back(ctx.int_const(("k_" + F[i].dev + (nrow(i) ? "_n" : "_p")).c_str()));
     x.push_back(x0 + k.back() * (int)G.pitch);
     flip.push_back(ctx.bool_const(("flip_" + F[i].dev).c_str()));
   }
   z3::expr sites = ctx.int_const("sites");
+  bounded.push_back({sites, {1, max_sites}});
+  for (auto& kk : k) bounded.push_back({kk, {0, 2L * FF}});
   z3::expr W = sites * (int)G.site;
   std::vector<z3::expr> trk, L, R, PL, PR, xc, pin;
   for (int n = 0; n < NN; ++n) {
@@ -163,6 +174,7 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
     PR.push_back(gvar("PR_" + s));
     xc.push_back(gvar("xc_" + s));
     pin.push_back(ctx.int_const(("pin_" + s).c_str()));
+    bounded.push_back({pin.back(), {-1, max_sites}});
   }
   std::vector<std::pair<std::string, z3::expr>> cons;
   auto add = [&](const std::string& fam, const z3::expr& e) { cons.emplace_back(fam, e); };
@@ -363,68 +375,65 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
   // shapes of different nets still never touch, so the result is a spacing error, not a short.
   auto make_solver = [&](z3::solver& s) {
     for (auto& ce : cons) s.add(ce.second);
+    for (auto& b : bounded) s.add(b.first >= I(b.second.first) && b.first <= I(b.second.second));
   };
   // ---- width: smallest feasible number of sites, then prove width-1 infeasible
   long nmax = std::max<long>(NF, FF - NF);
   int lo = (int)std::max<long>(1, ceil_div((nmax - 1) * G.pitch + G.devw + 2 * G.act_edge, G.site));
-  z3::params prm(ctx);
-  const unsigned timeout_ms = cell.place_timeout_s ? cell.place_timeout_s * 1000 : opt.timeout_ms;
-  prm.set("timeout", timeout_ms);
-  auto trace = [&](const char* what, int s, z3::check_result res) {
-    if (std::getenv("GSL_TRACE"))
-      std::fprintf(stderr, "  %s sites %d: %s at %.2f s\n", what, s,
-                   res == z3::sat ? "sat" : res == z3::unsat ? "unsat" : "unknown",
-                   std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count());
+  // Determinism: every query runs under z3's resource limit (rlimit, a count of solver steps), never a
+  // wall-clock timeout, with a fixed seed on one thread; the result is then a pure function of
+  // (cell, template, kit rules, z3 version), whatever the machine's speed or load.
+  auto rl_count = [&](z3::solver& s) -> unsigned long long {
+    z3::stats st = s.statistics();
+    for (unsigned i = 0; i < st.size(); ++i)
+      if (st.key(i) == "rlimit count") return st.is_uint(i) ? st.uint_value(i) : (unsigned long long)st.double_value(i);
+    return 0;
   };
-  // Feasibility is monotone in the width (a placement fits any wider cell), so: find any placement,
-  // then walk down; the first UNSAT width w proves w+1 optimal.
+  auto check = [&](z3::solver& s, unsigned long long limit, const char* what, int arg) {
+    z3::params p(ctx);
+    p.set("rlimit", (unsigned)std::min<unsigned long long>(limit, 4000000000ULL));
+    p.set("random_seed", 0u);
+    s.set(p);
+    auto c0 = rl_count(s);
+    auto tq = std::chrono::steady_clock::now();
+    auto res = s.check();
+    auto used = rl_count(s) - c0;
+    if (res == z3::unknown && std::getenv("GSL_TRACE")) std::fprintf(stderr, "  (unknown: %s)\n", s.reason_unknown().c_str());
+    if (std::getenv("GSL_TRACE"))
+      std::fprintf(stderr, "  %s %d: %s, rlimit %llu, %.2f s (at %.2f s)\n", what, arg,
+                   res == z3::sat ? "sat" : res == z3::unsat ? "unsat" : "unknown", used,
+                   std::chrono::duration<double>(std::chrono::steady_clock::now() - tq).count(),
+                   std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count());
+    return std::make_pair(res, used);
+  };
+  // Feasibility is monotone in the width (a placement fits any wider cell), so walk up from the
+  // arithmetic bound lo (the fingers must fit): the first SAT width is optimal when every narrower
+  // width was proven UNSAT. Narrow widths are refuted quickly; walking down from a first (wide)
+  // solution instead spent most of its time on SAT queries that prove nothing.
+  const unsigned long long width_rlimit = cell.place_rlimit ? cell.place_rlimit : opt.width_rlimit;
   int best = -1;
   z3::model mdl(ctx);
   z3::solver sv(ctx);
-  sv.set(prm);
   make_solver(sv);
-  sv.push();
-  sv.add(sites >= lo && sites <= 64);
-  auto res0 = sv.check();
-  trace("any", 0, res0);
-  if (res0 != z3::sat) throw std::runtime_error(cell.name + ": no feasible placement up to 64 sites");
-  mdl = sv.get_model();
-  best = (int)mdl.eval(sites, true).get_numeral_int64();
-  sv.pop();
-  out.proven = false;
-  int lb = lo;
-  while (best > lo) {
+  int lb = lo;          // every width below lb is proven infeasible
+  int undecided = -1;   // a width the resource limit left undecided
+  for (int w = lo; w <= 64 && best < 0; ++w) {
     sv.push();
-    sv.add(sites == best - 1);
-    auto res = sv.check();
-    trace("try", best - 1, res);
-    if (res == z3::sat) { mdl = sv.get_model(); best = best - 1; sv.pop(); continue; }
+    sv.add(sites == w);
+    auto res = check(sv, width_rlimit, "sites", w).first;
+    if (res == z3::sat) { mdl = sv.get_model(); best = w; }
+    else if (res == z3::unsat) lb = w + 1;  // infeasible at w => at every narrower width too
+    else undecided = w;
     sv.pop();
-    if (res == z3::unsat) {
-      out.proven = true;
-      lb = best;
-      if (std::getenv("GSL_VERIFY")) {  // debugging aid: re-check the proof with a fresh solver
-        z3::solver f(ctx);
-        make_solver(f);
-        f.add(sites == best - 1);
-        std::fprintf(stderr, "  fresh check at %d: %s\n", best - 1, f.check() == z3::unsat ? "unsat" : "NOT unsat");
-      }
-    }
-    else out.gap_note = "width " + std::to_string(best - 1) + " not decided in " + std::to_string(timeout_ms / 1000) + " s";
-    break;
   }
-  if (best == lo) { out.proven = true; lb = best; }  // lo is an arithmetic bound: the fingers must fit
+  if (best < 0) throw std::runtime_error(cell.name + ": no placement found up to 64 sites within the resource limit");
+  out.proven = lb == best;
+  if (!out.proven)
+    out.gap_note = "width " + std::to_string(undecided) + " not decided within rlimit " + std::to_string(width_rlimit);
   out.lower_bound = lb;
-  {
-    z3::solver s2(ctx);
-    s2.set(prm);
-    make_solver(s2);
-    s2.add(sites == best);
-    if (s2.check() == z3::sat) mdl = s2.get_model();
-  }
   // ---- secondary, at the optimal width: Metal1 + Metal2 + GatPoly length plus the distance of each
-  // gate contact from its gate (short, low-resistance poly). Anytime descent with a time budget:
-  // each step asks for a strictly better cost; UNSAT proves the cost optimal.
+  // gate contact from its gate (short, low-resistance poly). Anytime descent under a total resource
+  // budget: each step asks for a strictly better cost; UNSAT proves the cost optimal.
   {
     z3::expr pull = ctx.int_val(0);
     for (int n = 0; n < NN; ++n)
@@ -433,29 +442,25 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
         pull = pull + z3::ite(d >= 0, d, -d);
       }
     z3::expr cost = wire + pull;
-    z3::solver sv(ctx);
-    make_solver(sv);
-    sv.add(sites == best);
-    auto tc = std::chrono::steady_clock::now();
+    z3::solver sw(ctx);
+    make_solver(sw);
+    sw.add(sites == best);
     long c = (long)mdl.eval(cost, true).get_numeral_int64();
     out.wire_optimal = false;
-    for (;;) {
-      double left = opt.wire_budget_s - std::chrono::duration<double>(std::chrono::steady_clock::now() - tc).count();
-      if (left <= 0) break;
-      z3::params p2(ctx);
-      p2.set("timeout", (unsigned)(left * 1000) + 1);
-      sv.set(p2);
-      sv.push();
-      sv.add(cost < (int)c);
-      auto res = sv.check();
-      if (res == z3::sat) {
-        mdl = sv.get_model();
+    unsigned long long left = opt.wire_rlimit;
+    while (left > 0) {
+      sw.push();
+      sw.add(cost < (int)c);
+      auto rr = check(sw, left, "wire below", (int)c);
+      left -= std::min(left, rr.second);
+      if (rr.first == z3::sat) {
+        mdl = sw.get_model();
         c = (long)mdl.eval(cost, true).get_numeral_int64();
-        sv.pop();
+        sw.pop();
         continue;
       }
-      sv.pop();
-      if (res == z3::unsat) out.wire_optimal = true;
+      sw.pop();
+      if (rr.first == z3::unsat) out.wire_optimal = true;
       break;
     }
     if (std::getenv("GSL_TRACE")) std::fprintf(stderr, "  cost %ld (%s) at %.2f s\n", c, out.wire_optimal ? "optimal" : "budget", std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count());

@@ -36,8 +36,9 @@ struct Placement {
 
 struct PlaceOptions {
   std::set<std::string> drop;  // rule families to drop (e.g. "M1.b")
-  unsigned timeout_ms = 20000;  // per width query; beyond it the width is reported as a gap
-  double wire_budget_s = 2.0;   // anytime budget for the secondary objective
+  // z3 resource limits (rlimit units, machine-independent; see README "Determinism")
+  unsigned long long width_rlimit = 25000000ULL;   // per width query; beyond it the width is a gap
+  unsigned long long wire_rlimit = 2000000ULL;     // total for the secondary objective
 };
 
 Placement place_cell(const CellSpec&, const Template&, const KitRules&, const PlaceOptions&);

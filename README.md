@@ -22,11 +22,19 @@ tests) took 351, 406 and 428 s in three runs; the tests alone about 70 s. Placem
 tri-state drive-4 cells and the muxes are the slow proofs), the checks run 4 cells at a time;
 `build/reports/summary.md` ends with the wall time of each stage.
 
-Known limit: the placer's secondary objective (wire length) runs on a wall-clock budget (2 s), so
-on a slower or busier machine a cell can come out with the same width but a different routing, and
-the committed `lef/gaslice.lef` and `docs/comparison.md` may then differ slightly from a rebuild.
-The width and its proof do not depend on the machine either, except where a width query hits its
-20 s timeout: the summary then states the gap (today gsl_ebufn_4: 14 sites found, 13 undecided).
+Determinism: the placer never looks at a clock. Every z3 query runs under z3's resource limit
+(`rlimit`, a count of solver steps, set per query through the solver's params, default seed, one
+thread), so a cell's placement, `lef/gaslice.lef` and the layouts are a pure function of (cell,
+template, kit rules, z3 wheel version) and come out byte-identical on a slow or busy machine
+(`tests/cases/test_placer_deterministic.sh` regenerates cells with the machine made busy and
+compares). Limits (`src/solver/placer.h`): 25 M per width query, 2 M in total for the wire descent.
+Measured with `GSL_TRACE=1 build/gaslice place <cell>` (it prints each query's rlimit count and
+time): the hardest width proofs are gsl_ebufn_4 at 12 sites (UNSAT, 22.2 M), gsl_einvn_4 at 11
+(8.9 M) and gsl_mux2_2 at 12 (5.8 M); gsl_ebufn_4 at 13 sites is not decided within 25 M, so the
+summary states that gap (14 sites found, 13 undecided). One wire-descent step alone measured up to
+6.9 M (13.5 s, gsl_mux2_1), which is why the descent has one total budget, not one per step. On
+this machine under the other helpers' load, 1 M rlimit took 0.9 to 3 s; an rlimit is not a time,
+so solve times still vary with the machine while the results do not.
 
 ## Solver
 
@@ -98,4 +106,5 @@ column. Every signal net gets a Metal1 segment on one of the two channel tracks 
 its S/D strips and its Via1 land there), may use a Metal2 strap over each device row, and may own a
 Metal2 riser (a port's riser is its pin). Spacing constraints are the kit rules by name (M1.b,
 Gat.b, M2.b, Act.b, M1.d, M1.c1, V1.c1). Objective: width in sites (the UNSAT query at one site
-fewer is the proof), then wire length within a 2 s anytime budget.
+fewer is the proof; widths are tried upward from the arithmetic bound), then wire length by an
+anytime descent within a fixed z3 resource budget.
