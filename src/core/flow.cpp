@@ -225,11 +225,12 @@ int cmd_all(const Env& env, const Template& t, const KitRules& rules, int jobs) 
   for (auto& c : cells) {
     const Placement& p = placed[c.name];
     if (p.seconds > 10)
-      md << "- " << c.name << ": solve took " << (int)p.seconds << " s (over 10 s): "
-         << (p.proven ? "nearly all of it is the UNSAT proof that one site fewer cannot be placed and routed"
-                      : "width " + std::to_string(p.sites) + " found, " + p.gap_note + "; lower bound " +
-                            std::to_string(p.lower_bound) + " sites (the fingers must fit)")
-         << ".\n";
+      md << "- " << c.name << ": solve took " << (int)p.seconds << " s (over 10 s), of which "
+         << (int)(p.proof_seconds + 0.5)
+         << (p.proven ? " s the UNSAT proof that one site fewer cannot be placed and routed"
+                      : " s on widths the resource limit left undecided (width " + std::to_string(p.sites) + " found, " +
+                            p.gap_note + "; lower bound " + std::to_string(p.lower_bound) + " sites)")
+         << " and " << (int)(p.wire_seconds + 0.5) << " s the wire-length descent (fixed resource budget).\n";
   }
   md << "\nEvery cell solved with width-1 sites proven infeasible unless marked. Wall time of this run: " << tot
      << " s with " << jobs << " jobs.\n";

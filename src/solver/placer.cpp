@@ -420,10 +420,12 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
   for (int w = lo; w <= 64 && best < 0; ++w) {
     sv.push();
     sv.add(sites == w);
+    auto tq = std::chrono::steady_clock::now();
     auto res = check(sv, width_rlimit, "sites", w).first;
+    double dt = std::chrono::duration<double>(std::chrono::steady_clock::now() - tq).count();
     if (res == z3::sat) { mdl = sv.get_model(); best = w; }
-    else if (res == z3::unsat) lb = w + 1;  // infeasible at w => at every narrower width too
-    else undecided = w;
+    else if (res == z3::unsat) { lb = w + 1; out.proof_seconds = dt; }  // infeasible at w => at every narrower width too
+    else { undecided = w; out.proof_seconds += dt; }
     sv.pop();
   }
   if (best < 0) throw std::runtime_error(cell.name + ": no placement found up to 64 sites within the resource limit");
@@ -448,6 +450,7 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
     long c = (long)mdl.eval(cost, true).get_numeral_int64();
     out.wire_optimal = false;
     unsigned long long left = opt.wire_rlimit;
+    auto tw = std::chrono::steady_clock::now();
     while (left > 0) {
       sw.push();
       sw.add(cost < (int)c);
@@ -463,6 +466,7 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
       if (rr.first == z3::unsat) out.wire_optimal = true;
       break;
     }
+    out.wire_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - tw).count();
     if (std::getenv("GSL_TRACE")) std::fprintf(stderr, "  cost %ld (%s) at %.2f s\n", c, out.wire_optimal ? "optimal" : "budget", std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count());
   }
   out.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();

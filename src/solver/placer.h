@@ -24,6 +24,8 @@ struct Placement {
   bool proven = false;
   std::string gap_note;
   double seconds = 0;
+  double proof_seconds = 0;  // of which: the UNSAT query at one site fewer (or the undecided ones)
+  double wire_seconds = 0;   // of which: the wire-length descent
   long wire = 0;            // secondary objective (Metal1 + Metal2 + GatPoly length, nm)
   bool wire_optimal = false;  // secondary objective proven optimal within its budget
   std::vector<std::string> dropped;

@@ -49,6 +49,23 @@ Gate contacts sit on the pad of the net's track (Cnt.e from Activ: 0.205 ≥ 0.1
 which track, where its contact and pin sit, and the order and flip of the devices are the solver's
 choice.
 
+### Capacity of the channel: why there is no mux4 yet (open)
+
+A transmission-gate mux4 (`cells/gsl_mux4_1/`: S0/S1 inverters, four first-level TGs onto m0/m1,
+two second-level TGs onto m, the two-inverter output buffer of gsl_mux2_1; 20 devices) has **no
+placement at any width** in this template: one query "any width from 12 to 64 sites" is UNSAT
+(31.7 M rlimit, 249 s, `GSL_TRACE=1 build/gaslice place gsl_mux4_1` with the cell added to
+`cells/ORDER`, 2026-12-16). A variant with an inverter after each first-level mux (22 devices) is
+UNSAT from 13 to 64 sites as well (29.4 M, 256 s). So it is not a width or solver-time problem but a
+routing-capacity one. The count behind it: the TG pairs of one select level put their NMOS gates on
+one select polarity and their PMOS gates on the other, so the columns of S0 and of S0b form two
+groups, and every data net (A0..A3) and both first-level outputs (m0, m1) have terminals in both
+groups: six nets cross one boundary, where the template offers four wires (two Metal1 channel
+tracks, one Metal2 strap per device row; risers are vertical). A mux4 therefore needs a template
+decision (a third horizontal resource, e.g. horizontal Metal2 in the channel, or a taller channel)
+or a select scheme in which each TG can be a cut column; neither is made yet, and the cell is not
+in `cells/ORDER`.
+
 ## Wells and implant
 
 | key | value | why |
