@@ -18,8 +18,8 @@ ngspice, iverilog on PATH). `make` creates `.venv/` with the pinned `z3-solver` 
 with CMake into `build/`. `.ci/run` runs `make test` (which runs `make` first).
 
 Measured here (4 cores, a clean clone, 2026-12-16): `.ci/run` (that is `make test`: `make`, then the
-tests) took 351, 406 and 428 s in three runs; the tests alone about 70 s. Placement takes about 2 minutes of it (the
-tri-state drive-4 cells and the muxes are the slow proofs), the checks run 4 cells at a time;
+tests) took 351, 406 and 428 s in three runs; the tests alone about 70 s. Placement took 163 s of it in a run on 8 cores shared with other jobs
+(`make test JOBS=4`, stage "solve and draw"; gsl_ebufn_4, 40 s, and the muxes are the slow proofs), the checks run 4 cells at a time;
 `build/reports/summary.md` ends with the wall time of each stage.
 
 Determinism: the placer never looks at a clock. Every z3 query runs under z3's resource limit

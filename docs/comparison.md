@@ -8,39 +8,39 @@ Benches (one ngspice run per cell and corner, identical for every circuit): dela
 
 | ours | kit | area µm² ours / kit | delay ps rise/fall: ours · sch · kit · lib | C_in fF: ours · sch · kit · lib | leak enabled pW: ours · kit · lib | leak Z pW: ours · kit · lib |
 |---|---|---|---|---|---|---|
-| gsl_einvn_1 | sg13g2_einvn_2 | 10.89 / 16.33 | 107/84 · 96/76 · 63/52 · 49/35 | 5.03 · 3.74 · 6.70 · 4.08 | 114 · 206 · 240 | 60 · 80 · - |
-| gsl_einvn_2 | sg13g2_einvn_2 | 14.52 / 16.33 | 69/57 · 63/52 · 63/52 · 49/35 | 8.64 · 6.70 · 6.70 · 4.08 | 206 · 206 · 240 | 80 · 80 · - |
-| gsl_einvn_4 | sg13g2_einvn_4 | 21.77 / 23.59 | 53/45 · 47/41 · 47/41 · 32/23 | 16.47 · 12.58 · 12.58 · 7.96 | 412 · 411 · 477 | 147 · 147 · - |
-| gsl_ebufn_1 | sg13g2_ebufn_2 | 14.52 / 18.14 | 152/139 · 130/116 · 99/96 · 92/84 | 3.50 · 2.12 · 3.28 · 2.62 | 154 · 288 · 310 | 100 · 166 · 163 |
-| gsl_ebufn_2 | sg13g2_ebufn_2 | 18.14 / 18.14 | 129/132 · 110/111 · 99/96 · 92/84 | 2.85 · 2.13 · 3.28 · 2.62 | 259 · 288 · 310 | 132 · 166 · 163 |
-| gsl_ebufn_4 | sg13g2_ebufn_4 | 25.40 / 27.22 | 114/123 · 94/101 · 94/101 · 92/95 | 4.75 · 3.74 · 3.74 · 2.96 | 510 · 511 · 540 | 243 · 243 · 213 |
-| gsl_mux2_1 | sg13g2_mux2_1 | 21.77 / 18.14 | 139/142 · 113/113 · 118/141 · 120/140 | 10.18 · 6.23 · 3.52 · 2.78 | 130 · 219 · 246 | - · - · - |
-| gsl_mux2_2 | sg13g2_mux2_2 | 23.59 / 19.96 | 144/153 · 113/119 · 116/145 · 120/148 | 9.49 · 6.23 · 3.52 · 2.77 | 190 · 279 · 309 | - · - · - |
-| gsl_inv_1 | sg13g2_inv_1 | 5.44 / 5.44 | 62/56 · 58/53 · 58/53 · 58/53 | 4.92 · 3.74 · 3.74 · 2.87 | 60 · 60 · 63 | - · - · - |
+| gsl_einvn_1 | sg13g2_einvn_2 | 10.89 / 16.33 | 108/84 · 96/76 · 63/52 · 49/35 | 5.12 · 3.74 · 6.70 · 4.08 | 114 · 206 · 240 | 60 · 80 · - |
+| gsl_einvn_2 | sg13g2_einvn_2 | 14.52 / 16.33 | 69/57 · 63/52 · 63/52 · 49/35 | 8.58 · 6.70 · 6.70 · 4.08 | 206 · 206 · 240 | 80 · 80 · - |
+| gsl_einvn_4 | sg13g2_einvn_4 | 21.77 / 23.59 | 53/45 · 47/41 · 47/41 · 32/23 | 16.50 · 12.58 · 12.58 · 7.96 | 412 · 411 · 477 | 147 · 147 · - |
+| gsl_ebufn_1 | sg13g2_ebufn_2 | 14.52 / 18.14 | 145/131 · 130/116 · 99/96 · 92/84 | 2.87 · 2.12 · 3.28 · 2.62 | 154 · 288 · 310 | 100 · 166 · 163 |
+| gsl_ebufn_2 | sg13g2_ebufn_2 | 18.14 / 18.14 | 130/133 · 110/111 · 99/96 · 92/84 | 3.02 · 2.13 · 3.28 · 2.62 | 259 · 288 · 310 | 132 · 166 · 163 |
+| gsl_ebufn_4 | sg13g2_ebufn_4 | 25.40 / 27.22 | 115/124 · 94/101 · 94/101 · 92/95 | 5.17 · 3.74 · 3.74 · 2.96 | 510 · 511 · 540 | 243 · 243 · 213 |
+| gsl_mux2_1 | sg13g2_mux2_1 | 21.77 / 18.14 | 142/145 · 113/113 · 118/141 · 120/140 | 9.16 · 6.23 · 3.52 · 2.78 | 130 · 219 · 246 | - · - · - |
+| gsl_mux2_2 | sg13g2_mux2_2 | 23.59 / 19.96 | 142/150 · 113/119 · 116/145 · 120/148 | 9.58 · 6.23 · 3.52 · 2.77 | 190 · 279 · 309 | - · - · - |
+| gsl_inv_1 | sg13g2_inv_1 | 5.44 / 5.44 | 62/56 · 58/53 · 58/53 · 58/53 | 4.88 · 3.74 · 3.74 · 2.87 | 60 · 60 · 63 | - · - · - |
 | gsl_inv_2 | sg13g2_inv_2 | 7.26 / 7.26 | 46/42 · 43/40 · 43/40 · 39/37 | 8.84 · 6.67 · 6.67 · 5.67 | 120 · 120 · 126 | - · - · - |
-| gsl_inv_4 | sg13g2_inv_4 | 10.89 / 10.89 | 37/35 · 34/32 · 34/32 · 30/29 | 16.93 · 12.60 · 12.60 · 11.22 | 240 · 241 · 252 | - · - · - |
-| gsl_buf_1 | sg13g2_buf_1 | 9.07 / 7.26 | 95/96 · 86/87 · 86/87 · 90/88 | 3.39 · 2.78 · 2.78 · 2.26 | 105 · 105 · 110 | - · - · - |
-| gsl_buf_2 | sg13g2_buf_2 | 10.89 / 9.07 | 92/99 · 78/83 · 78/83 · 85/88 | 4.09 · 3.28 · 3.28 · 2.62 | 173 · 173 · 182 | - · - · - |
-| gsl_buf_4 | sg13g2_buf_4 | 12.70 / 14.52 | 101/116 · 82/93 · 83/76 · 95/84 | 5.08 · 3.74 · 4.51 · 3.70 | 300 · 321 · 337 | - · - · - |
+| gsl_inv_4 | sg13g2_inv_4 | 10.89 / 10.89 | 37/35 · 34/32 · 34/32 · 30/29 | 16.35 · 12.60 · 12.60 · 11.22 | 240 · 241 · 252 | - · - · - |
+| gsl_buf_1 | sg13g2_buf_1 | 9.07 / 7.26 | 100/102 · 86/87 · 86/87 · 90/88 | 3.59 · 2.78 · 2.78 · 2.26 | 105 · 105 · 110 | - · - · - |
+| gsl_buf_2 | sg13g2_buf_2 | 10.89 / 9.07 | 89/95 · 78/83 · 78/83 · 85/88 | 3.89 · 3.28 · 3.28 · 2.62 | 173 · 173 · 182 | - · - · - |
+| gsl_buf_4 | sg13g2_buf_4 | 12.70 / 14.52 | 100/114 · 82/93 · 83/76 · 95/84 | 5.12 · 3.74 · 4.51 · 3.70 | 300 · 321 · 337 | - · - · - |
 
 ## mos_ss, 1.08 V, 125 C (Liberty `sg13g2_stdcell_slow_1p08V_125C.lib`)
 
 | ours | kit | area µm² ours / kit | delay ps rise/fall: ours · sch · kit · lib | C_in fF: ours · sch · kit · lib | leak enabled pW: ours · kit · lib | leak Z pW: ours · kit · lib |
 |---|---|---|---|---|---|---|
-| gsl_einvn_1 | sg13g2_einvn_2 | 10.89 / 16.33 | 160/126 · 142/114 · 90/74 · 74/50 | 4.84 · 3.55 · 6.33 · 4.01 | 374 · 686 · 698 | 520 · 772 · - |
-| gsl_einvn_2 | sg13g2_einvn_2 | 14.52 / 16.33 | 100/81 · 90/74 · 90/74 · 74/50 | 8.26 · 6.33 · 6.33 · 4.01 | 686 · 686 · 698 | 772 · 772 · - |
-| gsl_einvn_4 | sg13g2_einvn_4 | 21.77 / 23.59 | 74/62 · 64/55 · 64/55 · 49/31 | 15.75 · 11.87 · 11.87 · 7.80 | 1382 · 1381 · 1402 | 1481 · 1481 · - |
-| gsl_ebufn_1 | sg13g2_ebufn_2 | 14.52 / 18.14 | 231/211 · 195/174 · 144/139 · 137/121 | 3.39 · 2.02 · 3.12 · 2.44 | 541 · 1004 · 1015 | 687 · 1197 · 849 |
-| gsl_ebufn_2 | sg13g2_ebufn_2 | 18.14 / 18.14 | 195/195 · 163/162 · 144/139 · 137/121 | 2.74 · 2.02 · 3.12 · 2.44 | 855 · 1004 · 1015 | 942 · 1197 · 849 |
-| gsl_ebufn_4 | sg13g2_ebufn_4 | 25.40 / 27.22 | 170/181 · 137/145 · 137/145 · 135/135 | 4.56 · 3.55 · 3.55 · 2.77 | 1693 · 1692 · 1709 | 1794 · 1793 · 1089 |
-| gsl_mux2_1 | sg13g2_mux2_1 | 21.77 / 18.14 | 213/221 · 169/171 · 180/217 · 180/211 | 10.15 · 6.18 · 3.34 · 2.59 | 816 · 1044 · 1057 | - · - · - |
-| gsl_mux2_2 | sg13g2_mux2_2 | 23.59 / 19.96 | 222/236 · 169/177 · 176/219 · 181/220 | 9.47 · 6.18 · 3.34 · 2.60 | 1120 · 1348 · 1363 | - · - · - |
-| gsl_inv_1 | sg13g2_inv_1 | 5.44 / 5.44 | 87/79 · 81/73 · 81/73 · 82/76 | 4.73 · 3.55 · 3.55 · 2.70 | 304 · 304 · 307 | - · - · - |
+| gsl_einvn_1 | sg13g2_einvn_2 | 10.89 / 16.33 | 161/127 · 142/114 · 90/74 · 74/50 | 4.93 · 3.55 · 6.33 · 4.01 | 374 · 686 · 698 | 520 · 772 · - |
+| gsl_einvn_2 | sg13g2_einvn_2 | 14.52 / 16.33 | 99/81 · 90/74 · 90/74 · 74/50 | 8.20 · 6.33 · 6.33 · 4.01 | 686 · 686 · 698 | 772 · 772 · - |
+| gsl_einvn_4 | sg13g2_einvn_4 | 21.77 / 23.59 | 74/62 · 64/55 · 64/55 · 49/31 | 15.77 · 11.87 · 11.87 · 7.80 | 1382 · 1381 · 1402 | 1481 · 1481 · - |
+| gsl_ebufn_1 | sg13g2_ebufn_2 | 14.52 / 18.14 | 219/198 · 195/174 · 144/139 · 137/121 | 2.77 · 2.02 · 3.12 · 2.44 | 541 · 1004 · 1015 | 687 · 1197 · 849 |
+| gsl_ebufn_2 | sg13g2_ebufn_2 | 18.14 / 18.14 | 197/197 · 163/162 · 144/139 · 137/121 | 2.91 · 2.02 · 3.12 · 2.44 | 855 · 1004 · 1015 | 942 · 1197 · 849 |
+| gsl_ebufn_4 | sg13g2_ebufn_4 | 25.40 / 27.22 | 172/183 · 137/145 · 137/145 · 135/135 | 4.98 · 3.55 · 3.55 · 2.77 | 1693 · 1692 · 1709 | 1794 · 1793 · 1089 |
+| gsl_mux2_1 | sg13g2_mux2_1 | 21.77 / 18.14 | 218/224 · 169/171 · 180/217 · 180/211 | 9.13 · 6.18 · 3.34 · 2.59 | 816 · 1044 · 1057 | - · - · - |
+| gsl_mux2_2 | sg13g2_mux2_2 | 23.59 / 19.96 | 219/230 · 169/177 · 176/219 · 181/220 | 9.56 · 6.18 · 3.34 · 2.60 | 1120 · 1348 · 1363 | - · - · - |
+| gsl_inv_1 | sg13g2_inv_1 | 5.44 / 5.44 | 87/79 · 81/73 · 81/73 · 82/76 | 4.69 · 3.55 · 3.55 · 2.70 | 304 · 304 · 307 | - · - · - |
 | gsl_inv_2 | sg13g2_inv_2 | 7.26 / 7.26 | 61/56 · 56/52 · 56/52 · 55/53 | 8.49 · 6.32 · 6.32 · 5.34 | 608 · 608 · 613 | - · - · - |
-| gsl_inv_4 | sg13g2_inv_4 | 10.89 / 10.89 | 48/46 · 44/42 · 44/42 · 42/41 | 16.16 · 11.80 · 11.80 · 10.55 | 1216 · 1216 · 1226 | - · - · - |
-| gsl_buf_1 | sg13g2_buf_1 | 9.07 / 7.26 | 139/142 · 125/126 · 125/126 · 132/130 | 3.27 · 2.64 · 2.64 · 2.12 | 527 · 527 · 532 | - · - · - |
-| gsl_buf_2 | sg13g2_buf_2 | 10.89 / 9.07 | 136/144 · 112/118 · 112/118 · 124/126 | 3.92 · 3.12 · 3.12 · 2.45 | 875 · 875 · 882 | - · - · - |
-| gsl_buf_4 | sg13g2_buf_4 | 12.70 / 14.52 | 151/169 · 119/133 · 120/106 · 138/119 | 4.90 · 3.55 · 4.27 · 3.46 | 1521 · 1640 · 1653 | - · - · - |
+| gsl_inv_4 | sg13g2_inv_4 | 10.89 / 10.89 | 48/45 · 44/42 · 44/42 · 42/41 | 15.57 · 11.80 · 11.80 · 10.55 | 1216 · 1216 · 1226 | - · - · - |
+| gsl_buf_1 | sg13g2_buf_1 | 9.07 / 7.26 | 148/151 · 125/126 · 125/126 · 132/130 | 3.46 · 2.64 · 2.64 · 2.12 | 527 · 527 · 532 | - · - · - |
+| gsl_buf_2 | sg13g2_buf_2 | 10.89 / 9.07 | 130/138 · 112/118 · 112/118 · 124/126 | 3.73 · 3.12 · 3.12 · 2.45 | 875 · 875 · 882 | - · - · - |
+| gsl_buf_4 | sg13g2_buf_4 | 12.70 / 14.52 | 149/167 · 119/133 · 120/106 · 138/119 | 4.93 · 3.55 · 4.27 · 3.46 | 1521 · 1640 · 1653 | - · - · - |
 
 ## Hot corner (standby leakage, `leak_hot`)
 
@@ -69,4 +69,4 @@ The configured hot corner is the candidate with the highest kit leakage in this 
 
 ## Where ours is bigger or slower, and why
 
-Ours is larger for mux2_1 1.20x, mux2_2 1.18x, buf_1 1.25x and buf_2 1.20x with 0.66-1.00x the kit's transistor width, so the extra area is layout (our template's row and the placer's rules), not the netlist. At tt einvn_2, einvn_4, ebufn_4, mux2_1, mux2_2, inv_1, inv_2, inv_4, buf_1 and buf_2 are more than 5 % slower than the kit's spice netlist while their hand netlist is not: the gap (3-33 ps) is the layout's wiring capacitance, which the kit's spice netlist does not carry. Slower already as a netlist (mean of rise and fall at tt, parts in ps, our total transistor width against the kit's): einvn_1 95 vs 58 ps (netlist +28, layout +9, 0.56x the width), ebufn_1 146 vs 97 ps (netlist +26, layout +22, 0.54x the width), ebufn_2 130 vs 97 ps (netlist +13, layout +20, 0.89x the width) and buf_4 108 vs 79 ps (netlist +8, layout +21, 0.94x the width). The data input loads more than 1.2x the kit's by circuit for mux2_1 10.2 vs 3.5 (6.2 before layout) and mux2_2 9.5 vs 3.5 (6.2 before layout) fF, and by layout capacitance for einvn_2 8.6 vs 6.7 (6.7 before layout), einvn_4 16.5 vs 12.6 (12.6 before layout), ebufn_4 4.7 vs 3.7 (3.7 before layout), inv_1 4.9 vs 3.7 (3.7 before layout), inv_2 8.8 vs 6.7 (6.7 before layout), inv_4 16.9 vs 12.6 (12.6 before layout), buf_1 3.4 vs 2.8 (2.8 before layout) and buf_2 4.1 vs 3.3 (3.3 before layout) fF.
+Ours is larger for mux2_1 1.20x, mux2_2 1.18x, buf_1 1.25x and buf_2 1.20x with 0.66-1.00x the kit's transistor width, so the extra area is layout (our template's row and the placer's rules), not the netlist. At tt einvn_2, einvn_4, ebufn_4, mux2_1, mux2_2, inv_1, inv_2, inv_4, buf_1 and buf_2 are more than 5 % slower than the kit's spice netlist while their hand netlist is not: the gap (3-30 ps) is the layout's wiring capacitance, which the kit's spice netlist does not carry. Slower already as a netlist (mean of rise and fall at tt, parts in ps, our total transistor width against the kit's): einvn_1 96 vs 58 ps (netlist +28, layout +10, 0.56x the width), ebufn_1 138 vs 97 ps (netlist +26, layout +15, 0.54x the width), ebufn_2 131 vs 97 ps (netlist +13, layout +21, 0.89x the width) and buf_4 107 vs 79 ps (netlist +8, layout +19, 0.94x the width). The data input loads more than 1.2x the kit's by circuit for mux2_1 9.2 vs 3.5 (6.2 before layout) and mux2_2 9.6 vs 3.5 (6.2 before layout) fF, and by layout capacitance for einvn_2 8.6 vs 6.7 (6.7 before layout), einvn_4 16.5 vs 12.6 (12.6 before layout), ebufn_4 5.2 vs 3.7 (3.7 before layout), inv_1 4.9 vs 3.7 (3.7 before layout), inv_2 8.8 vs 6.7 (6.7 before layout), inv_4 16.3 vs 12.6 (12.6 before layout) and buf_1 3.6 vs 2.8 (2.8 before layout) fF.
