@@ -4,6 +4,7 @@
 //   gaslice check <cell> <file.gds> [--json F]  grade a layout: exit 0 pass, 1 fail, 2 bad input
 //   gaslice size [-j N]                         size the driver from the kit models (driver/sizing.conf, docs/driver-sizing.md)
 //   gaslice all [-j N]                          size the driver, build every cell, check every cell, write build/reports
+//   gaslice lefcheck [FILE.lef [GDS_DIR]]       the LEF against the GDS: exit 0 pass, 1 fail, 2 bad input
 #include <cstdio>
 #include <cstring>
 #include <iostream>
@@ -68,6 +69,7 @@ int usage() {
                "       gaslice gen <cell> [--drop RULE] [--out FILE.gds]\n"
                "       gaslice check <cell> <file.gds> [--json FILE]\n"
                "       gaslice size [-j N]\n"
+               "       gaslice lefcheck [FILE.lef [GDS_DIR]]\n"
                "       gaslice all [-j N]\n");
   return 2;
 }
@@ -109,6 +111,8 @@ int main(int argc, char** argv) {
     }
     if (cmd == "check" && pos.size() == 2) return cmd_check(c.env, c.tmpl, pos[0], pos[1], json);
     if (cmd == "size" && pos.empty()) return cmd_size(c.env, c.tmpl, jobs);
+    if (cmd == "lefcheck" && pos.size() <= 2)
+      return cmd_lefcheck(c.env, pos.empty() ? c.env.root + "/lef/gaslice.lef" : pos[0], pos.size() < 2 ? c.env.build + "/gds" : pos[1]);
     if (cmd == "all") return cmd_all(c.env, c.tmpl, c.rules, jobs);
     return usage();
   } catch (const std::exception& e) {

@@ -1132,6 +1132,8 @@ static CheckResult tiling(const CellSpec& spec, const std::string& gds, const En
 
 // ---------------------------------------------------------------- per-cell driver
 
+static CheckResult kit_xor(const CellSpec& spec, const Env& env, const std::string& gds, const std::string& dir);
+
 std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& tmpl, const Env& env,
                                          const std::string& gds, const std::string& rundir_in) {
   // the graded cell sits right of one tap cell in the flat test layout
@@ -1235,9 +1237,73 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
   } else {
     res.push_back(failed("kind", "unknown cell kind '" + spec.kind + "' in " + spec.dir + "/cell.conf"));
   }
+  res.push_back(kit_xor(spec, env, gds, rundir + "/kit_xor"));
   if (res.size() >= 3) res[2].seconds += text;  // extraction time counted with the first check after LVS
   res[0] = drc.get();
   return res;
+}
+
+// ---------------------------------------------------------------- not a kit cell
+
+// kit_xor: checks/kit_xor.py XORs Activ, GatPoly and Metal1 of the cell against every kit standard
+// cell of the same prBoundary footprint (as drawn and mirrored in x); pass = no kit cell equal.
+static CheckResult kit_xor(const CellSpec& spec, const Env& env, const std::string& gds, const std::string& dir) {
+  Clock c;
+  fs::create_directories(dir);
+  std::string kit = env.kit + "/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds";
+  int rc = 0;
+  std::string out = capture(q(env.python) + " " + q(checks_dir(env) + "/kit_xor.py") + " gds=" + q(absp(gds)) + " name=" +
+                                q(spec.name) + " kit=" + q(kit) + " 2>&1",
+                            &rc);
+  spit(dir + "/kit_xor.txt", out);
+  int n = -1;
+  std::string equal, closest;
+  double best = -1;
+  for (auto& l : lines_of(out)) {
+    auto w = words(l);
+    if (w.size() >= 2 && w[0] == "compared") n = std::stoi(w[1]);
+    if (w.size() >= 3 && w[0] == "equal") equal += (equal.empty() ? "" : ", ") + w[1] + (w[2] == "mx" ? " (mirrored in x)" : "");
+    if (w.size() >= 4 && w[0] == "kit" && (best < 0 || std::stod(w[3]) < best)) {
+      best = std::stod(w[3]);
+      closest = w[1];
+    }
+  }
+  if (rc != 0 || n < 0) return failed("kit_xor", "kit_xor.py rc " + std::to_string(rc) + ": " + out.substr(0, 300), c.s());
+  CheckResult r;
+  r.name = "kit_xor";
+  r.pass = equal.empty();
+  r.figure = std::to_string(n) + " kit cells of equal footprint" +
+             (closest.empty() ? "" : ", closest " + closest + " XOR " + fmt("%.2f", best) + " um2");
+  if (!r.pass) r.detail = "Activ, GatPoly and Metal1 equal to kit cell " + equal;
+  r.seconds = c.s();
+  return r;
+}
+
+// ---------------------------------------------------------------- LEF against GDS
+
+CheckResult run_lef_check(const Env& env, const std::string& lef, const std::string& gds_dir, const std::string& rundir) {
+  Clock c;
+  fs::create_directories(rundir);
+  int rc = 0;
+  std::string out = capture(q(env.python) + " " + q(checks_dir(env) + "/lef_gds.py") + " lef=" + q(absp(lef)) + " dir=" +
+                                q(absp(gds_dir)) + " 2>&1",
+                            &rc);
+  spit(rundir + "/lef_gds.txt", out);
+  CheckResult r;
+  r.name = "lef_gds";
+  std::string bad, sum;
+  int nbad = 0;
+  for (auto& l : lines_of(out)) {
+    if (l.rfind("bad ", 0) == 0 && nbad++ < 3) bad += (bad.empty() ? "" : "; ") + l.substr(4);
+    if (l.rfind("macros ", 0) == 0) sum = l;
+  }
+  auto w = words(sum);
+  if (rc != 0 || w.size() < 6) return failed("lef_gds", "lef_gds.py rc " + std::to_string(rc) + ": " + out.substr(0, 300), c.s());
+  r.pass = w[5] == "0";
+  r.figure = w[1] + " macros, " + w[3] + " rects, " + w[5] + " off the GDS";
+  if (!r.pass) r.detail = bad + (nbad > 3 ? "; ... (" + rundir + "/lef_gds.txt)" : "");
+  r.seconds = c.s();
+  return r;
 }
 
 // ---------------------------------------------------------------- abutment

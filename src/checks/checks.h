@@ -43,6 +43,9 @@ InputProblem validate_input(const CellSpec&, const std::string& gds);
 // kind fill:  drc, lvs, fill_nodev      (no device in the extracted netlist)
 // For tap and fill, "lvs" compares Magic's extraction with the hand CDL (no devices, ports = CDL
 // pins, no port shorted): the kit LVS deck cannot compare a circuit without devices.
+// Every kind also: kit_xor (checks/kit_xor.py): Activ, GatPoly and Metal1 of the cell XORed against
+//   every kit standard cell of the same prBoundary footprint, as drawn and mirrored in x; fails when
+//   one is equal (the layout is a kit cell).
 // DRC runs in a thread in parallel with the rest (about 10 s wall in total).
 std::vector<CheckResult> run_cell_checks(const CellSpec&, const Template&, const Env&,
                                          const std::string& gds, const std::string& rundir);
@@ -52,6 +55,11 @@ std::vector<CheckResult> run_cell_checks(const CellSpec&, const Template&, const
 // VDD rail; pass = 0 kit DRC errors. The tap cell itself is not repeated in the list.
 CheckResult run_abutment_check(const std::vector<CellSpec>&, const Template&, const Env&,
                                const std::string& gds_dir, const std::string& rundir);
+
+// lef_gds (checks/lef_gds.py): every MACRO of the LEF against <gds_dir>/<macro>.gds: SIZE = prBoundary,
+// every PIN rect on its layer's drawn metal and holding that pin's label, every OBS rect on drawn
+// metal, and all drawn Metal1/Metal2 covered by the LEF's rects. pass = no finding.
+CheckResult run_lef_check(const Env&, const std::string& lef, const std::string& gds_dir, const std::string& rundir);
 
 // {"cell": ..., "pass": all passed, "seconds_sum": sum of check times (DRC runs in parallel, so wall is less), "input_problem": reason or null,
 //  "checks": [{"name","pass","figure","detail","seconds"}, ...]}

@@ -3,6 +3,7 @@
 #include <atomic>
 #include <chrono>
 #include <cstdio>
+#include <cstdlib>
 #include <map>
 #include <mutex>
 #include <sstream>
@@ -34,6 +35,22 @@ std::string with_place(std::string report, const Placement& p) {
   auto b = report.find('{');
   return report.insert(b + 1, "\"place\": " + place_json(p) + ", ");
 }
+// GSL_SKIP_CHECKS=a,b: the named checks are left out of `check` and `lefcheck` (and said so). Only
+// for showing that a damage test depends on the check that catches it (docs/ci.md); `all` ignores it.
+bool skipped(const std::string& name) {
+  const char* e = std::getenv("GSL_SKIP_CHECKS");
+  if (!e) return false;
+  std::string s = std::string(",") + e + ",";
+  return s.find("," + name + ",") != std::string::npos;
+}
+std::vector<CheckResult> without_skipped(std::vector<CheckResult> rs) {
+  std::vector<CheckResult> kept;
+  for (auto& r : rs) {
+    if (skipped(r.name)) std::printf("  %-11s skipped (GSL_SKIP_CHECKS)\n", r.name.c_str());
+    else kept.push_back(r);
+  }
+  return kept;
+}
 void print_results(const std::string& cell, const std::vector<CheckResult>& rs) {
   for (auto& r : rs)
     std::printf("  %-11s %s  %s%s%s\n", r.name.c_str(), r.pass ? "PASS" : "FAIL", r.figure.c_str(),
@@ -60,13 +77,25 @@ int cmd_check(const Env& env, const Template& t, const std::string& name, const 
   std::string rundir = env.build + "/runs/check_" + name + "_" + std::to_string(::getpid());
   mkdirs(rundir);
   std::printf("checking %s (%s), run folder %s\n", name.c_str(), gds.c_str(), rundir.c_str());
-  auto rs = run_cell_checks(cell, t, env, gds, rundir);
+  auto rs = without_skipped(run_cell_checks(cell, t, env, gds, rundir));
   print_results(name, rs);
   bool ok = !rs.empty();
   for (auto& r : rs) ok = ok && r.pass;
   if (!json.empty()) write_file(json, report_json(name, rs));
   std::printf("%s: %s\n", name.c_str(), ok ? "PASS" : "FAIL");
   return ok ? 0 : 1;
+}
+
+int cmd_lefcheck(const Env& env, const std::string& lef, const std::string& gds_dir) {
+  if (!exists(lef) || !exists(gds_dir)) {
+    std::fprintf(stderr, "bad input: no %s\n", exists(lef) ? gds_dir.c_str() : lef.c_str());
+    return 2;
+  }
+  std::string rundir = env.build + "/runs/lefcheck_" + std::to_string(::getpid());
+  mkdirs(rundir);
+  auto rs = without_skipped({run_lef_check(env, lef, gds_dir, rundir)});
+  print_results("lef", rs);
+  return rs.empty() || rs[0].pass ? 0 : 1;
 }
 
 int cmd_all(const Env& env, const Template& t, const KitRules& rules, int jobs) {
@@ -95,20 +124,41 @@ int cmd_all(const Env& env, const Template& t, const KitRules& rules, int jobs) 
   std::string gdsdir = env.build + "/gds", reports = env.build + "/reports";
   mkdirs(gdsdir);
   mkdirs(reports);
-  // 1. solve and draw every cell
-  for (auto& n : names) {
-    CellSpec c = load_cell(env.root, n);
-    Placement p = (c.kind == "tap" || c.kind == "fill") ? fixed_cell(c, t, rules)
-                  : !c.parts.empty() ? compose_cell(c, [&](const std::string& part) {
-                      if (!placed.count(part)) throw std::runtime_error(c.name + ": part " + part + " must come earlier in cells/ORDER");
-                      return placed.at(part); }, t, rules)
-                  : place_cell(c, t, rules, PlaceOptions());
-    std::string err = write_gds(env, p, env.build + "/place", gdsdir + "/" + n + ".gds");
-    if (!err.empty()) { std::fprintf(stderr, "%s\n", err.c_str()); return 1; }
-    std::printf("[gen] %-12s %2d sites %s %.2f s\n", n.c_str(), p.sites, p.proven ? "proven" : "GAP", p.seconds);
+  // 1. solve and draw every cell: the cells made of their own devices nproc at a time (each solve
+  //    has its own z3 context), then the composed cells in cells/ORDER (they reuse placed parts)
+  for (auto& n : names) cells.push_back(load_cell(env.root, n));
+  std::vector<Placement> solved(cells.size());
+  std::vector<std::string> errs(cells.size());
+  std::mutex pm;
+  auto draw = [&](size_t i, const Placement& p) {
+    const CellSpec& c = cells[i];
+    errs[i] = write_gds(env, p, env.build + "/place", gdsdir + "/" + c.name + ".gds");
+    std::lock_guard<std::mutex> g(pm);
+    std::printf("[gen] %-12s %2d sites %s %.2f s\n", c.name.c_str(), p.sites, p.proven ? "proven" : "GAP", p.seconds);
     std::fflush(stdout);
-    cells.push_back(c);
-    placed[n] = p;
+    solved[i] = p;
+  };
+  {
+    std::atomic<size_t> nx{0};
+    auto solver = [&]() {
+      for (size_t i; (i = nx++) < cells.size();) {
+        const CellSpec& c = cells[i];
+        if (!c.parts.empty()) continue;
+        draw(i, (c.kind == "tap" || c.kind == "fill") ? fixed_cell(c, t, rules) : place_cell(c, t, rules, PlaceOptions()));
+      }
+    };
+    std::vector<std::thread> pool;
+    for (int k = 0; k < jobs; ++k) pool.emplace_back(solver);
+    for (auto& th : pool) th.join();
+  }
+  for (size_t i = 0; i < cells.size(); ++i) {
+    const CellSpec& c = cells[i];
+    if (!c.parts.empty() && errs[i].empty())
+      draw(i, compose_cell(c, [&](const std::string& part) {
+        if (!placed.count(part)) throw std::runtime_error(c.name + ": part " + part + " must come earlier in cells/ORDER");
+        return placed.at(part); }, t, rules));
+    if (!errs[i].empty()) { std::fprintf(stderr, "%s\n", errs[i].c_str()); return 1; }
+    placed[c.name] = solved[i];
   }
   // LEF view of the library, written from the same geometry (lef/gaslice.lef, committed)
   {
@@ -117,7 +167,9 @@ int cmd_all(const Env& env, const Template& t, const KitRules& rules, int jobs) 
     mkdirs(env.root + "/lef");
     write_file(env.root + "/lef/gaslice.lef", lef_text(t, cells, ps));
   }
-  stage("solve and draw " + std::to_string(cells.size()) + " cells (placer, KLayout), LEF");
+  CheckResult lefchk = run_lef_check(env, env.root + "/lef/gaslice.lef", gdsdir, env.build + "/runs/lef_gds");
+  std::printf("[check] lef_gds      %s %s %s\n", lefchk.pass ? "PASS" : "FAIL", lefchk.figure.c_str(), lefchk.detail.c_str());
+  stage("solve and draw " + std::to_string(cells.size()) + " cells (placer, KLayout), LEF and its check against the GDS");
   // 2. grade every cell, nproc at a time
   std::map<std::string, std::vector<CheckResult>> results;
   std::mutex mu;
@@ -175,8 +227,8 @@ int cmd_all(const Env& env, const Template& t, const KitRules& rules, int jobs) 
   std::ostringstream md;
   md << "# gaslice summary\n\nGenerated by `make` (`build/gaslice all`); every figure below comes from this run.\n"
      << "Template: `tech/gaslice.tmpl`; rules read from the kit's `sg13g2_tech_default.json`.\n\n"
-     << "| cell | kind | sites | area um² | solver | solve s | DRC | abutment | LVS | tt | ss |\n"
-     << "|---|---|---|---|---|---|---|---|---|---|---|\n";
+     << "| cell | kind | sites | area um² | solver | solve s | DRC | abutment | LVS | tt | ss | kit XOR |\n"
+     << "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
   bool all_ok = abut.pass;
   for (auto& c : cells) {
     const Placement& p = placed[c.name];
@@ -196,7 +248,7 @@ int cmd_all(const Env& env, const Template& t, const KitRules& rules, int jobs) 
        << (p.proven ? "proven optimal" : "gap: " + p.gap_note) << " | " << secs << " | " << get({"drc"}) << " | "
        << (abut.pass ? "pass" : "**FAIL**") << " | " << get({"lvs"}) << " | "
        << get({"sim_tt", "dc_tt", "tap_ties", "fill_nodev"}) << " | " << get({"sim_ss", "dc_ss", "tap_ties", "fill_nodev"})
-       << " |\n";
+       << " | " << get({"kit_xor"}) << " |\n";
   }
   md << "\nAbutment (all cells in one row between taps, plus a mirrored row sharing VDD): "
      << (abut.pass ? "pass" : "**FAIL**") << " (" << abut.figure << ")\n\n";
@@ -218,6 +270,10 @@ int cmd_all(const Env& env, const Template& t, const KitRules& rules, int jobs) 
   all_ok = all_ok && cmpr.pass && sized;
   md << "Driver sizing from the kit's models: " << (sized ? "pass" : "**FAIL**")
      << ", written to `driver/sizing.conf` and `docs/driver-sizing.md`\n\n";
+  all_ok = all_ok && lefchk.pass;
+  md << "LEF against the GDS (`lef/gaslice.lef`: sizes, pins on their labelled metal, OBS on metal, all metal covered): "
+     << (lefchk.pass ? "pass" : "**FAIL**") << " (" << lefchk.figure << ")" << (lefchk.detail.empty() ? "" : "; " + lefchk.detail)
+     << "\n\n";
   md << "Comparison with the kit's cells: " << (cmpr.pass ? "pass" : "**FAIL**") << " (" << cmpr.figure << ", "
      << (int)(cmpr.seconds + 0.5) << " s), written to `docs/comparison.md`" << (cmpr.detail.empty() ? "" : "; " + cmpr.detail) << "\n\n";
   char tot[64];

@@ -7,5 +7,7 @@ namespace gsl {
 class KitRules;
 // exit 0 pass, 1 fail, 2 bad input
 int cmd_check(const Env&, const Template&, const std::string& cell, const std::string& gds, const std::string& json);
+// the LEF view against the GDS files of gds_dir (checks/lef_gds.py)
+int cmd_lefcheck(const Env&, const std::string& lef, const std::string& gds_dir);
 int cmd_all(const Env&, const Template&, const KitRules&, int jobs);
 }

@@ -9,6 +9,11 @@
 #                                stripes, buses), so one tile of an array becomes one site too wide
 #   short_res   [arg=N]          a Metal1 strip over the N-th (default first, from the left) poly
 #                                resistor, from one head contact to the other: the resistor is shorted
+#   erase_net   arg=LAYER:NET    (-rd place=build/place/<cell>.json) every top-level shape of LAYER
+#                                that the placer drew for NET is erased; prints "erased N"
+#   kit_cell    arg=KITCELL      the kit standard cell KITCELL (read from $PDK_ROOT), flattened, as
+#                                a new layout whose top cell is named like src's top cell
+#                                (-rd mirror=1: mirrored in x, back onto its prBoundary)
 import pya
 ly = pya.Layout()
 ly.read(src)  # noqa: F821
@@ -31,6 +36,35 @@ elif m == "swap_labels":
                 t = s.text.dup()
                 t.string = n2 if t.string == n1 else n1
                 s.text = t
+elif m == "erase_net":
+    import json
+    lname, net = a.split(":")
+    gds_layer = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0)}
+    li = ly.find_layer(*gds_layer[lname])
+    dbu = ly.dbu
+    want = {pya.DBox(*r["box"]).to_itype(dbu) for r in json.load(open(place))["rects"]  # noqa: F821
+            if r["layer"] == lname and r["net"] == net}
+    n = 0
+    for s in list(top.shapes(li).each()):
+        if s.is_box() and s.box in want:
+            top.shapes(li).erase(s)
+            n += 1
+    print("erased %d" % n)
+    if n == 0:
+        raise SystemExit("no %s shape of %s found" % (lname, net))
+elif m == "kit_cell":
+    import os
+    kit = pya.Layout()
+    kit.read(os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
+    out = pya.Layout()
+    out.dbu = kit.dbu
+    c = out.create_cell(top.name)
+    c.copy_tree(kit.cell(a))
+    c.flatten(True)
+    if globals().get("mirror"):
+        bnd = c.bbox_per_layer(out.layer(189, 4))
+        c.transform(pya.Trans(pya.Trans.M90, bnd.left + bnd.right, 0))
+    ly = out
 elif m == "empty":
     for c in list(ly.each_cell()):
         c.clear_shapes()
