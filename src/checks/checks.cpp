@@ -460,7 +460,8 @@ static std::string deck_head(const Corner& c, const Netlist& nl, const std::stri
 
 // Runs ngspice -b on deck in dir; returns "name -> value" of the .meas results (names lower case).
 // single_thread: ngspice here runs two busy threads per process; with several decks in parallel on
-// few cores they starve each other (4 decks at once: 11 s instead of 2.8 s with one thread each).
+// few cores they starve each other (4 decks at once: 11 s instead of 2.8 s with one thread each;
+// under a load of 50 a mux sim_tt deck ran into the 300 s timeout). Every bench passes true.
 static bool ngspice(const Env& env, const std::string& dir, const std::string& deck,
                     std::map<std::string, double>& meas, std::string& err, bool single_thread = false) {
   spit(dir + "/deck.cir", deck);
