@@ -6,7 +6,7 @@
 #   pin    every PORT rect of a PIN lies on its layer's drawn shapes (flattened, merged) and holds
 #          that pin's text label (<layer>/25) inside it, i.e. the pin sits on the pin's own metal;
 #   obs    every OBS rect lies on its layer's drawn shapes;
-#   cover  every drawn shape of Metal1 and Metal2 is covered by the LEF's rects of that layer
+#   cover  every drawn shape of Metal1 to Metal5 is covered by the LEF's rects of that layer
 #          (PORT and OBS), so a router sees all the metal the cell draws.
 # Output: one line "bad <macro> <what> <text>" per finding, then "macros <n> rects <m> bad <k>".
 # Exit 0 when the comparison ran, 2 on bad input.
@@ -17,7 +17,7 @@ import klayout.db as pya  # the EDA python's klayout module
 
 ARGS = dict(a.split("=", 1) for a in sys.argv[1:] if "=" in a)
 
-LAYER = {"Metal1": 8, "Metal2": 10}
+LAYER = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67}
 BND = (189, 4)
 
 

@@ -11,7 +11,8 @@ T=build/tests; rm -rf "$T"; mkdir -p "$T"
 JOBS=${JOBS:-$(nproc)}
 one() {  # one test: its log, its result line
   local t=$1 n; n=$(basename "$t" .sh)
-  mkdir -p "$T/$n"
+  mkdir -p "$T/$n/tmp"
+  export TMPDIR=$PWD/$T/$n/tmp  # own temp folder: the kit's PCell library writes fixed names there
   local s r=PASS; s=$(date +%s)
   bash "$t" "$T/$n" > "$T/$n.log" 2>&1 || r=FAIL
   printf '%s\t%s\t%d\n' "$n" "$r" $(( $(date +%s) - s )) > "$T/$n.result"

@@ -52,8 +52,10 @@ static std::string fmt(const char* f, double v) {
   return b;
 }
 // Run "cmd" in cwd with stdout+stderr to log; returns the exit code.
+// TMPDIR=cwd: the kit's PCell library (loaded by every klayout started with the kit's KLAYOUT_PATH)
+// writes and reads back <tmp>/<module>_pre.py, a race when checks run in parallel with a shared /tmp.
 static int sh(const std::string& cmd, const std::string& cwd, const std::string& log) {
-  return run("cd " + q(cwd) + " && " + cmd, log);
+  return run("cd " + q(cwd) + " && export TMPDIR=" + q(cwd) + " && " + cmd, log);
 }
 // Run and capture stdout (stderr to the log file if given).
 static std::string capture(const std::string& cmd, int* rc = nullptr) {

@@ -15,9 +15,17 @@ std::string write_gds(const Env& e, const Placement& p, const std::string& place
   std::string dir = gds_path.substr(0, gds_path.rfind('/'));
   mkdirs(dir);
   std::string log = placedir + "/" + p.cell + ".klayout.log";
-  int rc = run(klayout_cmd(e) + " -r " + shell_quote(e.root + "/klayout/gen_cell.py") + " -rd placement=" +
+  // The kit's PCell library writes <tmp>/<module>_pre.py at start-up and reads it back: klayouts
+  // started at once (cells drawn in parallel) share that file unless each has its own TMPDIR; and
+  // klayout exits 0 when that start-up fails, so an old layout must not be left to look like output.
+  std::string tmp = placedir + "/" + p.cell + ".tmp";
+  run("rm -rf " + shell_quote(tmp) + " " + shell_quote(gds_path));
+  mkdirs(tmp);
+  int rc = run("TMPDIR=" + shell_quote(tmp) + " " + klayout_cmd(e) + " -r " + shell_quote(e.root + "/klayout/gen_cell.py") + " -rd placement=" +
                    shell_quote(js) + " -rd out=" + shell_quote(gds_path),
                log);
+  if (rc == 0 && read_file(log).find("ERROR") != std::string::npos) rc = 1;
+  run("rm -rf " + shell_quote(tmp));
   if (rc != 0 || !exists(gds_path)) return "klayout failed for " + p.cell + " (see " + log + ")";
   return "";
 }
