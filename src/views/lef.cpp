@@ -49,21 +49,20 @@ std::string lef_text(const Template& t, const std::vector<CellSpec>& cells, cons
       }
       o << "  END " << pin << "\n";
     }
-    // everything else the cell draws on the routing layers is an obstruction
-    std::ostringstream m1, m2;
+    // everything else the cell draws on the routing layers is an obstruction (checked by lef_gds)
+    const char* metals[] = {"Metal1", "Metal2", "Metal3", "Metal4", "Metal5"};
+    std::ostringstream obs[5];
     for (auto& r : p.rects) {
       bool is_pin = false;
       for (auto& s : p.pins) is_pin = is_pin || (r.layer == s.layer && r.x0 == s.x0 && r.y0 == s.y0 && r.x1 == s.x1 && r.y1 == s.y1);
       if (is_pin) continue;
-      if (r.layer == "Metal1") m1 << "      " << rect(r.x0, r.y0, r.x1, r.y1) << "\n";
-      if (r.layer == "Metal2") m2 << "      " << rect(r.x0, r.y0, r.x1, r.y1) << "\n";
+      for (int k = 0; k < 5; ++k)
+        if (r.layer == metals[k]) obs[k] << "      " << rect(r.x0, r.y0, r.x1, r.y1) << "\n";
     }
-    if (!m1.str().empty() || !m2.str().empty()) {
-      o << "  OBS\n";
-      if (!m1.str().empty()) o << "    LAYER Metal1 ;\n" << m1.str();
-      if (!m2.str().empty()) o << "    LAYER Metal2 ;\n" << m2.str();
-      o << "  END\n";
-    }
+    std::string all;
+    for (int k = 0; k < 5; ++k)
+      if (!obs[k].str().empty()) all += "    LAYER " + std::string(metals[k]) + " ;\n" + obs[k].str();
+    if (!all.empty()) o << "  OBS\n" << all << "  END\n";
     o << "END " << c.name << "\n\n";
   }
   o << "END LIBRARY\n";
