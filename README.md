@@ -15,12 +15,18 @@ make test   # the tests (tests/run.sh), after make
 
 Both work on a fresh machine of the `chip` kind (Debian 13, the kit in `$PDK_ROOT`, klayout, magic,
 ngspice, iverilog on PATH). `make` creates `.venv/` with the pinned `z3-solver` wheel and builds
-with CMake into `build/`. `.ci/run` runs `make test` (which runs `make` first).
+with CMake into `build/`.
 
-Measured here (4 cores, a clean clone, 2026-12-16): `.ci/run` (that is `make test`: `make`, then the
-tests) took 351, 406 and 428 s in three runs; the tests alone about 70 s. Placement took 163 s of it in a run on 8 cores shared with other jobs
-(`make test JOBS=4`, stage "solve and draw"; gsl_ebufn_4, 40 s, and the muxes are the slow proofs), the checks run 4 cells at a time;
-`build/reports/summary.md` ends with the wall time of each stage.
+`.ci/run` runs what `make test` runs (`make`, then `tests/run.sh`) and ends with a time table:
+make's stages (also at the end of `build/reports/summary.md`), each test, and the totals. Cells are
+solved, drawn and checked `nproc` at a time, and the tests run `nproc` at a time.
+Measured 2026-12-16 on a clean clone (`git clone -b ci /work/main /tmp/x/gaslice`, with `../shared`
+beside it, at commit 40f3949 before the last rebase on main): `.ci/run` passed in **728 s
+(12 min 8 s)**. The machine had 8 cores, shared with other jobs (load average 32 to 45). The
+stages: driver sizing 10 s, solve and draw 113 s, check every cell 363 s, abutment 24 s,
+comparison 22 s, venv and tool build 47 s, so make took 579 s in all; the 17 tests took 149 s of
+wall time. Earlier runs, 4 cores at a time, before the parallel solve and tests: 351 to 428 s.
+See [docs/ci.md](docs/ci.md) for the CI checks (kit XOR, LEF against GDS, the damage tests).
 
 Determinism: the placer never looks at a clock. Every z3 query runs under z3's resource limit
 (`rlimit`, a count of solver steps, set per query through the solver's params, default seed, one
@@ -66,7 +72,7 @@ value is cut to one grid step, shapes still never touch, and the kit DRC then na
 | `src/core/` | template and kit-rule reader, cell folders, the `check` and `all` flows |
 | `src/solver/` | the exact placer/router (z3) |
 | `src/views/` | layout output (GDS through KLayout) |
-| `src/checks/` | DRC, LVS, extraction, simulation, abutment graders |
+| `src/checks/` | DRC, LVS, extraction, simulation, abutment, kit-XOR and LEF-against-GDS graders |
 | `src/driver/` | driver sizing: sweeps the kit's corners with ngspice, searches slices/switches/resistor |
 | `driver/` | `sizing/sizing.in` (the designer's choices), `sizing/*.cir` (benches), `sizing.conf` (the generated design) |
 | `klayout/` | KLayout Python: the PCell-based cell generator |

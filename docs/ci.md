@@ -33,13 +33,18 @@ on a `# caught-by:` line, and the test passes only if that check's own line says
 | two inputs of an asymmetric cell swapped (mux2 A0/S, einvn A/TE_B; buf A/X) | `test_mux_data_select_swapped`, `test_tristate_enable_data_swapped`, `test_swapped_labels_fail_lvs` | lvs, sim_tt (z_tt) |
 | an inner node cut (the Metal1 the placer drew for `gsl_buf_1`'s net1 erased) | `test_inner_node_cut` | lvs |
 | a LEF pin moved off its shape (pin A of `gsl_inv_1` 1 µm right, in a copy of the LEF) | `test_lef_pin_moved` | lef_gds |
-| a Liberty delay halved | see below | |
+| a Liberty delay halved | not done | |
 
 `lef_gds` (`checks/lef_gds.py`, run by `all` right after the LEF is written, and by
 `build/gaslice lefcheck [LEF [GDS_DIR]]`) checks every MACRO against its GDS. SIZE must equal the
 prBoundary. Every PIN rect must lie on drawn metal of its layer and hold that pin's label. Every
 OBS rect must lie on drawn metal. All drawn Metal1 to Metal5 must be covered by the LEF. Its first
 full run found 3 cells whose GDS had not been rewritten (see "Found on the way").
+
+The Liberty damage test is not done. The Liberty views (lib/, the "liberty" helper's work, with
+its spot re-simulation `tests/cases/liberty_spot.py`) had not landed on main by 04:15 UTC. The
+planned test copies `lib/gaslice_tt_1p20V_25C.lib`, halves `gsl_inv_1`'s cell_rise table, runs
+the spot check on the copy and expects it to miss on gsl_inv_1.
 
 ## Removing the catching check makes the test fail (how it was verified)
 
@@ -74,6 +79,9 @@ In the kit-cell test, for example, the layout then grades `gsl_inv_1: PASS` and 
   with a private `TMPDIR`, the old GDS is deleted before drawing, and an `ERROR` in the klayout log
   fails the cell. The checks (`sh()` in `src/checks/checks.cpp`) and each test also get their own
   `TMPDIR`.
+- `lef_gds` found that the composed cells (`gsl_slice`, `gsl_drv8`) draw Metal3 joins and buses
+  that the LEF did not list. The LEF writer now lists every metal from Metal1 to Metal5 that is
+  not a pin as OBS.
 - With 8 cells checked at once on a loaded machine, `sim_tt` of the muxes hit the 300 s ngspice
   timeout. Each ngspice then ran two busy threads. The same deck takes 1.2 s alone. Every bench
   now runs single-threaded (`set num_threads=1`), as the comparison benches already did.
