@@ -1,5 +1,6 @@
 #include "checks/checks.h"
 #include "core/run.h"
+#include "driver/sizing.h"
 
 #include <algorithm>
 #include <atomic>
@@ -1133,9 +1134,97 @@ static CheckResult tiling(const CellSpec& spec, const std::string& gds, const En
   return r;
 }
 
+// ---------------------------------------------------------------- the full driver array (cell.conf "driver 1")
+
+// zcode_<corner>: output impedance per thermometer code on the extracted array, pull-up and pull-down,
+// with the sizing program's operating point (driver/sizing/sizing.in: term_ohm far-end to VDD/2, +-delta_i_ma)
+// in the bench driver/sizing/array_z.cir (expanded by the sizing program's own template code). Pass: on
+// each side the code nearest target_ohm (driver/sizing.conf) is within zcode_lsb (driver/array.conf) LSB.
+// Every code is written to <dir>/zcode.tsv.
+static CheckResult zcode(const CellSpec& spec, const Corner& c, const Netlist& nl, const Env& env, const std::string& dir) {
+  Clock clk;
+  std::string name = "zcode_" + c.name, why;
+  LabConf lim = load_conf(env.root + "/driver/array.conf"), sz = load_conf(env.root + "/driver/sizing/sizing.in"),
+          dsg = load_conf(env.root + "/driver/sizing.conf");
+  for (auto* L : {&lim, &sz, &dsg})
+    if (!L->err.empty()) return failed(name, L->err);
+  double tol, term, di_ma, target, nsl;
+  if (!lim.num("zcode_lsb", tol, why) || !sz.num("term_ohm", term, why) || !sz.num("delta_i_ma", di_ma, why) ||
+      !dsg.num("target_ohm", target, why) || !dsg.num("slices", nsl, why))
+    return failed(name, why);
+  const int n = (int)nsl;
+  Dut ext = netlist_dut(nl);
+  std::map<std::string, std::vector<Vars>> blocks;
+  for (std::string S : {"u", "d"}) {
+    std::map<std::string, std::string> node{{spec.vdd, "vdd"}, {spec.vss, "0"}, {"PAD", "o" + S}};
+    if (!spec.drv_vdd.empty()) node[spec.drv_vdd] = "vdd";
+    if (!spec.drv_vss.empty()) node[spec.drv_vss] = "0";
+    for (int k = 0; k < n; ++k) {
+      node["D" + std::to_string(k)] = S == "u" ? "vdd" : "0";
+      node["EN" + std::to_string(k)] = "en" + S + std::to_string(k);
+    }
+    std::string line;
+    if (!inst("Xdut" + S, ext, node, line, why)) return failed(name, why, clk.s());
+    blocks["side"].push_back({{"S", S}, {"XLINE", line}});
+  }
+  for (int k = 0; k < n; ++k) {
+    blocks["en"].push_back({{"J", std::to_string(k)}});
+    blocks["code"].push_back({{"J", std::to_string(k)}, {"FILE", "k" + std::to_string(k + 1) + ".dat"}});
+  }
+  Vars common{{"CORNER", c.name}, {"MOS", c.mos}, {"RES", c.res}, {"NETLIST", nl.path}, {"T", fmt("%g", c.temp)},
+              {"V", fmt("%.3f", c.vdd)}, {"RT", fmt("%g", term)}, {"GM", fmt("%.6g", di_ma * 1e-3)}};
+  std::vector<double> zu(n), zd(n);
+  try {
+    run_ngspice(env, dir, expand(slurp(env.root + "/driver/sizing/array_z.cir"), common, blocks));
+    for (int k = 1; k <= n; ++k) {
+      auto w = read_wrdata(dir + "/k" + std::to_string(k) + ".dat");
+      auto slope = [&](const char* v, const char* i) {
+        auto& V = w.at(v); auto& I = w.at(i);
+        return -(V.back() - V.front()) / (I.back() - I.front());
+      };
+      zu[k - 1] = slope("v(tu)", "i(vmu)");
+      zd[k - 1] = slope("v(td)", "i(vmd)");
+    }
+  } catch (const std::exception& e) {
+    return failed(name, e.what(), clk.s());
+  }
+  std::ostringstream tsv;
+  tsv << "# " << spec.name << " extracted, corner " << c.name << " (" << c.mos << " " << c.res << " " << fmt("%.2f V", c.vdd) << " "
+      << fmt("%g C", c.temp) << "): output impedance per code, ohm\ncode\tpull_up\tpull_down\n";
+  for (int k = 1; k <= n; ++k) tsv << k << "\t" << fmt("%.3f", zu[k - 1]) << "\t" << fmt("%.3f", zd[k - 1]) << "\n";
+  spit(dir + "/zcode.tsv", tsv.str());
+  CheckResult r;
+  r.name = name;
+  r.pass = true;
+  for (auto side : {std::make_pair(std::string("pu"), &zu), std::make_pair(std::string("pd"), &zd)}) {
+    auto& z = *side.second;
+    Best b = best_code([&](int k) { return z[k - 1]; }, target, n);
+    std::string f = side.first + " code " + std::to_string(b.k) + " " + fmt("%.2f ohm", b.z) + " (LSB " + fmt("%.2f", b.lsb) + ", " +
+                    fmt("%.2f LSB", b.lsb > 0 ? b.err / b.lsb : 1e9) + " off)";
+    r.figure += (r.figure.empty() ? "" : "; ") + f;
+    if (!(b.err <= tol * b.lsb)) {
+      r.pass = false;
+      r.detail += side.first + ": nearest code " + std::to_string(b.k) + " gives " + fmt("%.2f ohm", b.z) + ", more than " +
+                  fmt("%g", tol) + " LSB (" + fmt("%.2f ohm", b.lsb) + ") from " + fmt("%g ohm", target) + "; ";
+    }
+  }
+  r.figure += ", codes 1.." + std::to_string(n) + " (pu " + fmt("%.0f", zu[0]) + ".." + fmt("%.1f", zu[n - 1]) + ", pd " +
+              fmt("%.0f", zd[0]) + ".." + fmt("%.1f", zd[n - 1]) + " ohm) in " + dir + "/zcode.tsv";
+  r.seconds = clk.s();
+  return r;
+}
+
 // ---------------------------------------------------------------- per-cell driver
 
 static CheckResult kit_xor(const CellSpec& spec, const Env& env, const std::string& gds, const std::string& dir);
+
+// an array cell that is the full driver (cell.conf "driver 1", written by driver/array.py)
+static bool is_driver_array(const CellSpec& spec) {
+  if (spec.kind != "array") return false;
+  LabConf conf = load_conf(spec.dir + "/cell.conf");
+  std::string v, why;
+  return conf.str("driver", v, why) && v == "1";
+}
 
 std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& tmpl, const Env& env,
                                          const std::string& gds, const std::string& rundir_in) {
@@ -1156,6 +1245,7 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
   else if (spec.kind == "tap") names.push_back("tap_ties");
   else if (spec.kind == "fill") names.push_back("fill_nodev");
   else names.push_back("kind");
+  if (is_driver_array(spec)) names.insert(names.end(), {"zcode_tt", "zcode_ss"});
   if (flat.empty()) {
     for (auto& n : names) res.push_back(failed(n, err, c0.s()));
     return res;
@@ -1168,6 +1258,21 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
     // here DRC, LVS against the array's CDL (which includes the tile's) and the tiling
     res.push_back(lvs_check(flat, spec.name, spec.cdl(), env, rundir + "/lvs"));
     res.push_back(tiling(spec, gds, env, rundir + "/tiling"));
+    if (is_driver_array(spec)) {
+      // the full driver: output impedance per code on the extracted array, both corners in parallel
+      Netlist nl;
+      std::string eerr;
+      Clock ce;
+      bool ext_ok = extract(flat, spec.name, env, rundir + "/ext", nl, eerr);
+      double text = ce.s();
+      std::vector<std::future<CheckResult>> zs;
+      for (const Corner* c : {&kTT, &kSS})
+        zs.push_back(std::async(std::launch::async, [&, c] {
+          return ext_ok ? zcode(spec, *c, nl, env, rundir + "/zcode_" + c->name) : failed("zcode_" + c->name, eerr);
+        }));
+      for (auto& f : zs) res.push_back(f.get());
+      res[res.size() - 2].seconds += text;  // extraction counted with zcode_tt
+    }
     res[0] = drc.get();
     return res;
   }

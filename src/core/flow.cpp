@@ -116,8 +116,13 @@ int cmd_all(const Env& env, const Template& t, const KitRules& rules, int jobs) 
   } catch (const std::exception& e) {
     std::fprintf(stderr, "[size] FAIL: %s\n", e.what());
   }
+  // the full driver array cell (cells/gsl_drv<n>, n from driver/sizing.conf) is written by driver/array.py
+  if (run(shell_quote(env.python) + " " + shell_quote(env.root + "/driver/array.py") + " " + shell_quote(env.root)) != 0) {
+    std::fprintf(stderr, "[size] FAIL: driver/array.py could not write the driver array cell\n");
+    sized = false;
+  }
   std::fflush(stdout);
-  stage("driver sizing (ngspice on the kit's models)");
+  stage("driver sizing (ngspice on the kit's models), driver array cell");
   std::vector<std::string> names = list_cells(env.root);
   std::vector<CellSpec> cells;
   std::map<std::string, Placement> placed;

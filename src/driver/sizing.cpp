@@ -58,11 +58,12 @@ std::string fmt(const char* f, double x) {
 }
 std::string num_str(double x) { return fmt("%g", x); }
 
+}  // namespace
+
 // ------------------------------------------------------------------ bench templates
 
 // A bench is a .cir file with @KEY@ placeholders; the lines between "*@begin NAME" and "*@end NAME"
 // are repeated once per entry of block NAME (each entry its own placeholder values, over the common ones).
-using Vars = std::map<std::string, std::string>;
 std::string subst(std::string s, const Vars& v) {
   for (size_t p = 0; (p = s.find('@', p)) != std::string::npos;) {
     size_t e = s.find('@', p + 1);
@@ -129,6 +130,8 @@ std::map<std::string, std::vector<double>> read_wrdata(const std::string& path) 
   return cols;
 }
 
+namespace {
+
 void parallel(std::vector<std::function<void()>>& tasks, int jobs) {
   std::atomic<size_t> next{0};
   std::vector<std::string> errs(tasks.size());
@@ -184,8 +187,9 @@ LegZ leg_model(const IV& iv, int f, double R, double vdd, double term, int k) {
   return {(R + rsw) / k, rsw / k, vsw};
 }
 
+}  // namespace
+
 // Best code at one corner from Z(k), k = 1..: the two codes around the target; LSB = their step.
-struct Best { int k = 0; double z = 0, err = 0, lsb = 0; };
 Best best_code(const std::function<double(int)>& zk, double target, int kmax) {
   Best b;
   double zprev = zk(1);
@@ -210,6 +214,8 @@ Best best_code(const std::function<double(int)>& zk, double target, int kmax) {
   b.lsb = k > 1 ? zk(k - 1) - zprev : zprev;
   return b;
 }
+
+namespace {
 
 struct Side {  // "pu" (pmos switch) or "pd" (nmos switch)
   std::string name, dev;

@@ -8,9 +8,27 @@
 //   docs/driver-sizing.md       the report (generated, committed)
 //   build/reports/driver-sizing.tsv   every corner x code, and the best code per corner
 #pragma once
+#include <functional>
+#include <map>
+#include <string>
+#include <vector>
+
 #include "core/template.h"
 
 namespace gsl {
 // exit 0: a design meets the mission (some code within 1 LSB at every corner, both sides); 1 otherwise
 int cmd_size(const Env&, const Template&, int jobs);
+
+// Bench templates (driver/sizing/*.cir), shared with the driver-array checks: @KEY@ placeholders; the lines
+// between "*@begin NAME" and "*@end NAME" repeat once per entry of block NAME (its values over the common ones).
+using Vars = std::map<std::string, std::string>;
+std::string subst(std::string s, const Vars& v);
+std::string expand(const std::string& tmpl, const Vars& common, const std::map<std::string, std::vector<Vars>>& blocks);
+// Best code at one corner from Z(k), k = 1..kmax: the two codes around the target; LSB = their step.
+struct Best { int k = 0; double z = 0, err = 0, lsb = 0; };
+Best best_code(const std::function<double(int)>& zk, double target, int kmax);
+// ngspice -b on deck in dir (the kit's .spiceinit, one thread); throws on failure
+void run_ngspice(const Env& env, const std::string& dir, const std::string& deck);
+// a wrdata file (wr_singlescale, wr_vecnames): column name -> values
+std::map<std::string, std::vector<double>> read_wrdata(const std::string& path);
 }  // namespace gsl

@@ -1,0 +1,35 @@
+* gaslice zcode: output impedance of the EXTRACTED driver array per thermometer code, corner @CORNER@.
+* The operating point of the sizing bench leg.cir, on the whole array: PAD through an ammeter Vm to the
+* far end t, @RT@ ohm from t to VDD/2, +-dI (@GM@ A per volt of di) injected at t. Code k = slices 0..k-1
+* enabled; all data high (copy u: pull-up, output high) or low (copy d: pull-down, output low).
+* Z(k) = -dV(t)/dI(Vm), the driver's own small-signal slope.
+.lib cornerMOSlv.lib @MOS@
+.lib cornerRES.lib @RES@
+.include @NETLIST@
+.temp @T@
+.option noinit
+.option rshunt=1e12
+Vdd vdd 0 @V@
+Eh half 0 vdd 0 0.5
+Vdi di 0 0
+*@begin side
+@XLINE@
+Vm@S@ o@S@ t@S@ 0
+Rt@S@ t@S@ half @RT@
+G@S@ 0 t@S@ di 0 @GM@
+*@end side
+*@begin en
+Venu@J@ enu@J@ 0 0
+Vend@J@ end@J@ 0 0
+*@end en
+.control
+set wr_singlescale
+set wr_vecnames
+*@begin code
+alter venu@J@ dc=@V@
+alter vend@J@ dc=@V@
+dc Vdi -1 1 1
+wrdata @FILE@ v(tu) i(vmu) v(td) i(vmd)
+*@end code
+.endc
+.end
