@@ -45,7 +45,8 @@ for k in range(n):
 conf += ["port PAD gsl_slice@0.PAD",
          "# tiling: the slice every pitch, its pins on the same tracks in every copy",
          "tile_cell gsl_slice", "tile_count %d" % n, "tile_pins D,EN",
-         "# the full driver: output impedance per thermometer code, matched output routes, standby leakage",
+         "# matched output routes: the output net traced in every tile (checks/routes.py)", "tile_out PAD",
+         "# the full driver: output impedance per thermometer code on the extracted array (zcode_tt, zcode_ss)",
          "driver 1"]
 write(os.path.join(d, "cell.conf"), "\n".join(conf) + "\n")
 

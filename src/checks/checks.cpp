@@ -1134,6 +1134,33 @@ static CheckResult tiling(const CellSpec& spec, const std::string& gds, const En
   return r;
 }
 
+// routes (kind array): matched output routes. The output net (tile_out in cell.conf) is traced from its
+// label through the metals and vias down to the device contacts (checks/routes.py); in every tile window
+// its wire length per metal and via count per via layer, and its very shapes, must equal tile 0's.
+static CheckResult routes(const CellSpec& spec, const std::string& gds, const Env& env, const std::string& dir) {
+  Clock clk;
+  std::string name = "routes", why, n, net;
+  LabConf conf = load_conf(spec.dir + "/cell.conf");
+  if (!conf.str("tile_count", n, why) || !conf.str("tile_out", net, why)) return failed(name, why);
+  fs::create_directories(dir);
+  std::string out = capture(q(env.python) + " " + q(checks_dir(env) + "/routes.py") + " gds=" + q(absp(gds)) + " name=" + q(spec.name) +
+                            " count=" + q(n) + " net=" + q(net) + " 2>&1");
+  spit(dir + "/routes.txt", out);
+  CheckResult r;
+  r.name = name;
+  r.pass = out.find("\nok 1") != std::string::npos;
+  std::string t0;
+  for (auto& l : lines_of(out)) {
+    auto w = words(l);
+    if (!w.empty() && w[0] == "tile0") t0 = l.substr(6);
+    if (!w.empty() && (w[0] == "bad" || w[0] == "error")) r.detail += l.substr(l.find(' ') + 1) + "; ";
+  }
+  r.figure = n + " tiles, " + net + " path per tile " + (t0.empty() ? "?" : t0) + (r.pass ? ", all equal" : "");
+  if (!r.pass && r.detail.empty()) r.detail = "routes.py: " + out.substr(0, 300);
+  r.seconds = clk.s();
+  return r;
+}
+
 // ---------------------------------------------------------------- the full driver array (cell.conf "driver 1")
 
 // zcode_<corner>: output impedance per thermometer code on the extracted array, pull-up and pull-down,
@@ -1239,7 +1266,7 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
   std::vector<std::string> names = {"drc", "lvs"};
   if (spec.kind == "logic") names.insert(names.end(), {"sim_tt", "sim_ss"});
   else if (spec.kind == "tristate") names.insert(names.end(), {"sim_tt", "sim_ss", "z_tt", "z_ss", "leak_hot"});
-  else if (spec.kind == "array") names.insert(names.end(), {"tiling"});
+  else if (spec.kind == "array") names.insert(names.end(), {"tiling", "routes"});
   else if (spec.kind == "segment") names.insert(names.end(), {"sim_tt", "sim_ss", "z_tt", "z_ss", "series_r"});
   else if (spec.kind == "tie") names.insert(names.end(), {"dc_tt", "dc_ss"});
   else if (spec.kind == "tap") names.push_back("tap_ties");
@@ -1258,6 +1285,7 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
     // here DRC, LVS against the array's CDL (which includes the tile's) and the tiling
     res.push_back(lvs_check(flat, spec.name, spec.cdl(), env, rundir + "/lvs"));
     res.push_back(tiling(spec, gds, env, rundir + "/tiling"));
+    res.push_back(routes(spec, gds, env, rundir + "/routes"));
     if (is_driver_array(spec)) {
       // the full driver: output impedance per code on the extracted array, both corners in parallel
       Netlist nl;

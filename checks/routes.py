@@ -1,0 +1,123 @@
+# gaslice checks: matched output routes of an array of identical tiles (the driver's slices).
+# Run as  $PYTHON_EXE routes.py gds=<array.gds> name=<array cell> count=<n> net=PAD
+# The tile window is the array's prBoundary (189/4) width / n (the tiling check proves it is the tile's width).
+# From the layout alone: the output net is traced from its label (text on a */25 layer) through
+# Metal3/Via2/Metal2/Via1/Metal1 (stopping at Cont, i.e. at the devices' terminals: the series
+# resistors' heads). In each tile window (k * pitch .. (k+1) * pitch) the net's shapes are measured:
+# wire length per metal (each merged polygon's long side, i.e. its centreline for straight wires) and
+# the via count per via layer. Every tile must equal tile 0 (and its shapes, shifted by k * pitch, must
+# be tile 0's: the same path, not just the same totals). Prints "key value" lines; "ok 1" when all hold.
+import sys
+try:
+    import pya
+except ImportError:
+    import klayout.db as pya
+for _a in sys.argv[1:]:
+    if "=" in _a:
+        globals()[_a.split("=", 1)[0]] = _a.split("=", 1)[1]
+
+METALS = [("Metal1", 8), ("Metal2", 10), ("Metal3", 30)]
+VIAS = [("Via1", 19, "Metal1", "Metal2"), ("Via2", 29, "Metal2", "Metal3")]
+
+ly = pya.Layout()
+ly.read(gds)  # noqa: F821
+top = ly.cell(name)  # noqa: F821
+if top is None:
+    print("error no cell %s" % name)  # noqa: F821
+    print("ok 0")
+    sys.exit(0)
+dbu = ly.dbu
+n = int(count)  # noqa: F821
+
+
+def region(layer):
+    li = ly.find_layer(layer, 0)
+    r = pya.Region() if li is None else pya.Region(top.begin_shapes_rec(li))
+    r.merge()
+    return r
+
+
+lay = {m: region(l) for m, l in METALS}
+lay.update({v: region(l) for v, l, _, _ in VIAS})
+bound = top.dbbox()
+x_org = 0
+li_b = ly.find_layer(189, 4)
+if li_b is not None:
+    bb = pya.Region(top.begin_shapes_rec(li_b)).bbox()
+    if not bb.empty():
+        x_org = bb.left
+P = (bound_w := (bb.width() if li_b is not None and not bb.empty() else top.bbox().width())) // n
+print("pitch_um %.3f" % (P * dbu))
+# seed: the output label on its metal
+seed = {m: pya.Region() for m, _ in METALS}
+for li in ly.layer_indexes():
+    info = ly.get_info(li)
+    if info.datatype != 25:
+        continue
+    mname = {l: m for m, l in METALS}.get(info.layer)
+    if mname is None:
+        continue
+    it = top.begin_shapes_rec(li)
+    while not it.at_end():
+        s = it.shape()
+        if s.is_text() and s.text.string == net:  # noqa: F821
+            p = it.trans() * s.text.trans.disp
+            seed[mname] += lay[mname].interacting(pya.Region(pya.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1)))
+        it.next()
+if all(r.is_empty() for r in seed.values()):
+    print("error no %s label on a metal" % net)  # noqa: F821
+    print("ok 0")
+    sys.exit(0)
+# flood fill over the metals and vias (Cont ends the trace: device terminals are not followed)
+netr = dict(seed)
+netr.update({v: pya.Region() for v, _, _, _ in VIAS})
+while True:
+    before = sum(r.count() for r in netr.values())
+    for v, _, lo, hi in VIAS:
+        netr[v] = lay[v].interacting(netr[lo]) + lay[v].interacting(netr[hi])
+        netr[v].merge()
+        for m in (lo, hi):
+            netr[m] = (netr[m] + lay[m].interacting(netr[v])).merged()
+    if sum(r.count() for r in netr.values()) == before:
+        break
+
+
+def tile(k):
+    win = pya.Region(pya.Box(x_org + k * P, bound.bottom * 0 - 10 ** 9, x_org + (k + 1) * P, 10 ** 9))
+    out = {}
+    for key, r in netr.items():
+        out[key] = (r & win).moved(-k * P, 0)
+        out[key].merge()
+    return out
+
+
+def measure(t):
+    f = {}
+    for m, _ in METALS:
+        f[m + "_um"] = sum(max(p.bbox().width(), p.bbox().height()) for p in t[m].each()) * dbu
+    for v, _, _, _ in VIAS:
+        f[v] = t[v].count()
+    return f
+
+
+def fmt(v):
+    return ("%.3f" % v) if isinstance(v, float) else str(v)
+
+
+t0 = tile(0)
+f0 = measure(t0)
+print("tile0 " + " ".join("%s=%s" % (k, fmt(v)) for k, v in sorted(f0.items())))
+bad = []
+for k in range(1, n):
+    tk = tile(k)
+    fk = measure(tk)
+    diff = [key for key in f0 if (abs(f0[key] - fk[key]) > 1e-6 if isinstance(f0[key], float) else f0[key] != fk[key])]
+    if diff:
+        bad.append("tile %d: %s" % (k, ", ".join("%s %s vs %s" % (d, fmt(fk[d]), fmt(f0[d])) for d in diff)))
+        continue
+    same = all((tk[key] ^ t0[key]).is_empty() for key in t0)
+    if not same:
+        bad.append("tile %d: the output path has tile 0's length and vias but not its shapes" % k)
+for b in bad:
+    print("bad " + b)
+print("ok %d" % (0 if bad else 1))
