@@ -1,7 +1,7 @@
 # The full driver array: driver/array.py (run by `make`) regenerates the committed cell from
-# driver/sizing.conf, and `make`'s check of it ran and passed DRC, LVS, tiling and the output impedance
-# per code on the extracted array at tt and ss, matched output routes (routes) (zcode_tt, zcode_ss: some code within zcode_lsb LSB of
-# the target, driver/array.conf), read from its report.
+# driver/sizing.conf, and `make`'s check of it ran and passed DRC, LVS, tiling, matched output routes
+# (routes) and the output impedance per code on the extracted array at tt and ss (zcode_tt, zcode_ss:
+# some code within zcode_lsb LSB of the target, driver/array.conf), read from its report.
 set -e
 n=$(awk '$1=="slices"{print $2}' driver/sizing.conf)
 cell=gsl_drv$n
