@@ -39,6 +39,8 @@ conf = ["# %s: %s from driver/sizing.conf (slices %d); do not edit." % (name, MA
         "# %d driver slices abutted on their pitch (the slice width): one PAD bus and the driver-supply" % n,
         "# stripes run through on Metal3; each slice keeps its own data and enable pins (Metal2).",
         "drv_vdd VDDX", "drv_vss VSSX",
+        "inputs " + ",".join(["D%d" % k for k in range(n)] + ["EN%d" % k for k in range(n)]),
+        "outputs PAD",
         "parts " + ",".join(["gsl_slice"] * n)]
 for k in range(n):
     conf += ["port D%d gsl_slice@%d.D" % (k, k), "port EN%d gsl_slice@%d.EN" % (k, k)]

@@ -1246,7 +1246,7 @@ static CheckResult zcode(const CellSpec& spec, const Corner& c, const Netlist& n
 static CheckResult kit_xor(const CellSpec& spec, const Env& env, const std::string& gds, const std::string& dir);
 
 // an array cell that is the full driver (cell.conf "driver 1", written by driver/array.py)
-static bool is_driver_array(const CellSpec& spec) {
+bool is_driver_array(const CellSpec& spec) {
   if (spec.kind != "array") return false;
   LabConf conf = load_conf(spec.dir + "/cell.conf");
   std::string v, why;

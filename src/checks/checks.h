@@ -31,6 +31,11 @@ struct InputProblem {
 // a pin of the CDL (and VDD, VSS) without a text label / a coordinate off the 5 nm grid.
 InputProblem validate_input(const CellSpec&, const std::string& gds);
 
+// an array cell that is the full driver (cell.conf "driver 1", written by driver/array.py): it also gets
+// zcode_tt / zcode_ss (output impedance per code on the extracted array, limit in driver/array.conf) and
+// is written as the block lef/gsl_drv.lef
+bool is_driver_array(const CellSpec&);
+
 // kind logic: drc, lvs, sim_tt, sim_ss
 // kind tristate: drc, lvs, sim_tt, sim_ss (driven vectors only), z_tt, z_ss, leak_hot
 //   z_<c>:    every state the model gives z, output pulled to VDD and to VSS through z_pull_ohm:

@@ -171,6 +171,9 @@ int cmd_all(const Env& env, const Template& t, const KitRules& rules, int jobs) 
     for (auto& c : cells) ps.push_back(placed[c.name]);
     mkdirs(env.root + "/lef");
     write_file(env.root + "/lef/gaslice.lef", lef_text(t, cells, ps));
+    // the full driver array (cell.conf "driver 1") also as a block macro
+    for (auto& c : cells)
+      if (is_driver_array(c)) write_file(env.root + "/lef/gsl_drv.lef", lef_block_text(t, c, placed[c.name]));
   }
   CheckResult lefchk = run_lef_check(env, env.root + "/lef/gaslice.lef", gdsdir, env.build + "/runs/lef_gds");
   std::printf("[check] lef_gds      %s %s %s\n", lefchk.pass ? "PASS" : "FAIL", lefchk.figure.c_str(), lefchk.detail.c_str());

@@ -69,4 +69,50 @@ std::string lef_text(const Template& t, const std::vector<CellSpec>& cells, cons
   return o.str();
 }
 
+std::string lef_block_text(const Template& t, const CellSpec& c, const Placement& p) {
+  std::ostringstream o;
+  long H = t.nm("row_height"), rw = t.nm("rail_width") / 2;
+  o << "# gaslice driver block LEF, written by build/gaslice all from the array's geometry (the driver's slices\n"
+    << "# tiled on their pitch). Driver supply (VDDX, VSSX) and the output bus on Metal3, data and enables on\n"
+    << "# Metal2, the core supply on the Metal1 rails; every other drawn Metal1..Metal3 shape is an obstruction.\n"
+    << "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n"
+    << "MACRO " << c.name << "\n  CLASS BLOCK ;\n  ORIGIN 0 0 ;\n  FOREIGN " << c.name << " 0 0 ;\n  SIZE " << um(p.width)
+    << " BY " << um(H) << " ;\n  SYMMETRY X Y ;\n";
+  auto is = [](const std::vector<std::string>& v, const std::string& x) {
+    for (auto& s : v) if (s == x) return true;
+    return false;
+  };
+  std::vector<const Rect*> used;
+  for (const auto& pin : c.pins) {
+    bool sup = pin == c.vdd || pin == c.vss, drv = pin == c.drv_vdd || pin == c.drv_vss;
+    std::string use = (pin == c.vdd || pin == c.drv_vdd) ? "POWER" : (pin == c.vss || pin == c.drv_vss) ? "GROUND" : "SIGNAL";
+    o << "  PIN " << pin << "\n    DIRECTION " << (is(c.inputs, pin) ? "INPUT" : is(c.outputs, pin) ? "OUTPUT" : "INOUT")
+      << " ;\n    USE " << use << " ;\n" << (sup || drv ? "    SHAPE ABUTMENT ;\n" : "") << "    PORT\n";
+    if (sup) {  // the Metal1 rail along the whole row, as in the cell LEF
+      long y = pin == c.vdd ? H : 0;
+      o << "      LAYER Metal1 ;\n        " << rect(0, y - rw, p.width, y + rw) << "\n";
+    } else {
+      for (auto& s : p.pins)
+        if (s.net == pin) o << "      LAYER " << s.layer << " ;\n        " << rect(s.x0, s.y0, s.x1, s.y1) << "\n";
+      for (auto& r : p.rects)  // a bus of this net on Metal3 (the output) belongs to the pin too
+        if (r.layer == "Metal3" && r.net == pin && !drv) { o << "      LAYER Metal3 ;\n        " << rect(r.x0, r.y0, r.x1, r.y1) << "\n"; used.push_back(&r); }
+    }
+    o << "    END\n  END " << pin << "\n";
+  }
+  o << "  OBS\n";
+  for (std::string L : {"Metal1", "Metal2", "Metal3"}) {
+    std::ostringstream m;
+    for (auto& r : p.rects) {
+      if (r.layer != L) continue;
+      bool skip = false;
+      for (auto* u : used) skip = skip || u == &r;
+      for (auto& s : p.pins) skip = skip || (r.layer == s.layer && r.x0 == s.x0 && r.y0 == s.y0 && r.x1 == s.x1 && r.y1 == s.y1);
+      if (!skip) m << "      " << rect(r.x0, r.y0, r.x1, r.y1) << "\n";
+    }
+    if (!m.str().empty()) o << "    LAYER " << L << " ;\n" << m.str();
+  }
+  o << "  END\nEND " << c.name << "\n\nEND LIBRARY\n";
+  return o.str();
+}
+
 }  // namespace gsl
