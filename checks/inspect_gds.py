@@ -9,6 +9,7 @@
 #   offgrid <n> <x_um> <y_um> shapes/instances with a coordinate off the grid (first one given)
 #   dbu <um>
 #   layer <layer>/<dt> <n>   shape count per layer (recursive)
+#   boundary <x0> <y0> <x1> <y1>  prBoundary (189/4) box of that cell, um (none: no line)
 import sys
 try:
     import pya  # klayout -zz -r, or the klayout python module ($PYTHON_EXE): 1.5 s faster start-up
@@ -76,6 +77,10 @@ for li in ly.layer_indexes():
     if nl:
         print("layer %d/%d %d" % (info.layer, info.datatype, nl))
 print("shapes %d" % n)
+_bl = ly.find_layer(189, 4)
+_bb = c.dbbox_per_layer(_bl) if _bl is not None else pya.DBox()
+if not _bb.empty():
+    print("boundary %.4f %.4f %.4f %.4f" % (_bb.left, _bb.bottom, _bb.right, _bb.top))
 if bad:
     print("offgrid %d %.4f %.4f" % (bad, first[0], first[1]))
 else:

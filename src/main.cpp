@@ -2,6 +2,8 @@
 //   gaslice place <cell> [--drop RULE]          solve only: width, lower bound, proven/gap, time
 //   gaslice gen <cell> [--drop RULE] [--out F]  solve and write the layout (default build/gds/<cell>.gds)
 //   gaslice check <cell> <file.gds> [--json F]  grade a layout: exit 0 pass, 1 fail, 2 bad input
+//   gaslice check <lab> <submission> [--json F] [--png F]   grade a lab submission (labs/<lab>/)
+//   gaslice lab <lab> [--write]                 the lab sheet's generated section (template numbers, checks)
 //   gaslice size [-j N]                         size the driver from the kit models (driver/sizing.conf, docs/driver-sizing.md)
 //   gaslice all [-j N]                          size the driver, build every cell, check every cell, write build/reports
 //   gaslice lefcheck [FILE.lef [GDS_DIR]]       the LEF against the GDS: exit 0 pass, 1 fail, 2 bad input
@@ -20,6 +22,8 @@
 #include "solver/placer.h"
 #include "views/gds.h"
 #include "core/flow.h"
+#include "core/lab.h"
+#include "core/labflow.h"
 #include "driver/sizing.h"
 
 using namespace gsl;
@@ -68,6 +72,8 @@ int usage() {
                "usage: gaslice place <cell> [--drop RULE]\n"
                "       gaslice gen <cell> [--drop RULE] [--out FILE.gds]\n"
                "       gaslice check <cell> <file.gds> [--json FILE]\n"
+               "       gaslice check <lab> <submission> [--json FILE] [--png FILE]\n"
+               "       gaslice lab <lab> [--write]\n"
                "       gaslice size [-j N]\n"
                "       gaslice lefcheck [FILE.lef [GDS_DIR]]\n"
                "       gaslice all [-j N]\n");
@@ -82,13 +88,16 @@ int main(int argc, char** argv) {
   std::string cmd = argv[1];
   std::vector<std::string> pos;
   PlaceOptions opt;
-  std::string out, json;
+  std::string out, json, png;
+  bool write = false;
   int jobs = 0;
   for (int i = 2; i < argc; ++i) {
     std::string a = argv[i];
     if (a == "--drop" && i + 1 < argc) opt.drop.insert(argv[++i]);
     else if (a == "--out" && i + 1 < argc) out = argv[++i];
     else if (a == "--json" && i + 1 < argc) json = argv[++i];
+    else if (a == "--png" && i + 1 < argc) png = argv[++i];
+    else if (a == "--write") write = true;
     else if (a == "-j" && i + 1 < argc) jobs = std::atoi(argv[++i]);
     else pos.push_back(a);
   }
@@ -109,7 +118,10 @@ int main(int argc, char** argv) {
       std::printf("wrote %s\n", out.c_str());
       return 0;
     }
+    if (cmd == "check" && pos.size() == 2 && is_lab(c.env.root, pos[0]))
+      return cmd_lab_check(c.env, c.tmpl, c.rules, pos[0], pos[1], json, png);
     if (cmd == "check" && pos.size() == 2) return cmd_check(c.env, c.tmpl, pos[0], pos[1], json);
+    if (cmd == "lab" && pos.size() == 1) return cmd_lab_sheet(c.env, c.tmpl, c.rules, pos[0], write);
     if (cmd == "size" && pos.empty()) return cmd_size(c.env, c.tmpl, jobs);
     if (cmd == "lefcheck" && pos.size() <= 2)
       return cmd_lefcheck(c.env, pos.empty() ? c.env.root + "/lef/gaslice.lef" : pos[0], pos.size() < 2 ? c.env.build + "/gds" : pos[1]);

@@ -115,17 +115,43 @@ static bool looks_like_gds(const std::string& p) {
   return f.gcount() == 4 && h[0] == 0x00 && h[1] == 0x06 && h[2] == 0x00 && h[3] == 0x02;
 }
 
+// inspect_gds.py on a file that passed the cheap header test; name may be empty (top cells only)
+static std::string inspect(const std::string& gds, const std::string& name, int& rc) {
+  Env env = Env::detect("");
+  return capture(q(env.python) + " " + q(checks_dir(env) + "/inspect_gds.py") + " gds=" + q(absp(gds)) + " name=" + q(name) +
+                     " grid_nm=5 2>&1",
+                 &rc);
+}
+
+static bool file_problem(const std::string& gds, std::string& why) {
+  if (!fs::exists(gds)) why = "no such file " + gds;
+  else if (fs::file_size(gds) == 0) why = gds + " is empty";
+  else if (!looks_like_gds(gds)) why = gds + " is not a GDS stream file (no HEADER record)";
+  return !why.empty();
+}
+
+bool gds_top_cells(const std::string& gds, std::vector<std::string>& tops, std::string& why) {
+  if (file_problem(gds, why)) return false;
+  int rc = 0;
+  std::string out = inspect(gds, "", rc);
+  bool seen = false;
+  for (auto& l : lines_of(out)) {
+    auto w = words(l);
+    if (w.empty()) continue;
+    if (w[0] == "error") { why = gds + ": " + l.substr(6); return false; }
+    if (w[0] == "tops") { seen = true; tops.assign(w.begin() + 1, w.end()); }
+  }
+  if (!seen) why = "cannot inspect " + gds + " (inspect_gds.py rc " + std::to_string(rc) + "): " + out.substr(0, 300);
+  return seen;
+}
+
 InputProblem validate_input(const CellSpec& spec, const std::string& gds) {
   InputProblem p;
   auto bad = [&](const std::string& r) { p.bad = true; p.reason = r; return p; };
-  if (!fs::exists(gds)) return bad("no such file " + gds);
-  if (fs::file_size(gds) == 0) return bad(gds + " is empty");
-  if (!looks_like_gds(gds)) return bad(gds + " is not a GDS stream file (no HEADER record)");
-  Env env = Env::detect("");
+  std::string why;
+  if (file_problem(gds, why)) return bad(why);
   int rc = 0;
-  std::string out = capture(q(env.python) + " " + q(checks_dir(env) + "/inspect_gds.py") + " gds=" +
-                                q(absp(gds)) + " name=" + q(spec.name) + " grid_nm=5 2>&1",
-                            &rc);
+  std::string out = inspect(gds, spec.name, rc);
   std::set<std::string> labels;
   std::vector<std::string> tops;
   bool has_cell = false, seen = false;
@@ -144,6 +170,11 @@ InputProblem validate_input(const CellSpec& spec, const std::string& gds) {
     }
     if (w[0] == "offgrid" && w.size() > 1 && w[1] != "0")
       offgrid = w[1] + " shape(s) off the 5 nm grid, first at (" + w[2] + ", " + w[3] + ") um";
+    if (w[0] == "boundary" && w.size() == 5) {
+      p.has_boundary = true;
+      p.width_um = std::stod(w[3]) - std::stod(w[1]);
+      p.height_um = std::stod(w[4]) - std::stod(w[2]);
+    }
   }
   if (!seen) return bad("cannot inspect " + gds + " (inspect_gds.py rc " + std::to_string(rc) + "): " + out.substr(0, 300));
   if (!has_cell) {
@@ -522,6 +553,15 @@ static CheckResult sim_logic(const CellSpec& spec, const Corner& c, const Netlis
   for (size_t i = 0; i < vv.size(); ++i)
     for (size_t j = 0; j < spec.outputs.size(); ++j)
       d << ".meas tran s_" << i << "_" << j << " FIND v(out_" << spec.outputs[j] << ") AT=" << (i + 1) * T - tsample << "\n";
+  // delay figure: every slot where the model's output changes between two driven values, from the
+  // inputs' 50 % point (all switch together) to the output's 50 % crossing in the expected direction
+  for (size_t i = 1; i < vv.size(); ++i)
+    for (size_t j = 0; j < spec.outputs.size(); ++j) {
+      int a = vv[i - 1].out[j], b = vv[i].out[j];
+      if (a < 0 || b < 0 || a == b) continue;
+      d << ".meas tran s_dly_" << i << "_" << j << " TRIG AT=" << i * T + slew / 2 << " TARG v(out_" << spec.outputs[j]
+        << ") VAL=" << c.vdd / 2 << " TD=" << i * T << (b ? " RISE=1" : " FALL=1") << "\n";
+    }
   d << ".end\n";
   std::map<std::string, double> m;
   if (!ngspice(env, dir, d.str(), m, err, true)) return failed(r.name, err, clk.s());
@@ -551,6 +591,9 @@ static CheckResult sim_logic(const CellSpec& spec, const Corner& c, const Netlis
     }
     ok += vec_ok;
   }
+  double dmax = NAN;
+  for (auto& kv : m)
+    if (kv.first.rfind("s_dly_", 0) == 0 && kv.second > 0) dmax = std::isnan(dmax) ? kv.second : std::max(dmax, kv.second);
   r.seconds = clk.s();
   int graded = (int)vv.size() - skipped;
   r.pass = ok == graded && graded > 0;
@@ -558,6 +601,10 @@ static CheckResult sim_logic(const CellSpec& spec, const Corner& c, const Netlis
   if (graded == 0) r.detail = "no driven vector in the model";
   if (min_hi < 1e8) r.figure += ", min high " + fmt("%.3f V", min_hi);
   if (max_lo > -1e8) r.figure += ", max low " + fmt("%.3f V", max_lo);
+  if (!std::isnan(dmax)) {
+    r.figure += ", delay max " + fmt("%.1f ps", dmax * 1e12);
+    r.nums.push_back({"delay_ps", dmax * 1e12});
+  }
   if (!r.pass) r.detail = first_bad + " (VDD " + fmt("%.2f V", c.vdd) + ", " + c.name + ")";
   return r;
 }
@@ -1028,10 +1075,13 @@ static CheckResult leak_hot(const CellSpec& spec, const Netlist& nl, const std::
   r.name = name;
   r.pass = true;
   size_t k = 0;
+  double worst_o = 0, worst_q = 0;
   for (size_t i : zv) {
     double o = std::max(leak_of(m, "h" + std::to_string(k)), leak_of(m, "h" + std::to_string(k + 1)));
     double q = std::max(leak_of(m, "h" + std::to_string(k + 2)), leak_of(m, "h" + std::to_string(k + 3)));
     k += 4;
+    worst_o = std::max(worst_o, o);
+    worst_q = std::max(worst_q, q);
     std::string st = bits_str(spec, vv[i].in);
     r.figure += (r.figure.empty() ? "" : "; ") + st + ": " + amps(o) + " vs " + amps(q) + " (" + fmt("%.2fx", o / q) + ")";
     if (!(o <= mult * q) || std::isnan(o) || std::isnan(q)) {
@@ -1040,6 +1090,8 @@ static CheckResult leak_hot(const CellSpec& spec, const Netlist& nl, const std::
     }
   }
   r.figure += " vs " + rit->second.kit + " at " + c.name + ", limit " + fmt("%gx", mult);
+  r.nums.push_back({"leak_A", worst_o});
+  r.nums.push_back({"leak_kit_A", worst_q});
   r.seconds = clk.s();
   return r;
 }
@@ -1254,10 +1306,19 @@ bool is_driver_array(const CellSpec& spec) {
 }
 
 std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& tmpl, const Env& env,
-                                         const std::string& gds, const std::string& rundir_in) {
+                                         const std::string& gds, const std::string& rundir_in,
+                                         const std::function<void(const CheckResult&)>& progress) {
   // the graded cell sits right of one tap cell in the flat test layout
   const double dx = tmpl.num("tap_sites") * tmpl.num("site_width");
   std::vector<CheckResult> res;
+  size_t told = 1;  // res[0] is DRC, told when it ends
+  auto tell = [&] {
+    while (told < res.size()) {
+      if (progress) progress(res[told]);
+      ++told;
+    }
+  };
+  auto add = [&](const CheckResult& r) { res.push_back(r); tell(); };
   fs::create_directories(rundir_in);
   std::string rundir = absp(rundir_in);
   std::string err;
@@ -1313,7 +1374,7 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
   bool ext_ok = extract(flat, spec.name, env, rundir + "/ext", nl, eerr);
   double text = ce.s();
   if (deviceless) {
-    res.push_back(ext_ok ? lvs_deviceless(spec, nl, rundir + "/ext") : failed("lvs", eerr));
+    add(ext_ok ? lvs_deviceless(spec, nl, rundir + "/ext") : failed("lvs", eerr));
     res.back().seconds += text;
     text = 0;
   } else {
@@ -1324,6 +1385,7 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
       lvs.figure = "mismatch";
       lvs.detail = fm + (lvs.detail.empty() ? "" : " | " + lvs.detail);
     }
+    tell();
   }
   if (spec.kind == "logic" || spec.kind == "tie") {
     std::vector<Vec> vv;
@@ -1331,10 +1393,10 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
     bool vok = model_vectors(spec, rundir + "/model", vv, verr);
     for (const Corner* c : {&kTT, &kSS}) {
       std::string n = (spec.kind == "logic" ? "sim_" : "dc_") + c->name;
-      if (!ext_ok) res.push_back(failed(n, eerr, text));
-      else if (!vok) res.push_back(failed(n, verr));
-      else if (spec.kind == "logic") res.push_back(sim_logic(spec, *c, nl, vv, env, rundir + "/" + n));
-      else res.push_back(dc_tie(spec, *c, nl, vv, env, rundir + "/" + n));
+      if (!ext_ok) add(failed(n, eerr, text));
+      else if (!vok) add(failed(n, verr));
+      else if (spec.kind == "logic") add(sim_logic(spec, *c, nl, vv, env, rundir + "/" + n));
+      else add(dc_tie(spec, *c, nl, vv, env, rundir + "/" + n));
     }
   } else if (spec.kind == "tristate") {
     std::vector<Vec> vv;
@@ -1342,16 +1404,16 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
     bool vok = model_vectors(spec, rundir + "/model", vv, verr);
     LabConf lab = load_lab(env);
     auto gate = [&](const std::string& n) -> bool {
-      if (!ext_ok) res.push_back(failed(n, eerr, text));
-      else if (!vok) res.push_back(failed(n, verr));
+      if (!ext_ok) add(failed(n, eerr, text));
+      else if (!vok) add(failed(n, verr));
       else return true;
       return false;
     };
     for (const Corner* c : {&kTT, &kSS})
-      if (gate("sim_" + c->name)) res.push_back(sim_logic(spec, *c, nl, vv, env, rundir + "/sim_" + c->name));
+      if (gate("sim_" + c->name)) add(sim_logic(spec, *c, nl, vv, env, rundir + "/sim_" + c->name));
     for (const Corner* c : {&kTT, &kSS})
-      if (gate("z_" + c->name)) res.push_back(z_check(spec, *c, nl, vv, lab, env, rundir + "/z_" + c->name));
-    if (gate("leak_hot")) res.push_back(leak_hot(spec, nl, vv, lab, env, rundir + "/leak_hot"));
+      if (gate("z_" + c->name)) add(z_check(spec, *c, nl, vv, lab, env, rundir + "/z_" + c->name));
+    if (gate("leak_hot")) add(leak_hot(spec, nl, vv, lab, env, rundir + "/leak_hot"));
   } else if (spec.kind == "segment") {
     // driver segment: logic and Z as a tri-state cell, limits from its own cell.conf, plus series_r
     std::vector<Vec> vv;
@@ -1359,23 +1421,24 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
     bool vok = model_vectors(spec, rundir + "/model", vv, verr);
     LabConf conf = load_conf(spec.dir + "/cell.conf");
     for (std::string n : {"sim_tt", "sim_ss", "z_tt", "z_ss", "series_r"}) {
-      if (!ext_ok) { res.push_back(failed(n, eerr, text)); continue; }
-      if (!vok) { res.push_back(failed(n, verr)); continue; }
+      if (!ext_ok) { add(failed(n, eerr, text)); continue; }
+      if (!vok) { add(failed(n, verr)); continue; }
       const Corner& c = n.find("ss") != std::string::npos ? kSS : kTT;
-      if (n[0] == 's' && n[1] == 'i') res.push_back(sim_logic(spec, c, nl, vv, env, rundir + "/" + n));
-      else if (n[0] == 'z') res.push_back(z_check(spec, c, nl, vv, conf, env, rundir + "/" + n));
-      else res.push_back(series_r(spec, nl, vv, conf, env, rundir + "/" + n));
+      if (n[0] == 's' && n[1] == 'i') add(sim_logic(spec, c, nl, vv, env, rundir + "/" + n));
+      else if (n[0] == 'z') add(z_check(spec, c, nl, vv, conf, env, rundir + "/" + n));
+      else add(series_r(spec, nl, vv, conf, env, rundir + "/" + n));
     }
   } else if (spec.kind == "tap") {
-    res.push_back(ext_ok ? tap_ties(spec, flat, env, rundir + "/ext") : failed("tap_ties", eerr));
+    add(ext_ok ? tap_ties(spec, flat, env, rundir + "/ext") : failed("tap_ties", eerr));
   } else if (spec.kind == "fill") {
-    res.push_back(ext_ok ? fill_nodev(nl) : failed("fill_nodev", eerr));
+    add(ext_ok ? fill_nodev(nl) : failed("fill_nodev", eerr));
   } else {
-    res.push_back(failed("kind", "unknown cell kind '" + spec.kind + "' in " + spec.dir + "/cell.conf"));
+    add(failed("kind", "unknown cell kind '" + spec.kind + "' in " + spec.dir + "/cell.conf"));
   }
   res.push_back(kit_xor(spec, env, gds, rundir + "/kit_xor"));
   if (res.size() >= 3) res[2].seconds += text;  // extraction time counted with the first check after LVS
   res[0] = drc.get();
+  if (progress) progress(res[0]);
   return res;
 }
 
@@ -1927,7 +1990,9 @@ std::string report_json(const std::string& cell, const std::vector<CheckResult>&
     auto& r = rs[i];
     o << (i ? ", " : "") << "{\"name\": \"" << json_escape(r.name) << "\", \"pass\": " << (r.pass ? "true" : "false")
       << ", \"figure\": \"" << json_escape(r.figure) << "\", \"detail\": \"" << json_escape(r.detail)
-      << "\", \"seconds\": " << fmt("%.2f", r.seconds) << "}";
+      << "\", \"seconds\": " << fmt("%.2f", r.seconds) << ", \"nums\": {";
+    for (size_t k = 0; k < r.nums.size(); ++k) o << (k ? ", " : "") << "\"" << json_escape(r.nums[k].first) << "\": " << fmt("%.6g", r.nums[k].second);
+    o << "}}";
   }
   o << "]}";
   return o.str();

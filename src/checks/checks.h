@@ -6,7 +6,9 @@
 // gsl_tap.gds next to the cell's GDS (else <env.build>/gds/gsl_tap.gds).
 // Every check writes only inside the given rundir; logs stay there.
 #pragma once
+#include <functional>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "core/cell.h"
@@ -20,12 +22,21 @@ struct CheckResult {
   std::string figure;  // short measured figure, e.g. "0 errors", "4/4 vectors"
   std::string detail;  // on failure: failing rule, cell, coordinate (um) or reason
   double seconds = 0;  // wall time of the check
+  // measured numbers for reports and labs, e.g. {"delay_ps", 45.2} (sim_*), {"leak_A", 3e-9} (leak_hot)
+  std::vector<std::pair<std::string, double>> nums;
 };
 
 struct InputProblem {
   bool bad = false;
   std::string reason;
+  // prBoundary (189/4) of the cell, um; has_boundary false when the cell has none
+  bool has_boundary = false;
+  double width_um = 0, height_um = 0;
 };
+
+// Top cells of a GDS file (about 0.2 s); on a file that is missing, empty, not GDS or unreadable,
+// returns false with the reason.
+bool gds_top_cells(const std::string& gds, std::vector<std::string>& tops, std::string& why);
 
 // Cheap input sanity (about 0.2 s): not a GDS / unreadable / empty / no cell named like the cell /
 // a pin of the CDL (and VDD, VSS) without a text label / a coordinate off the 5 nm grid.
@@ -52,8 +63,10 @@ bool is_driver_array(const CellSpec&);
 //   every kit standard cell of the same prBoundary footprint, as drawn and mirrored in x; fails when
 //   one is equal (the layout is a kit cell).
 // DRC runs in a thread in parallel with the rest (about 10 s wall in total).
+// progress (optional) is called once per finished check, in the order they finish.
 std::vector<CheckResult> run_cell_checks(const CellSpec&, const Template&, const Env&,
-                                         const std::string& gds, const std::string& rundir);
+                                         const std::string& gds, const std::string& rundir,
+                                         const std::function<void(const CheckResult&)>& progress = nullptr);
 
 // All cells side by side between taps (a tap inserted whenever tap_max_pitch would be exceeded),
 // plus a second row in reverse order mirrored with pya.Trans M0 at y = 2*row_height, sharing the

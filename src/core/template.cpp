@@ -21,10 +21,16 @@ void Template::load(const std::string& p) {
   std::string line;
   while (std::getline(f, line)) {
     auto h = line.find('#');
+    std::string note = h == std::string::npos ? "" : line.substr(h + 1);
     if (h != std::string::npos) line = line.substr(0, h);
     std::istringstream is(line);
     std::string k, v;
-    if (is >> k >> v) kv_[k] = v;
+    if (is >> k >> v) {
+      kv_[k] = v;
+      note.erase(0, note.find_first_not_of(" \t"));
+      note.erase(note.find_last_not_of(" \t\r") + 1);
+      notes_[k] = note;
+    }
   }
 }
 

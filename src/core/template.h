@@ -17,9 +17,11 @@ class Template {
   std::string str(const std::string& key) const;
   long nm(const std::string& key) const;   // length in nm
   double num(const std::string& key) const;
+  // the comment written after the key's value in the template file ("" if none)
+  std::string note(const std::string& key) const { auto it = notes_.find(key); return it == notes_.end() ? "" : it->second; }
   std::string path;
  private:
-  std::map<std::string, std::string> kv_;
+  std::map<std::string, std::string> kv_, notes_;
 };
 
 // Kit design-rule values, keyed by the deck's names (e.g. "M1_b"); rule(name) accepts "M1.b" too.

@@ -113,6 +113,11 @@ Problem build_problem(const CellSpec& c, const Template& t) {
 
 }  // namespace
 
+const std::vector<std::string>& constraint_families() {
+  static const std::vector<std::string> f = {"Act.b", "M1.b", "Gat.b", "M1.d", "M1.c1", "V1.c1"};
+  return f;
+}
+
 Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r, const PlaceOptions& opt) {
   auto t0 = std::chrono::steady_clock::now();
   Placement out;
@@ -120,7 +125,7 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
   out.kind = cell.kind;
   out.dropped.assign(opt.drop.begin(), opt.drop.end());
   // Rule families whose value the model encodes and which --drop can remove (for the solver lab).
-  out.families = {"Act.b", "M1.b", "Gat.b", "M1.d", "M1.c1", "V1.c1"};
+  out.families = constraint_families();
   for (auto& d : opt.drop)
     if (std::find(out.families.begin(), out.families.end(), d) == out.families.end())
       throw std::runtime_error("--drop " + d + ": no such constraint family (droppable: Act.b M1.b Gat.b M1.d M1.c1 V1.c1)");

@@ -44,6 +44,8 @@ struct PlaceOptions {
 };
 
 Placement place_cell(const CellSpec&, const Template&, const KitRules&, const PlaceOptions&);
+// The rule families the model encodes and --drop can remove (kit rule names), in a fixed order.
+const std::vector<std::string>& constraint_families();
 // Fixed cells with no devices (tap, fill): geometry from the template alone.
 Placement fixed_cell(const CellSpec&, const Template&, const KitRules&);
 void write_placement(const Placement&, const std::string& path);  // JSON for the KLayout script

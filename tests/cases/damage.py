@@ -14,6 +14,7 @@
 #   kit_cell    arg=KITCELL      the kit standard cell KITCELL (read from $PDK_ROOT), flattened, as
 #                                a new layout whose top cell is named like src's top cell
 #                                (-rd mirror=1: mirrored in x, back onto its prBoundary)
+#   offgrid                      one box of the top cell moved by one database unit (1 nm): off the 5 nm grid
 import pya
 ly = pya.Layout()
 ly.read(src)  # noqa: F821
@@ -107,6 +108,18 @@ elif m == "widen":
     for inst in list(top.each_inst()):
         if inst.dcplx_trans.disp.x >= x:
             inst.transform(pya.DTrans(pya.DVector(d, 0)))
+elif m == "offgrid":
+    moved = False
+    for li in ly.layer_indexes():
+        for s in top.shapes(li).each():
+            if s.is_box():
+                s.box = s.box.moved(1, 1)
+                moved = True
+                break
+        if moved:
+            break
+    if not moved:
+        raise SystemExit("offgrid: no box in the top cell")
 else:
     raise SystemExit("unknown mode " + m)
 ly.write(dst)  # noqa: F821

@@ -56,6 +56,8 @@ OR-Tools' C++ headers here want C++20 while the project is C++17.
 build/gaslice place <cell> [--drop RULE]          # solve only: width, lower bound, proven/gap, time
 build/gaslice gen <cell> [--drop RULE] [--out F]  # solve and draw (default build/gds/<cell>.gds)
 build/gaslice check <cell> <file.gds> [--json F]  # grade a layout: exit 0 pass, 1 fail, 2 bad input
+build/gaslice check <lab> <submission> [--json F] [--png F]  # grade a lab submission (labs/<lab>/)
+build/gaslice lab <lab> [--write]                 # the lab sheet's generated section (template numbers, checks)
 build/gaslice size [-j N]                         # driver sizing from the kit's models (docs/driver-sizing.md)
 build/gaslice all [-j N]                          # what make runs (sizing, then every cell)
 ```
@@ -77,6 +79,7 @@ value is cut to one grid step, shapes still never touch, and the kit DRC then na
 | `driver/` | `sizing/sizing.in` (the designer's choices), `sizing/*.cir` (benches), `sizing.conf` (the generated design) |
 | `klayout/` | KLayout Python: the PCell-based cell generator |
 | `checks/` | KLayout Python and Magic Tcl used by the graders |
+| `labs/<lab>/` | the graded labs: `README.md` (the assignment), `lab.conf` (checks, limits, hints), `expected.md` (the reference's report, written by `make`); index in [labs/README.md](labs/README.md) |
 | `tests/` | `run.sh` and `cases/` (damaged copies are made by script at test time) |
 
 Outputs (never committed): `build/gds/<cell>.gds`, `build/reports/<cell>.json`,
