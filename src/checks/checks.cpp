@@ -36,13 +36,7 @@ static std::vector<std::string> lines_of(const std::string& s) {
   while (std::getline(is, l)) v.push_back(l);
   return v;
 }
-static std::vector<std::string> words(const std::string& s) {
-  std::vector<std::string> v;
-  std::istringstream is(s);
-  std::string w;
-  while (is >> w) v.push_back(w);
-  return v;
-}
+static std::vector<std::string> words(const std::string& s) { return split_words(s); }
 static std::string lower(std::string s) {
   for (auto& c : s) c = (char)std::tolower((unsigned char)c);
   return s;

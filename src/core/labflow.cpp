@@ -29,13 +29,7 @@ std::string fmt(const char* f, double v) {
   std::snprintf(b, sizeof b, f, v);
   return b;
 }
-std::vector<std::string> words(const std::string& s) {
-  std::vector<std::string> v;
-  std::istringstream is(s);
-  std::string w;
-  while (is >> w) v.push_back(w);
-  return v;
-}
+std::vector<std::string> words(const std::string& s) { return split_words(s); }
 double num_of(const CheckResult& r, const std::string& k) {
   for (auto& n : r.nums)
     if (n.first == k) return n.second;

@@ -8,6 +8,14 @@
 
 namespace gsl {
 
+std::vector<std::string> split_words(const std::string& s) {
+  std::vector<std::string> v;
+  std::istringstream is(s);
+  std::string w;
+  while (is >> w) v.push_back(w);
+  return v;
+}
+
 std::string shell_quote(const std::string& s) {
   std::string o = "'";
   for (char c : s) {

@@ -1,6 +1,7 @@
 // Running the field's tools (klayout, magic, ngspice, iverilog, kit scripts) as child processes.
 #pragma once
 #include <string>
+#include <vector>
 
 namespace gsl {
 // Runs cmd through /bin/sh, stdout+stderr to logfile (if not empty); returns the exit status.
@@ -10,4 +11,5 @@ void write_file(const std::string& path, const std::string& text);
 bool exists(const std::string& path);
 void mkdirs(const std::string& path);
 std::string shell_quote(const std::string& s);
+std::vector<std::string> split_words(const std::string& s);  // whitespace-separated words
 }  // namespace gsl
