@@ -31,7 +31,7 @@ for line in open(sys.argv[1]):
         print("expected:", m.group(1), m.group(2) + "/" + m.group(3))
 PY
   else
-    expect_exit 2 build/gaslice check $l build/gds/gsl_inv_1.gds
+    expect_exit 2 build/gaslice check $l build/gds/gsl_inv_1.gds || exit 1
     grep -q "Not yet available" labs/$l/expected.md
   fi
 done

@@ -16,7 +16,7 @@ A text file with one line `require <kit rule>` per constraint family the placer 
 (`#` starts a comment). The placer knows these families, each named after the kit rule whose
 value it reads from the kit's rule deck (values in the generated section below):
 
-| family | what it keeps apart |
+| family | what it guards |
 |---|---|
 | `Act.b` | two Activ regions that do not share a diffusion (a diffusion break) |
 | `Gat.b` | two GatPoly shapes (gates, gate-contact pads) |
@@ -26,22 +26,29 @@ value it reads from the kit's rule deck (values in the generated section below):
 | `V1.c1` | Metal1 beyond the end of a Via1 |
 
 A family you leave out is not removed but cut to one grid step (`grid` in `tech/gaslice.tmpl`), so shapes still never touch:
-the placer then packs them closer than the kit allows wherever that saves a site. Start from
+the placer then packs shapes closer than the kit allows wherever that saves a site or shortens
+the wiring (its second objective). Start from
 [start.conf](start.conf): two families are given, the rest are for you to find.
 
 ## What the check does
 
 1. reads your file (exit 2 if a line is not `require <family>` or names a family the placer
    does not have);
-2. regenerates each cell of the lab (`gsl_inv_1`, `gsl_buf_1`) with only your families;
+2. regenerates each cell of the lab (the reference cells listed below) with only your families;
 3. grades each regenerated cell as a layout submission: `pitch`, `width` (no wider than the
    reference made with every family), `abut` (two copies side by side and a mirrored row: the
    kit DRC where neighbours meet), the kit `drc`, `lvs`, `sim_tt`, `sim_ss`.
 
 The score is the share of all checks of all cells passed. A missing family shows up as a DRC
 failure naming that rule, with its coordinate, and (with `--png`) one picture per cell.
-Not every missing family breaks every cell: a family only matters where the placer would use the
-room it gains; the lab's cells are chosen so that the ones you must find do.
+Not every missing family breaks every cell: a family only matters where the placer uses the room
+it gains. Measured with one family left out at a time (`build/gaslice check placer` on a file
+without it, 2026-12-16): without `M1.b`, `M1.d` or `M1.c1` the kit DRC names that rule in
+`drc` and `abut`; without `V1.c1` it names `V1.c`/`V1.c1` in `gsl_buf_1`; without `Act.b` both
+cells come out one site narrower, clean alone, and `abut` names `Act.b` where two copies meet;
+without `Gat.b` these two cells happen to stay clean (it is given in `start.conf`). The placer's
+second objective runs on a wall-clock budget, so on a busy machine the routing, and with it where
+a missing family shows, can differ from run to run.
 
 ## Grade it
 
@@ -90,6 +97,7 @@ Numbers below are read by `build/gaslice lab placer` from `tech/gaslice.tmpl`, t
 |---|---|
 | `pitch` | prBoundary (189/4) present, width a whole number of sites, height one row: the cell tiles on the row |
 | `width` | width in sites, at most the reference's plus `width_slack_sites` |
+| `abut` | two copies side by side between taps, plus that row mirrored about VDD: the kit DRC on the array, 0 errors |
 | `drc` | the kit's KLayout DRC (`run_drc.py --no_density`) on the layout tap, cell, tap side by side: 0 errors |
 | `lvs` | the kit's KLayout LVS against the cell's hand CDL (pin labels included), plus the finger count of every device |
 | `sim_tt` | Magic extraction (devices + wiring C) simulated in ngspice for every input vector at tt (1.20 V, 25 C); outputs within 10 % of VDD of what the Verilog model gives; figure: worst delay, 50 ps edges, 5 fF load |

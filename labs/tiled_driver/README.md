@@ -66,6 +66,7 @@ Still needed before this lab can grade: the slice and the 8-slice array (issue 5
 |---|---|
 | `pitch` | prBoundary (189/4) present, width a whole number of sites, height one row: the cell tiles on the row |
 | `width` | width in sites, at most the reference's plus `width_slack_sites` |
+| `abut` | two copies side by side between taps, plus that row mirrored about VDD: the kit DRC on the array, 0 errors |
 | `drc` | the kit's KLayout DRC (`run_drc.py --no_density`) on the layout tap, cell, tap side by side: 0 errors |
 | `lvs` | the kit's KLayout LVS against the cell's hand CDL (pin labels included), plus the finger count of every device |
 | `tiling` | **not yet available** (planned): eight slices abutted: DRC 0, LVS against the 8-slice CDL, pitch = slice width, pins on the same tracks |
