@@ -14,6 +14,7 @@
 #   kit_cell    arg=KITCELL      the kit standard cell KITCELL (read from $PDK_ROOT), flattened, as
 #                                a new layout whose top cell is named like src's top cell
 #                                (-rd mirror=1: mirrored in x, back onto its prBoundary)
+#   grow_boundary arg=UM         only the prBoundary (189/4) of the top cell made UM wider to the right
 #   offgrid                      one box of the top cell moved by one database unit (1 nm): off the 5 nm grid
 import pya
 ly = pya.Layout()
@@ -108,6 +109,13 @@ elif m == "widen":
     for inst in list(top.each_inst()):
         if inst.dcplx_trans.disp.x >= x:
             inst.transform(pya.DTrans(pya.DVector(d, 0)))
+elif m == "grow_boundary":
+    bl = ly.find_layer(189, 4)
+    boxes = [s for s in top.shapes(bl).each() if s.is_box()] if bl is not None else []
+    if not boxes:
+        raise SystemExit("grow_boundary: no prBoundary box in the top cell")
+    b = boxes[0].dbox
+    boxes[0].dbox = pya.DBox(b.left, b.bottom, b.right + float(a), b.top)
 elif m == "offgrid":
     moved = False
     for li in ly.layer_indexes():

@@ -24,7 +24,7 @@ the array also as a LEF block.
 - `tiling`, `route_match`: pitch = slice width exactly, pins on the same tracks, equal output
   routes.
 - `impedance`: output impedance per trim code, pull-up and pull-down, at tt and ss.
-- `leak_hot`: all segments off, output parked, at the hot corner against a stated reference.
+- `leak_standby`: all segments off, output parked, at the hot corner against a stated reference.
 - `lef_block`: the LEF reads into OpenROAD, supply pins on Metal3+, data and enable on Metal2.
 
 Checks without a grader are listed as not yet available and fail rather than pass.
