@@ -46,9 +46,8 @@ Numbers below are read by `build/gaslice lab segment` from `tech/gaslice.tmpl`, 
 
 | cell | graded against | status |
 |---|---|---|
-| - | - | not yet available |
-
-Still needed before this lab can grade: the segment reference cells (issue 5, being built) and the series-resistor grader.
+| `gsl_segpu` | [CDL](../../cells/gsl_segpu/gsl_segpu.cdl), [Verilog](../../cells/gsl_segpu/gsl_segpu.v) | available |
+| `gsl_segpd` | [CDL](../../cells/gsl_segpd/gsl_segpd.cdl), [Verilog](../../cells/gsl_segpd/gsl_segpd.v) | available |
 
 **Template** (`tech/gaslice.tmpl`, lengths in µm):
 
@@ -58,8 +57,8 @@ Still needed before this lab can grade: the segment reference cells (issue 5, be
 | `row_height` | 3.78 | = kit CoreSite height, so gaslice and kit cells share rows and rails |
 | `drv_supply_layer` | Metal3 |  |
 | `drv_supply_w` | 0.60 |  |
-| `drv_vddx_y` | 2.64 | centre of the driver VDDX stripe |
-| `drv_vssx_y` | 1.14 | centre of the driver VSSX stripe |
+| `drv_vddx_y` | 3.00 | centre of the driver VDDX stripe (= m2_strap_p_y: Via2 on the PMOS-row strap) |
+| `drv_vssx_y` | 0.61 | centre of the driver VSSX stripe (= m2_strap_n_y: Via2 on the NMOS-row strap) |
 
 **Kit rules** (µm, as the DRC deck checks them):
 
@@ -82,8 +81,9 @@ Still needed before this lab can grade: the segment reference cells (issue 5, be
 | `lvs` | the kit's KLayout LVS against the cell's hand CDL (pin labels included), plus the finger count of every device |
 | `sim_tt` | Magic extraction (devices + wiring C) simulated in ngspice for every input vector at tt (1.20 V, 25 C); outputs within 10 % of VDD of what the Verilog model gives; figure: worst delay, 50 ps edges, 5 fF load |
 | `sim_ss` | the same at ss (1.08 V, 125 C) |
-| `r_series` | **not yet available** (planned): the segment's series resistor is there and has its value: extracted R between switch and pad |
-| `leak_hot` | standby leakage (output tri-stated, held at either rail) at the lab's hot corner, at most `leakage_multiple` x the kit cell of the cell's `ref` line |
+| `z_tt` | enable off: the output follows a weak pull to either rail, supply current leakage only, at tt |
+| `z_ss` | the same at ss |
+| `series_r` | output resistance with the switch on (PAD at VDD/2) from the extracted layout against the hand CDL's, within `series_r_tol` of the cell.conf, at tt |
 
 `width_slack_sites` = 0 (one site = 0.48 µm).
 

@@ -50,8 +50,8 @@ Still needed before this lab can grade: the slice and the 8-slice array (issue 5
 | `tap_max_pitch` | 38.40 | largest centre-to-centre tap spacing; must be <= 2*LU.a (checked at run time) |
 | `drv_supply_layer` | Metal3 |  |
 | `drv_supply_w` | 0.60 |  |
-| `drv_vddx_y` | 2.64 | centre of the driver VDDX stripe |
-| `drv_vssx_y` | 1.14 | centre of the driver VSSX stripe |
+| `drv_vddx_y` | 3.00 | centre of the driver VDDX stripe (= m2_strap_p_y: Via2 on the PMOS-row strap) |
+| `drv_vssx_y` | 0.61 | centre of the driver VSSX stripe (= m2_strap_n_y: Via2 on the NMOS-row strap) |
 | `m2_pitch` | 0.48 |  |
 
 **Kit rules** (µm, as the DRC deck checks them):
@@ -72,7 +72,7 @@ Still needed before this lab can grade: the slice and the 8-slice array (issue 5
 | `tiling` | **not yet available** (planned): eight slices abutted: DRC 0, LVS against the 8-slice CDL, pitch = slice width, pins on the same tracks |
 | `route_match` | **not yet available** (planned): every slice's output route has the same length and via count |
 | `impedance` | **not yet available** (planned): output impedance per trim code, pull-up and pull-down, at tt and ss: some code within one LSB of 50 ohm |
-| `leak_hot` | standby leakage (output tri-stated, held at either rail) at the lab's hot corner, at most `leakage_multiple` x the kit cell of the cell's `ref` line |
+| `leak_standby` | **not yet available** (planned): standby leakage of the disabled driver (all segments off, output parked) at the hot corner, against a stated multiple of its reference |
 | `lef_block` | **not yet available** (planned): the block's LEF reads into OpenROAD; supply pins on Metal3+, data/enable pins on Metal2 |
 
 `width_slack_sites` = 0 (one site = 0.48 µm).
