@@ -74,7 +74,7 @@ bool is_lab_level_check(const std::string& c) { return c == "pitch" || c == "wid
 
 bool is_implemented_check(const std::string& c) {
   static const std::set<std::string> done = {"pitch", "width", "abut", "drc", "lvs", "sim_tt", "sim_ss", "dc_tt", "dc_ss",
-                                             "tap_ties", "fill_nodev", "z_tt", "z_ss", "leak_hot", "series_r"};
+                                             "tap_ties", "fill_nodev", "z_tt", "z_ss", "leak_hot", "series_r", "tiling"};
   return done.count(c) != 0;
 }
 

@@ -1,7 +1,8 @@
 # Lab: predriver
 
-**Status: not yet available.** The reference cell is being built (issue 5); until it exists,
-`build/gaslice check predriver <file>` answers "not yet available" (exit 2) and grades nothing.
+**Status: not yet available.** The reference predriver `gsl_pdrv` exists, but the `slew` grader
+does not yet; until it does, `build/gaslice check predriver <file>` answers "not yet available"
+(exit 2) and grades nothing.
 
 ## Why this lab
 

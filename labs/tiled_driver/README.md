@@ -1,7 +1,9 @@
 # Lab: tiled driver (8 slices, impedance per trim code, leakage, LEF block)
 
-**Status: not yet available.** The slice and the 8-slice array are being built (issue 5); until the
-reference exists, `build/gaslice check tiled_driver <file>` answers "not yet available" (exit 2).
+**Status: not yet available.** The slice `gsl_slice` and the 8-slice array `gsl_drv8` exist, with
+their `tiling` check, but the graders for `route_match`, `impedance`, `leak_standby` and
+`lef_block` do not yet; until they do, `build/gaslice check tiled_driver <file>` answers "not yet
+available" (exit 2) rather than grade a lab the reference could not pass.
 
 ## Why this lab
 
@@ -21,8 +23,8 @@ the array also as a LEF block.
 - `pitch`, `width`, `abut`: the slice a whole number of sites and no wider than the reference: one site
   too wide makes the array eight sites wider.
 - `drc`, `lvs`: the whole array against an 8-slice CDL.
-- `tiling`, `route_match`: pitch = slice width exactly, pins on the same tracks, equal output
-  routes.
+- `tiling` (grader exists), `route_match`: pitch = slice width exactly, pins on the same tracks,
+  equal output routes.
 - `impedance`: output impedance per trim code, pull-up and pull-down, at tt and ss.
 - `leak_standby`: all segments off, output parked, at the hot corner against a stated reference.
 - `lef_block`: the LEF reads into OpenROAD, supply pins on Metal3+, data and enable on Metal2.
