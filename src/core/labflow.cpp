@@ -339,9 +339,9 @@ int cmd_lab_check(const Env& env, const Template& t, const KitRules& rules, cons
     if (check_what(c).rfind("(no grader", 0) == 0)
       return bad_input(L, sub, L.conf + " lists check '" + c + "', which no grader implements", json);
   if (L.available.empty()) {
-    std::printf("lab %s (%s): not yet available: no reference cell exists yet%s\n", L.name.c_str(), L.title.c_str(),
-                L.needs.empty() ? "" : (" (" + L.needs + ")").c_str());
-    return bad_input(L, sub, "lab " + L.name + " cannot grade yet: its reference cell does not exist", json);
+    std::string why = L.needs.empty() ? "no reference cell exists yet" : "still needed: " + L.needs;
+    std::printf("lab %s (%s): not yet available: %s\n", L.name.c_str(), L.title.c_str(), why.c_str());
+    return bad_input(L, sub, "lab " + L.name + " cannot grade yet (not yet available)", json);
   }
   std::string rundir = env.build + "/runs/lab_" + name + "_" + std::to_string(::getpid());
   mkdirs(rundir);
@@ -429,7 +429,7 @@ void write_lab_reports(const Env& env, const Template& t, const KitRules& rules,
        << "; `abut` here is the library's abutment array (every cell beside the others, both row orientations), where a "
        << "submission is abutted with itself. Figures in full: `build/reports/<cell>.json`.\n\n";
     if (L.available.empty()) {
-      md << "Not yet available: no reference cell exists yet" << (L.needs.empty() ? "" : " (" + L.needs + ")") << ".\n";
+      md << "Not yet available: " << (L.needs.empty() ? "no reference cell exists yet" : "still needed: " + L.needs) << ".\n";
     } else {
       md << "| cell | score |";
       for (auto& c : L.checks) md << " " << c << " |";
