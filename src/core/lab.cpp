@@ -7,6 +7,7 @@
 #include <stdexcept>
 #include <algorithm>
 
+#include "core/cell.h"
 #include "core/run.h"
 
 namespace gsl {
@@ -52,8 +53,11 @@ Lab load_lab_def(const std::string& root, const std::string& name) {
   if (L.title.empty()) L.title = name;
   if (L.submission != "gds" && L.submission != "constraints")
     throw std::runtime_error(L.conf + ": submission must be gds or constraints, not '" + L.submission + "'");
+  // available = built by `make`: listed in cells/ORDER (a folder alone, e.g. a cell kept out of
+  // the build, is not a reference)
+  std::vector<std::string> built = list_cells(root);
   for (auto& c : L.cells)
-    if (exists(root + "/cells/" + c + "/cell.conf")) L.available.push_back(c);
+    if (std::find(built.begin(), built.end(), c) != built.end()) L.available.push_back(c);
   return L;
 }
 
@@ -130,7 +134,7 @@ std::string sheet_section(const Lab& L, const Env& env, const Template& t, const
       o << "| `" << c << "` | [CDL](../../cells/" << c << "/" << c << ".cdl), [Verilog](../../cells/" << c << "/" << c
         << ".v) | available |\n";
     else
-      o << "| `" << c << "` | - | not yet available (no `cells/" << c << "/`) |\n";
+      o << "| `" << c << "` | - | not yet available (not in `cells/ORDER`, so `make` builds no reference) |\n";
   }
   if (L.cells.empty()) o << "| - | - | not yet available |\n";
   if (!L.needs.empty()) o << "\nStill needed before this lab can grade: " << L.needs << ".\n";

@@ -2,7 +2,7 @@
 // Keys read here (other keys belong to the graders, e.g. the tri-state limits in labs/tristate):
 //   title   <text>                 the lab's name in reports
 //   cells   <cell> ...             reference cells in cells/; a submission's GDS top cell names one
-//                                  (a listed cell without a folder in cells/ is "not yet available")
+//                                  (a listed cell not in cells/ORDER is "not yet available")
 //   checks  <check> ...            the checks that count, in report order
 //   hint    <check> <text>         one line shown when that check fails
 //   needs   <text>                 what must exist before the lab can grade (shown while no cell exists)
@@ -23,7 +23,7 @@ namespace gsl {
 struct Lab {
   std::string name, dir, conf, title, needs, submission = "gds";
   std::vector<std::string> cells;      // as listed
-  std::vector<std::string> available;  // those with a cells/<cell> folder
+  std::vector<std::string> available;  // those that make builds (listed in cells/ORDER)
   std::vector<std::string> checks;
   std::map<std::string, std::string> hints;
   std::vector<std::string> sheet_template, sheet_rules, sheet_limits;

@@ -387,7 +387,7 @@ int cmd_lab_check(const Env& env, const Template& t, const KitRules& rules, cons
                                  " (name the top cell one of:" + listed + ")", json);
   }
   if (std::find(L.available.begin(), L.available.end(), cell) == L.available.end())
-    return bad_input(L, sub, "the reference of " + cell + " is not yet available in this lab (no cells/" + cell + "/)", json);
+    return bad_input(L, sub, "the reference of " + cell + " is not yet available in this lab (not in cells/ORDER)", json);
   bool bad = false;
   LabRow row = grade_gds(env, t, L, cell, sub, rundir, png, bad, why);
   if (bad) return bad_input(L, sub, why, json);
