@@ -32,7 +32,7 @@ Numbers below are read by `build/gaslice lab predriver` from `tech/gaslice.tmpl`
 |---|---|---|
 | - | - | not yet available |
 
-Still needed before this lab can grade: the predriver reference cell (issue 5, being built) and a slew grader.
+Still needed before this lab can grade: a slew grader (the predriver gsl_pdrv exists; its cells line waits for the grader, so that no reference passes on a missing check).
 
 **Template** (`tech/gaslice.tmpl`, lengths in µm):
 

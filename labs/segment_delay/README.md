@@ -29,7 +29,7 @@ Numbers below are read by `build/gaslice lab segment_delay` from `tech/gaslice.t
 |---|---|---|
 | - | - | not yet available |
 
-Still needed before this lab can grade: the segment delay reference cell (issue 5, being built) and a segment-spacing grader.
+Still needed before this lab can grade: the segment delay reference cell (issue 5) and a seg_spacing grader.
 
 **Template** (`tech/gaslice.tmpl`, lengths in µm):
 

@@ -34,7 +34,7 @@ Numbers below are read by `build/gaslice lab serialiser` from `tech/gaslice.tmpl
 |---|---|---|
 | - | - | not yet available |
 
-Still needed before this lab can grade: the serialiser reference cell (issue 5, being built) and a glitch grader.
+Still needed before this lab can grade: the serialiser reference cell (issue 5) and a glitch grader.
 
 **Template** (`tech/gaslice.tmpl`, lengths in µm):
 

@@ -41,7 +41,7 @@ Numbers below are read by `build/gaslice lab tiled_driver` from `tech/gaslice.tm
 |---|---|---|
 | - | - | not yet available |
 
-Still needed before this lab can grade: the slice and the 8-slice array (issue 5, being built) and the tiling, impedance, route-match and LEF graders.
+Still needed before this lab can grade: graders for route_match, impedance, leak_standby and lef_block (the array gsl_drv8 and its tiling check exist; its cells line waits for them, so that no reference passes on missing checks).
 
 **Template** (`tech/gaslice.tmpl`, lengths in µm):
 
@@ -71,7 +71,7 @@ Still needed before this lab can grade: the slice and the 8-slice array (issue 5
 | `abut` | two copies side by side between taps, plus that row mirrored about VDD: the kit DRC on the array, 0 errors |
 | `drc` | the kit's KLayout DRC (`run_drc.py --no_density`) on the layout tap, cell, tap side by side: 0 errors |
 | `lvs` | the kit's KLayout LVS against the cell's hand CDL (pin labels included), plus the finger count of every device |
-| `tiling` | **not yet available** (planned): eight slices abutted: DRC 0, LVS against the 8-slice CDL, pitch = slice width, pins on the same tracks |
+| `tiling` | eight slices abutted: DRC 0, LVS against the 8-slice CDL, pitch = slice width, pins on the same tracks |
 | `route_match` | **not yet available** (planned): every slice's output route has the same length and via count |
 | `impedance` | **not yet available** (planned): output impedance per trim code, pull-up and pull-down, at tt and ss: some code within one LSB of 50 ohm |
 | `leak_standby` | **not yet available** (planned): standby leakage of the disabled driver (all segments off, output parked) at the hot corner, against a stated multiple of its reference |
