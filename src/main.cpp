@@ -7,6 +7,7 @@
 //   gaslice size [-j N]                         size the driver from the kit models (driver/sizing.conf, docs/driver-sizing.md)
 //   gaslice all [-j N]                          size the driver, build every cell, check every cell, write build/reports
 //   gaslice lefcheck [FILE.lef [GDS_DIR]]       the LEF against the GDS: exit 0 pass, 1 fail, 2 bad input
+//   gaslice liberty [-j N] [--out DIR] [--corners tt,ss]  re-characterise from the netlists of `all`
 #include <cstdio>
 #include <cstring>
 #include <iostream>
@@ -25,6 +26,7 @@
 #include "core/lab.h"
 #include "core/labflow.h"
 #include "driver/sizing.h"
+#include "views/liberty.h"
 
 using namespace gsl;
 
@@ -76,7 +78,8 @@ int usage() {
                "       gaslice lab <lab> [--write]\n"
                "       gaslice size [-j N]\n"
                "       gaslice lefcheck [FILE.lef [GDS_DIR]]\n"
-               "       gaslice all [-j N]\n");
+               "       gaslice all [-j N]\n"
+               "       gaslice liberty [-j N] [--out DIR] [--corners tt,ss,ff]\n");
   return 2;
 }
 
@@ -88,7 +91,7 @@ int main(int argc, char** argv) {
   std::string cmd = argv[1];
   std::vector<std::string> pos;
   PlaceOptions opt;
-  std::string out, json, png;
+  std::string out, json, png, corners;
   bool write = false;
   int jobs = 0;
   for (int i = 2; i < argc; ++i) {
@@ -98,6 +101,7 @@ int main(int argc, char** argv) {
     else if (a == "--json" && i + 1 < argc) json = argv[++i];
     else if (a == "--png" && i + 1 < argc) png = argv[++i];
     else if (a == "--write") write = true;
+    else if (a == "--corners" && i + 1 < argc) corners = argv[++i];
     else if (a == "-j" && i + 1 < argc) jobs = std::atoi(argv[++i]);
     else pos.push_back(a);
   }
@@ -126,6 +130,7 @@ int main(int argc, char** argv) {
     if (cmd == "lefcheck" && pos.size() <= 2)
       return cmd_lefcheck(c.env, pos.empty() ? c.env.root + "/lef/gaslice.lef" : pos[0], pos.size() < 2 ? c.env.build + "/gds" : pos[1]);
     if (cmd == "all") return cmd_all(c.env, c.tmpl, c.rules, jobs);
+    if (cmd == "liberty" && pos.empty()) return cmd_liberty(c.env, jobs, out, corners);
     return usage();
   } catch (const std::exception& e) {
     std::fprintf(stderr, "gaslice: %s\n", e.what());

@@ -304,12 +304,6 @@ static CheckResult lvs_check(const std::string& flat, const std::string& top, co
 
 // ---------------------------------------------------------------- Magic extraction
 
-struct Netlist {
-  std::string path, subckt;
-  std::vector<std::string> ports;
-  int devices = 0;
-  std::map<std::string, int> fingers;  // "sg13_lv_nmos w=740 l=130" (nm) -> count; Magic writes one device per finger
-};
 
 static long spice_nm(const std::string& v) {  // "0.74u", "740n", "1u"
   if (v.empty()) return 0;
@@ -326,7 +320,6 @@ static std::string finger_key(const std::string& model, long w, long l) {
   return model + " w=" + std::to_string(w) + "n l=" + std::to_string(l) + "n";
 }
 
-static bool parse_netlist(const std::string& path, Netlist& nl, std::string& err);
 
 static bool extract(const std::string& flat, const std::string& top, const Env& env, const std::string& dir,
                     Netlist& nl, std::string& err) {
@@ -347,7 +340,7 @@ static bool extract(const std::string& flat, const std::string& top, const Env& 
 }
 
 // Reads an extracted netlist written by extract(): one subckt, its ports, device and finger counts.
-static bool parse_netlist(const std::string& path, Netlist& nl, std::string& err) {
+bool parse_netlist(const std::string& path, Netlist& nl, std::string& err) {
   nl.path = path;
   std::string s = slurp(path);
   if (s.empty()) { err = "no netlist " + path; return false; }
@@ -388,13 +381,10 @@ static bool parse_netlist(const std::string& path, Netlist& nl, std::string& err
 
 // ---------------------------------------------------------------- model vectors (Icarus Verilog)
 
-struct Vec {
-  std::vector<int> in, out;  // 0/1, -1 = x/z
-};
 
 // Runs the cell's Verilog model for every input combination (input k = bit k of the vector index)
 // and returns what the model gives; nothing is hand-typed.
-static bool model_vectors(const CellSpec& spec, const std::string& dir, std::vector<Vec>& vv, std::string& err) {
+bool model_vectors(const CellSpec& spec, const std::string& dir, std::vector<Vec>& vv, std::string& err) {
   fs::create_directories(dir);
   size_t n = spec.inputs.size();
   if (n > 12) { err = "too many inputs for exhaustive simulation"; return false; }
@@ -490,8 +480,8 @@ static std::string deck_head(const Corner& c, const Netlist& nl, const std::stri
 // single_thread: ngspice here runs two busy threads per process; with several decks in parallel on
 // few cores they starve each other (4 decks at once: 11 s instead of 2.8 s with one thread each;
 // under a load of 50 a mux sim_tt deck ran into the 300 s timeout). Every bench passes true.
-static bool ngspice(const Env& env, const std::string& dir, const std::string& deck,
-                    std::map<std::string, double>& meas, std::string& err, bool single_thread = false) {
+bool ngspice(const Env& env, const std::string& dir, const std::string& deck,
+             std::map<std::string, double>& meas, std::string& err, bool single_thread) {
   spit(dir + "/deck.cir", deck);
   if (single_thread)
     spit(dir + "/.spiceinit", "set num_threads=1\n" + slurp(env.kit + "/libs.tech/ngspice/.spiceinit"));

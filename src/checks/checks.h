@@ -7,6 +7,7 @@
 // Every check writes only inside the given rundir; logs stay there.
 #pragma once
 #include <functional>
+#include <map>
 #include <string>
 #include <utility>
 #include <vector>
@@ -85,6 +86,30 @@ std::string report_json(const std::string& cell, const std::vector<CheckResult>&
                         const InputProblem& input = InputProblem());
 
 std::string json_escape(const std::string&);
+
+// ---- simulation helpers, shared with the Liberty characterisation (src/views/liberty.cpp)
+
+// A Magic-extracted netlist (<rundir>/ext/cell.spice): its one subckt, port order, device counts.
+struct Netlist {
+  std::string path, subckt;
+  std::vector<std::string> ports;
+  int devices = 0;
+  std::map<std::string, int> fingers;  // "sg13_lv_nmos w=740 l=130" (nm) -> count; Magic writes one device per finger
+};
+// Reads an extracted netlist: one subckt, its ports, device and finger counts.
+bool parse_netlist(const std::string& path, Netlist& nl, std::string& err);
+
+// One input combination of a cell and what its Verilog model gives (0/1, -1 = x/z).
+struct Vec {
+  std::vector<int> in, out;  // 0/1, -1 = x/z
+};
+// Runs the cell's Verilog model (Icarus) for every input combination; input k = bit k of the index.
+bool model_vectors(const CellSpec& spec, const std::string& dir, std::vector<Vec>& vv, std::string& err);
+
+// Runs ngspice -b on deck (written to dir/deck.cir) with the kit's .spiceinit; returns every
+// printed "s_<name> = <value>" line as meas[name] (lower case). single_thread: one ngspice thread.
+bool ngspice(const Env& env, const std::string& dir, const std::string& deck,
+             std::map<std::string, double>& meas, std::string& err, bool single_thread = false);
 
 // One cell for the kit comparison: its spec, placed area and extracted netlist (from run_cell_checks'
 // run folder <rundir>/ext/cell.spice), and its leak_hot figure if any.
