@@ -301,6 +301,8 @@ void run_arc(const Ctx& x, Job& j) {
   title += ", corner " + c.name;
   auto nodes = [&](const std::string& in, const std::string& out, const std::string& vdd) {
     std::map<std::string, std::string> m{{s.vdd, vdd}, {s.vss, "vss"}, {s.outputs[0], out}};
+    if (!s.drv_vdd.empty()) m[s.drv_vdd] = vdd;  // a driver segment's own supplies sit on the same rails
+    if (!s.drv_vss.empty()) m[s.drv_vss] = "vss";
     for (size_t i = 0; i < s.inputs.size(); ++i) m[s.inputs[i]] = (int)i == a.k ? in : (((a.side >> i) & 1) ? "vdd" : "vss");
     return m;
   };
@@ -397,6 +399,8 @@ void run_leak(const Ctx& x, Job& j) {
     for (int hold : z ? std::vector<int>{0, 1} : std::vector<int>{-1}) {
       std::string K = "l" + std::to_string(n++);
       std::map<std::string, std::string> node{{s.vdd, "vdd_" + K}, {s.vss, "vss_" + K}};
+      if (!s.drv_vdd.empty()) node[s.drv_vdd] = "vdd_" + K;
+      if (!s.drv_vss.empty()) node[s.drv_vss] = "vss_" + K;
       for (size_t k = 0; k < s.inputs.size(); ++k) node[s.inputs[k]] = ((i >> k) & 1) ? "hi" : "lo";
       for (auto& o : s.outputs) node[o] = "o_" + K;
       inst << dut_line("X" + K, nl, node) << "\nVdd_" << K << " vdd_" << K << " 0 " << g(c.vdd) << "\nVss_" << K << " vss_" << K << " 0 0\n";
@@ -497,7 +501,15 @@ std::string corner_lib(const Ctx& x, int ci, const std::vector<Job>& jobs) {
     << "  nom_temperature : " << g(c.temp) << ";\n"
     << "  nom_voltage : " << g(c.vdd) << ";\n"
     << "  voltage_map (VDD, " << g(c.vdd) << ");\n"
-    << "  voltage_map (VSS, 0);\n"
+    << "  voltage_map (VSS, 0);\n";
+  std::set<std::string> dv, ds;  // driver-segment supplies: their own voltage names, same values
+  for (auto& s : x.specs) {
+    if (!s.drv_vdd.empty()) dv.insert(s.drv_vdd);
+    if (!s.drv_vss.empty()) ds.insert(s.drv_vss);
+  }
+  for (auto& n : dv) o << "  voltage_map (" << n << ", " << g(c.vdd) << ");\n";
+  for (auto& n : ds) o << "  voltage_map (" << n << ", 0);\n";
+  o
     << "  operating_conditions (" << c.lib << ") {\n    process : 1;\n    temperature : " << g(c.temp)
     << ";\n    voltage : " << g(c.vdd) << ";\n  }\n"
     << "  default_operating_conditions : " << c.lib << ";\n";
@@ -577,6 +589,9 @@ std::string corner_lib(const Ctx& x, int ci, const std::vector<Job>& jobs) {
     if (s.kind == "fill") o << "    is_filler_cell : true;\n";
     o << "    pg_pin (" << s.vdd << ") {\n      pg_type : primary_power;\n      voltage_name : \"VDD\";\n    }\n"
       << "    pg_pin (" << s.vss << ") {\n      pg_type : primary_ground;\n      voltage_name : \"VSS\";\n    }\n";
+    // a driver segment's own supplies (cell.conf drv_vdd / drv_vss), characterised on the same rails
+    if (!s.drv_vdd.empty()) o << "    pg_pin (" << s.drv_vdd << ") {\n      pg_type : primary_power;\n      voltage_name : \"" << s.drv_vdd << "\";\n    }\n";
+    if (!s.drv_vss.empty()) o << "    pg_pin (" << s.drv_vss << ") {\n      pg_type : primary_ground;\n      voltage_name : \"" << s.drv_vss << "\";\n    }\n";
     if (leak && leak->when.size() > 1)
       for (size_t k = 0; k < leak->when.size(); ++k)
         o << "    leakage_power () {\n      value : " << sig4(leak->leak_pw[k]) << ";\n      when : \"" << leak->when[k] << "\";\n    }\n";

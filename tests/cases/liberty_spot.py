@@ -2,11 +2,13 @@
 
 usage: liberty_spot.py out=<dir> tol=<fraction> libs=<file.lib>:<mos section>:<res section>[,...]
 
-For every cell of each Liberty file with a combinational arc, the first such arc is simulated on
-the cell's extracted netlist (build/runs/<cell>/ext/cell.spice) with its own bench: a PWL input ramp
-whose 20-80 % time is the table's slew index 3, the load index 3 on the output, the other inputs
-at 0 V, a 1 ps print step, .meas between the Liberty thresholds. cell_rise, cell_fall,
-rise_transition and fall_transition must be within tol of the table value at that point.
+For every cell of each Liberty file with a timing arc, its first combinational arc (else its first
+three_state_enable arc) is simulated on the cell's extracted netlist (build/runs/<cell>/ext/cell.spice)
+with its own bench: a PWL input ramp whose 20-80 % time is the table's slew index 3, the load index 3
+on the output, the other inputs at 0 V (driver supplies on the rails), a 1 ps print step, .meas
+between the Liberty thresholds. Combinational: the input rises, then falls. Enable: the input goes
+from its inactive to its active level once, the output preset (.ic) to the opposite rail. Every
+table of the arc (delay and transition) must be within tol of its value at that point.
 Exit 1 on any miss or a cell without a result.
 """
 import concurrent.futures as cf
@@ -30,56 +32,63 @@ def ports(netlist):
 
 
 def bench(job):
-    cell, lib, mos, res, frm, to, sense, slew, load, vdd, temp, thr, want, out = job
+    cell, lib, mos, res, frm, to, sense, kind, slew, load, vdd, temp, thr, want, out = job
     d = os.path.join(out, os.path.basename(lib)[:-4], cell)
     os.makedirs(d, exist_ok=True)
     net = os.path.abspath("build/runs/%s/ext/cell.spice" % cell)
     sub, pp = ports(net)
-    node = {"VDD": "vdd", "VSS": "0", frm: "in", to: "out"}
+    node = {"VDD": "vdd", "VDDX": "vdd", "VSS": "0", "VSSX": "0", frm: "in", to: "out"}
     lo, hi, mid = thr[0] / 100 * vdd, thr[1] / 100 * vdd, thr[2] / 100 * vdd
     ramp = slew * 1e-9 / ((thr[1] - thr[0]) / 100)
     t1, settle = 0.2e-9, 15e-9
     t2 = t1 + ramp + settle
     tend = t2 + ramp + settle
-    up, dn = ("RISE", "FALL") if sense == "positive_unate" else ("FALL", "RISE")
+    meas = []
+    tr = ".meas tran s_%s TRIG v(out) VAL=%g RISE=1 TARG v(out) VAL=%g RISE=1" % ("rise_transition", lo, hi)
+    tf = ".meas tran s_%s TRIG v(out) VAL=%g FALL=1 TARG v(out) VAL=%g FALL=1" % ("fall_transition", hi, lo)
+    if kind == "combinational":
+        # input rises at t1, falls at t2
+        src = "PWL(0 0 %g 0 %g %g %g %g %g 0)" % (t1, t1 + ramp, vdd, t2, vdd, t2 + ramp)
+        up, dn = ("RISE", "FALL") if sense == "positive_unate" else ("FALL", "RISE")
+        meas += [".meas tran s_%s TRIG v(in) VAL=%g RISE=1 TARG v(out) VAL=%g %s=1" % ("cell_" + up.lower(), mid, mid, up),
+                 ".meas tran s_%s TRIG v(in) VAL=%g FALL=1 TARG v(out) VAL=%g %s=1" % ("cell_" + dn.lower(), mid, mid, dn), tr, tf]
+    else:
+        # three_state_enable: negative_unate enables on a falling input
+        v0 = vdd if sense == "negative_unate" else 0
+        edge = "FALL" if v0 else "RISE"
+        src = "PWL(0 %g %g %g %g %g)" % (v0, t1, v0, t1 + ramp, vdd - v0)
+        # two instances: out preset low (can only rise), outb preset high (can only fall); the
+        # side inputs decide which one the enable moves
+        meas += ["X2 " + " ".join({**node, to: "outb"}.get(p, "0") for p in pp) + " " + sub,
+                 "Clb outb 0 %gp" % load,
+                 ".ic v(out)=0 v(outb)=%g" % vdd,
+                 ".meas tran s_cell_rise TRIG v(in) VAL=%g %s=1 TARG v(out) VAL=%g RISE=1" % (mid, edge, mid),
+                 ".meas tran s_cell_fall TRIG v(in) VAL=%g %s=1 TARG v(outb) VAL=%g FALL=1" % (mid, edge, mid),
+                 tr, tf.replace("v(out)", "v(outb)")]
     deck = [
-        "* liberty spot check %s %s -> %s" % (cell, frm, to),
+        "* liberty spot check %s %s -> %s (%s)" % (cell, frm, to, kind),
         ".lib cornerMOSlv.lib " + mos,
         ".lib cornerRES.lib " + res,
         ".include " + net,
         ".temp %g" % temp,
         ".option rshunt=1e12",
         "Vdd vdd 0 %g" % vdd,
-        "Vin in 0 PWL(0 0 %g 0 %g %g %g %g %g 0)" % (t1, t1 + ramp, vdd, t2, vdd, t2 + ramp),
+        "Vin in 0 " + src,
         "X1 " + " ".join(node.get(p, "0") for p in pp) + " " + sub,
         "Cl out 0 %gp" % load,
         ".tran 1p %g" % tend,
-        # input rises at t1: the output goes `up`; it falls at t2: the output goes `dn`
-        ".meas tran s_a TRIG v(in) VAL=%g RISE=1 TARG v(out) VAL=%g %s=1" % (mid, mid, up),
-        ".meas tran s_b TRIG v(in) VAL=%g FALL=1 TARG v(out) VAL=%g %s=1" % (mid, mid, dn),
-        ".meas tran s_tr TRIG v(out) VAL=%g RISE=1 TARG v(out) VAL=%g RISE=1" % (lo, hi),
-        ".meas tran s_tf TRIG v(out) VAL=%g FALL=1 TARG v(out) VAL=%g FALL=1" % (hi, lo),
-        ".end",
-    ]
+    ] + meas + [".end"]
     open(os.path.join(d, "spot.cir"), "w").write("\n".join(deck) + "\n")
     init = open(os.path.join(KIT, "libs.tech/ngspice/.spiceinit")).read()
     open(os.path.join(d, ".spiceinit"), "w").write("set num_threads=1\n" + init)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.path.dirname(KIT))
     log = subprocess.run(["ngspice", "-b", "spot.cir"], cwd=d, env=env, capture_output=True, text=True).stdout
     open(os.path.join(d, "ngspice.log"), "w").write(log)
-    m = {}
+    got = {}
     for line in log.splitlines():
         w = line.split()
         if len(w) >= 3 and w[1] == "=" and w[0].startswith("s_"):
-            m[w[0]] = float(w[2]) * 1e9
-    got = {}
-    if "s_a" in m and "s_b" in m:
-        got["cell_rise"] = m["s_a"] if up == "RISE" else m["s_b"]
-        got["cell_fall"] = m["s_b"] if up == "RISE" else m["s_a"]
-    if "s_tr" in m:
-        got["rise_transition"] = m["s_tr"]
-    if "s_tf" in m:
-        got["fall_transition"] = m["s_tf"]
+            got[w[0][2:]] = float(w[2]) * 1e9
     return job, got
 
 
@@ -99,14 +108,15 @@ def main():
             if c["type"] != "cell":
                 continue
             arc = None
-            for p in c["groups"]:
-                if p["type"] != "pin" or p["attrs"].get("direction") != "output":
-                    continue
-                for t in p["groups"]:
-                    if t["type"] == "timing" and t["attrs"].get("timing_type") == "combinational" and arc is None:
-                        arc = (p["args"][0], t)
+            for kind in ("combinational", "three_state_enable"):
+                for p in c["groups"]:
+                    if p["type"] != "pin" or p["attrs"].get("direction") != "output":
+                        continue
+                    for t in p["groups"]:
+                        if t["type"] == "timing" and t["attrs"].get("timing_type") == kind and arc is None:
+                            arc = (p["args"][0], t)
             if arc is None:
-                print("%s %s: no combinational arc (no inputs), skipped" % (os.path.basename(path), c["args"][0]))
+                print("%s %s: no timing arc (no inputs), skipped" % (os.path.basename(path), c["args"][0]))
                 continue
             to, t = arc
             want = {}
@@ -118,12 +128,17 @@ def main():
                 want[tb["type"]] = vals[3 * len(i2) + 3]
                 slew, load = i1[3], i2[3]
             jobs.append((c["args"][0], path, mos, res, t["attrs"]["related_pin"], to, t["attrs"]["timing_sense"],
-                         slew, load, vdd, temp, thr, want, kw["out"]))
+                         t["attrs"]["timing_type"], slew, load, vdd, temp, thr, want, kw["out"]))
     bad = 0
     with cf.ThreadPoolExecutor(max_workers=os.cpu_count() or 4) as ex:
         for job, got in ex.map(bench, jobs):
-            cell, path, frm, to, slew, load, want = job[0], job[1], job[4], job[5], job[7], job[8], job[12]
-            for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            cell, path, frm, to, slew, load, want = job[0], job[1], job[4], job[5], job[8], job[9], job[13]
+            compared = 0
+            for k in sorted(want):
+                if k not in got and job[7] == "three_state_enable":
+                    print("     %s %s %s->%s %s: not exercised with the other inputs at 0" % (os.path.basename(path), cell, frm, to, k))
+                    continue
+                compared += 1
                 if k not in got:
                     print("FAIL %s %s %s->%s %s: no ngspice result" % (os.path.basename(path), cell, frm, to, k))
                     bad += 1
@@ -133,6 +148,9 @@ def main():
                 bad += not ok
                 print("%s %s %s %s->%s slew %g ns load %g pF %s: liberty %.4f ns, ngspice %.4f ns (%+.1f %%)" % (
                     "ok  " if ok else "FAIL", os.path.basename(path), cell, frm, to, slew, load, k, want[k], got[k], 100 * err))
+            if compared < 2:
+                print("FAIL %s %s %s->%s: no delay and transition compared" % (os.path.basename(path), cell, frm, to))
+                bad += 1
     print("%d cells checked, %d misses" % (len(jobs) // max(1, len(kw["libs"].split(","))), bad))
     return 1 if bad or not jobs else 0
 
