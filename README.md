@@ -60,6 +60,7 @@ build/gaslice check <lab> <submission> [--json F] [--png F]  # grade a lab submi
 build/gaslice lab <lab> [--write]                 # the lab sheet's generated section (template numbers, checks)
 build/gaslice size [-j N]                         # driver sizing from the kit's models (docs/driver-sizing.md)
 build/gaslice all [-j N]                          # what make runs (sizing, then every cell)
+build/gaslice liberty [-j N] [--out DIR] [--corners tt,ss,ff]  # re-characterise lib/ from the last all
 ```
 
 `--drop` removes one rule family from the placer (Act.b, M1.b, Gat.b, M1.d, M1.c1, V1.c1): its
@@ -73,13 +74,15 @@ value is cut to one grid step, shapes still never touch, and the kit DRC then na
 | `cells/<cell>/` | one folder per cell: hand-written CDL (`M` lines, LVS form), Verilog model, `cell.conf`; `cells/ORDER` lists them |
 | `src/core/` | template and kit-rule reader, cell folders, the `check` and `all` flows |
 | `src/solver/` | the exact placer/router (z3) |
-| `src/views/` | layout output (GDS through KLayout) |
+| `src/views/` | layout output (GDS through KLayout), LEF, Liberty characterisation |
 | `src/checks/` | DRC, LVS, extraction, simulation, abutment, kit-XOR and LEF-against-GDS graders |
 | `src/driver/` | driver sizing: sweeps the kit's corners with ngspice, searches slices/switches/resistor |
 | `driver/` | `sizing/sizing.in` (the designer's choices), `sizing/*.cir` (benches), `sizing.conf` (the generated design) |
 | `klayout/` | KLayout Python: the PCell-based cell generator |
 | `checks/` | KLayout Python and Magic Tcl used by the graders |
 | `labs/<lab>/` | the graded labs: `README.md` (the assignment), `lab.conf` (checks, limits, hints), `expected.md` (the reference's report, written by `make`); index in [labs/README.md](labs/README.md) |
+| `views/liberty/` | SPICE bench templates and settings of the Liberty characterisation |
+| `lib/` | Liberty per corner and the Verilog library (committed, written by `make`) |
 | `tests/` | `run.sh` and `cases/` (damaged copies are made by script at test time) |
 
 Outputs (never committed): `build/gds/<cell>.gds`, `build/reports/<cell>.json`,
@@ -104,6 +107,27 @@ kit counterpart.
 `lef/gaslice.lef` (committed, rewritten by `make` from the placer's geometry): our SITE
 `GslSite`, one MACRO per cell, signal pins on Metal2 with their drawn shapes, rails as ABUTMENT
 ports on Metal1, OBS for every other Metal1/Metal2 shape.
+
+`lib/gaslice_tt_1p20V_25C.lib`, `lib/gaslice_ss_1p08V_125C.lib`, `lib/gaslice_ff_1p32V_m40C.lib`
+(committed, rewritten by `make`): Liberty characterised by the tool (`src/views/liberty.cpp`) driving
+ngspice on each cell's Magic-extracted netlist (`build/runs/<cell>/ext/cell.spice`, from the checks),
+at mos_tt 1.20 V 25 °C, mos_ss 1.08 V 125 °C and mos_ff 1.32 V −40 °C. NLDM 7 slews × 7 loads
+(loads scale with the drive) for cell_rise/cell_fall/rise_transition/fall_transition of every arc,
+three_state_enable and three_state_disable arcs with rise and fall, internal power per arc, pin
+capacitance (rise/fall), leakage per input state (tri-stated states with the output held at either
+rail), pg_pins; tap and filler cells with area, `dont_touch`/`dont_use` (fillers `is_filler_cell`).
+Arcs and functions come from each cell's Verilog model. The SPICE benches are templates in
+`views/liberty/` (settings: `views/liberty/liberty.conf`); one ngspice run covers the whole table of
+one arc in one input state (a `.control` loop over the 49 points), runs go `-j` at a time. Numbers
+are rounded to 4 significant digits and cells follow `cells/ORDER`, so a rerun on the same netlists
+is byte-identical (`build/gaslice liberty --out DIR` re-characterises from the last `make`).
+`lib/gaslice.v` collects every cell's Verilog model.
+
+Measured: all 22 cells at the 3 corners, `build/gaslice liberty -j 4`: 324 s wall (571 s CPU) on
+this 8-core machine while other builds kept the load average at 21–30 (2026-12-16); in `make` (8
+jobs, load about 40) the stage took 255 s. The tests check that OpenSTA reads each file without a
+warning, that `lib/` equals what `make` wrote and a rerun is byte-identical, and that a fresh ngspice
+bench of one arc per cell at tt and ss lands within 10 % of the table (measured: within 0.6 %).
 
 ## The placer model, in short
 
