@@ -243,6 +243,7 @@ int cmd_all(const Env& env, const Template& t, const KitRules& rules, int jobs) 
   // 6. Liberty (lib/*.lib, committed) from the extracted netlists of step 2, and the Verilog library
   std::vector<LibertyCell> lcs;
   for (auto& c : cells) {
+    if (!liberty_kind(c)) continue;
     LibertyCell lc;
     lc.spec = c;
     lc.width_um = placed[c.name].width / 1000.0;

@@ -155,7 +155,7 @@ std::string footprint(const std::string& name) {
 
 // One input state of an arc: input k switches, the others sit at the bits of `side`.
 struct ArcState {
-  int k = 0;
+  int k = 0, o = 0;  // input, output
   unsigned side = 0;
   bool tri = false;  // enable / disable arc (the input switches the output between driven and z)
   bool pos = false;  // combinational: output follows the input
@@ -165,13 +165,14 @@ struct ArcState {
 
 std::vector<ArcState> find_arcs(const CellSpec& spec, const std::vector<Vec>& vv) {
   std::vector<ArcState> v;
-  if (spec.outputs.size() != 1) return v;
+  for (int o = 0; o < (int)spec.outputs.size(); ++o)
   for (int k = 0; k < (int)spec.inputs.size(); ++k)
     for (unsigned i = 0; i < vv.size(); ++i) {
       if (i & (1u << k)) continue;
-      int o0 = vv[i].out[0], o1 = vv[i | (1u << k)].out[0];
+      int o0 = vv[i].out[o], o1 = vv[i | (1u << k)].out[o];
       ArcState a;
       a.k = k;
+      a.o = o;
       a.side = i;
       if (o0 >= 0 && o1 >= 0 && o0 != o1) {
         a.pos = o1 == 1;
@@ -295,12 +296,13 @@ void run_arc(const Ctx& x, Job& j) {
   if (!parse_netlist((*x.cells)[j.cell].netlist, nl, err)) throw std::runtime_error(err);
   const ArcState& a = j.arc;
   const std::string pin = s.inputs[a.k];
-  std::string title = s.name + " " + pin + " -> " + s.outputs[0] + (a.tri ? " enable/disable" : "") + ", state";
+  std::string title = s.name + " " + pin + " -> " + s.outputs[a.o] + (a.tri ? " enable/disable" : "") + ", state";
   for (size_t i = 0; i < s.inputs.size(); ++i)
     if ((int)i != a.k) title += " " + s.inputs[i] + "=" + std::to_string((a.side >> i) & 1);
   title += ", corner " + c.name;
   auto nodes = [&](const std::string& in, const std::string& out, const std::string& vdd) {
-    std::map<std::string, std::string> m{{s.vdd, vdd}, {s.vss, "vss"}, {s.outputs[0], out}};
+    std::map<std::string, std::string> m{{s.vdd, vdd}, {s.vss, "vss"}};
+    for (size_t o = 0; o < s.outputs.size(); ++o) m[s.outputs[o]] = (int)o == a.o ? out : out + "_nc" + std::to_string(o);  // others open
     if (!s.drv_vdd.empty()) m[s.drv_vdd] = vdd;  // a driver segment's own supplies sit on the same rails
     if (!s.drv_vss.empty()) m[s.drv_vss] = "vss";
     for (size_t i = 0; i < s.inputs.size(); ++i) m[s.inputs[i]] = (int)i == a.k ? in : (((a.side >> i) & 1) ? "vdd" : "vss");
@@ -395,14 +397,14 @@ void run_leak(const Ctx& x, Job& j) {
   for (unsigned i = 0; i < vv.size(); ++i) {
     std::string w;
     for (size_t k = 0; k < s.inputs.size(); ++k) w += (w.empty() ? "" : "&") + std::string(((i >> k) & 1) ? "" : "!") + s.inputs[k];
-    bool z = !vv[i].out.empty() && vv[i].out[0] < 0;
+    bool z = vv[i].out.size() == 1 && vv[i].out[0] < 0;  // z states: single-output cells
     for (int hold : z ? std::vector<int>{0, 1} : std::vector<int>{-1}) {
       std::string K = "l" + std::to_string(n++);
       std::map<std::string, std::string> node{{s.vdd, "vdd_" + K}, {s.vss, "vss_" + K}};
       if (!s.drv_vdd.empty()) node[s.drv_vdd] = "vdd_" + K;
       if (!s.drv_vss.empty()) node[s.drv_vss] = "vss_" + K;
       for (size_t k = 0; k < s.inputs.size(); ++k) node[s.inputs[k]] = ((i >> k) & 1) ? "hi" : "lo";
-      for (auto& o : s.outputs) node[o] = "o_" + K;
+      for (size_t o = 0; o < s.outputs.size(); ++o) node[s.outputs[o]] = "o_" + K + (o ? "_" + std::to_string(o) : "");
       inst << dut_line("X" + K, nl, node) << "\nVdd_" << K << " vdd_" << K << " 0 " << g(c.vdd) << "\nVss_" << K << " vss_" << K << " 0 0\n";
       if (hold >= 0) inst << "Vz_" << K << " o_" << K << " " << (hold ? "hi" : "lo") << " 0\n";
       pr << "let s_" << K << "_idd = -i(vdd_" << K << ")\nprint s_" << K << "_idd\nlet s_" << K << "_iss = i(vss_" << K
@@ -532,8 +534,8 @@ std::string corner_lib(const Ctx& x, int ci, const std::vector<Job>& jobs) {
     const double vdd = c.vdd;
     // gather this cell's results
     const Job* leak = nullptr;
-    std::map<int, CombArc> comb;
-    std::map<int, TriArc> tri;
+    std::map<int, std::map<int, CombArc>> combo;  // output -> input -> arc
+    std::map<int, std::map<int, TriArc>> trio;
     std::map<int, PinCap> cap;
     for (auto& j : jobs) {
       if (j.cell != ci2 || j.corner != ci) continue;
@@ -553,7 +555,7 @@ std::string corner_lib(const Ctx& x, int ci, const std::vector<Job>& jobs) {
       // energy drawn from VDD over an edge, pJ; internal = that minus the load's C VDD^2 on a rising output
       auto e_int = [&](double e, bool rise, size_t q) { return (-e * vdd - (rise ? cl(q) * vdd * vdd : 0)) * 1e12; };
       if (!a.tri) {
-        CombArc& ca = comb[a.k];
+        CombArc& ca = combo[a.o][a.k];
         (a.pos ? ca.pos : ca.neg) = true;
         // edge 1 is the input rising; the output rises on edge 1 if positive
         bool r1 = a.pos;
@@ -564,7 +566,7 @@ std::string corner_lib(const Ctx& x, int ci, const std::vector<Job>& jobs) {
         ca.prise.max_with(col([&](const Point& p, size_t q) { return e_int(r1 ? p.e1 : p.e2, true, q); }));
         ca.pfall.max_with(col([&](const Point& p, size_t q) { return e_int(r1 ? p.e2 : p.e1, false, q); }));
       } else {
-        TriArc& ta = tri[a.k];
+        TriArc& ta = trio[a.o][a.k];
         ta.enable_on_fall = a.inactive == 1;
         bool up = a.driven == 1;
         (up ? ta.en_rise : ta.en_fall).max_with(col([&](const Point& p, size_t) { return p.d1 * 1e9; }));
@@ -605,11 +607,14 @@ std::string corner_lib(const Ctx& x, int ci, const std::vector<Job>& jobs) {
       o << "      max_transition : " << g(C.slews.back()) << ";\n    }\n";
     }
     const auto& vv = x.vv[ci2];
-    for (auto& out : s.outputs) {
+    for (size_t oi = 0; oi < s.outputs.size(); ++oi) {
+      const std::string& out = s.outputs[oi];
+      auto& comb = combo[(int)oi];
+      auto& tri = trio[(int)oi];
       std::set<unsigned> ones, zs;
       for (unsigned i = 0; i < vv.size(); ++i) {
-        if (vv[i].out[0] == 1) ones.insert(i);
-        if (vv[i].out[0] < 0) zs.insert(i);
+        if (vv[i].out[oi] == 1) ones.insert(i);
+        if (vv[i].out[oi] < 0) zs.insert(i);
       }
       o << "    pin (" << out << ") {\n      direction : output;\n" << rel << "      function : \"" << boolean(s.inputs, ones, zs) << "\";\n";
       if (!zs.empty()) {
@@ -704,7 +709,7 @@ std::string write_liberty(const Env& env, const std::vector<LibertyCell>& cells,
         j.cell = i;
         j.corner = ci;
         j.arc = a;
-        j.dir = base + "/" + s.inputs[a.k] + (a.tri ? "_tri" : "") + "_" + std::to_string(a.side);
+        j.dir = base + "/" + s.inputs[a.k] + "_" + s.outputs[a.o] + (a.tri ? "_tri" : "") + "_" + std::to_string(a.side);
         todo.push_back(j);
       }
     }
@@ -739,6 +744,8 @@ std::string write_liberty(const Env& env, const std::vector<LibertyCell>& cells,
   return "";
 }
 
+bool liberty_kind(const CellSpec& c) { return c.kind != "array"; }
+
 std::string verilog_library(const std::vector<CellSpec>& cells) {
   std::string o =
       "// gaslice.v: the Verilog models of every gaslice cell, in cells/ORDER, collected from cells/<cell>/<cell>.v\n"
@@ -757,6 +764,7 @@ int cmd_liberty(const Env& env, int jobs, const std::string& outdir_in, const st
   for (auto& n : list_cells(env.root)) {
     LibertyCell lc;
     lc.spec = load_cell(env.root, n);
+    if (!liberty_kind(lc.spec)) continue;
     std::string pj = read_file(env.build + "/place/" + n + ".json");
     auto num = [&](const std::string& key) {
       auto p = pj.find("\"" + key + "\":");
@@ -778,8 +786,8 @@ int cmd_liberty(const Env& env, int jobs, const std::string& outdir_in, const st
     std::fprintf(stderr, "liberty: %s", err.c_str());
     return 1;
   }
-  std::vector<CellSpec> specs;
-  for (auto& c : cells) specs.push_back(c.spec);
+  std::vector<CellSpec> specs;  // the Verilog library has every cell, arrays too
+  for (auto& n : list_cells(env.root)) specs.push_back(load_cell(env.root, n));
   write_file(outdir + "/gaslice.v", verilog_library(specs));
   std::printf("liberty: %zu cells, corners %s, %.1f s with %d jobs, written to %s\n", cells.size(),
               corners.empty() ? "all" : corners.c_str(), t, jobs, outdir.c_str());

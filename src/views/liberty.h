@@ -27,6 +27,10 @@ struct LibertyCell {
 std::string write_liberty(const Env& env, const std::vector<LibertyCell>& cells, const std::string& outdir,
                           const std::string& rundir, int jobs, const std::string& only = "");
 
+// Cells that get a Liberty entry: all but arrays (kind array: N copies of a characterised cell
+// side by side; its 2N inputs are timed through that cell's entry).
+bool liberty_kind(const CellSpec&);
+
 // Every cell's Verilog model in one file, in cells/ORDER.
 std::string verilog_library(const std::vector<CellSpec>& cells);
 

@@ -32,12 +32,13 @@ def ports(netlist):
 
 
 def bench(job):
-    cell, lib, mos, res, frm, to, sense, kind, slew, load, vdd, temp, thr, want, out = job
+    cell, lib, mos, res, frm, to, sense, kind, slew, load, vdd, temp, thr, want, out, others = job
     d = os.path.join(out, os.path.basename(lib)[:-4], cell)
     os.makedirs(d, exist_ok=True)
     net = os.path.abspath("build/runs/%s/ext/cell.spice" % cell)
     sub, pp = ports(net)
     node = {"VDD": "vdd", "VDDX": "vdd", "VSS": "0", "VSSX": "0", frm: "in", to: "out"}
+    node.update({o: "nc_" + o for o in others})  # the cell's other outputs stay open
     lo, hi, mid = thr[0] / 100 * vdd, thr[1] / 100 * vdd, thr[2] / 100 * vdd
     ramp = slew * 1e-9 / ((thr[1] - thr[0]) / 100)
     t1, settle = 0.2e-9, 15e-9
@@ -128,7 +129,9 @@ def main():
                 want[tb["type"]] = vals[3 * len(i2) + 3]
                 slew, load = i1[3], i2[3]
             jobs.append((c["args"][0], path, mos, res, t["attrs"]["related_pin"], to, t["attrs"]["timing_sense"],
-                         t["attrs"]["timing_type"], slew, load, vdd, temp, thr, want, kw["out"]))
+                         t["attrs"]["timing_type"], slew, load, vdd, temp, thr, want, kw["out"],
+                         [p["args"][0] for p in c["groups"] if p["type"] == "pin" and p["attrs"].get("direction") == "output"
+                          and p["args"][0] != to]))
     bad = 0
     with cf.ThreadPoolExecutor(max_workers=os.cpu_count() or 4) as ex:
         for job, got in ex.map(bench, jobs):
