@@ -106,3 +106,22 @@ endmodule
 module gsl_segpd (input EN, output PAD);
   assign PAD = EN ? 1'b0 : 1'bz;
 endmodule
+
+// gsl_pdrv: behavioural model, driver-slice predriver (both switches off when EN = 0)
+module gsl_pdrv (input D, input EN, output PU_B, output PD);
+  assign PU_B = ~(D & EN);
+  assign PD = ~D & EN;
+endmodule
+
+// gsl_slice: behavioural model, one driver slice (PAD = D through the series resistors when EN = 1)
+module gsl_slice (input D, input EN, output PAD);
+  assign PAD = EN ? D : 1'bz;
+endmodule
+
+// gsl_drv8: behavioural model, eight driver slices on one PAD (the enabled slices must agree)
+module gsl_drv8 (input [7:0] D, input [7:0] EN, output PAD);
+  genvar k;
+  generate for (k = 0; k < 8; k = k + 1) begin : s
+    assign PAD = EN[k] ? D[k] : 1'bz;
+  end endgenerate
+endmodule
