@@ -5,7 +5,7 @@ usage: liberty_spot.py out=<dir> tol=<fraction> libs=<file.lib>:<mos section>:<r
 For every cell of each Liberty file with a timing arc, its first combinational arc (else its first
 three_state_enable arc) is simulated on the cell's extracted netlist (build/runs/<cell>/ext/cell.spice)
 with its own bench: a PWL input ramp whose 20-80 % time is the table's slew index 3, the load index 3
-on the output, the other inputs at 0 V (driver supplies on the rails), a 1 ps print step, .meas
+on the output, the other inputs at the first levels that pass the arc (driver supplies on the rails), a 1 ps print step, .meas
 between the Liberty thresholds. Combinational: the input rises, then falls. Enable: the input goes
 from its inactive to its active level once, the output preset (.ic) to the opposite rail. Every
 table of the arc (delay and transition) must be within tol of its value at that point.
@@ -32,12 +32,13 @@ def ports(netlist):
 
 
 def bench(job):
-    cell, lib, mos, res, frm, to, sense, kind, slew, load, vdd, temp, thr, want, out, others = job
+    cell, lib, mos, res, frm, to, sense, kind, slew, load, vdd, temp, thr, want, out, others, side = job
     d = os.path.join(out, os.path.basename(lib)[:-4], cell)
     os.makedirs(d, exist_ok=True)
     net = os.path.abspath("build/runs/%s/ext/cell.spice" % cell)
     sub, pp = ports(net)
     node = {"VDD": "vdd", "VDDX": "vdd", "VSS": "0", "VSSX": "0", frm: "in", to: "out"}
+    node.update({i: ("vdd" if v else "0") for i, v in side.items()})  # side inputs that pass the arc
     node.update({o: "nc_" + o for o in others})  # the cell's other outputs stay open
     lo, hi, mid = thr[0] / 100 * vdd, thr[1] / 100 * vdd, thr[2] / 100 * vdd
     ramp = slew * 1e-9 / ((thr[1] - thr[0]) / 100)
@@ -93,6 +94,21 @@ def bench(job):
     return job, got
 
 
+def side_state(cell, to, frm):
+    """Levels of the other inputs (first in binary order) for which the output's function changes
+    with `frm` and the output is not tri-stated; {} if none is found (then all at 0)."""
+    pins = {p["args"][0]: p["attrs"] for p in cell["groups"] if p["type"] == "pin"}
+    ins = [n for n, a in pins.items() if a.get("direction") == "input" and n != frm]
+    py = lambda e: " ".join(e.replace("!", " not ").replace("&", " and ").replace("|", " or ").replace("(", " ( ").replace(")", " ) ").split())  # noqa: E731
+    fn, ts = py(pins[to].get("function", "0")), py(pins[to].get("three_state", "0"))
+    for k in range(1 << len(ins)):
+        env = {n: (k >> i) & 1 for i, n in enumerate(ins)}
+        vals = [bool(eval(fn, {}, dict(env, **{frm: v}))) for v in (0, 1)]  # noqa: S307
+        if vals[0] != vals[1] and not any(eval(ts, {}, dict(env, **{frm: v})) for v in (0, 1)):  # noqa: S307
+            return env
+    return {}
+
+
 def main():
     kw = dict(a.split("=", 1) for a in sys.argv[1:])
     tol = float(kw["tol"])
@@ -131,7 +147,7 @@ def main():
             jobs.append((c["args"][0], path, mos, res, t["attrs"]["related_pin"], to, t["attrs"]["timing_sense"],
                          t["attrs"]["timing_type"], slew, load, vdd, temp, thr, want, kw["out"],
                          [p["args"][0] for p in c["groups"] if p["type"] == "pin" and p["attrs"].get("direction") == "output"
-                          and p["args"][0] != to]))
+                          and p["args"][0] != to], side_state(c, to, t["attrs"]["related_pin"])))
     bad = 0
     with cf.ThreadPoolExecutor(max_workers=os.cpu_count() or 4) as ex:
         for job, got in ex.map(bench, jobs):
