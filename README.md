@@ -123,9 +123,10 @@ are rounded to 4 significant digits and cells follow `cells/ORDER`, so a rerun o
 is byte-identical (`build/gaslice liberty --out DIR` re-characterises from the last `make`).
 `lib/gaslice.v` collects every cell's Verilog model.
 
-Measured: all 22 cells at the 3 corners, `build/gaslice liberty -j 4`: 324 s wall (571 s CPU) on
-this 8-core machine while other builds kept the load average at 21–30 (2026-12-16); in `make` (8
-jobs, load about 40) the stage took 255 s. The tests check that OpenSTA reads each file without a
+Arrays (kind array, e.g. gsl_drv8) get no entry: they are copies of gsl_slice, which has one.
+Measured: 22 cells at the 3 corners, `build/gaslice liberty -j 4`: 324 s wall (571 s CPU) on this
+8-core machine while other builds kept the load average at 21–30 (2026-12-16); with 24 cells, in
+`make` (8 jobs, busy machine) the stage took 253 s. The tests check that OpenSTA reads each file without a
 warning, that `lib/` equals what `make` wrote and a rerun is byte-identical, and that a fresh ngspice
 bench of one arc per cell at tt and ss lands within 10 % of the table (measured: within 0.6 %).
 
