@@ -1,0 +1,39 @@
+// gsl_block: a small serial-link transmitter slice built from gaslice cells only, hand-instantiated
+// (read by the flow as its synthesised netlist), so that every row cell of cells/ORDER is placed,
+// routed, timed and checked in a real OpenROAD block. gsl_tap and gsl_fill_* are added by the flow.
+//
+// Two data lanes, each a 2:1 serialiser (mux2) of two bits chosen by sel; a third mux2 serialises a
+// tied 0/1 pair into a training pattern that toggles with sel. Lane 0 drives out0 through an
+// inverter chain (1 -> 2 -> 4), lane 1 drives out1 through buffers (1 -> 4). Six tri-state taps,
+// each with its own active-low enable, share two lines: line0 (einvn_1, ebufn_1, einvn_2) and
+// line1 (ebufn_2, einvn_4, ebufn_4).
+module gsl_block (
+  input  d0a, d0b, d1a, d1b,
+  input  sel,
+  input  [5:0] en_b,
+  output out0, out1,
+  output line0, line1
+);
+  wire s, lo, hi, m0, m1, t, i1, i2, b1;
+
+  gsl_buf_2   u_sel  (.A(sel), .X(s));             // select fans out to three muxes
+  gsl_tielo   u_lo   (.LO(lo));
+  gsl_tiehi   u_hi   (.HI(hi));
+
+  gsl_mux2_1  u_m0   (.A0(d0a), .A1(d0b), .S(s), .X(m0));   // lane 0 serialiser
+  gsl_mux2_2  u_m1   (.A0(d1a), .A1(d1b), .S(s), .X(m1));   // lane 1 serialiser
+  gsl_mux2_1  u_trn  (.A0(lo),  .A1(hi),  .S(s), .X(t));    // training pattern: t = s
+
+  gsl_inv_1   u_i1   (.A(m0), .Y(i1));             // lane 0: inverter chain to out0
+  gsl_inv_2   u_i2   (.A(i1), .Y(i2));
+  gsl_inv_4   u_i4   (.A(i2), .Y(out0));
+  gsl_buf_1   u_b1   (.A(m1), .X(b1));             // lane 1: buffer chain to out1
+  gsl_buf_4   u_b4   (.A(b1), .X(out1));
+
+  gsl_einvn_1 u_tap0 (.A(i1), .TE_B(en_b[0]), .Z(line0));   // taps onto line0
+  gsl_ebufn_1 u_tap1 (.A(b1), .TE_B(en_b[1]), .Z(line0));
+  gsl_einvn_2 u_tap2 (.A(t),  .TE_B(en_b[2]), .Z(line0));
+  gsl_ebufn_2 u_tap3 (.A(i2), .TE_B(en_b[3]), .Z(line1));   // taps onto line1
+  gsl_einvn_4 u_tap4 (.A(b1), .TE_B(en_b[4]), .Z(line1));
+  gsl_ebufn_4 u_tap5 (.A(t),  .TE_B(en_b[5]), .Z(line1));
+endmodule

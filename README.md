@@ -129,6 +129,48 @@ Measured: 22 cells at the 3 corners, `build/gaslice liberty -j 4`: 324 s wall (5
 `make` (8 jobs, busy machine) the stage took 253 s. The tests check that OpenSTA reads each file without a
 warning, that `lib/` equals what `make` wrote and a rerun is byte-identical, and that a fresh ngspice
 bench of one arc per cell at tt and ss lands within 10 % of the table (measured: within 0.6 %).
+## The ORFS block (`block/`)
+
+`make` also builds `gsl_block` (`block/gsl_block.v`): a small transmitter slice hand-instantiated from
+gaslice cells only (two lanes of 2:1 serialising `gsl_mux2`, a training-pattern mux on `gsl_tielo`/
+`gsl_tiehi`, inverter and buffer chains, six `gsl_einvn`/`gsl_ebufn` taps onto two shared lines),
+placed and routed by OpenROAD through `$FLOW_HOME`'s Makefile on the ihp-sg13g2 platform, on rows
+of `GslSite`, tapped with `gsl_tap` and filled with `gsl_fill_*` (`block/run.sh`, outputs in
+`build/block/`, summary in `build/reports/block.md`). It then writes the routed netlist as CDL
+(OpenROAD `write_cdl` with the cells' own CDLs), times the block with OpenSTA at tt and ss on
+`lib/`, and runs the kit DRC (`run_drc.py --no_density --mp=N`) on the routed GDS and the kit LVS
+(`run_lvs.py`, flat) against that CDL. `tests/cases/test_block_*.sh` check the results.
+
+No kit cell is used: the platform's kit cells are `DONT_USE`, the netlist is kept as written (the
+test compares the routed netlist with `gsl_block.v`), and taps and fillers are ours. The LVS layout
+is the routed GDS with the text labels of the cells below the top removed (geometry untouched):
+the cells are tapless, so the deck must run flat, and flat it would join each cell's pin labels into
+the top net names (`TE_B|en_b[1]`), which its strict port check cannot match
+(`block/top_labels.py`).
+
+### gaslice in your own ORFS design
+
+After `make` (it writes `build/gds/gaslice.gds`, every cell with its sub-cells renamed apart), add
+to your ihp-sg13g2 `config.mk` (`GASLICE` = this repository):
+
+```make
+export ADDITIONAL_LEFS      += $(GASLICE)/lef/gaslice.lef
+export ADDITIONAL_GDS       += $(GASLICE)/build/gds/gaslice.gds
+export ADDITIONAL_TYP_LIBS  += $(GASLICE)/lib/gaslice_tt_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS += $(GASLICE)/lib/gaslice_ss_1p08V_125C.lib
+override export PLACE_SITE   = GslSite
+export FILL_CELLS            = gsl_fill_1 gsl_fill_2 gsl_fill_4
+export TAPCELL_TCL           = $(GASLICE)/block/tapcell.tcl
+export GSL_TAP_PITCH         = 38.40
+```
+
+Plain `ADDITIONAL_LIBS` does not reach timing on this platform (only synthesis black-boxing); the
+platform sets `PLACE_SITE = CoreSite` after your file, hence `override`. `block/tapcell.tcl` puts a
+`gsl_tap` at each row's start, every `GSL_TAP_PITCH` µm (`tap_max_pitch` of `tech/gaslice.tmpl`)
+and at the row's end; the kit has no tap cell, and gaslice cells are tapless. These lines make every
+row `GslSite`; a design that mixes in kit cells (site `CoreSite`) is not what `gsl_block` tests. A core under about
+100 µm also needs a power grid of its own (the platform's TopMetal ring does not fit):
+`block/pdn.tcl` is one (Metal1 rails, Metal4 straps, a Metal4/Metal5 ring).
 
 ## The placer model, in short
 
