@@ -6,13 +6,16 @@
 // tied 0/1 pair into a training pattern that toggles with sel. Lane 0 drives out0 through an
 // inverter chain (1 -> 2 -> 4), lane 1 drives out1 through buffers (1 -> 4). Six tri-state taps,
 // each with its own active-low enable, share two lines: line0 (einvn_1, ebufn_1, einvn_2) and
-// line1 (ebufn_2, einvn_4, ebufn_4).
+// line1 (ebufn_2, einvn_4, ebufn_4). Lane 0 also drives the pad through one pull-up and one
+// pull-down driver segment (gsl_segpu / gsl_segpd, both gated by i1 = !m0, so pad = m0), supplied
+// from the driver supply VDDX / VSSX (block pins, wired by segments.tcl).
 module gsl_block (
   input  d0a, d0b, d1a, d1b,
   input  sel,
   input  [5:0] en_b,
   output out0, out1,
-  output line0, line1
+  output line0, line1,
+  output pad
 );
   wire s, lo, hi, m0, m1, t, i1, i2, b1;
 
@@ -36,4 +39,7 @@ module gsl_block (
   gsl_ebufn_2 u_tap3 (.A(i2), .TE_B(en_b[3]), .Z(line1));   // taps onto line1
   gsl_einvn_4 u_tap4 (.A(b1), .TE_B(en_b[4]), .Z(line1));
   gsl_ebufn_4 u_tap5 (.A(t),  .TE_B(en_b[5]), .Z(line1));
+
+  gsl_segpu   u_pu   (.EN_B(i1), .PAD(pad));            // voltage-mode driver: pad = m0
+  gsl_segpd   u_pd   (.EN(i1),   .PAD(pad));
 endmodule

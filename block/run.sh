@@ -4,6 +4,7 @@
 # Everything lands in build/block/; build/reports/block.md sums it up. Exit 1 when a check fails.
 #   block/run.sh [JOBS]            (make runs it; GSL_LIB_TT / GSL_LIB_SS override the Liberty)
 set -uo pipefail
+: "${FLOW_HOME:?set FLOW_HOME to OpenROAD-flow-scripts flow/ folder}"
 cd "$(dirname "$0")/.."
 JOBS=${1:-$(nproc)}
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk} PYTHON_EXE=${PYTHON_EXE:-/opt/eda/bin/python3} TMPDIR=${TMPDIR:-/tmp}

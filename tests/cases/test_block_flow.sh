@@ -25,7 +25,7 @@ python3 checks/drc_count.py $B/drc/out | tee $T/block_drc.txt
 grep -qx "total 0" $T/block_drc.txt
 echo "== kit LVS (log and lvsdb)"
 grep "Congratulations! Netlists match." $B/lvs/out/gsl_block_lvs.log
-"$PYTHON_EXE" checks/lvs_grade.py $B/lvs/out/gsl_block_lvs.lvsdb | tee $T/block_lvs.txt
+"${PYTHON_EXE:-/opt/eda/bin/python3}" checks/lvs_grade.py $B/lvs/out/gsl_block_lvs.lvsdb | tee $T/block_lvs.txt
 grep -qx "all_match 1" $T/block_lvs.txt
 echo "== OpenSTA: the committed Liberty, both corners, no warning"
 grep -q "read_liberty .*$PWD/lib/gaslice_tt_1p20V_25C.lib" $L/2_1_floorplan.log

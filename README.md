@@ -133,7 +133,8 @@ bench of one arc per cell at tt and ss lands within 10 % of the table (measured:
 
 `make` also builds `gsl_block` (`block/gsl_block.v`): a small transmitter slice hand-instantiated from
 gaslice cells only (two lanes of 2:1 serialising `gsl_mux2`, a training-pattern mux on `gsl_tielo`/
-`gsl_tiehi`, inverter and buffer chains, six `gsl_einvn`/`gsl_ebufn` taps onto two shared lines),
+`gsl_tiehi`, inverter and buffer chains, six `gsl_einvn`/`gsl_ebufn` taps onto two shared lines,
+and a pull-up and a pull-down driver segment `gsl_segpu`/`gsl_segpd` on a pad),
 placed and routed by OpenROAD through `$FLOW_HOME`'s Makefile on the ihp-sg13g2 platform, on rows
 of `GslSite`, tapped with `gsl_tap` and filled with `gsl_fill_*` (`block/run.sh`, outputs in
 `build/block/`, summary in `build/reports/block.md`). It then writes the routed netlist as CDL
@@ -170,7 +171,10 @@ platform sets `PLACE_SITE = CoreSite` after your file, hence `override`. `block/
 and at the row's end; the kit has no tap cell, and gaslice cells are tapless. These lines make every
 row `GslSite`; a design that mixes in kit cells (site `CoreSite`) is not what `gsl_block` tests. A core under about
 100 µm also needs a power grid of its own (the platform's TopMetal ring does not fit):
-`block/pdn.tcl` is one (Metal1 rails, Metal4 straps, a Metal4/Metal5 ring).
+`block/pdn.tcl` is one (Metal1 rails fed from a Metal4/Metal5 ring). The driver segments carry
+their own supply `VDDX`/`VSSX` on Metal3 stripes that join when segments abut; your flow must wire
+them: `block/segments.tcl` (POST_TAPCELL_TCL) places them abutted in one row and drops a Metal4
+strap per supply from the stripe to a block pin.
 
 ## The placer model, in short
 
