@@ -1,6 +1,7 @@
 # gaslice: two commands.
 #   make        install the project's own dependencies (project-local), build the C++ tool,
 #               generate every cell, run every reference check, write build/reports/summary.md
+#               and build and check the ORFS block (block/run.sh, build/reports/block.md)
 #   make test   run the tests (tests/run.sh) on top of that
 SHELL := /bin/bash
 PY      ?= python3
@@ -11,9 +12,18 @@ JOBS    ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all tool test clean
+.PHONY: all block tool test clean
 all: tool
 	build/gaslice all -j $(JOBS)
+	$(MAKE) --no-print-directory block
+
+# the ORFS block (block/): rebuilt when a source, a view or a cell layout changes
+BLOCK_INPUTS = $(wildcard block/*) lef/gaslice.lef $(wildcard lib/*.lib) cells/ORDER \
+               $(wildcard cells/*/*.cdl) tech/gaslice.tmpl $(wildcard build/gds/gsl_*.gds)
+block: build/block/.done
+build/block/.done: $(BLOCK_INPUTS)
+	block/run.sh $(JOBS)
+	touch $@
 
 tool: build/gaslice
 

@@ -1,6 +1,6 @@
 # ORFS design config for gsl_block on the ihp-sg13g2 platform, with gaslice cells added.
 #   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=block/config.mk WORK_HOME=build/block
-# block/run.sh runs this; outputs land under build/block/.
+# The repository's Makefile runs this (target `block`); outputs land under build/block/.
 GASLICE := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 
 export DESIGN_NAME     = gsl_block
@@ -35,7 +35,7 @@ export CORE_AREA   = 10.08 11.34 35.04 34.02
 export PLACE_DENSITY = 0.6
 
 # keep the netlist as written: no kit cell is inserted, no gaslice instance resized or removed
-# (block/same_netlist.py compares the routed netlist with gsl_block.v)
+# (tests/cases/test_block_flow.sh compares the routed netlist with gsl_block.v)
 export DONT_USE_CELLS        += sg13g2_*
 # (floorplan's eliminate_dead_logic would drop all but one tri-state driver of a shared line):
 # every instance is dont_touch, but for the PDN step, whose global_connect skips dont_touch ones

@@ -2,7 +2,7 @@
 # Build and check the gsl_block: merge the cells' GDS, run ORFS (ihp-sg13g2 + gaslice), write the
 # routed netlist as CDL, time it at tt and ss with OpenSTA, run the kit DRC and LVS on the routed GDS.
 # Everything lands in build/block/; build/reports/block.md sums it up. Exit 1 when a check fails.
-#   block/run.sh [JOBS]            (GSL_LIB_TT / GSL_LIB_SS override the Liberty)
+#   block/run.sh [JOBS]            (make runs it; GSL_LIB_TT / GSL_LIB_SS override the Liberty)
 set -uo pipefail
 : "${FLOW_HOME:?set FLOW_HOME to OpenROAD-flow-scripts flow/ folder}"
 cd "$(dirname "$0")/.."

@@ -131,21 +131,19 @@ warning, that `lib/` equals what `make` wrote and a rerun is byte-identical, and
 bench of one arc per cell at tt and ss lands within 10 % of the table (measured: within 0.6 %).
 ## The ORFS block (`block/`)
 
-`block/run.sh` builds `gsl_block` (`block/gsl_block.v`): a small transmitter slice hand-instantiated from
+`make` also builds `gsl_block` (`block/gsl_block.v`): a small transmitter slice hand-instantiated from
 gaslice cells only (two lanes of 2:1 serialising `gsl_mux2`, a training-pattern mux on `gsl_tielo`/
 `gsl_tiehi`, inverter and buffer chains, six `gsl_einvn`/`gsl_ebufn` taps onto two shared lines,
-and a pull-up and a pull-down driver segment `gsl_segpu`/`gsl_segpd` on a pad; `gsl_pdrv`,
-`gsl_slice` and `gsl_drv8` came after it and are not in it yet),
+and a pull-up and a pull-down driver segment `gsl_segpu`/`gsl_segpd` on a pad),
 placed and routed by OpenROAD through `$FLOW_HOME`'s Makefile on the ihp-sg13g2 platform, on rows
 of `GslSite`, tapped with `gsl_tap` and filled with `gsl_fill_*` (`block/run.sh`, outputs in
 `build/block/`, summary in `build/reports/block.md`). It then writes the routed netlist as CDL
 (OpenROAD `write_cdl` with the cells' own CDLs), times the block with OpenSTA at tt and ss on
 `lib/`, and runs the kit DRC (`run_drc.py --no_density --mp=N`) on the routed GDS and the kit LVS
-(`run_lvs.py`, flat) against that CDL. It needs the Liberty views in `lib/`, which are not on this
-branch yet, so neither `make` nor the tests run it yet (`GSL_LIB_TT`/`GSL_LIB_SS` point it elsewhere).
+(`run_lvs.py`, flat) against that CDL. `tests/cases/test_block_*.sh` check the results.
 
-No kit cell is used: the platform's kit cells are `DONT_USE`, the netlist is kept as written
-(`block/same_netlist.py` compares the routed netlist with `gsl_block.v`), and taps and fillers are ours. The LVS layout
+No kit cell is used: the platform's kit cells are `DONT_USE`, the netlist is kept as written (the
+test compares the routed netlist with `gsl_block.v`), and taps and fillers are ours. The LVS layout
 is the routed GDS with the text labels of the cells below the top removed (geometry untouched):
 the cells are tapless, so the deck must run flat, and flat it would join each cell's pin labels into
 the top net names (`TE_B|en_b[1]`), which its strict port check cannot match
