@@ -33,7 +33,7 @@ on a `# caught-by:` line, and the test passes only if that check's own line says
 | two inputs of an asymmetric cell swapped (mux2 A0/S, einvn A/TE_B; buf A/X) | `test_mux_data_select_swapped`, `test_tristate_enable_data_swapped`, `test_swapped_labels_fail_lvs` | lvs, sim_tt (z_tt) |
 | an inner node cut (the Metal1 the placer drew for `gsl_buf_1`'s net1 erased) | `test_inner_node_cut` | lvs |
 | a LEF pin moved off its shape (pin A of `gsl_inv_1` 1 µm right, in a copy of the LEF) | `test_lef_pin_moved` | lef_gds |
-| a Liberty delay halved | not done | |
+| a Liberty delay halved (every value of `gsl_inv_1`'s cell_rise table in a copy of the tt Liberty) | `test_liberty_delay_halved` | liberty_spot (`tests/cases/liberty_spot.py`: a fresh ngspice run of the arc, 10 %) |
 
 `lef_gds` (`checks/lef_gds.py`, run by `all` right after the LEF is written, and by
 `build/gaslice lefcheck [LEF [GDS_DIR]]`) checks every MACRO against its GDS. SIZE must equal the
@@ -41,10 +41,10 @@ prBoundary. Every PIN rect must lie on drawn metal of its layer and hold that pi
 OBS rect must lie on drawn metal. All drawn Metal1 to Metal5 must be covered by the LEF. Its first
 full run found 3 cells whose GDS had not been rewritten (see "Found on the way").
 
-The Liberty damage test is not done. The Liberty views (lib/, the "liberty" helper's work, with
-its spot re-simulation `tests/cases/liberty_spot.py`) had not landed on main by 04:15 UTC. The
-planned test copies `lib/gaslice_tt_1p20V_25C.lib`, halves `gsl_inv_1`'s cell_rise table, runs
-the spot check on the copy and expects it to miss on gsl_inv_1.
+The Liberty damage test copies `lib/gaslice_tt_1p20V_25C.lib`, halves `gsl_inv_1`'s cell_rise
+table, runs the spot check on the copy and expects it to miss on gsl_inv_1 (measured: liberty
+0.1678 ns against ngspice 0.3356 ns, +100 %). With `GSL_SKIP_CHECKS=liberty_spot` the test fails,
+as it must (checked once by hand on 2026-12-16; `tests/verify_catchers.sh` covers it like the others).
 
 ## Removing the catching check makes the test fail (how it was verified)
 
