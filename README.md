@@ -113,7 +113,7 @@ ports on Metal1, OBS for every other Metal1/Metal2 shape.
 ngspice on each cell's Magic-extracted netlist (`build/runs/<cell>/ext/cell.spice`, from the checks),
 at mos_tt 1.20 V 25 °C, mos_ss 1.08 V 125 °C and mos_ff 1.32 V −40 °C. NLDM 7 slews × 7 loads
 (loads scale with the drive) for cell_rise/cell_fall/rise_transition/fall_transition of every arc,
-three_state_enable and three_state_disable arcs with rise and fall, internal power per arc, pin
+three_state_enable and three_state_disable arcs with rise and fall, pin
 capacitance (rise/fall), leakage per input state (tri-stated states with the output held at either
 rail), pg_pins; tap and filler cells with area, `dont_touch`/`dont_use` (fillers `is_filler_cell`).
 Arcs and functions come from each cell's Verilog model. The SPICE benches are templates in
@@ -122,6 +122,8 @@ one arc in one input state (a `.control` loop over the 49 points), runs go `-j` 
 are rounded to 4 significant digits and cells follow `cells/ORDER`, so a rerun on the same netlists
 is byte-identical (`build/gaslice liberty --out DIR` re-characterises from the last `make`).
 `lib/gaslice.v` collects every cell's Verilog model.
+Internal power is not written yet: its energy integrals differed in the 4th digit between two clean
+builds of the same sources (2026-12-16), so a committed Liberty with it could not equal a rebuild.
 
 Arrays (kind array, e.g. gsl_drv8) get no entry: they are copies of gsl_slice, which has one.
 Measured: 22 cells at the 3 corners, `build/gaslice liberty -j 4`: 324 s wall (571 s CPU) on this
