@@ -37,13 +37,6 @@ struct LibConf {
   double disable_frac = 0.1;
 };
 
-std::vector<std::string> words(const std::string& s) {
-  std::vector<std::string> v;
-  std::istringstream is(s);
-  std::string w;
-  while (is >> w) v.push_back(w);
-  return v;
-}
 std::vector<std::string> lines(const std::string& s) {
   std::vector<std::string> v;
   std::istringstream is(s);
@@ -68,7 +61,7 @@ LibConf load_conf(const std::string& path) {
                                      {"disable_frac", &c.disable_frac}};
   for (auto& l : lines(s)) {
     auto h = l.find('#');
-    auto w = words(h == std::string::npos ? l : l.substr(0, h));
+    auto w = split_words(h == std::string::npos ? l : l.substr(0, h));
     if (w.empty()) continue;
     try {
       if (w[0] == "slews" || w[0] == "loads") {
