@@ -1197,6 +1197,64 @@ static CheckResult routes(const CellSpec& spec, const std::string& gds, const En
   return r;
 }
 
+// lef_block (an array that is a part of the driver: the tiled-driver lab): the array as a block LEF written
+// from the layout alone (checks/lef_block.py: SIZE = prBoundary, pins = the drawn metal under each pin label,
+// other Metal1..Metal3 an obstruction), its pin layers judged (driver supply on Metal3+, core supply on
+// the Metal1 rails, data/enables on Metal2, the output on Metal2/Metal3), then read by OpenROAD with the
+// kit platform's tech LEF: no ERROR or WARNING, one BLOCK macro with every pin of the CDL.
+static CheckResult lef_block(const CellSpec& spec, const std::string& gds, const Env& env, const std::string& dir) {
+  Clock clk;
+  std::string name = "lef_block", why, outp;
+  LabConf conf = load_conf(spec.dir + "/cell.conf");
+  if (!conf.str("tile_out", outp, why)) return failed(name, why);
+  fs::create_directories(dir);
+  std::string pins;
+  for (auto& p : spec.pins) pins += (pins.empty() ? "" : ",") + p;
+  std::string lef = absp(dir) + "/" + spec.name + ".lef";
+  std::string out = capture(q(env.python) + " " + q(checks_dir(env) + "/lef_block.py") + " gds=" + q(absp(gds)) + " name=" + q(spec.name) +
+                            " pins=" + q(pins) + " drv=" + q(spec.drv_vdd + "," + spec.drv_vss) + " core=" + q(spec.vdd + "," + spec.vss) +
+                            " out=" + q(outp) + " out_lef=" + q(lef) + " 2>&1");
+  spit(dir + "/lef_block.txt", out);
+  CheckResult r;
+  r.name = name;
+  for (auto& l : lines_of(out)) {
+    auto w = words(l);
+    if (!w.empty() && w[0] == "bad") r.detail += l.substr(4) + "; ";
+  }
+  bool layers_ok = out.find("\nok 1") != std::string::npos;
+  if (!layers_ok && r.detail.empty()) r.detail = "lef_block.py: " + out.substr(0, 300);
+  const char* fh = std::getenv("FLOW_HOME");
+  std::string tech = std::string(fh ? fh : "/opt/orfs/flow") + "/platforms/ihp-sg13g2/lef/sg13g2_tech.lef";
+  int nmacro = 0, npin = 0;
+  if (exists(lef)) {
+    spit(dir + "/read.tcl", "read_lef " + tech + "\nread_lef " + lef +
+                                "\nforeach lib [[ord::get_db] getLibs] { foreach m [$lib getMasters] {\n"
+                                "  puts \"MACRO [$m getName] [$m getType]\"\n"
+                                "  foreach t [$m getMTerms] { puts \"PIN [$t getName]\" } } }\nexit\n");
+    std::string log = capture("cd " + q(dir) + " && openroad -no_init -exit read.tcl 2>&1");
+    spit(dir + "/openroad.log", log);
+    for (auto& l : lines_of(log)) {
+      if (l.rfind("[ERROR", 0) == 0 || l.rfind("[WARNING", 0) == 0) r.detail += "openroad: " + l + "; ";
+      auto w = words(l);
+      if (w.size() == 3 && w[0] == "MACRO") {
+        ++nmacro;
+        if (w[1] != spec.name || w[2] != "BLOCK") r.detail += "openroad reads macro " + w[1] + " " + w[2] + "; ";
+      }
+      if (w.size() == 2 && w[0] == "PIN") ++npin;
+    }
+    if (nmacro != 1) r.detail += "openroad read " + std::to_string(nmacro) + " macros, not 1; ";
+    if (npin != (int)spec.pins.size())
+      r.detail += "openroad read " + std::to_string(npin) + " pins, the CDL has " + std::to_string(spec.pins.size()) + "; ";
+  } else {
+    r.detail += "no LEF written (" + dir + "/lef_block.txt); ";
+  }
+  r.pass = r.detail.empty();
+  r.figure = std::to_string(npin) + "/" + std::to_string(spec.pins.size()) + " pins read by OpenROAD" + (layers_ok ? ", pin layers as required" : "") +
+             " (" + lef + ")";
+  r.seconds = clk.s();
+  return r;
+}
+
 // ---------------------------------------------------------------- the full driver array (cell.conf "driver 1")
 
 // zcode_<corner>: output impedance per thermometer code on the extracted array, pull-up and pull-down,
@@ -1204,18 +1262,14 @@ static CheckResult routes(const CellSpec& spec, const std::string& gds, const En
 // in the bench driver/sizing/array_z.cir (expanded by the sizing program's own template code). Pass: on
 // each side the code nearest target_ohm (driver/sizing.conf) is within zcode_lsb (driver/array.conf) LSB.
 // Every code is written to <dir>/zcode.tsv.
-static CheckResult zcode(const CellSpec& spec, const Corner& c, const Netlist& nl, const Env& env, const std::string& dir) {
-  Clock clk;
-  std::string name = "zcode_" + c.name, why;
-  LabConf lim = load_conf(env.root + "/driver/array.conf"), sz = load_conf(env.root + "/driver/sizing/sizing.in"),
-          dsg = load_conf(env.root + "/driver/sizing.conf");
-  for (auto* L : {&lim, &sz, &dsg})
-    if (!L->err.empty()) return failed(name, L->err);
-  double tol, term, di_ma, target, nsl;
-  if (!lim.num("zcode_lsb", tol, why) || !sz.num("term_ohm", term, why) || !sz.num("delta_i_ma", di_ma, why) ||
-      !dsg.num("target_ohm", target, why) || !dsg.num("slices", nsl, why))
-    return failed(name, why);
-  const int n = (int)nsl;
+// Output impedance of codes 1..n (n = the array's slice count, slices 0..k-1 enabled for code k) on the
+// extracted array at one corner, pull-up (zu) and pull-down (zd); every code also written to <dir>/zcode.tsv.
+static bool zcode_measure(const CellSpec& spec, const Corner& c, const Netlist& nl, const Env& env, const std::string& dir, int n,
+                          std::vector<double>& zu, std::vector<double>& zd, std::string& why) {
+  LabConf sz = load_conf(env.root + "/driver/sizing/sizing.in");
+  if (!sz.err.empty()) { why = sz.err; return false; }
+  double term, di_ma;
+  if (!sz.num("term_ohm", term, why) || !sz.num("delta_i_ma", di_ma, why)) return false;
   Dut ext = netlist_dut(nl);
   std::map<std::string, std::vector<Vars>> blocks;
   for (std::string S : {"u", "d"}) {
@@ -1227,7 +1281,7 @@ static CheckResult zcode(const CellSpec& spec, const Corner& c, const Netlist& n
       node["EN" + std::to_string(k)] = "en" + S + std::to_string(k);
     }
     std::string line;
-    if (!inst("Xdut" + S, ext, node, line, why)) return failed(name, why, clk.s());
+    if (!inst("Xdut" + S, ext, node, line, why)) return false;
     blocks["side"].push_back({{"S", S}, {"XLINE", line}});
   }
   for (int k = 0; k < n; ++k) {
@@ -1236,7 +1290,8 @@ static CheckResult zcode(const CellSpec& spec, const Corner& c, const Netlist& n
   }
   Vars common{{"CORNER", c.name}, {"MOS", c.mos}, {"RES", c.res}, {"NETLIST", nl.path}, {"T", fmt("%g", c.temp)},
               {"V", fmt("%.3f", c.vdd)}, {"RT", fmt("%g", term)}, {"GM", fmt("%.6g", di_ma * 1e-3)}};
-  std::vector<double> zu(n), zd(n);
+  zu.assign(n, 0);
+  zd.assign(n, 0);
   try {
     run_ngspice(env, dir, expand(slurp(env.root + "/driver/sizing/array_z.cir"), common, blocks));
     for (int k = 1; k <= n; ++k) {
@@ -1249,30 +1304,133 @@ static CheckResult zcode(const CellSpec& spec, const Corner& c, const Netlist& n
       zd[k - 1] = slope("v(td)", "i(vmd)");
     }
   } catch (const std::exception& e) {
-    return failed(name, e.what(), clk.s());
+    why = e.what();
+    return false;
   }
   std::ostringstream tsv;
   tsv << "# " << spec.name << " extracted, corner " << c.name << " (" << c.mos << " " << c.res << " " << fmt("%.2f V", c.vdd) << " "
       << fmt("%g C", c.temp) << "): output impedance per code, ohm\ncode\tpull_up\tpull_down\n";
   for (int k = 1; k <= n; ++k) tsv << k << "\t" << fmt("%.3f", zu[k - 1]) << "\t" << fmt("%.3f", zd[k - 1]) << "\n";
   spit(dir + "/zcode.tsv", tsv.str());
+  return true;
+}
+
+// Grades Z(code), code 1..n, against target_ohm within tol LSB (the two codes around the target; LSB = their step)
+static void grade_codes(CheckResult& r, const std::string& side, const std::function<double(int)>& z, int n, double target, double tol,
+                        const std::string& prefix = "") {
+  Best b = best_code(z, target, n);
+  std::string f = prefix + side + " code " + std::to_string(b.k) + " " + fmt("%.2f ohm", b.z) + " (LSB " + fmt("%.2f", b.lsb) + ", " +
+                  fmt("%.2f LSB", b.lsb > 0 ? b.err / b.lsb : 1e9) + " off)";
+  r.figure += (r.figure.empty() ? "" : "; ") + f;
+  if (!(b.err <= tol * b.lsb)) {
+    r.pass = false;
+    r.detail += prefix + side + ": nearest code " + std::to_string(b.k) + " gives " + fmt("%.2f ohm", b.z) + ", more than " + fmt("%g", tol) +
+                " LSB (" + fmt("%.2f ohm", b.lsb) + ") from " + fmt("%g ohm", target) + "; ";
+  }
+}
+
+// zcode_<corner> (the full driver): every code 1..n measured on the extracted array; pass: on each side the
+// code nearest target_ohm (driver/sizing.conf) is within zcode_lsb (driver/array.conf) LSB of it.
+static CheckResult zcode(const CellSpec& spec, const Corner& c, const Netlist& nl, const Env& env, const std::string& dir) {
+  Clock clk;
+  std::string name = "zcode_" + c.name, why;
+  LabConf lim = load_conf(env.root + "/driver/array.conf"), dsg = load_conf(env.root + "/driver/sizing.conf");
+  for (auto* L : {&lim, &dsg})
+    if (!L->err.empty()) return failed(name, L->err);
+  double tol, target, nsl;
+  if (!lim.num("zcode_lsb", tol, why) || !dsg.num("target_ohm", target, why) || !dsg.num("slices", nsl, why)) return failed(name, why);
+  const int n = (int)nsl;
+  std::vector<double> zu, zd;
+  if (!zcode_measure(spec, c, nl, env, dir, n, zu, zd, why)) return failed(name, why, clk.s());
   CheckResult r;
   r.name = name;
   r.pass = true;
-  for (auto side : {std::make_pair(std::string("pu"), &zu), std::make_pair(std::string("pd"), &zd)}) {
-    auto& z = *side.second;
-    Best b = best_code([&](int k) { return z[k - 1]; }, target, n);
-    std::string f = side.first + " code " + std::to_string(b.k) + " " + fmt("%.2f ohm", b.z) + " (LSB " + fmt("%.2f", b.lsb) + ", " +
-                    fmt("%.2f LSB", b.lsb > 0 ? b.err / b.lsb : 1e9) + " off)";
-    r.figure += (r.figure.empty() ? "" : "; ") + f;
-    if (!(b.err <= tol * b.lsb)) {
-      r.pass = false;
-      r.detail += side.first + ": nearest code " + std::to_string(b.k) + " gives " + fmt("%.2f ohm", b.z) + ", more than " +
-                  fmt("%g", tol) + " LSB (" + fmt("%.2f ohm", b.lsb) + ") from " + fmt("%g ohm", target) + "; ";
-    }
-  }
+  grade_codes(r, "pu", [&](int k) { return zu[k - 1]; }, n, target, tol);
+  grade_codes(r, "pd", [&](int k) { return zd[k - 1]; }, n, target, tol);
   r.figure += ", codes 1.." + std::to_string(n) + " (pu " + fmt("%.0f", zu[0]) + ".." + fmt("%.1f", zu[n - 1]) + ", pd " +
               fmt("%.0f", zd[0]) + ".." + fmt("%.1f", zd[n - 1]) + " ohm) in " + dir + "/zcode.tsv";
+  r.seconds = clk.s();
+  return r;
+}
+
+// impedance (a part of the driver: an array of m = tile_count < n slices, e.g. gsl_drv8 of the tiled-driver lab):
+// the impedance per thermometer code c = 1..n of the full driver built from these slices (n from
+// driver/sizing.conf), measured on the extracted m-slice array at tt and ss with every slice at the full
+// driver's operating point (driver/sizing/array_zpart.cir: all m enabled, the termination scaled by c/m,
+// Z_n(c) = (m/c) * the measured slope; exact for identical slices, which lvs, tiling and routes prove).
+// Pass: at both corners and on both sides the code nearest target_ohm is within zcode_lsb (driver/array.conf)
+// LSB of it, the criterion of the full driver's zcode.
+static CheckResult impedance(const CellSpec& spec, const Netlist& nl, const Env& env, const std::string& dir) {
+  Clock clk;
+  std::string name = "impedance", why, tc;
+  LabConf lim = load_conf(env.root + "/driver/array.conf"), dsg = load_conf(env.root + "/driver/sizing.conf"),
+          conf = load_conf(spec.dir + "/cell.conf"), sz = load_conf(env.root + "/driver/sizing/sizing.in");
+  for (auto* L : {&lim, &dsg, &conf, &sz})
+    if (!L->err.empty()) return failed(name, L->err);
+  double tol, target, nsl, term, di_ma;
+  if (!lim.num("zcode_lsb", tol, why) || !dsg.num("target_ohm", target, why) || !dsg.num("slices", nsl, why) ||
+      !conf.str("tile_count", tc, why) || !sz.num("term_ohm", term, why) || !sz.num("delta_i_ma", di_ma, why))
+    return failed(name, why);
+  const int n = (int)nsl, m = std::atoi(tc.c_str());
+  if (m < 1) return failed(name, spec.dir + "/cell.conf: tile_count " + tc);
+  Dut ext = netlist_dut(nl);
+  std::map<std::string, std::vector<Vars>> blocks;
+  for (std::string S : {"u", "d"}) {
+    std::map<std::string, std::string> node{{spec.vdd, "vdd"}, {spec.vss, "0"}, {"PAD", "o" + S}};
+    if (!spec.drv_vdd.empty()) node[spec.drv_vdd] = "vdd";
+    if (!spec.drv_vss.empty()) node[spec.drv_vss] = "0";
+    for (int k = 0; k < m; ++k) {
+      node["D" + std::to_string(k)] = S == "u" ? "vdd" : "0";
+      node["EN" + std::to_string(k)] = "en";
+    }
+    std::string line;
+    if (!inst("Xdut" + S, ext, node, line, why)) return failed(name, why);
+    blocks["side"].push_back({{"S", S}, {"XLINE", line}});
+  }
+  for (int c = 1; c <= n; ++c)
+    blocks["code"].push_back({{"RTC", fmt("%.6g", term * c / m)}, {"FILE", "c" + std::to_string(c) + ".dat"}});
+  struct Res { std::vector<double> zu, zd; std::string why; };
+  std::vector<const Corner*> corners = {&kTT, &kSS};
+  std::vector<Res> out(corners.size());
+  std::vector<std::future<void>> fs;
+  for (size_t i = 0; i < corners.size(); ++i)
+    fs.push_back(std::async(std::launch::async, [&, i] {
+      const Corner& c = *corners[i];
+      std::string d = dir + "/" + c.name;
+      Vars common{{"CORNER", c.name}, {"MOS", c.mos}, {"RES", c.res}, {"NETLIST", nl.path}, {"T", fmt("%g", c.temp)},
+                  {"V", fmt("%.3f", c.vdd)}, {"RT", fmt("%g", term)}, {"GM", fmt("%.6g", di_ma * 1e-3)}};
+      try {
+        run_ngspice(env, d, expand(slurp(env.root + "/driver/sizing/array_zpart.cir"), common, blocks));
+        std::ostringstream tsv;
+        tsv << "# " << spec.name << " extracted (" << m << " slices) as the driver of " << n << " slices, corner " << c.name
+            << ": output impedance per code, ohm\ncode\tpull_up\tpull_down\n";
+        for (int k = 1; k <= n; ++k) {
+          auto w = read_wrdata(d + "/c" + std::to_string(k) + ".dat");
+          auto slope = [&](const char* v, const char* i) {
+            auto& V = w.at(v); auto& I = w.at(i);
+            return -(V.back() - V.front()) / (I.back() - I.front()) * m / k;
+          };
+          out[i].zu.push_back(slope("v(tu)", "i(vmu)"));
+          out[i].zd.push_back(slope("v(td)", "i(vmd)"));
+          tsv << k << "\t" << fmt("%.3f", out[i].zu.back()) << "\t" << fmt("%.3f", out[i].zd.back()) << "\n";
+        }
+        spit(d + "/zcode.tsv", tsv.str());
+      } catch (const std::exception& e) {
+        out[i].why = e.what();
+      }
+    }));
+  for (auto& f : fs) f.get();
+  CheckResult r;
+  r.name = name;
+  r.pass = true;
+  for (size_t i = 0; i < corners.size(); ++i) {
+    const std::string cn = corners[i]->name;
+    if (!out[i].why.empty()) return failed(name, cn + ": " + out[i].why, clk.s());
+    const auto& zu = out[i].zu; const auto& zd = out[i].zd;
+    grade_codes(r, "pu", [&](int k) { return zu[k - 1]; }, n, target, tol, cn + " ");
+    grade_codes(r, "pd", [&](int k) { return zd[k - 1]; }, n, target, tol, "");
+  }
+  r.figure = "as " + std::to_string(n) + " slices from " + std::to_string(m) + ": " + r.figure + " (every code in " + dir + "/<corner>/zcode.tsv)";
   r.seconds = clk.s();
   return r;
 }
@@ -1312,6 +1470,7 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
   if (spec.kind == "logic") names.insert(names.end(), {"sim_tt", "sim_ss"});
   else if (spec.kind == "tristate") names.insert(names.end(), {"sim_tt", "sim_ss", "z_tt", "z_ss", "leak_hot"});
   else if (spec.kind == "array") names.insert(names.end(), {"tiling", "routes"});
+  if (spec.kind == "array" && !is_driver_array(spec)) names.insert(names.end(), {"impedance", "lef_block"});
   else if (spec.kind == "segment") names.insert(names.end(), {"sim_tt", "sim_ss", "z_tt", "z_ss", "series_r"});
   else if (spec.kind == "tie") names.insert(names.end(), {"dc_tt", "dc_ss"});
   else if (spec.kind == "tap") names.push_back("tap_ties");
@@ -1345,6 +1504,18 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
         }));
       for (auto& f : zs) res.push_back(f.get());
       res[res.size() - 2].seconds += text;  // extraction counted with zcode_tt
+    }
+    else {
+      // a part of the driver (the tiled-driver lab's 8 slices): impedance per code, extrapolated to n slices
+      Netlist nl;
+      std::string eerr;
+      Clock ce;
+      bool ext_ok = extract(flat, spec.name, env, rundir + "/ext", nl, eerr);
+      auto lb = std::async(std::launch::async, [&] { return lef_block(spec, gds, env, rundir + "/lef_block"); });
+      CheckResult z = ext_ok ? impedance(spec, nl, env, rundir + "/impedance") : failed("impedance", eerr);
+      z.seconds = ce.s();
+      res.push_back(z);
+      res.push_back(lb.get());
     }
     res[0] = drc.get();
     return res;

@@ -78,7 +78,8 @@ bool is_lab_level_check(const std::string& c) { return c == "pitch" || c == "wid
 
 bool is_implemented_check(const std::string& c) {
   static const std::set<std::string> done = {"pitch", "width", "abut", "drc", "lvs", "sim_tt", "sim_ss", "dc_tt", "dc_ss",
-                                             "tap_ties", "fill_nodev", "z_tt", "z_ss", "leak_hot", "series_r", "tiling"};
+                                             "tap_ties", "fill_nodev", "z_tt", "z_ss", "leak_hot", "series_r", "tiling",
+                                             "routes", "impedance", "lef_block"};
   return done.count(c) != 0;
 }
 
@@ -101,14 +102,16 @@ std::string check_what(const std::string& c) {
       {"leak_hot", "standby leakage (output tri-stated, held at either rail) at the lab's hot corner, at most "
                    "`leakage_multiple` x the kit cell of the cell's `ref` line"},
       {"series_r", "output resistance with the switch on (PAD at VDD/2) from the extracted layout against the hand CDL's, within `series_r_tol` of the cell.conf, at tt"},
-      {"impedance", "output impedance per trim code, pull-up and pull-down, at tt and ss: some code within one LSB of 50 ohm"},
+      {"impedance", "output impedance per trim code, pull-up and pull-down, on the extracted array at tt and ss; the driver of n slices "
+                    "(`driver/sizing.conf`) built from your slice: some code within `zcode_lsb` (`driver/array.conf`) LSB of 50 ohm"},
       {"seg_spacing", "delay between successive segments' turn-on equals T/n within the lab's tolerance, at tt"},
       {"tiling", "eight slices abutted: DRC 0, LVS against the 8-slice CDL, pitch = slice width, pins on the same tracks"},
-      {"lef_block", "the block's LEF reads into OpenROAD; supply pins on Metal3+, data/enable pins on Metal2"},
+      {"lef_block", "a block LEF written from your layout (pins = the metal under the pin labels) reads into OpenROAD with no warning; "
+                    "driver supply pins on Metal3+, core supply on the Metal1 rails, data/enable pins on Metal2"},
       {"leak_standby", "standby leakage of the disabled driver (all segments off, output parked) at the hot corner, against a stated multiple of its reference"},
       {"slew", "output transition time (20-80 %) at tt into the segments' gate load, within the lab's window"},
       {"glitch", "the serialised output has no glitch at the select edges (retimed), at tt and ss"},
-      {"route_match", "every slice's output route has the same length and via count"},
+      {"routes", "every slice's output route (traced from the PAD label through metals and vias to the devices) has the same length and via count"},
   };
   auto it = m.find(c);
   if (it == m.end()) return "(no grader of this name yet)";
