@@ -593,6 +593,200 @@ static CheckResult sim_logic(const CellSpec& spec, const Corner& c, const Netlis
   return r;
 }
 
+// ---------------------------------------------------------------- clocked cells (kind clocked)
+
+// A clocked stimulus: the clock (cell.conf "clock") toggles every half period H, low first, so its
+// rising edges are at (2k+1)H; every other input is data, launched kClkLaunch after each rising edge
+// from a PRBS7 (x^7 + x^6 + 1, one bit per input per cycle, each input's register seeded apart).
+// Outputs are sampled kClkSample before every clock edge (and at the end). The Verilog model and
+// ngspice run the same sequence; nothing is hand-typed.
+static const long kClkH = 1000, kClkLaunch = 250, kClkSample = 100;  // ps
+static const int kClkCycles = 40;
+
+struct ClockSeq {
+  std::vector<std::string> data;          // data inputs, in cell.conf order
+  std::vector<std::vector<int>> bits;     // bits[i][k]: data input i in cycle k
+  std::vector<long> sample_ps;            // sample times
+  std::vector<std::vector<int>> out;      // out[j][o]: model output o at sample j (-1 = x/z)
+};
+
+static bool clocked_sequence(const CellSpec& spec, const std::string& dir, ClockSeq& s, std::string& err) {
+  fs::create_directories(dir);
+  if (spec.clock.empty() || std::find(spec.inputs.begin(), spec.inputs.end(), spec.clock) == spec.inputs.end()) {
+    err = spec.dir + "/cell.conf: kind clocked needs a 'clock' line naming one of its inputs";
+    return false;
+  }
+  s = ClockSeq();
+  for (auto& i : spec.inputs)
+    if (i != spec.clock) s.data.push_back(i);
+  for (size_t i = 0; i < s.data.size(); ++i) {
+    unsigned r = 0x7f ^ (unsigned)(0x15 * (i + 1) & 0x7f);
+    if (!r) r = 1;
+    std::vector<int> b;
+    for (int k = 0; k < kClkCycles; ++k) {
+      unsigned nb = ((r >> 6) ^ (r >> 5)) & 1;
+      r = ((r << 1) | nb) & 0x7f;
+      b.push_back((int)nb);
+    }
+    s.bits.push_back(b);
+  }
+  // events in time order: (time, kind) kind 0 = clock edge, 1 = data launch, 2 = sample
+  struct Ev { long t; int kind, arg; };
+  std::vector<Ev> ev;
+  for (int e = 1; e <= 2 * kClkCycles; ++e) {
+    ev.push_back({e * kClkH - kClkSample, 2, 0});
+    ev.push_back({e * kClkH, 0, e % 2});  // odd e: rising edge
+    if (e % 2) ev.push_back({e * kClkH + kClkLaunch, 1, e / 2});
+  }
+  ev.push_back({(2 * kClkCycles + 1) * kClkH - kClkSample, 2, 0});
+  std::sort(ev.begin(), ev.end(), [](const Ev& a, const Ev& b) { return a.t < b.t; });
+  std::ostringstream tb;
+  tb << "`timescale 1ps/1ps\nmodule gsl_tb;\n";
+  for (auto& i : spec.inputs) tb << "  reg i_" << i << ";\n";
+  for (auto& o : spec.outputs) tb << "  wire o_" << o << ";\n";
+  tb << "  " << spec.name << " dut (";
+  bool first = true;
+  for (auto& i : spec.inputs) { tb << (first ? "" : ", ") << "." << i << "(i_" << i << ")"; first = false; }
+  for (auto& o : spec.outputs) { tb << (first ? "" : ", ") << "." << o << "(o_" << o << ")"; first = false; }
+  tb << ");\n  initial begin\n    i_" << spec.clock << " = 0;\n";
+  for (size_t i = 0; i < s.data.size(); ++i) tb << "    i_" << s.data[i] << " = 0;\n";
+  long now = 0;
+  for (auto& e : ev) {
+    if (e.t > now) tb << "    #" << e.t - now << ";\n";
+    now = e.t;
+    if (e.kind == 0) tb << "    i_" << spec.clock << " = " << e.arg << ";\n";
+    else if (e.kind == 1)
+      for (size_t i = 0; i < s.data.size(); ++i) tb << "    i_" << s.data[i] << " = " << s.bits[i][e.arg] << ";\n";
+    else {
+      s.sample_ps.push_back(e.t);
+      tb << "    $display(\"VEC";
+      for (size_t k = 0; k < spec.outputs.size(); ++k) tb << " %b";
+      tb << "\"";
+      for (auto& o : spec.outputs) tb << ", o_" << o;
+      tb << ");\n";
+    }
+  }
+  tb << "    $finish;\n  end\nendmodule\n";
+  spit(dir + "/tb.v", tb.str());
+  int rc = sh("iverilog -g2012 -s gsl_tb -o tb.vvp tb.v " + q(absp(spec.verilog())), dir, dir + "/iverilog.log");
+  if (rc != 0) { err = "iverilog failed on " + spec.verilog() + ": " + slurp(dir + "/iverilog.log").substr(0, 300); return false; }
+  sh("vvp -n tb.vvp", dir, dir + "/vvp.log");
+  for (auto& l : lines_of(slurp(dir + "/vvp.log"))) {
+    auto w = words(l);
+    if (w.empty() || w[0] != "VEC" || w.size() != 1 + spec.outputs.size()) continue;
+    std::vector<int> o;
+    for (size_t k = 0; k < spec.outputs.size(); ++k) o.push_back(w[1 + k] == "1" ? 1 : w[1 + k] == "0" ? 0 : -1);
+    s.out.push_back(o);
+  }
+  if (s.out.size() != s.sample_ps.size()) {
+    err = "Verilog model printed " + std::to_string(s.out.size()) + " samples, expected " + std::to_string(s.sample_ps.size());
+    return false;
+  }
+  return true;
+}
+
+// One transient of the clocked sequence (50 ps edges, 5 fF per output). Gives two results:
+// sim_<corner>: every sample where the model gives 0/1 within 10 % of VDD of it (figure: worst delay
+// from a clock edge to the output's 50 % crossing); glitch (this corner's part): between two
+// consecutive samples with the same model value the output never leaves that rail by more than
+// kGlitchFrac of VDD (the window spans the clock edge between them and the data launch).
+static const double kGlitchFrac = 0.10;
+static std::pair<CheckResult, CheckResult> sim_clocked(const CellSpec& spec, const Corner& c, const Netlist& nl,
+                                                       const ClockSeq& s, const Env& env, const std::string& dir) {
+  Clock clk;
+  CheckResult r, g;
+  r.name = "sim_" + c.name;
+  g.name = "glitch";
+  fs::create_directories(dir);
+  std::string dut, err;
+  if (!dut_line(spec, nl, dut, err)) return {failed(r.name, err, clk.s()), failed(g.name, err)};
+  const double slew = 50e-12, cload = 5e-15, ps = 1e-12;
+  std::ostringstream d;
+  d << deck_head(c, nl, "clocked sim " + spec.name);
+  d << "Vvdd vdd 0 " << c.vdd << "\nVvss vss 0 0\n" << dut << "\n";
+  d << "Vin_" << spec.clock << " in_" << spec.clock << " 0 PWL(0 0";
+  for (int e = 1; e <= 2 * kClkCycles; ++e)
+    d << " " << e * kClkH * ps << " " << (e % 2 ? 0.0 : c.vdd) << " " << e * kClkH * ps + slew << " " << (e % 2 ? c.vdd : 0.0);
+  d << ")\n";
+  for (size_t i = 0; i < s.data.size(); ++i) {
+    d << "Vin_" << s.data[i] << " in_" << s.data[i] << " 0 PWL(0 0";
+    int prev = 0;
+    for (int k = 0; k < kClkCycles; ++k) {
+      double t = ((2 * k + 1) * kClkH + kClkLaunch) * ps;
+      d << " " << t << " " << prev * c.vdd << " " << t + slew << " " << s.bits[i][k] * c.vdd;
+      prev = s.bits[i][k];
+    }
+    d << ")\n";
+  }
+  for (auto& o : spec.outputs) d << "Cl_" << o << " out_" << o << " 0 " << cload << "\n";
+  d << ".tran 2p " << (2 * kClkCycles + 1) * kClkH * ps << "\n";
+  for (size_t j = 0; j < s.sample_ps.size(); ++j)
+    for (size_t o = 0; o < spec.outputs.size(); ++o) {
+      std::string v = "v(out_" + spec.outputs[o] + ")";
+      d << ".meas tran s_" << j << "_" << o << " FIND " << v << " AT=" << s.sample_ps[j] * ps << "\n";
+      if (j == 0) continue;
+      int a = s.out[j - 1][o], b = s.out[j][o];
+      if (a < 0 || b < 0) continue;
+      if (a == b)  // glitch window: from the previous sample to this one
+        d << ".meas tran s_g_" << j << "_" << o << (a ? " MIN " : " MAX ") << v << " FROM=" << s.sample_ps[j - 1] * ps
+          << " TO=" << s.sample_ps[j] * ps << "\n";
+      else {  // delay from the clock edge between the samples
+        double te = (s.sample_ps[j - 1] + kClkSample) * ps;
+        d << ".meas tran s_dly_" << j << "_" << o << " TRIG AT=" << te + slew / 2 << " TARG " << v << " VAL=" << c.vdd / 2
+          << " TD=" << te << (b ? " RISE=1" : " FALL=1") << "\n";
+      }
+    }
+  d << ".end\n";
+  std::map<std::string, double> m;
+  if (!ngspice(env, dir, d.str(), m, err, true)) return {failed(r.name, err, clk.s()), failed(g.name, err)};
+  int ok = 0, graded = 0;
+  double min_hi = 1e9, max_lo = -1e9, worst_g = 0;
+  std::string first_bad, first_glitch;
+  auto when = [&](size_t j) { return fmt("%.2f ns", s.sample_ps[j] * 1e-3); };
+  for (size_t j = 0; j < s.sample_ps.size(); ++j)
+    for (size_t o = 0; o < spec.outputs.size(); ++o) {
+      int want = s.out[j][o];
+      std::string key = "s_" + std::to_string(j) + "_" + std::to_string(o);
+      double v = m.count(key) ? m[key] : NAN;
+      if (want >= 0) {
+        ++graded;
+        bool good = want ? v >= 0.9 * c.vdd : v <= 0.1 * c.vdd;
+        if (want) min_hi = std::min(min_hi, v); else max_lo = std::max(max_lo, v);
+        ok += good;
+        if (!good && first_bad.empty())
+          first_bad = spec.outputs[o] + " at " + when(j) + " = " + (std::isnan(v) ? std::string("no value") : fmt("%.3f V", v)) +
+                      ", model says " + std::to_string(want);
+      }
+      std::string gk = "s_g_" + std::to_string(j) + "_" + std::to_string(o);
+      if (!m.count(gk)) continue;
+      double dev = s.out[j][o] ? c.vdd - m[gk] : m[gk];
+      if (dev > worst_g) {
+        worst_g = dev;
+        if (dev > kGlitchFrac * c.vdd)
+          first_glitch = spec.outputs[o] + " should stay " + std::to_string(s.out[j][o]) + " from " + when(j - 1) + " to " + when(j) +
+                         " but moves " + fmt("%.3f V", dev) + " from the rail";
+      }
+    }
+  double dmax = NAN;
+  for (auto& kv : m)
+    if (kv.first.rfind("s_dly_", 0) == 0 && kv.second > 0) dmax = std::isnan(dmax) ? kv.second : std::max(dmax, kv.second);
+  r.seconds = clk.s();
+  r.pass = ok == graded && graded > 0;
+  r.figure = std::to_string(ok) + "/" + std::to_string(graded) + " samples (" + std::to_string(kClkCycles) + " clock cycles, PRBS7 data)";
+  if (min_hi < 1e8) r.figure += ", min high " + fmt("%.3f V", min_hi);
+  if (max_lo > -1e8) r.figure += ", max low " + fmt("%.3f V", max_lo);
+  if (!std::isnan(dmax)) {
+    r.figure += ", clock-to-output max " + fmt("%.1f ps", dmax * 1e12);
+    r.nums.push_back({"delay_ps", dmax * 1e12});
+  }
+  if (!r.pass) r.detail = (first_bad.empty() ? "no graded sample" : first_bad) + " (VDD " + fmt("%.2f V", c.vdd) + ", " + c.name + ")";
+  g.pass = worst_g <= kGlitchFrac * c.vdd;
+  g.figure = c.name + " worst " + fmt("%.1f %% VDD", 100 * worst_g / c.vdd);
+  g.nums.push_back({"glitch_pct_" + c.name, 100 * worst_g / c.vdd});
+  if (!g.pass) g.detail = first_glitch + " (limit " + fmt("%.0f %%", 100 * kGlitchFrac) + " of VDD, " + c.name + ")";
+  return {r, g};
+}
+
 // Tie cell: the supply ramps up in 1 ns with no load (a real power-up: a latch-like tie cell must
 // come up by itself; level read at 4.9 ns), then a 10 uA load towards the opposite rail ramps in
 // from 5 to 6 ns (level read at 19 ns). Both levels must be within 10 % of VDD of the rail the
@@ -1310,6 +1504,7 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
   std::string flat = build_flat(spec, env, gds, rundir + "/flat", err);
   std::vector<std::string> names = {"drc", "lvs"};
   if (spec.kind == "logic") names.insert(names.end(), {"sim_tt", "sim_ss"});
+  else if (spec.kind == "clocked") names.insert(names.end(), {"sim_tt", "sim_ss", "glitch"});
   else if (spec.kind == "tristate") names.insert(names.end(), {"sim_tt", "sim_ss", "z_tt", "z_ss", "leak_hot"});
   else if (spec.kind == "array") names.insert(names.end(), {"tiling", "routes"});
   else if (spec.kind == "segment") names.insert(names.end(), {"sim_tt", "sim_ss", "z_tt", "z_ss", "series_r"});
@@ -1382,6 +1577,33 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
       else if (spec.kind == "logic") add(sim_logic(spec, *c, nl, vv, env, rundir + "/" + n));
       else add(dc_tie(spec, *c, nl, vv, env, rundir + "/" + n));
     }
+  } else if (spec.kind == "clocked") {
+    // a clocked PRBS sequence at tt and ss (both in parallel); glitch joins both corners' windows
+    ClockSeq seq;
+    std::string verr;
+    bool vok = clocked_sequence(spec, rundir + "/model", seq, verr);
+    std::vector<std::future<std::pair<CheckResult, CheckResult>>> fs_;
+    for (const Corner* c : {&kTT, &kSS})
+      fs_.push_back(std::async(std::launch::async, [&, c] {
+        if (!ext_ok) return std::make_pair(failed("sim_" + c->name, eerr, text), failed("glitch", eerr));
+        if (!vok) return std::make_pair(failed("sim_" + c->name, verr), failed("glitch", verr));
+        return sim_clocked(spec, *c, nl, seq, env, rundir + "/sim_" + c->name);
+      }));
+    std::vector<CheckResult> gl;
+    for (auto& f : fs_) {
+      auto pr = f.get();
+      add(pr.first);
+      gl.push_back(pr.second);
+    }
+    CheckResult g;
+    g.name = "glitch";
+    g.pass = gl[0].pass && gl[1].pass;
+    g.figure = gl[0].figure + ", " + gl[1].figure + " (limit " + fmt("%.0f %%", 100 * kGlitchFrac) + ")";
+    g.nums = gl[0].nums;
+    g.nums.insert(g.nums.end(), gl[1].nums.begin(), gl[1].nums.end());
+    for (auto& x : gl)
+      if (!x.pass) g.detail += (g.detail.empty() ? "" : "; ") + x.detail;
+    add(g);
   } else if (spec.kind == "tristate") {
     std::vector<Vec> vv;
     std::string verr;

@@ -66,6 +66,7 @@ CellSpec load_cell(const std::string& root, const std::string& name) {
     }
     else if (k == "place_rlimit") c.place_rlimit = std::stoull(v);
     else if (k == "drv_vss") c.drv_vss = v;
+    else if (k == "clock") c.clock = v;
   }
   std::ifstream cdl(c.cdl());
   if (!cdl) throw std::runtime_error("cell " + name + ": missing hand-written CDL " + c.cdl());

@@ -22,10 +22,11 @@ struct Res {
 struct CellSpec {
   std::string name;
   std::string dir;                 // cells/<name>
-  std::string kind;                // logic | tie | tap | fill
+  std::string kind;                // logic | clocked | tristate | segment | array | tie | tap | fill
   std::vector<std::string> pins;   // .SUBCKT order
   std::vector<std::string> inputs, outputs;
   std::string vdd = "VDD", vss = "VSS";
+  std::string clock;               // kind clocked: the clock input (cell.conf "clock"); the others are data
   int sites = 0;                   // fixed width (tap, fill); 0 = solver decides
   // a composed cell (cell.conf parts / join / port): its parts side by side, joined on Metal3
   std::vector<std::string> parts;

@@ -78,7 +78,7 @@ bool is_lab_level_check(const std::string& c) { return c == "pitch" || c == "wid
 
 bool is_implemented_check(const std::string& c) {
   static const std::set<std::string> done = {"pitch", "width", "abut", "drc", "lvs", "sim_tt", "sim_ss", "dc_tt", "dc_ss",
-                                             "tap_ties", "fill_nodev", "z_tt", "z_ss", "leak_hot", "series_r", "tiling"};
+                                             "tap_ties", "fill_nodev", "z_tt", "z_ss", "leak_hot", "series_r", "tiling", "glitch"};
   return done.count(c) != 0;
 }
 
@@ -90,7 +90,7 @@ std::string check_what(const std::string& c) {
       {"drc", "the kit's KLayout DRC (`run_drc.py --no_density`) on the layout tap, cell, tap side by side: 0 errors"},
       {"lvs", "the kit's KLayout LVS against the cell's hand CDL (pin labels included), plus the finger count of every device"},
       {"sim_tt", "Magic extraction (devices + wiring C) simulated in ngspice for every input vector at tt (1.20 V, 25 C); "
-                 "outputs within 10 % of VDD of what the Verilog model gives; figure: worst delay, 50 ps edges, 5 fF load"},
+                 "outputs within 10 % of VDD of what the Verilog model gives; figure: worst delay, 50 ps edges, 5 fF load. A clocked cell instead gets a clocked sequence (1 ns half period, PRBS7 data launched 0.25 ns after each rising edge), its output sampled 0.1 ns before every clock edge"},
       {"sim_ss", "the same at ss (1.08 V, 125 C)"},
       {"dc_tt", "tie output after power-up and under a 10 uA load, within 10 % of VDD of its rail, at tt"},
       {"dc_ss", "the same at ss"},
@@ -107,7 +107,7 @@ std::string check_what(const std::string& c) {
       {"lef_block", "the block's LEF reads into OpenROAD; supply pins on Metal3+, data/enable pins on Metal2"},
       {"leak_standby", "standby leakage of the disabled driver (all segments off, output parked) at the hot corner, against a stated multiple of its reference"},
       {"slew", "output transition time (20-80 %) at tt into the segments' gate load, within the lab's window"},
-      {"glitch", "the serialised output has no glitch at the select edges (retimed), at tt and ss"},
+      {"glitch", "a clocked PRBS7 sequence (40 cycles, 1 ns half period) on the extracted netlist at tt and ss: wherever the model keeps the output at one value across two consecutive samples (one before each clock edge), the output never leaves that rail by more than 10 % of VDD in between (the window spans the clock edge and the data launch)"},
       {"route_match", "every slice's output route has the same length and via count"},
   };
   auto it = m.find(c);

@@ -732,7 +732,9 @@ std::string write_liberty(const Env& env, const std::vector<LibertyCell>& cells,
   return "";
 }
 
-bool liberty_kind(const CellSpec& c) { return c.kind != "array"; }
+// arrays are copies of a characterised cell; clocked cells (latch, serialiser) need sequential
+// tables (setup/hold, clock-to-output), which the characteriser does not write yet
+bool liberty_kind(const CellSpec& c) { return c.kind != "array" && c.kind != "clocked"; }
 
 std::string verilog_library(const std::vector<CellSpec>& cells) {
   std::string o =
