@@ -769,7 +769,9 @@ static std::pair<CheckResult, CheckResult> sim_clocked(const CellSpec& spec, con
     }
   double dmax = NAN;
   for (auto& kv : m)
-    if (kv.first.rfind("s_dly_", 0) == 0 && kv.second > 0) dmax = std::isnan(dmax) ? kv.second : std::max(dmax, kv.second);
+    // a crossing later than the half period belongs to a later edge (a wrong output): not a delay
+    if (kv.first.rfind("s_dly_", 0) == 0 && kv.second > 0 && kv.second < kClkH * ps)
+      dmax = std::isnan(dmax) ? kv.second : std::max(dmax, kv.second);
   r.seconds = clk.s();
   r.pass = ok == graded && graded > 0;
   r.figure = std::to_string(ok) + "/" + std::to_string(graded) + " samples (" + std::to_string(kClkCycles) + " clock cycles, PRBS7 data)";

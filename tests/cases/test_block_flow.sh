@@ -8,8 +8,9 @@ test -f $B/.done
 cat build/reports/block.md
 echo "== every row cell placed (routed CDL, taps and fillers included)"
 # gsl_pdrv, gsl_slice, gsl_drv8 and gsl_drv38 joined cells/ORDER after gsl_block was built and have no Liberty
+# (gsl_latn_1 and gsl_ser2_1 are clocked: no Liberty, no place in the block's netlist)
 # yet; they are named here, not skipped silently, until the block takes them.
-NOT_YET="gsl_pdrv gsl_slice gsl_drv8 gsl_drv38"
+NOT_YET="gsl_pdrv gsl_slice gsl_drv8 gsl_drv38 gsl_latn_1 gsl_ser2_1"
 for c in $(grep -v '^#' cells/ORDER); do
   case " $NOT_YET " in *" $c "*) echo "$c not in gsl_block yet"; continue;; esac
   n=$(awk -v c=$c '/^.SUBCKT gsl_block /{t=1} t && /^X/ && $NF==c {n++} END{print n+0}' $B/gsl_block.cdl)

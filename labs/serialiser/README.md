@@ -1,28 +1,62 @@
 # Lab: clocked 2:1 serialiser
 
-**Status: not yet available.** The reference cell is being built (issue 5); until it exists in
-`cells/`, `build/gaslice check serialiser <file>` answers "not yet available" with exit code 2
-and grades nothing. The assignment below stands.
-
 ## Why this lab
 
-The driver transmits at full rate from two half-rate data streams: on one clock phase it sends
-bit 0, on the other bit 1. The serialiser is that 2:1 mux, clocked so that its output only changes
-at a clock edge and never glitches between them (a glitch at the driver's input is a glitch on the
-line, in every slice at once).
+The driver transmits at full rate from two half-rate data streams: in one half of the clock period
+it sends bit 0, in the other bit 1. The serialiser is that 2:1 mux, selected by the clock. A plain
+mux is not enough: the half-rate data are launched by flip-flops on the rising clock edge, so one of
+the two inputs changes just after the edge, and if that input is the one selected in that half
+period the output shows the old bit, then the new one: a glitch, and the wrong bit. A glitch at the
+driver's input is a glitch on the line, in every slice at once. The fix is retiming: make every mux
+input stable for the whole half period in which it is selected.
 
 ## What to draw
 
-A 2:1 serialiser on the template (see the template and mux labs): two half-rate data inputs, a
-clock, one output; whatever retiming makes the output glitch-free (state it in your cell's CDL
-comment). Pins on Metal2 with labels, rails labelled `VDD VSS`, `prBoundary` on the site grid.
-Name the top cell like the reference cell once it is listed below.
+`gsl_ser2_1` (the serialiser) and, as a first step, `gsl_latn_1` (its retiming latch); each is
+graded on its own. Follow the cells' CDL exactly (linked in the table below); the timing they assume:
 
-## Checks (from `lab.conf`)
+- `D0`, `D1` are half-rate data, launched after the rising edge of `CK` (they settle before the
+  falling edge and do not change within the latch's hold time after the rising edge);
+- `gsl_latn_1`: a D latch transparent while `GN` = 0 (`Q` = `D`), holding while `GN` = 1. An inverter
+  `GN -> GNb`; a clocked inverter `D -> n` (on while `GN` = 0: PMOS gate `GN`, NMOS gate `GNb` on the
+  rail side, the `D` devices next to `n`); `Q = !n` by a unit inverter; a weak clocked inverter
+  `Q -> n` (on while `GN` = 1) keeps the value;
+- `gsl_ser2_1`: `D1` passes that latch with `GN` = `CK`, so while `CK` = 1 it holds the value `D1` had
+  at the rising edge; then the transmission-gate mux of the mux lab (`gsl_mux2_1`) with `S` = `CK`,
+  `A0` = `D0` (selected while `CK` = 0, when `D0` has settled) and `A1` = the latch output. So
+  `X` = `D0` while `CK` = 0 and the held `D1` while `CK` = 1: the order is `D0(k)`, `D1(k)`, one half
+  period after launch, and `X` changes only just after a `CK` edge.
+- The reference is the latch and `gsl_mux2_1` placed side by side, each by the exact placer, with the
+  latch output and `CK` joined on Metal3 over the parts' Metal2 pins (`cells/gsl_ser2_1/cell.conf`
+  `parts`/`join`): in one piece the 20 devices found no placement from 12 to 16 sites and none was
+  decided within the solver's budget from 17 to 22 (compare the template notes on the capacity of the channel and the
+  mux4). You may draw it flat and smaller if you can: the CDL's devices are what LVS grades.
+- Template rules as in the template lab: `prBoundary` (189/4) a whole number of sites wide and one
+  row high, rails, wells, pSD band, Metal2 pins labelled `D0 D1 CK X` (latch: `D GN Q`) on 10/25 and
+  `VDD VSS` on 8/25.
 
-`pitch`, `abut`, `drc`, `lvs`, `sim_tt`, `sim_ss` as in the template lab, plus `glitch`: the
-output must not glitch at the select edges at tt and ss. No grader for `glitch` exists yet: it is
-listed as not yet available and fails rather than pass.
+Name the top cell `gsl_ser2_1` or `gsl_latn_1`: that name chooses the CDL and the Verilog model.
+
+## What each check measures, and why it matters
+
+- `pitch`, `abut`: the cell tiles in the slice row, alone and beside a copy of itself.
+- `drc`, `lvs`: the kit's deck on tap, cell, tap; LVS against the hand CDL. A clock label swapped
+  with a data label is caught here (and by the simulation).
+- `sim_tt`, `sim_ss`: a clocked run on the extracted netlist: `CK` toggles every 1 ns, the data
+  follow a PRBS7 launched 0.25 ns after each rising edge, 40 cycles, and the output is sampled
+  0.1 ns before every clock edge and compared with the Verilog model run on the same sequence. The
+  figure carries the worst clock-to-output delay.
+- `glitch`: in the same runs, wherever the model keeps the output at one value from one sample to
+  the next, the output must stay within 10 % of VDD of that rail the whole time in between, across
+  the clock edge and the data launch. An unretimed mux fails here.
+
+## Grade it
+
+```
+build/gaslice check serialiser my_ser.gds --png my_ser.png
+```
+
+The reference's own report is in [expected.md](expected.md).
 
 <!-- BEGIN generated by build/gaslice lab (do not edit by hand) -->
 
@@ -32,9 +66,8 @@ Numbers below are read by `build/gaslice lab serialiser` from `tech/gaslice.tmpl
 
 | cell | graded against | status |
 |---|---|---|
-| - | - | not yet available |
-
-Still needed before this lab can grade: the serialiser reference cell (issue 5) and a glitch grader.
+| `gsl_ser2_1` | [CDL](../../cells/gsl_ser2_1/gsl_ser2_1.cdl), [Verilog](../../cells/gsl_ser2_1/gsl_ser2_1.v) | available |
+| `gsl_latn_1` | [CDL](../../cells/gsl_latn_1/gsl_latn_1.cdl), [Verilog](../../cells/gsl_latn_1/gsl_latn_1.v) | available |
 
 **Template** (`tech/gaslice.tmpl`, lengths in µm):
 
@@ -43,6 +76,10 @@ Still needed before this lab can grade: the serialiser reference cell (issue 5) 
 | `site_width` | 0.48 | = kit CoreSite width; every cell width is a multiple |
 | `row_height` | 3.78 | = kit CoreSite height, so gaslice and kit cells share rows and rails |
 | `m2_pitch` | 0.48 |  |
+| `m2_offset` | 0.24 |  |
+| `m2_pin_w` | 0.20 |  |
+| `m1_track_lo_y` | 1.425 | centre |
+| `m1_track_hi_y` | 1.905 | centre (poly pads of the two tracks are Gat.b apart) |
 | `drv_supply_layer` | Metal3 |  |
 
 **Checks** (`lab.conf`; score = share of these passed):
@@ -53,8 +90,8 @@ Still needed before this lab can grade: the serialiser reference cell (issue 5) 
 | `abut` | two copies side by side between taps, plus that row mirrored about VDD: the kit DRC on the array, 0 errors |
 | `drc` | the kit's KLayout DRC (`run_drc.py --no_density`) on the layout tap, cell, tap side by side: 0 errors |
 | `lvs` | the kit's KLayout LVS against the cell's hand CDL (pin labels included), plus the finger count of every device |
-| `sim_tt` | Magic extraction (devices + wiring C) simulated in ngspice for every input vector at tt (1.20 V, 25 C); outputs within 10 % of VDD of what the Verilog model gives; figure: worst delay, 50 ps edges, 5 fF load |
+| `sim_tt` | Magic extraction (devices + wiring C) simulated in ngspice for every input vector at tt (1.20 V, 25 C); outputs within 10 % of VDD of what the Verilog model gives; figure: worst delay, 50 ps edges, 5 fF load. A clocked cell instead gets a clocked sequence (1 ns half period, PRBS7 data launched 0.25 ns after each rising edge), its output sampled 0.1 ns before every clock edge |
 | `sim_ss` | the same at ss (1.08 V, 125 C) |
-| `glitch` | **not yet available** (planned): the serialised output has no glitch at the select edges (retimed), at tt and ss |
+| `glitch` | a clocked PRBS7 sequence (40 cycles, 1 ns half period) on the extracted netlist at tt and ss: wherever the model keeps the output at one value across two consecutive samples (one before each clock edge), the output never leaves that rail by more than 10 % of VDD in between (the window spans the clock edge and the data launch) |
 
 <!-- END generated -->
