@@ -92,7 +92,13 @@ Outputs (never committed): `build/gds/<cell>.gds`, `build/reports/<cell>.json`,
 
 Inverters `gsl_inv_{1,2,4}`, buffers `gsl_buf_{1,2,4}`, `gsl_tiehi`, `gsl_tielo`, `gsl_tap`,
 fillers `gsl_fill_{1,2,4}`; transmission-gate multiplexers `gsl_mux2_{1,2}`; tri-state inverters
-`gsl_einvn_{1,2,4}` and buffers `gsl_ebufn_{1,2,4}` (active-low enable). Cells are tapless; place
+`gsl_einvn_{1,2,4}` and buffers `gsl_ebufn_{1,2,4}` (active-low enable). Clocked: the D latch `gsl_latn_1`
+(transparent while `GN` = 0) and the clocked 2:1 serialiser `gsl_ser2_1` (half-rate `D0`, `D1`
+launched after the rising edge of `CK`; `D1` retimed by the latch, so `X` = `D0` while `CK` = 0 and
+the held `D1` while `CK` = 1; composed of `gsl_latn_1` and `gsl_mux2_1` by `cell.conf` `parts`).
+Cells of kind `clocked` (cell.conf `clock` names the clock pin) are simulated with a clocked PRBS7
+sequence sampled before every clock edge against the Verilog model, plus a `glitch` check; they
+have no Liberty entry yet (no sequential tables) and are not in `gsl_block`. Cells are tapless; place
 `gsl_tap` at most every 38.40 µm.
 Driver (issue 5): pull-up / pull-down segments `gsl_segpu`, `gsl_segpd` (switch on the driver supply
 VDDX / VSSX, which enters on Metal3 stripes, in series with a kit `rppd` placed by the solver; sizes from

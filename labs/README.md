@@ -11,7 +11,7 @@ lab sheets link them instead of copying them.
 | [mux](mux/README.md) | GDS of a transmission-gate mux | gradable (mux2; mux4 when its reference lands) |
 | [tristate](tristate/README.md) | GDS of a tri-state inverter or buffer | gradable |
 | [placer](placer/README.md) | a constraint file for the exact placer | gradable |
-| [serialiser](serialiser/README.md) | GDS of the 2:1 serialiser | not yet available |
+| [serialiser](serialiser/README.md) | GDS of the 2:1 serialiser (or its latch) | gradable |
 | [predriver](predriver/README.md) | GDS of the predriver | not yet available |
 | [segment](segment/README.md) | GDS of a driver segment with its series resistor | gradable |
 | [segment_delay](segment_delay/README.md) | GDS of the segment delay cell | not yet available |
