@@ -79,7 +79,7 @@ Numbers below are read by `build/gaslice lab segment` from `tech/gaslice.tmpl`, 
 | `abut` | two copies side by side between taps, plus that row mirrored about VDD: the kit DRC on the array, 0 errors |
 | `drc` | the kit's KLayout DRC (`run_drc.py --no_density`) on the layout tap, cell, tap side by side: 0 errors |
 | `lvs` | the kit's KLayout LVS against the cell's hand CDL (pin labels included), plus the finger count of every device |
-| `sim_tt` | Magic extraction (devices + wiring C) simulated in ngspice for every input vector at tt (1.20 V, 25 C); outputs within 10 % of VDD of what the Verilog model gives; figure: worst delay, 50 ps edges, 5 fF load |
+| `sim_tt` | Magic extraction (devices + wiring C) simulated in ngspice for every input vector at tt (1.20 V, 25 C); outputs within 10 % of VDD of what the Verilog model gives; figure: worst delay, 50 ps edges, 5 fF load. A clocked cell instead gets a clocked sequence (1 ns half period, PRBS7 data launched 0.25 ns after each rising edge), its output sampled 0.1 ns before every clock edge |
 | `sim_ss` | the same at ss (1.08 V, 125 C) |
 | `z_tt` | enable off: the output follows a weak pull to either rail, supply current leakage only, at tt |
 | `z_ss` | the same at ss |

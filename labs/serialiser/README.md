@@ -29,8 +29,9 @@ graded on its own. Follow the cells' CDL exactly (linked in the table below); th
 - The reference is the latch and `gsl_mux2_1` placed side by side, each by the exact placer, with the
   latch output and `CK` joined on Metal3 over the parts' Metal2 pins (`cells/gsl_ser2_1/cell.conf`
   `parts`/`join`): in one piece the 20 devices found no placement from 12 to 16 sites and none was
-  decided within the solver's budget from 17 to 22 (compare the template notes on the capacity of the channel and the
-  mux4). You may draw it flat and smaller if you can: the CDL's devices are what LVS grades.
+  decided within the solver's budget from 17 to 22 (compare the template notes on the capacity of
+  the channel and the mux4). You may draw it flat and narrower, but with the CDL's 22 devices
+  (both CK inverters): LVS grades against the CDL.
 - Template rules as in the template lab: `prBoundary` (189/4) a whole number of sites wide and one
   row high, rails, wells, pSD band, Metal2 pins labelled `D0 D1 CK X` (latch: `D GN Q`) on 10/25 and
   `VDD VSS` on 8/25.
