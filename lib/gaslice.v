@@ -67,6 +67,22 @@ module gsl_mux2_2 (input A0, input A1, input S, output X);
   assign X = S ? A1 : A0;
 endmodule
 
+// gsl_latn_1: behavioural model, D latch transparent while GN = 0 (Q = D), holding while GN = 1
+module gsl_latn_1 (input D, input GN, output reg Q);
+  always @(D or GN)
+    if (!GN) Q = D;
+endmodule
+
+// gsl_ser2_1: behavioural model, clocked 2:1 serialiser. D0, D1 half-rate, launched after the rising
+// edge of CK. D1 is held by a latch transparent while CK = 0; X = D0 while CK = 0, the held D1 while
+// CK = 1, so X sends D0(k) in the low half and D1(k) in the following high half of CK.
+module gsl_ser2_1 (input D0, input D1, input CK, output X);
+  reg q1;
+  always @(D1 or CK)
+    if (!CK) q1 = D1;
+  assign X = CK ? q1 : D0;
+endmodule
+
 // gsl_einvn_1: behavioural model, tri-state inverter with active-low enable
 module gsl_einvn_1 (input A, input TE_B, output Z);
   assign Z = TE_B ? 1'bz : ~A;
