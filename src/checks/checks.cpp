@@ -1140,6 +1140,284 @@ static CheckResult series_r(const CellSpec& spec, const Netlist& nl, const std::
   return r;
 }
 
+// ---------------------------------------------------------------- slew control (issue 5)
+
+static bool conf_has_key(const CellSpec& spec, const std::string& k) {
+  for (auto& l : lines_of(slurp(spec.dir + "/cell.conf"))) {
+    auto w = words(l);
+    if (!w.empty() && w[0] == k) return true;
+  }
+  return false;
+}
+
+// The driver's slew-control design: driver/slew.conf (data rate, target transition T as a fraction
+// of the UI, number of slew groups G). T and G are the one source for the predriver's slew window
+// (labs/predriver/lab.conf) and the delay cell's spacing (labs/segment_delay/lab.conf).
+struct SlewDesign {
+  double rate_gbps = 0, ui_ps = 0, t_ps = 0;
+  int groups = 0;
+};
+static bool load_slew_design(const Env& env, SlewDesign& s, std::string& why) {
+  LabConf c = load_conf(env.root + "/driver/slew.conf");
+  if (!c.err.empty()) { why = c.err; return false; }
+  double frac, g;
+  if (!c.num("data_rate_gbps", s.rate_gbps, why) || !c.num("transition_ui", frac, why) || !c.num("slew_groups", g, why)) return false;
+  s.ui_ps = 1000.0 / s.rate_gbps;
+  s.t_ps = frac * s.ui_ps;
+  s.groups = (int)std::lround(g);
+  if (s.groups < 1 || !(s.t_ps > 0)) { why = "driver/slew.conf: slew_groups >= 1 and transition_ui > 0 wanted"; return false; }
+  return true;
+}
+
+// A load on one output of the cell under test: one instance of another cell's hand CDL (its gate),
+// cell.conf "slew_load <output> <cell> <pin> <rise|fall> [count]" (rise|fall: the edge that turns the
+// segment on) or "spacing_load <cell> <pin> [count]".
+struct LoadInst {
+  std::string out, cell, pin, edge;  // edge (slew_load): the load pin's edge that turns the segment on
+  int count = 1;
+};
+static bool load_lines(const CellSpec& spec, const std::string& key, bool with_out, std::vector<LoadInst>& v, std::string& why) {
+  std::string s = slurp(spec.dir + "/cell.conf");
+  for (auto& l : lines_of(s)) {
+    auto h = l.find('#');
+    auto w = words(h == std::string::npos ? l : l.substr(0, h));
+    if (w.empty() || w[0] != key) continue;
+    size_t o = with_out ? 2 : 0;  // slew_load: output and on-edge fields
+    if (w.size() < 3 + o || w.size() > 4 + o) { why = "bad " + key + " line in " + spec.dir + "/cell.conf: " + l; return false; }
+    LoadInst li;
+    if (with_out) li.out = w[1];
+    li.cell = w[with_out ? 2 : 1];
+    li.pin = w[with_out ? 3 : 2];
+    if (with_out) {
+      li.edge = w[4];
+      if (li.edge != "rise" && li.edge != "fall") { why = key + ": edge must be rise or fall in " + spec.dir + "/cell.conf: " + l; return false; }
+    }
+    if (w.size() == 4 + o) li.count = std::atoi(w[3 + o].c_str());
+    if (li.count < 1) { why = "bad count in " + spec.dir + "/cell.conf: " + l; return false; }
+    v.push_back(li);
+  }
+  return true;
+}
+
+// The load cells' hand CDLs as subcircuits (one file each) and their instance lines; the load's pin
+// `pin` goes to node `at`, its other inputs to the rail that keeps it in the state of interest (VDD),
+// its outputs: a segment's PAD held at VDD/2 by the source "pad" (the terminated driver's mid-swing,
+// so the switch's gate sees its Miller charge), any other output left free.
+static bool load_insts(const Env& env, const std::vector<LoadInst>& loads, const std::map<std::string, std::string>& at,
+                       const std::string& dir, std::vector<std::string>& includes, std::ostringstream& d, std::string& why) {
+  std::map<std::string, std::pair<CellSpec, Dut>> duts;
+  int k = 0;
+  for (auto& li : loads) {
+    if (!duts.count(li.cell)) {
+      CellSpec ls;
+      try { ls = load_cell(env.root, li.cell); } catch (std::exception& e) { why = li.cell + ": " + e.what(); return false; }
+      Dut du;
+      std::string p;
+      if (!schematic_dut(ls, dir, du, p, why)) return false;
+      includes.push_back(p);
+      duts[li.cell] = {ls, du};
+    }
+    const CellSpec& ls = duts[li.cell].first;
+    const Dut& du = duts[li.cell].second;
+    if (std::find(du.ports.begin(), du.ports.end(), li.pin) == du.ports.end()) { why = li.cell + " has no pin " + li.pin; return false; }
+    auto node_at = at.find(li.out);
+    if (node_at == at.end()) { why = "load on '" + li.out + "', which is not an output of the cell"; return false; }
+    for (int c = 0; c < li.count; ++c, ++k) {
+      std::map<std::string, std::string> node;
+      for (auto& p : du.ports) {
+        bool is_out = std::find(ls.outputs.begin(), ls.outputs.end(), p) != ls.outputs.end();
+        if (p == li.pin) node[p] = node_at->second;
+        else if (p == ls.vdd || p == ls.drv_vdd) node[p] = "vdd";
+        else if (p == ls.vss || p == ls.drv_vss) node[p] = "vss";
+        else if (is_out) node[p] = ls.drv_vdd.empty() ? "free" + std::to_string(k) + "_" + p : "pad";
+        else node[p] = "vdd";
+      }
+      std::string line;
+      if (!inst("Xload" + std::to_string(k), du, node, line, why)) return false;
+      d << line << "\n";
+    }
+  }
+  return true;
+}
+
+// slew (the predriver): at tt on the extracted netlist, the data input (cell.conf slew_data) steps
+// 0 -> 1 -> 0 with 50 ps edges while the other inputs are held (slew_hold <input> <0|1>, the driver
+// enabled); every output with a slew_load line drives that load (the segments' hand CDLs: the switch
+// gate, PAD at VDD/2). Each output edge's 20-80 % transition is measured. The edge that turns the
+// segment on (slew_load's rise|fall) must lie in the window [slew_lo_slot_frac x T/G, slew_hi_t_frac x T]
+// (labs/predriver/lab.conf; T, G from driver/slew.conf); the turn-off edge only below the upper bound
+// (a fast turn-off is wanted: one switch lets go before the other turns on).
+static CheckResult slew_check(const CellSpec& spec, const Netlist& nl, const std::vector<Vec>& vv, const Env& env,
+                              const std::string& dir) {
+  Clock clk;
+  const std::string name = "slew";
+  std::string why;
+  SlewDesign sd;
+  if (!load_slew_design(env, sd, why)) return failed(name, why);
+  LabConf lab = load_conf(env.root + "/labs/predriver/lab.conf");
+  if (!lab.err.empty()) return failed(name, lab.err);
+  LabConf cc = load_conf(spec.dir + "/cell.conf");
+  double flo, fhi;
+  if (!lab.num("slew_lo_slot_frac", flo, why) || !lab.num("slew_hi_t_frac", fhi, why)) return failed(name, why);
+  const double lo = flo * sd.t_ps / sd.groups, hi = fhi * sd.t_ps;
+  std::vector<LoadInst> loads;
+  if (!load_lines(spec, "slew_load", true, loads, why)) return failed(name, why);
+  if (loads.empty()) return failed(name, "no slew_load line in " + spec.dir + "/cell.conf");
+  // inputs: the data input toggles, the others are held
+  std::string data;
+  if (!cc.str("slew_data", data, why)) return failed(name, why);
+  std::map<std::string, int> hold;
+  for (auto& l : lines_of(slurp(spec.dir + "/cell.conf"))) {
+    auto w = words(l);
+    if (w.size() >= 3 && w[0] == "slew_hold") hold[w[1]] = std::atoi(w[2].c_str());
+  }
+  std::vector<int> base(spec.inputs.size(), 0);
+  size_t di = spec.inputs.size();
+  for (size_t k = 0; k < spec.inputs.size(); ++k) {
+    if (spec.inputs[k] == data) di = k;
+    else if (hold.count(spec.inputs[k])) base[k] = hold[spec.inputs[k]];
+    else return failed(name, "input " + spec.inputs[k] + " is neither slew_data nor in a slew_hold line of " + spec.dir + "/cell.conf");
+  }
+  if (di == spec.inputs.size()) return failed(name, "slew_data " + data + " is not an input");
+  auto find_vec = [&](int dv) -> const Vec* {
+    for (auto& v : vv) {
+      bool eq = true;
+      for (size_t k = 0; k < base.size(); ++k) eq &= v.in[k] == (k == di ? dv : base[k]);
+      if (eq) return &v;
+    }
+    return nullptr;
+  };
+  const Vec *v0 = find_vec(0), *v1 = find_vec(1);
+  if (!v0 || !v1) return failed(name, "no model vector for the slew stimulus");
+  fs::create_directories(dir);
+  std::string dut;
+  if (!dut_line(spec, nl, dut, why)) return failed(name, why, clk.s());
+  std::map<std::string, std::string> at;
+  for (auto& o : spec.outputs) at[o] = "out_" + o;
+  std::vector<std::string> inc;
+  std::ostringstream ld;
+  if (!load_insts(env, loads, at, dir, inc, ld, why)) return failed(name, why, clk.s());
+  std::map<std::string, std::string> on_edge;
+  for (auto& l : loads) on_edge[l.out] = l.edge;
+  const Corner& c = kTT;
+  std::ostringstream d;
+  d << deck_head(c, nl, "slew " + spec.name);
+  for (auto& i : inc) d << ".include " << i << "\n";
+  d << "Vvdd vdd 0 " << c.vdd << "\nVvss vss 0 0\nVpad pad 0 " << c.vdd / 2 << "\n" << dut << "\n" << ld.str();
+  for (size_t k = 0; k < spec.inputs.size(); ++k) {
+    if (k == di) d << "Vin_" << spec.inputs[k] << " in_" << spec.inputs[k] << " 0 PWL(0 0 1n 0 1.05n " << c.vdd << " 3n " << c.vdd << " 3.05n 0)\n";
+    else d << "Vin_" << spec.inputs[k] << " in_" << spec.inputs[k] << " 0 " << base[k] * c.vdd << "\n";
+  }
+  for (auto& o : spec.outputs)
+    if (!on_edge.count(o)) d << "Cl_" << o << " out_" << o << " 0 5f\n";
+  d << ".tran 1p 5n\n";
+  struct Edge { size_t out; bool rise; };
+  std::vector<Edge> edges;
+  for (size_t j = 0; j < spec.outputs.size(); ++j) {
+    int a = v0->out[j], b = v1->out[j];
+    if (!on_edge.count(spec.outputs[j]) || a < 0 || b < 0 || a == b) continue;
+    for (int e = 0; e < 2; ++e) {  // e = 0: after the data input rises (1 ns), e = 1: after it falls (3 ns)
+      bool rise = (e == 0) == (b == 1);
+      edges.push_back({j, rise});
+      std::string v = "v(out_" + spec.outputs[j] + ")", dir_s = rise ? " RISE=1" : " FALL=1";
+      double v1 = (rise ? 0.2 : 0.8) * c.vdd, v2 = (rise ? 0.8 : 0.2) * c.vdd, td = e ? 3e-9 : 1e-9;
+      d << ".meas tran s_tr_" << j << "_" << rise << " TRIG " << v << " VAL=" << v1 << " TD=" << td << dir_s << " TARG " << v
+        << " VAL=" << v2 << " TD=" << td << dir_s << "\n";
+    }
+  }
+  if (edges.empty()) return failed(name, "no output with a slew_load follows " + data + " in the Verilog model");
+  d << ".end\n";
+  std::map<std::string, double> m;
+  if (!ngspice(env, dir, d.str(), m, why, true)) return failed(name, why, clk.s());
+  CheckResult r;
+  r.name = name;
+  r.pass = true;
+  double ton_min = 1e9, ton_max = 0;
+  for (auto& e : edges) {
+    const std::string& o = spec.outputs[e.out];
+    double t = meas_of(m, "s_tr_" + std::to_string(e.out) + "_" + std::to_string(e.rise)) * 1e12;
+    bool turn_on = (on_edge[o] == "rise") == e.rise;
+    std::string key = o + (e.rise ? " rise" : " fall") + (turn_on ? " (on)" : " (off)");
+    if (std::isnan(t) || t <= 0) {
+      r.pass = false;
+      r.detail += key + ": no 20-80 % transition; ";
+      continue;
+    }
+    r.figure += (r.figure.empty() ? "" : ", ") + key + " " + fmt("%.1f ps", t);
+    if (turn_on) { ton_min = std::min(ton_min, t); ton_max = std::max(ton_max, t); }
+    bool bad = t > hi || (turn_on && t < lo);
+    if (bad) {
+      r.pass = false;
+      r.detail += key + ": " + fmt("%.1f ps", t) + (t > hi ? " > " : " < ") + fmt("%.1f ps", t > hi ? hi : lo) + " (" +
+                  (t > hi ? "too slow" : "too fast") + " for the segments' gate load); ";
+    }
+  }
+  r.figure += " (20-80 %, tt; turn-on window " + fmt("%.0f", lo) + ".." + fmt("%.0f ps", hi) + ", turn-off <= " + fmt("%.0f ps", hi) + ")";
+  if (ton_max > 0) { r.nums.push_back({"slew_on_min_ps", ton_min}); r.nums.push_back({"slew_on_max_ps", ton_max}); }
+  r.seconds = clk.s();
+  return r;
+}
+
+// spacing (the segment delay cell): the delay of the cell (input 50 % to output 50 %, rising and
+// falling, 50 ps input edges) driving its place in the driver, the spacing_load lines of its cell.conf
+// (hand CDLs), at tt on the extracted netlist; both must equal T/G within spacing_tol
+// (labs/segment_delay/lab.conf), T and G from driver/slew.conf.
+static CheckResult spacing_check(const CellSpec& spec, const Netlist& nl, const std::vector<Vec>& vv, const Env& env,
+                                 const std::string& dir) {
+  Clock clk;
+  const std::string name = "spacing";
+  std::string why;
+  SlewDesign sd;
+  if (!load_slew_design(env, sd, why)) return failed(name, why);
+  LabConf lab = load_conf(env.root + "/labs/segment_delay/lab.conf");
+  if (!lab.err.empty()) return failed(name, lab.err);
+  double tol;
+  if (!lab.num("spacing_tol", tol, why)) return failed(name, why);
+  if (spec.inputs.size() != 1 || spec.outputs.size() != 1 || vv.size() != 2 || vv[0].out[0] != 0 || vv[1].out[0] != 1)
+    return failed(name, "the delay cell must be a buffer (one input, one output, output = input in the Verilog model)");
+  std::vector<LoadInst> loads;
+  if (!load_lines(spec, "spacing_load", false, loads, why)) return failed(name, why);
+  fs::create_directories(dir);
+  std::string dut;
+  if (!dut_line(spec, nl, dut, why)) return failed(name, why, clk.s());
+  std::map<std::string, std::string> at{{"", "out_" + spec.outputs[0]}};
+  std::vector<std::string> inc;
+  std::ostringstream ld;
+  if (!load_insts(env, loads, at, dir, inc, ld, why)) return failed(name, why, clk.s());
+  const Corner& c = kTT;
+  const std::string in = "in_" + spec.inputs[0], out = "out_" + spec.outputs[0];
+  std::ostringstream d;
+  d << deck_head(c, nl, "spacing " + spec.name);
+  for (auto& i : inc) d << ".include " << i << "\n";
+  d << "Vvdd vdd 0 " << c.vdd << "\nVvss vss 0 0\nVpad pad 0 " << c.vdd / 2 << "\n" << dut << "\n" << ld.str();
+  if (loads.empty()) d << "Cl " << out << " 0 5f\n";
+  d << "Vin " << in << " 0 PWL(0 0 1n 0 1.05n " << c.vdd << " 3n " << c.vdd << " 3.05n 0)\n.tran 1p 5n\n";
+  for (int rise = 1; rise >= 0; --rise)
+    d << ".meas tran s_d" << (rise ? "r" : "f") << " TRIG v(" << in << ") VAL=" << c.vdd / 2 << (rise ? " RISE=1" : " FALL=1") << " TARG v("
+      << out << ") VAL=" << c.vdd / 2 << (rise ? " RISE=1" : " FALL=1") << "\n";
+  d << ".end\n";
+  std::map<std::string, double> m;
+  if (!ngspice(env, dir, d.str(), m, why, true)) return failed(name, why, clk.s());
+  const double target = sd.t_ps / sd.groups;
+  double dr = meas_of(m, "s_dr") * 1e12, df = meas_of(m, "s_df") * 1e12;
+  CheckResult r;
+  r.name = name;
+  r.pass = true;
+  for (auto [k, v] : {std::pair<const char*, double>{"rising", dr}, {"falling", df}}) {
+    double dev = v / target - 1;
+    if (!(std::fabs(dev) <= tol)) {
+      r.pass = false;
+      r.detail += std::string(k) + " delay " + (std::isnan(v) ? std::string("not measured") : fmt("%.1f ps", v)) + " is " +
+                  fmt("%+.1f %%", dev * 100) + " off T/G = " + fmt("%.1f ps", target) + " (limit " + fmt("%g %%", tol * 100) + "); ";
+    }
+  }
+  r.figure = "rise " + fmt("%.1f", dr) + " / fall " + fmt("%.1f ps", df) + " vs T/G = " + fmt("%.0f", sd.t_ps) + "/" +
+             std::to_string(sd.groups) + " = " + fmt("%.1f ps", target) + " +-" + fmt("%g %%", tol * 100) + " (tt)";
+  if (!std::isnan(dr) && !std::isnan(df)) r.nums.push_back({"spacing_ps", (dr + df) / 2});
+  r.seconds = clk.s();
+  return r;
+}
+
 // tiling (kind array): the array is tile_count copies of tile_cell on the tile's own width, its pins
 // tile_pins<k> on the same track in every copy (checks/tiling.py); the tile's GDS is taken from
 // beside the graded file, else from build/gds.
@@ -1310,6 +1588,8 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
   std::string flat = build_flat(spec, env, gds, rundir + "/flat", err);
   std::vector<std::string> names = {"drc", "lvs"};
   if (spec.kind == "logic") names.insert(names.end(), {"sim_tt", "sim_ss"});
+  if (spec.kind == "logic" && conf_has_key(spec, "slew_load")) names.push_back("slew");
+  if (spec.kind == "logic" && conf_has_key(spec, "spacing_load")) names.push_back("spacing");
   else if (spec.kind == "tristate") names.insert(names.end(), {"sim_tt", "sim_ss", "z_tt", "z_ss", "leak_hot"});
   else if (spec.kind == "array") names.insert(names.end(), {"tiling", "routes"});
   else if (spec.kind == "segment") names.insert(names.end(), {"sim_tt", "sim_ss", "z_tt", "z_ss", "series_r"});
@@ -1381,6 +1661,17 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
       else if (!vok) add(failed(n, verr));
       else if (spec.kind == "logic") add(sim_logic(spec, *c, nl, vv, env, rundir + "/" + n));
       else add(dc_tie(spec, *c, nl, vv, env, rundir + "/" + n));
+    }
+    // slew control (issue 5): the predriver's transition into the segments' gates, the delay cell's spacing
+    if (spec.kind == "logic" && conf_has_key(spec, "slew_load")) {
+      if (!ext_ok) add(failed("slew", eerr));
+      else if (!vok) add(failed("slew", verr));
+      else add(slew_check(spec, nl, vv, env, rundir + "/slew"));
+    }
+    if (spec.kind == "logic" && conf_has_key(spec, "spacing_load")) {
+      if (!ext_ok) add(failed("spacing", eerr));
+      else if (!vok) add(failed("spacing", verr));
+      else add(spacing_check(spec, nl, vv, env, rundir + "/spacing"));
     }
   } else if (spec.kind == "tristate") {
     std::vector<Vec> vv;

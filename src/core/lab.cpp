@@ -78,7 +78,7 @@ bool is_lab_level_check(const std::string& c) { return c == "pitch" || c == "wid
 
 bool is_implemented_check(const std::string& c) {
   static const std::set<std::string> done = {"pitch", "width", "abut", "drc", "lvs", "sim_tt", "sim_ss", "dc_tt", "dc_ss",
-                                             "tap_ties", "fill_nodev", "z_tt", "z_ss", "leak_hot", "series_r", "tiling"};
+                                             "tap_ties", "fill_nodev", "z_tt", "z_ss", "leak_hot", "series_r", "tiling", "slew", "spacing"};
   return done.count(c) != 0;
 }
 
@@ -102,11 +102,14 @@ std::string check_what(const std::string& c) {
                    "`leakage_multiple` x the kit cell of the cell's `ref` line"},
       {"series_r", "output resistance with the switch on (PAD at VDD/2) from the extracted layout against the hand CDL's, within `series_r_tol` of the cell.conf, at tt"},
       {"impedance", "output impedance per trim code, pull-up and pull-down, at tt and ss: some code within one LSB of 50 ohm"},
-      {"seg_spacing", "delay between successive segments' turn-on equals T/n within the lab's tolerance, at tt"},
+      {"spacing", "delay between successive slew groups' turn-on: the delay cell's delay (rising and falling, extracted, driving "
+                  "its `spacing_load` from its cell.conf) equals T/G within `spacing_tol`, at tt; T and G from `driver/slew.conf`"},
       {"tiling", "eight slices abutted: DRC 0, LVS against the 8-slice CDL, pitch = slice width, pins on the same tracks"},
       {"lef_block", "the block's LEF reads into OpenROAD; supply pins on Metal3+, data/enable pins on Metal2"},
       {"leak_standby", "standby leakage of the disabled driver (all segments off, output parked) at the hot corner, against a stated multiple of its reference"},
-      {"slew", "output transition time (20-80 %) at tt into the segments' gate load, within the lab's window"},
+      {"slew", "output transition time (20-80 %, every rising and falling edge) at tt, extracted, into the segments' gate load "
+               "(their hand CDLs, `slew_load` in the cell's cell.conf, PAD at VDD/2), within [`slew_lo_slot_frac` x T/G, "
+               "`slew_hi_t_frac` x T]; T and G from `driver/slew.conf`"},
       {"glitch", "the serialised output has no glitch at the select edges (retimed), at tt and ss"},
       {"route_match", "every slice's output route has the same length and via count"},
   };
