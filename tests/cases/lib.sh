@@ -10,3 +10,12 @@ expect_caught() {
   echo "$out"
   [ $rc -eq 1 ] && echo "$out" | grep -E "^  ($3) +FAIL"
 }
+# scratch_copy DIR: a copy of the project's sources (cells, labs, tech, scripts) with its own
+# DIR/build/gaslice (the tool finds its root and build folder from its own path), the tap GDS and the
+# reference reports; a test damages a cell's sources there and regenerates it without touching build/
+scratch_copy() {
+  mkdir -p "$1/build/gds" "$1/build/reports"
+  for d in cells labs tech checks klayout driver views; do cp -r "$d" "$1/"; done
+  cp build/gaslice "$1/build/"; cp build/gds/gsl_tap.gds "$1/build/gds/"
+  cp build/reports/*.json "$1/build/reports/" 2>/dev/null || true
+}
