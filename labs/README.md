@@ -12,9 +12,9 @@ lab sheets link them instead of copying them.
 | [tristate](tristate/README.md) | GDS of a tri-state inverter or buffer | gradable |
 | [placer](placer/README.md) | a constraint file for the exact placer | gradable |
 | [serialiser](serialiser/README.md) | GDS of the 2:1 serialiser | not yet available |
-| [predriver](predriver/README.md) | GDS of the predriver | not yet available |
+| [predriver](predriver/README.md) | GDS of the predriver | gradable |
 | [segment](segment/README.md) | GDS of a driver segment with its series resistor | gradable |
-| [segment_delay](segment_delay/README.md) | GDS of the segment delay cell | not yet available |
+| [segment_delay](segment_delay/README.md) | GDS of the segment delay cell | gradable |
 | [tiled_driver](tiled_driver/README.md) | GDS of the 8-slice driver | not yet available |
 
 ## How to grade your work
