@@ -7,8 +7,9 @@ L=$B/logs/ihp-sg13g2/gsl_block/base
 test -f $B/.done
 cat build/reports/block.md
 echo "== every row cell placed (routed CDL, taps and fillers included)"
-# gsl_pdrv, gsl_dly_1, gsl_slice, gsl_drv8 and gsl_drv38 joined cells/ORDER after gsl_block was built and have no Liberty
-# yet; they are named here, not skipped silently, until the block takes them.
+# gsl_pdrv, gsl_slice, gsl_drv8 and gsl_drv38 joined cells/ORDER after gsl_block was built and have no Liberty
+# yet; gsl_dly_1 (the slew groups' delay cell) joined later too; they are named here, not skipped
+# silently, until the block takes them.
 NOT_YET="gsl_pdrv gsl_dly_1 gsl_slice gsl_drv8 gsl_drv38"
 for c in $(grep -v '^#' cells/ORDER); do
   case " $NOT_YET " in *" $c "*) echo "$c not in gsl_block yet"; continue;; esac
