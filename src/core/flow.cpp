@@ -288,6 +288,15 @@ int cmd_all(const Env& env, const Template& t, const KitRules& rules, int jobs) 
   }
   md << "\nAbutment (all cells in one row between taps, plus a mirrored row sharing VDD): "
      << (abut.pass ? "pass" : "**FAIL**") << " (" << abut.figure << ")\n\n";
+  // slew control (driver/slew.conf): the predriver's slew and the delay cell's spacing, not in the table's columns
+  std::ostringstream sl;
+  for (auto& c : cells)
+    for (auto& r : results[c.name])
+      if (r.name == "slew" || r.name == "spacing")
+        sl << "- " << c.name << ": " << r.name << " " << (r.pass ? "pass" : "**FAIL**") << " (" << r.figure << ")\n";
+  if (!sl.str().empty())
+    md << "Slew control (T and G in `driver/slew.conf`, windows in `labs/predriver/lab.conf` and `labs/segment_delay/lab.conf`):\n\n"
+       << sl.str() << "\n";
   bool any_tri = false;
   for (auto& c : cells) any_tri = any_tri || c.kind == "tristate";
   if (any_tri) {

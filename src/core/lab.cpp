@@ -107,9 +107,10 @@ std::string check_what(const std::string& c) {
       {"tiling", "eight slices abutted: DRC 0, LVS against the 8-slice CDL, pitch = slice width, pins on the same tracks"},
       {"lef_block", "the block's LEF reads into OpenROAD; supply pins on Metal3+, data/enable pins on Metal2"},
       {"leak_standby", "standby leakage of the disabled driver (all segments off, output parked) at the hot corner, against a stated multiple of its reference"},
-      {"slew", "output transition time (20-80 %, every rising and falling edge) at tt, extracted, into the segments' gate load "
-               "(their hand CDLs, `slew_load` in the cell's cell.conf, PAD at VDD/2), within [`slew_lo_slot_frac` x T/G, "
-               "`slew_hi_t_frac` x T]; T and G from `driver/slew.conf`"},
+      {"slew", "at tt, extracted, the outputs drive the segments' gates (their hand CDLs, `slew_load` in the cell's cell.conf, "
+               "PAD at VDD/2) while the data input steps with the driver enabled; 20-80 % transition of each edge: the edges "
+               "that turn a segment on within [`slew_lo_slot_frac` x T/G, `slew_hi_t_frac` x T], the turn-off edges below "
+               "the upper bound; T and G from `driver/slew.conf`"},
       {"glitch", "the serialised output has no glitch at the select edges (retimed), at tt and ss"},
       {"route_match", "every slice's output route has the same length and via count"},
   };
