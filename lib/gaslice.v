@@ -113,6 +113,11 @@ module gsl_pdrv (input D, input EN, output PU_B, output PD);
   assign PD = ~D & EN;
 endmodule
 
+// gsl_dly_1: behavioural model, segment delay cell (a buffer: X = A; its delay is the slew groups' spacing)
+module gsl_dly_1 (input A, output X);
+  assign X = A;
+endmodule
+
 // gsl_slice: behavioural model, one driver slice (PAD = D through the series resistors when EN = 1)
 module gsl_slice (input D, input EN, output PAD);
   assign PAD = EN ? D : 1'bz;

@@ -45,9 +45,7 @@ Numbers below are read by `build/gaslice lab predriver` from `tech/gaslice.tmpl`
 
 | cell | graded against | status |
 |---|---|---|
-| - | - | not yet available |
-
-Still needed before this lab can grade: a slew grader (the predriver gsl_pdrv exists; its cells line waits for the grader, so that no reference passes on a missing check).
+| `gsl_pdrv` | [CDL](../../cells/gsl_pdrv/gsl_pdrv.cdl), [Verilog](../../cells/gsl_pdrv/gsl_pdrv.v) | available |
 
 **Template** (`tech/gaslice.tmpl`, lengths in µm):
 
@@ -68,6 +66,13 @@ Still needed before this lab can grade: a slew grader (the predriver gsl_pdrv ex
 | `lvs` | the kit's KLayout LVS against the cell's hand CDL (pin labels included), plus the finger count of every device |
 | `sim_tt` | Magic extraction (devices + wiring C) simulated in ngspice for every input vector at tt (1.20 V, 25 C); outputs within 10 % of VDD of what the Verilog model gives; figure: worst delay, 50 ps edges, 5 fF load |
 | `sim_ss` | the same at ss (1.08 V, 125 C) |
-| `slew` | **not yet available** (planned): output transition time (20-80 %) at tt into the segments' gate load, within the lab's window |
+| `slew` | at tt, extracted, the outputs drive the segments' gates (their hand CDLs, `slew_load` in the cell's cell.conf, PAD at VDD/2) while the data input steps with the driver enabled; 20-80 % transition of each edge: the edges that turn a segment on within [`slew_lo_slot_frac` x T/G, `slew_hi_t_frac` x T], the turn-off edges below the upper bound; T and G from `driver/slew.conf` |
+
+**Limits** (`lab.conf`):
+
+| key | value |
+|---|---|
+| `slew_lo_slot_frac` | 0.5 |
+| `slew_hi_t_frac` | 1.0 |
 
 <!-- END generated -->

@@ -40,9 +40,7 @@ Numbers below are read by `build/gaslice lab segment_delay` from `tech/gaslice.t
 
 | cell | graded against | status |
 |---|---|---|
-| - | - | not yet available |
-
-Still needed before this lab can grade: the segment delay reference cell (issue 5) and a seg_spacing grader.
+| `gsl_dly_1` | [CDL](../../cells/gsl_dly_1/gsl_dly_1.cdl), [Verilog](../../cells/gsl_dly_1/gsl_dly_1.v) | available |
 
 **Template** (`tech/gaslice.tmpl`, lengths in µm):
 
@@ -61,6 +59,12 @@ Still needed before this lab can grade: the segment delay reference cell (issue 
 | `lvs` | the kit's KLayout LVS against the cell's hand CDL (pin labels included), plus the finger count of every device |
 | `sim_tt` | Magic extraction (devices + wiring C) simulated in ngspice for every input vector at tt (1.20 V, 25 C); outputs within 10 % of VDD of what the Verilog model gives; figure: worst delay, 50 ps edges, 5 fF load |
 | `sim_ss` | the same at ss (1.08 V, 125 C) |
-| `seg_spacing` | **not yet available** (planned): delay between successive segments' turn-on equals T/n within the lab's tolerance, at tt |
+| `spacing` | delay between successive slew groups' turn-on: the delay cell's delay (rising and falling, extracted, driving its `spacing_load` from its cell.conf) equals T/G within `spacing_tol`, at tt; T and G from `driver/slew.conf` |
+
+**Limits** (`lab.conf`):
+
+| key | value |
+|---|---|
+| `spacing_tol` | 0.10 |
 
 <!-- END generated -->
