@@ -79,7 +79,7 @@ bool is_lab_level_check(const std::string& c) { return c == "pitch" || c == "wid
 bool is_implemented_check(const std::string& c) {
   static const std::set<std::string> done = {"pitch", "width", "abut", "drc", "lvs", "sim_tt", "sim_ss", "dc_tt", "dc_ss",
                                              "tap_ties", "fill_nodev", "z_tt", "z_ss", "leak_hot", "series_r", "tiling",
-                                             "routes", "impedance", "lef_block", "glitch"};
+                                             "routes", "impedance", "lef_block", "glitch", "slew", "spacing"};
   return done.count(c) != 0;
 }
 
@@ -104,12 +104,16 @@ std::string check_what(const std::string& c) {
       {"series_r", "output resistance with the switch on (PAD at VDD/2) from the extracted layout against the hand CDL's, within `series_r_tol` of the cell.conf, at tt"},
       {"impedance", "output impedance per trim code, pull-up and pull-down, on the extracted array at tt and ss; the driver of n slices "
                     "(`driver/sizing.conf`) built from your slice: some code within `zcode_lsb` (`driver/array.conf`) LSB of 50 ohm"},
-      {"seg_spacing", "delay between successive segments' turn-on equals T/n within the lab's tolerance, at tt"},
+      {"spacing", "delay between successive slew groups' turn-on: the delay cell's delay (rising and falling, extracted, driving "
+                  "its `spacing_load` from its cell.conf) equals T/G within `spacing_tol`, at tt; T and G from `driver/slew.conf`"},
       {"tiling", "eight slices abutted: DRC 0, LVS against the 8-slice CDL, pitch = slice width, pins on the same tracks"},
       {"lef_block", "a block LEF written from your layout (pins = the metal under the pin labels) reads into OpenROAD with no warning; "
                     "driver supply pins on Metal3+, core supply on the Metal1 rails, data/enable pins on Metal2"},
       {"leak_standby", "standby leakage of the disabled driver (all segments off, output parked) at the hot corner, against a stated multiple of its reference"},
-      {"slew", "output transition time (20-80 %) at tt into the segments' gate load, within the lab's window"},
+      {"slew", "at tt, extracted, the outputs drive the segments' gates (their hand CDLs, `slew_load` in the cell's cell.conf, "
+               "PAD at VDD/2) while the data input steps with the driver enabled; 20-80 % transition of each edge: the edges "
+               "that turn a segment on within [`slew_lo_slot_frac` x T/G, `slew_hi_t_frac` x T], the turn-off edges below "
+               "the upper bound; T and G from `driver/slew.conf`"},
       {"glitch", "a clocked PRBS7 sequence (40 cycles, 1 ns half period) on the extracted netlist at tt and ss: wherever the model keeps the output at one value across two consecutive samples (one before each clock edge), the output never leaves that rail by more than 10 % of VDD in between (the window spans the clock edge and the data launch)"},
       {"routes", "every slice's output route (traced from the PAD label through metals and vias to the devices) has the same length and via count"},
   };
