@@ -65,6 +65,7 @@ CellSpec load_cell(const std::string& root, const std::string& name) {
       (k == "port" ? c.ports : c.joins).push_back(w);
     }
     else if (k == "place_rlimit") c.place_rlimit = std::stoull(v);
+    else if (k == "m2_bridges") c.m2_bridges = (v == "yes");
     else if (k == "drv_vss") c.drv_vss = v;
   }
   std::ifstream cdl(c.cdl());

@@ -262,7 +262,10 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
   // hole [HL, HR] that other nets' Metal1 on the same track may use; the net jumps the hole on a
   // horizontal Metal2 bridge centred on its track, by a Via1 on each side of the hole.
   std::vector<z3::expr> hole, HL, HR;
-  const bool bridges = cell.resistors.empty();  // poly-resistor cells keep their track model (solver/segment.cpp)
+  // bridges where the cell asks for them (cell.conf m2_bridges yes): they enlarge the model, and the
+  // cells that do not need them kept their widths but lost proof strength (gsl_ebufn_4: 12 sites
+  // undecided within 25 M instead of UNSAT); poly-resistor cells keep their track model (solver/segment.cpp)
+  const bool bridges = cell.m2_bridges && cell.resistors.empty();
   for (int n = 0; n < NN; ++n) {
     std::string s = P.nets[n];
     hole.push_back(bridges ? ctx.bool_const(("bridge_" + s).c_str()) : ctx.bool_val(false));
@@ -297,7 +300,8 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
       }
       if (!fits) add("V1.c1", !tm.s2);
       add("route", z3::implies(tm.on, tm.m1 || tm.s2) && z3::implies(!tm.on, !tm.m1 && !tm.s2));
-      add("strip", z3::implies(tm.m1, L[n] <= tm.x - sh && R[n] >= tm.x + sh && off_hole(n, tm.x - sh, tm.x + sh)));
+      add("strip", z3::implies(tm.m1, L[n] <= tm.x - sh && R[n] >= tm.x + sh));
+      if (bridges) add("bridge", z3::implies(tm.m1, off_hole(n, tm.x - sh, tm.x + sh)));
       z3::expr SL = tm.n ? SNL[n] : SPL[n], SR = tm.n ? SNR[n] : SPR[n];
       add("V1.c1", z3::implies(tm.s2, SL <= tm.x - (int)G.via_ext && SR >= tm.x + (int)G.via_ext));
       any_m1 = any_m1 || tm.m1;
@@ -325,24 +329,26 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
     add("M2.b", z3::implies(sP[n], SPL[n] >= (int)(m2b / 2) && SPR[n] + (int)(m2b / 2) <= W && SPR[n] - SPL[n] >= (int)m2d_len));
     add("M1.b", z3::implies(used[n], L[n] >= (int)G.m1_edge && R[n] + (int)G.m1_edge <= W));
     add("M1.d", z3::implies(used[n], R[n] - L[n] >= (int)G.m1d_len));
-    // a bridge: both Metal1 pieces enclose their Via1 (V1.c1) and have M1.d area; the hole holds at
-    // least a minimum Metal1 piece of another net (M1.b on both sides); the bridge Metal2 has M2.d
-    // area and keeps M2.b/2 from the cell edges
-    add("bridge", z3::implies(hole[n], used[n] && HL[n] - L[n] >= (int)std::max<long>(2 * vext, G.m1d_len) &&
-                                           R[n] - HR[n] >= (int)std::max<long>(2 * vext, G.m1d_len) &&
-                                           HR[n] - HL[n] >= (int)(2 * G.m1b + G.m1d_len) &&
-                                           BR(n) - BL(n) >= (int)m2d_len && BL(n) >= (int)(m2b / 2) && BR(n) + (int)(m2b / 2) <= W));
-    add("bridge", z3::implies(!hole[n], HL[n] == 0 && HR[n] == 0));
-    {  // the riser's Via1 and the gate contact sit on Metal1, not in the hole
-      z3::expr xv = pin[n] * (int)G.m2pitch + (int)G.m2off;
-      add("V1.c1", z3::implies(hasR[n] && used[n], off_hole(n, xv - (int)vext, xv + (int)vext)));
-      if (!gf[n].empty()) add("M1.c1", off_hole(n, xc[n] - (int)G.cont_ext, xc[n] + (int)G.cont_ext));
-      // every riser crosses both tracks: M2.b from the bridge (the net's own too: a riser on its
-      // bridge would put its Via1 on or beside a bridge via, V1.a / M2.c1)
-      long hw = t.nm("m2_pin_w") / 2;
-      for (int u = 0; u < NN; ++u)
-          add("M2.b", z3::implies(hole[n] && hasR[u], BR(n) + (int)m2b <= pin[u] * (int)G.m2pitch + (int)G.m2off - (int)hw ||
-                                                          BL(n) >= pin[u] * (int)G.m2pitch + (int)G.m2off + (int)hw + (int)m2b));
+    if (bridges) {
+      // a bridge: both Metal1 pieces enclose their Via1 (V1.c1) and have M1.d area; the hole holds at
+      // least a minimum Metal1 piece of another net (M1.b on both sides); the bridge Metal2 has M2.d
+      // area and keeps M2.b/2 from the cell edges
+      add("bridge", z3::implies(hole[n], used[n] && HL[n] - L[n] >= (int)std::max<long>(2 * vext, G.m1d_len) &&
+                                             R[n] - HR[n] >= (int)std::max<long>(2 * vext, G.m1d_len) &&
+                                             HR[n] - HL[n] >= (int)(2 * G.m1b + G.m1d_len) &&
+                                             BR(n) - BL(n) >= (int)m2d_len && BL(n) >= (int)(m2b / 2) && BR(n) + (int)(m2b / 2) <= W));
+      add("bridge", z3::implies(!hole[n], HL[n] == 0 && HR[n] == 0));
+      {  // the riser's Via1 and the gate contact sit on Metal1, not in the hole
+        z3::expr xv = pin[n] * (int)G.m2pitch + (int)G.m2off;
+        add("V1.c1", z3::implies(hasR[n] && used[n], off_hole(n, xv - (int)vext, xv + (int)vext)));
+        if (!gf[n].empty()) add("M1.c1", off_hole(n, xc[n] - (int)G.cont_ext, xc[n] + (int)G.cont_ext));
+        // every riser crosses both tracks: M2.b from the bridge (the net's own too: a riser on its
+        // bridge would put its Via1 on or beside a bridge via, V1.a / M2.c1)
+        long hw = t.nm("m2_pin_w") / 2;
+        for (int u = 0; u < NN; ++u)
+            add("M2.b", z3::implies(hole[n] && hasR[u], BR(n) + (int)m2b <= pin[u] * (int)G.m2pitch + (int)G.m2off - (int)hw ||
+                                                            BL(n) >= pin[u] * (int)G.m2pitch + (int)G.m2off + (int)hw + (int)m2b));
+      }
     }
     if (!gf[n].empty()) {
       add("M1.c1", L[n] <= xc[n] - (int)G.cont_ext && R[n] >= xc[n] + (int)G.cont_ext);
@@ -359,12 +365,16 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
     for (int b = 0; b < NN; ++b) {
       if (a == b) continue;
       if (a < b) {
-        add("M1.b", z3::implies(used[a] && used[b] && trk[a] == trk[b],
-                                R[a] + (int)G.m1b <= L[b] || R[b] + (int)G.m1b <= L[a] ||
-                                (hole[a] && L[b] >= HL[a] + (int)G.m1b && R[b] + (int)G.m1b <= HR[a]) ||
-                                (hole[b] && L[a] >= HL[b] + (int)G.m1b && R[a] + (int)G.m1b <= HR[b])));
-        // two bridges on one track keep M2.b (bridges on different tracks are 0.48 apart)
-        add("M2.b", z3::implies(hole[a] && hole[b] && trk[a] == trk[b], BR(a) + (int)m2b <= BL(b) || BR(b) + (int)m2b <= BL(a)));
+        if (!bridges)
+          add("M1.b", z3::implies(used[a] && used[b] && trk[a] == trk[b], R[a] + (int)G.m1b <= L[b] || R[b] + (int)G.m1b <= L[a]));
+        else {
+          add("M1.b", z3::implies(used[a] && used[b] && trk[a] == trk[b],
+                                  R[a] + (int)G.m1b <= L[b] || R[b] + (int)G.m1b <= L[a] ||
+                                  (hole[a] && L[b] >= HL[a] + (int)G.m1b && R[b] + (int)G.m1b <= HR[a]) ||
+                                  (hole[b] && L[a] >= HL[b] + (int)G.m1b && R[a] + (int)G.m1b <= HR[b])));
+          // two bridges on one track keep M2.b (bridges on different tracks are 0.48 apart)
+          add("M2.b", z3::implies(hole[a] && hole[b] && trk[a] == trk[b], BR(a) + (int)m2b <= BL(b) || BR(b) + (int)m2b <= BL(a)));
+        }
         add("M2.b", z3::implies(sN[a] && sN[b], SNR[a] + (int)m2b <= SNL[b] || SNR[b] + (int)m2b <= SNL[a]));
         add("M2.b", z3::implies(sP[a] && sP[b], SPR[a] + (int)m2b <= SPL[b] || SPR[b] + (int)m2b <= SPL[a]));
         if (!gf[a].empty() && !gf[b].empty())
@@ -393,8 +403,10 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
       // a crossing strip of b (N terminal with b on the upper track, P terminal with b on the lower) blocks a's track
       for (auto& tm : terms[b]) {
         z3::expr crosses = used[a] && tm.m1 && (tm.n ? (trk[b] && !trk[a]) : (!trk[b] && trk[a]));
-        add("M1.b", z3::implies(crosses, tm.x - sh >= R[a] + (int)G.m1b || tm.x + sh + (int)G.m1b <= L[a] ||
-                                             (hole[a] && tm.x - sh >= HL[a] + (int)G.m1b && tm.x + sh + (int)G.m1b <= HR[a])));
+        if (!bridges) add("M1.b", z3::implies(crosses, tm.x - sh >= R[a] + (int)G.m1b || tm.x + sh + (int)G.m1b <= L[a]));
+        else
+          add("M1.b", z3::implies(crosses, tm.x - sh >= R[a] + (int)G.m1b || tm.x + sh + (int)G.m1b <= L[a] ||
+                                               (hole[a] && tm.x - sh >= HL[a] + (int)G.m1b && tm.x + sh + (int)G.m1b <= HR[a])));
       }
       // poly of a (bar and pad on a's track) clear of every gate column of b that reaches that track
       if (!gf[a].empty())
@@ -413,8 +425,10 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
     drv_constraints(cell, add, P.nets, terms, used, hasR);
   }
   z3::expr wire = ctx.int_val(0);
-  for (int n = 0; n < NN; ++n)
-    wire = wire + (R[n] - L[n]) + (PR[n] - PL[n]) + (SNR[n] - SNL[n]) + (SPR[n] - SPL[n]) + z3::ite(hole[n], I(4 * vext), I(0));
+  for (int n = 0; n < NN; ++n) {
+    wire = wire + (R[n] - L[n]) + (PR[n] - PL[n]) + (SNR[n] - SNL[n]) + (SPR[n] - SPL[n]);
+    if (bridges) wire = wire + z3::ite(hole[n], I(4 * vext), I(0));
+  }
 
   // A dropped family keeps its constraints with the rule value cut to one grid step (see geometry()):
   // shapes of different nets still never touch, so the result is a spacing error, not a short.

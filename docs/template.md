@@ -49,22 +49,55 @@ Gate contacts sit on the pad of the net's track (Cnt.e from Activ: 0.205 ≥ 0.1
 which track, where its contact and pin sit, and the order and flip of the devices are the solver's
 choice.
 
+### Metal2 bridges over the tracks
+
+Two Metal1 tracks carry at most two nets past any x, and the Metal2 straps of the rows two more;
+that was too little for a transmission-gate mux (below). `m2_bridge_w` 0.20 (= M2.a) adds one
+horizontal Metal2 wire per track, centred on it: a net's Metal1 track segment may leave one hole,
+which other nets' Metal1 on the same track (segments, crossing S/D strips) may use, and the net
+jumps the hole on a Metal2 bridge with a Via1 on each side (V1.c1 end caps on both metals, each
+Metal1 piece M1.d). Bridges on the two tracks are 0.48 apart (M2.b holds); a bridge keeps M2.b from
+every riser and pin (they cross both tracks), its own net's too, and from the cell edge (M2.b/2).
+Metal2 stays below Metal3, which is reserved for the driver supply; the rows, rails and pins are
+unchanged, so abutment with the kit-like rails is unchanged.
+
+The placer offers bridges to the cells whose `cell.conf` says `m2_bridges yes` (gsl_mux2_1,
+gsl_mux2_2, gsl_mux4_1). Measured (`GSL_TRACE=1 build/gaslice place <cell>`, 2026-12-16):
+gsl_mux2_1 went from 12 to 10 sites (9 UNSAT, 1.9 M rlimit) and gsl_mux2_2 from 13 to 11 (10
+UNSAT, 5.9 M). Offered to every cell, bridges changed no other width, but the larger model cost
+proof strength: gsl_ebufn_4 at 12 sites became undecided within 25 M (UNSAT at 22.2 M without),
+and gsl_einvn_4's proof at 11 grew from 8.9 M to 13.8 M. Without the key a cell's model is the one
+it had before (same rlimit counts, same placement). The wire descent of a bridged cell first asks
+for a placement without bridges at the optimal width and, either way, keeps the set of bridged nets
+of its start. Cells with poly resistors (driver segments) never get bridges.
+
 ### Capacity of the channel: why there is no mux4 yet (open)
 
 A transmission-gate mux4 (`cells/gsl_mux4_1/`: S0/S1 inverters, four first-level TGs onto m0/m1,
-two second-level TGs onto m, the two-inverter output buffer of gsl_mux2_1; 20 devices) has **no
-placement at any width** in this template: one query "any width from 12 to 64 sites" is UNSAT
-(31.7 M rlimit, 249 s, `GSL_TRACE=1 build/gaslice place gsl_mux4_1` with the cell added to
-`cells/ORDER`, 2026-12-16). A variant with an inverter after each first-level mux (22 devices) is
-UNSAT from 13 to 64 sites as well (29.4 M, 256 s). So it is not a width or solver-time problem but a
-routing-capacity one. The count behind it: the TG pairs of one select level put their NMOS gates on
+two second-level TGs onto m, the two-inverter output buffer of gsl_mux2_1; 20 devices) has no
+placement up to 30 sites, even with the bridges. Before them, one query "any width from 12 to 64
+sites" was UNSAT (31.7 M rlimit, 249 s, `GSL_TRACE=1 build/gaslice place gsl_mux4_1` with the cell
+added to `cells/ORDER`), and a variant with an inverter after each first-level mux (22 devices)
+was UNSAT from 13 to 64 sites (29.4 M, 256 s). With the bridges (same command, `place_rlimit`
+raised to 300 M in a scratch copy of `cell.conf`, 2026-12-16): 12 to 16 sites UNSAT (at most
+5.3 M each), 17 UNSAT (38.7 M, 115 s), 18 UNSAT (180.3 M, 733 s), and one query at 30 sites UNSAT
+(173.8 M, 799 s), so no width up to 30 fits; 64 sites stays undecided within the default 25 M.
+
+The count behind it: a gate net has one poly bar on one track, and a bar may not be crossed by a
+gate column of a net on the other track. The TG pairs of one select level put their NMOS gates on
 one select polarity and their PMOS gates on the other, so the columns of S0 and of S0b form two
-groups, and every data net (A0..A3) and both first-level outputs (m0, m1) have terminals in both
-groups: six nets cross one boundary, where the template offers four wires (two Metal1 channel
-tracks, one Metal2 strap per device row; risers are vertical). A mux4 therefore needs a template
-decision (a third horizontal resource, e.g. horizontal Metal2 in the channel, or a taller channel)
-or a select scheme in which each TG can be a cut column; neither is made yet, and the cell is not
-in `cells/ORDER`.
+groups (they overlap only in cut columns, NMOS gated by the lower-track net and PMOS by the upper),
+and every data net (A0..A3), both first-level outputs (m0, m1) and S0b (driven from the S0 group)
+have terminals in both groups. Bridges raise the horizontal wires at the boundary from four to six;
+the measurements say that this is still not enough once the vertical links of the TGs (each
+S/D net joins its NMOS and PMOS terminal, through a track that blocks the other one or through a
+riser that blocks the bridges) are counted. A select scheme that gives each first-level mux pair
+its own select polarity pair (a chain S0 -> S0b -> S0c -> S0d, pairs (S0, S0b) and (S0c, S0d), 24
+devices) separates the groups; measured with the same command on a scratch cell: 14 to 17 sites
+UNSAT (at most 20.2 M), 18 and 19 undecided within 25 M, and a single query at 30 sites (200 M
+limit) gave no answer in 23 min of wall time on the shared machine. What is left to try: a gate net with
+more than one poly bar (each with its own contact, joined on Metal1 or a bridge), which removes the
+one-bar-per-select rule that forms the groups. The cell is not in `cells/ORDER` yet.
 
 ## Wells and implant
 
