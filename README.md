@@ -36,7 +36,7 @@ template, kit rules, z3 wheel version) and come out byte-identical on a slow or 
 compares). Limits (`src/solver/placer.h`): 25 M per width query, 2 M in total for the wire descent.
 Measured with `GSL_TRACE=1 build/gaslice place <cell>` (it prints each query's rlimit count and
 time): the hardest width proofs are gsl_ebufn_4 at 12 sites (UNSAT, 22.2 M), gsl_einvn_4 at 11
-(8.9 M) and gsl_mux2_2 at 12 (5.8 M); gsl_ebufn_4 at 13 sites is not decided within 25 M, so the
+(8.9 M) and gsl_mux2_2 at 10 (5.9 M, with Metal2 bridges; [docs/template.md](docs/template.md)); gsl_ebufn_4 at 13 sites is not decided within 25 M, so the
 summary states that gap (14 sites found, 13 undecided). One wire-descent step alone measured up to
 6.9 M (13.5 s, gsl_mux2_1), which is why the descent has one total budget, not one per step. On
 this machine under the other helpers' load, 1 M rlimit took 0.9 to 3 s; an rlimit is not a time,
@@ -91,7 +91,8 @@ Outputs (never committed): `build/gds/<cell>.gds`, `build/reports/<cell>.json`,
 ## Cells
 
 Inverters `gsl_inv_{1,2,4}`, buffers `gsl_buf_{1,2,4}`, `gsl_tiehi`, `gsl_tielo`, `gsl_tap`,
-fillers `gsl_fill_{1,2,4}`; transmission-gate multiplexers `gsl_mux2_{1,2}`; tri-state inverters
+fillers `gsl_fill_{1,2,4}`; transmission-gate multiplexers `gsl_mux2_{1,2}` (the 4:1 `gsl_mux4_1` has a
+netlist but no placement yet: docs/template.md, "Capacity of the channel"); tri-state inverters
 `gsl_einvn_{1,2,4}` and buffers `gsl_ebufn_{1,2,4}` (active-low enable). Cells are tapless; place
 `gsl_tap` at most every 38.40 µm.
 Driver (issue 5): pull-up / pull-down segments `gsl_segpu`, `gsl_segpd` (switch on the driver supply
