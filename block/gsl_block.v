@@ -6,18 +6,24 @@
 // tied 0/1 pair into a training pattern that toggles with sel. Lane 0 drives out0 through an
 // inverter chain (1 -> 2 -> 4), lane 1 drives out1 through buffers (1 -> 4). Six tri-state taps,
 // each with its own active-low enable, share two lines: line0 (einvn_1, ebufn_1, einvn_2) and
-// line1 (ebufn_2, einvn_4, ebufn_4). Lane 0 also drives the pad through one pull-up and one
-// pull-down driver segment (gsl_segpu / gsl_segpd, both gated by i1 = !m0, so pad = m0), supplied
-// from the driver supply VDDX / VSSX (block pins, wired by segments.tcl).
+// line1 (ebufn_2, einvn_4, ebufn_4). Lane 0 also drives the pad, enabled by drv_en: a predriver
+// (gsl_pdrv) gates one pull-up and one pull-down driver segment (gsl_segpu / gsl_segpd), and a whole
+// driver slice (gsl_slice: its own tap, predriver and segments) drives the same pad in parallel, so
+// pad = drv_en ? m0 : z. Segments and slice are supplied from the driver supply VDDX / VSSX (block
+// pins, wired by segments.tcl).
+//
+// One instance line per cell: a new row cell joins the block with one line here
+// (tests/cases/test_block_flow.sh requires every row cell of cells/ORDER but the ones it names).
 module gsl_block (
   input  d0a, d0b, d1a, d1b,
   input  sel,
   input  [5:0] en_b,
+  input  drv_en,
   output out0, out1,
   output line0, line1,
   output pad
 );
-  wire s, lo, hi, m0, m1, t, i1, i2, b1;
+  wire s, lo, hi, m0, m1, t, i1, i2, b1, pu_b, pd;
 
   gsl_buf_2   u_sel  (.A(sel), .X(s));             // select fans out to three muxes
   gsl_tielo   u_lo   (.LO(lo));
@@ -40,6 +46,8 @@ module gsl_block (
   gsl_einvn_4 u_tap4 (.A(b1), .TE_B(en_b[4]), .Z(line1));
   gsl_ebufn_4 u_tap5 (.A(t),  .TE_B(en_b[5]), .Z(line1));
 
-  gsl_segpu   u_pu   (.EN_B(i1), .PAD(pad));            // voltage-mode driver: pad = m0
-  gsl_segpd   u_pd   (.EN(i1),   .PAD(pad));
+  gsl_pdrv    u_pdrv (.D(m0), .EN(drv_en), .PU_B(pu_b), .PD(pd));   // voltage-mode driver: pad = m0
+  gsl_segpu   u_pu   (.EN_B(pu_b), .PAD(pad));
+  gsl_segpd   u_pd   (.EN(pd),     .PAD(pad));
+  gsl_slice   u_slice (.D(m0), .EN(drv_en), .PAD(pad));   // one slice in parallel
 endmodule

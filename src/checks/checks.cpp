@@ -321,6 +321,40 @@ static std::string finger_key(const std::string& model, long w, long l) {
 }
 
 
+// Magic writes the coupling capacitors of a netlist in the order of a hash table keyed by memory
+// addresses, and each one's two nodes in either order: the same layout extracted from a folder with a
+// longer path came out with the same capacitors in another order (measured 2026-12-16: every cell with
+// more than one coupling cap). ngspice then orders its matrix differently, takes slightly different
+// time steps, and an energy integral over those steps moved in the 4th digit (up to 7e-4 relative on
+// gsl_ebufn_4), so a Liberty characterised on it was not reproducible. Here every C line gets its two
+// nodes in name order, the C lines are sorted by (nodes, value) and renumbered C0.., in the place of
+// the first one; every other line stays as Magic wrote it (devices were already in a stable order).
+// The raw output is kept beside it as cell.magic.spice.
+static std::string canonical_caps(const std::string& s) {
+  std::vector<std::string> out, caps;
+  size_t at = std::string::npos;
+  for (auto& l : lines_of(s)) {
+    auto w = words(l);
+    if (w.size() >= 4 && (w[0][0] == 'C' || w[0][0] == 'c')) {
+      if (at == std::string::npos) at = out.size();
+      std::string a = w[1], b = w[2];
+      if (b < a) std::swap(a, b);
+      std::string rest;
+      for (size_t i = 3; i < w.size(); ++i) rest += " " + w[i];
+      caps.push_back(a + " " + b + rest);
+      continue;
+    }
+    out.push_back(l);
+  }
+  std::sort(caps.begin(), caps.end());
+  std::vector<std::string> named;
+  for (size_t i = 0; i < caps.size(); ++i) named.push_back("C" + std::to_string(i) + " " + caps[i]);
+  if (at != std::string::npos) out.insert(out.begin() + (long)at, named.begin(), named.end());
+  std::string o;
+  for (auto& l : out) o += l + "\n";
+  return o;
+}
+
 static bool extract(const std::string& flat, const std::string& top, const Env& env, const std::string& dir,
                     Netlist& nl, std::string& err) {
   fs::create_directories(dir);
@@ -336,6 +370,9 @@ static bool extract(const std::string& flat, const std::string& top, const Env& 
     err = "Magic extraction wrote no netlist (rc " + std::to_string(rc) + "); see " + dir + "/magic.log";
     return false;
   }
+  std::string raw = slurp(nl.path);
+  spit(dir + "/cell.magic.spice", raw);
+  spit(nl.path, canonical_caps(raw));
   return parse_netlist(nl.path, nl, err);
 }
 

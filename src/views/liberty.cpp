@@ -637,9 +637,18 @@ std::string corner_lib(const Ctx& x, int ci, const std::vector<Job>& jobs) {
         if (ta.dis_fall.set) { table(o, "cell_fall", dt, ta.dis_fall, nc, I); table(o, "fall_transition", dt, ta.dis_ftr, nc, I); }
         o << "      }\n";
       }
-      // internal_power is not written: its energy integrals (views/liberty/arc_point.spice, INTEG i(vdd))
-      // came out different in the 4th digit between two clean builds of the same sources (2026-12-16),
-      // so the committed Liberty could not equal a rebuild. Kept out until that is understood.
+      // internal_power per arc: the energy drawn from VDD over an edge (views/liberty/arc_point.spice,
+      // INTEG i(vdd)) minus, on a rising output, the load's C_load * VDD^2 (the switching energy, which
+      // the timing tool adds as 1/2 C VDD^2 per transition); pJ. Reproducible since the extracted
+      // netlists are canonical (src/checks/checks.cpp canonical_caps).
+      auto power = [&](int k, const Table& r, const Table& f) {
+        o << "      internal_power () {\n        related_pin : \"" << s.inputs[k] << "\";\n";
+        if (r.set) table(o, "rise_power", pt, r, nc, I);
+        if (f.set) table(o, "fall_power", pt, f, nc, I);
+        o << "      }\n";
+      };
+      for (auto& [k, ca] : comb) power(k, ca.prise, ca.pfall);
+      for (auto& [k, ta] : tri) power(k, ta.prise, ta.pfall);
       o << "    }\n";
     }
     o << "  }\n";

@@ -7,13 +7,21 @@ L=$B/logs/ihp-sg13g2/gsl_block/base
 test -f $B/.done
 cat build/reports/block.md
 echo "== every row cell placed (routed CDL, taps and fillers included)"
-# gsl_pdrv, gsl_slice, gsl_drv8 and gsl_drv38 joined cells/ORDER after gsl_block was built and have no Liberty
-# yet; they are named here, not skipped silently, until the block takes them.
-NOT_YET="gsl_pdrv gsl_slice gsl_drv8 gsl_drv38"
+# Every cell of cells/ORDER must be in the routed block, but for those named here with a reason.
+# Arrays (cell.conf `kind array`: gsl_drv8, gsl_drv<n>) are not row cells: they are macros of tiled
+# gsl_slice (no Liberty entry of their own; gsl_drv<n> has its block LEF lef/gsl_drv.lef) that a user
+# places as a macro; gsl_slice, the row cell they are made of, is in the block.
+# A new row cell joins the block with one instance line in block/gsl_block.v.
+not_row() {  # not_row CELL: prints the reason if CELL is not required in the block
+  grep -qx "kind array" cells/$1/cell.conf && echo "kind array: a macro of tiled gsl_slice, not a row cell"
+  return 0
+}
 for c in $(grep -v '^#' cells/ORDER); do
-  case " $NOT_YET " in *" $c "*) echo "$c not in gsl_block yet"; continue;; esac
+  why=$(not_row $c)
+  if [ -n "$why" ]; then echo "$c not required: $why"; continue; fi
   n=$(awk -v c=$c '/^.SUBCKT gsl_block /{t=1} t && /^X/ && $NF==c {n++} END{print n+0}' $B/gsl_block.cdl)
-  echo "$c $n"; [ "$n" -ge 1 ]
+  echo "$c $n"
+  [ "$n" -ge 1 ] || { echo "FAIL: row cell $c is not in the routed block (add one line to block/gsl_block.v)"; exit 1; }
 done
 echo "== the routed netlist is block/gsl_block.v"
 python3 block/same_netlist.py block/gsl_block.v $R/6_final.v
