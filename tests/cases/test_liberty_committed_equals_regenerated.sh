@@ -8,3 +8,8 @@ for f in lib/*; do git ls-files --error-unmatch "$f" > /dev/null || { echo "$f i
 git diff --stat --exit-code -- lib/ || { echo "lib/ differs from the committed files (see git diff lib/)"; exit 1; }
 build/gaslice liberty --out $T/lib
 for f in lib/gaslice_*.lib; do cmp "$f" "$T/lib/$(basename $f)"; echo "$f: rerun identical"; done
+# internal power is written (rise_power and fall_power tables) at every corner
+for f in lib/gaslice_*.lib; do
+  n=$(grep -c "internal_power ()" $f); echo "$f: $n internal_power groups"
+  [ "$n" -gt 0 ] && grep -q "rise_power (" $f && grep -q "fall_power (" $f
+done

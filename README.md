@@ -122,8 +122,21 @@ one arc in one input state (a `.control` loop over the 49 points), runs go `-j` 
 are rounded to 4 significant digits and cells follow `cells/ORDER`, so a rerun on the same netlists
 is byte-identical (`build/gaslice liberty --out DIR` re-characterises from the last `make`).
 `lib/gaslice.v` collects every cell's Verilog model.
-Internal power is not written yet: its energy integrals differed in the 4th digit between two clean
-builds of the same sources (2026-12-16), so a committed Liberty with it could not equal a rebuild.
+Internal power: `internal_power` with `rise_power`/`fall_power` (pJ, same 7 × 7 index) for every
+combinational arc and for the enable edge of every tri-state arc, at every corner. Convention: the
+energy drawn from VDD over the edge (`INTEG i(vdd)`) minus, on a rising output, the load's
+C_load·VDD² — the switching energy of the load is excluded, as the timing tool adds ½·C·VDD² per
+transition itself; the input pin's charge is not counted (it is the driving cell's). A segment's or
+slice's driver supply (VDDX/VSSX) sits on the same rails in the bench, so its energy is included.
+Reproducibility: these integrals once differed in the 4th digit between two clean builds. Measured
+cause: Magic writes an extracted netlist's coupling capacitors in an order that follows memory
+addresses (the same flat GDS extracted from a folder with a longer path gave the same capacitors in
+another order, and with their two nodes swapped), ngspice then orders its matrix differently and
+accepts slightly different time steps, and an energy integral over those steps moved by up to 7e-4
+relative (gsl_ebufn_4; delays and slews did not move). ngspice itself is deterministic: the 26 tt
+decks rerun on the same netlist gave every measured value identical. So the extraction now writes the
+C lines canonically (nodes in name order, lines sorted, renumbered; `canonical_caps` in
+`src/checks/checks.cpp`; Magic's raw output stays in `ext/cell.magic.spice`).
 
 Arrays (kind array, e.g. gsl_drv8) get no entry: they are copies of gsl_slice, which has one.
 Measured: 22 cells at the 3 corners, `build/gaslice liberty -j 4`: 324 s wall (571 s CPU) on this
@@ -136,13 +149,23 @@ bench of one arc per cell at tt and ss lands within 10 % of the table (measured:
 `make` also builds `gsl_block` (`block/gsl_block.v`): a small transmitter slice hand-instantiated from
 gaslice cells only (two lanes of 2:1 serialising `gsl_mux2`, a training-pattern mux on `gsl_tielo`/
 `gsl_tiehi`, inverter and buffer chains, six `gsl_einvn`/`gsl_ebufn` taps onto two shared lines,
-and a pull-up and a pull-down driver segment `gsl_segpu`/`gsl_segpd` on a pad),
+and a pull-up and a pull-down driver segment `gsl_segpu`/`gsl_segpd` on a pad, gated by the
+predriver `gsl_pdrv`, with one whole `gsl_slice` in parallel on the same pad, enabled by `drv_en`),
 placed and routed by OpenROAD through `$FLOW_HOME`'s Makefile on the ihp-sg13g2 platform, on rows
 of `GslSite`, tapped with `gsl_tap` and filled with `gsl_fill_*` (`block/run.sh`, outputs in
 `build/block/`, summary in `build/reports/block.md`). It then writes the routed netlist as CDL
 (OpenROAD `write_cdl` with the cells' own CDLs), times the block with OpenSTA at tt and ss on
 `lib/`, and runs the kit DRC (`run_drc.py --no_density --mp=N`) on the routed GDS and the kit LVS
 (`run_lvs.py`, flat) against that CDL. `tests/cases/test_block_*.sh` check the results.
+`test_block_flow.sh` requires every cell of `cells/ORDER` in the routed block but arrays (`kind
+array`, named with that reason): a new row cell joins the block with one instance line in
+`block/gsl_block.v` (a cell on the driver supply — any master with a `VDDX` pin — is placed and
+strapped by `block/segments.tcl` without further edits).
+Arrays are not row cells: `gsl_drv8` and `gsl_drv<n>` are tiled `gsl_slice`s (no Liberty entry of
+their own; `gsl_slice` is in the block). `gsl_drv<n>` is a macro: a user adds `lef/gsl_drv.lef` (CLASS
+BLOCK) to `ADDITIONAL_LEFS`, places it with `MACRO_PLACEMENT_TCL` (`place_macro`), and wires its
+Metal3 VDDX/VSSX stripes and PAD bus as `block/segments.tcl` does (a Metal4 strap per supply); it is
+timed as a black box.
 
 No kit cell is used: the platform's kit cells are `DONT_USE`, the netlist is kept as written (the
 test compares the routed netlist with `gsl_block.v`), and taps and fillers are ours. The LVS layout
