@@ -132,9 +132,12 @@ Reproducibility: these integrals once differed in the 4th digit between two clea
 cause: Magic writes an extracted netlist's coupling capacitors in an order that follows memory
 addresses (the same flat GDS extracted from a folder with a longer path gave the same capacitors in
 another order, and with their two nodes swapped), ngspice then orders its matrix differently and
-accepts slightly different time steps, and an energy integral over those steps moved by up to 7e-4
-relative (gsl_ebufn_4; delays and slews did not move). ngspice itself is deterministic: the 26 tt
-decks rerun on the same netlist gave every measured value identical. So the extraction now writes the
+accepts slightly different time steps, and the integrals over those steps moved: of the 45 tt arc
+benches run on the netlists of two builds (2026-12-16), 26 gave different numbers, up to 1.5e-3
+relative in a supply energy (gsl_mux2_1) and 8.5e-3 in an input charge (the pin capacitance), while
+delays and slews were identical. ngspice itself is deterministic: 26 tt benches rerun on the same
+netlist gave every measured value identical. After canonicalising, the netlists of the two builds are
+byte-identical for all 19 characterised cells with devices (raw: 14 of 19 differed). So the extraction now writes the
 C lines canonically (nodes in name order, lines sorted, renumbered; `canonical_caps` in
 `src/checks/checks.cpp`; Magic's raw output stays in `ext/cell.magic.spice`).
 
