@@ -147,7 +147,8 @@ Measured: 22 cells at the 3 corners, `build/gaslice liberty -j 4`: 324 s wall (5
 internal power, `build/gaslice liberty -j 4` took 1326 s wall but 1015 s CPU (992 s user) while
 the load average stood at 60–85 (2026-12-16, about 6 other builds): the wall time on a shared
 machine is set by the load; the CPU time, spread over 4 free cores, is about 4.3 minutes, under the
-10-minute budget, but that was not measured on an idle 4-core machine. The tests check that OpenSTA reads each file without a
+10-minute budget, but that was not measured on an idle 4-core machine; a rerun of the tt corner
+alone (`--corners tt -j 4`) took 225 s wall (344 s CPU) and gave a byte-identical tt file. The tests check that OpenSTA reads each file without a
 warning, that `lib/` equals what `make` wrote and a rerun is byte-identical, and that a fresh ngspice
 bench of one arc per cell at tt and ss lands within 10 % of the table (measured: within 0.6 %).
 ## The ORFS block (`block/`)
