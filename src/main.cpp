@@ -5,6 +5,7 @@
 //   gaslice check <lab> <submission> [--json F] [--png F]   grade a lab submission (labs/<lab>/)
 //   gaslice lab <lab> [--write]                 the lab sheet's generated section (template numbers, checks)
 //   gaslice size [-j N]                         size the driver from the kit models (driver/sizing.conf, docs/driver-sizing.md)
+//   gaslice datasheet [-j N]                    the driver datasheet docs/driver-datasheet.md from the netlists of `all`
 //   gaslice all [-j N]                          size the driver, build every cell, check every cell, write build/reports
 //   gaslice lefcheck [FILE.lef [GDS_DIR]]       the LEF against the GDS: exit 0 pass, 1 fail, 2 bad input
 //   gaslice liberty [-j N] [--out DIR] [--corners tt,ss]  re-characterise from the netlists of `all`
@@ -25,6 +26,7 @@
 #include "core/flow.h"
 #include "core/lab.h"
 #include "core/labflow.h"
+#include "driver/datasheet.h"
 #include "driver/sizing.h"
 #include "views/liberty.h"
 
@@ -77,6 +79,7 @@ int usage() {
                "       gaslice check <lab> <submission> [--json FILE] [--png FILE]\n"
                "       gaslice lab <lab> [--write]\n"
                "       gaslice size [-j N]\n"
+               "       gaslice datasheet [-j N]\n"
                "       gaslice lefcheck [FILE.lef [GDS_DIR]]\n"
                "       gaslice all [-j N]\n"
                "       gaslice liberty [-j N] [--out DIR] [--corners tt,ss,ff]\n");
@@ -127,6 +130,7 @@ int main(int argc, char** argv) {
     if (cmd == "check" && pos.size() == 2) return cmd_check(c.env, c.tmpl, pos[0], pos[1], json);
     if (cmd == "lab" && pos.size() == 1) return cmd_lab_sheet(c.env, c.tmpl, c.rules, pos[0], write);
     if (cmd == "size" && pos.empty()) return cmd_size(c.env, c.tmpl, jobs);
+    if (cmd == "datasheet" && pos.empty()) return cmd_datasheet(c.env, jobs);
     if (cmd == "lefcheck" && pos.size() <= 2)
       return cmd_lefcheck(c.env, pos.empty() ? c.env.root + "/lef/gaslice.lef" : pos[0], pos.size() < 2 ? c.env.build + "/gds" : pos[1]);
     if (cmd == "all") return cmd_all(c.env, c.tmpl, c.rules, jobs);

@@ -1,6 +1,7 @@
 #include "core/flow.h"
 
 #include <atomic>
+#include <future>
 #include <chrono>
 #include <cstdio>
 #include <cstdlib>
@@ -15,6 +16,7 @@
 #include "core/cell.h"
 #include "core/labflow.h"
 #include "core/run.h"
+#include "driver/datasheet.h"
 #include "driver/sizing.h"
 #include "solver/compose.h"
 #include "solver/placer.h"
@@ -205,6 +207,16 @@ int cmd_all(const Env& env, const Template& t, const KitRules& rules, int jobs) 
   for (int k = 0; k < jobs; ++k) pool.emplace_back(worker);
   for (auto& th : pool) th.join();
   stage("check every cell (DRC, LVS, extraction, simulation), " + std::to_string(jobs) + " at a time");
+  // 2b. the driver datasheet (docs/driver-datasheet.md) from the extracted slice and the array's zcode
+  //     results: in the background while the later stages run (its ngspice runs take a few of the jobs)
+  double ds_seconds = 0;
+  auto datasheet = std::async(std::launch::async, [&] {
+    auto d0 = std::chrono::steady_clock::now();
+    int rc = cmd_datasheet(env, std::max(2, jobs / 2));
+    ds_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - d0).count();
+    std::fflush(stdout);
+    return rc == 0;
+  });
   // 3. abutment of the whole library, one row plus a mirrored row
   std::string ab = env.build + "/runs/abutment";
   run("rm -rf " + shell_quote(ab));
@@ -258,6 +270,8 @@ int cmd_all(const Env& env, const Template& t, const KitRules& rules, int jobs) 
   write_file(env.root + "/lib/gaslice.v", verilog_library(cells));
   std::printf("[view] liberty      %s %s\n", lerr.empty() ? "PASS" : "FAIL", lerr.c_str());
   stage("Liberty characterisation (ngspice, every cell and corner)");
+  bool ds_ok = datasheet.get();
+  stage("driver datasheet wait (it ran " + std::to_string((int)(ds_seconds + 0.5)) + " s beside comparison and Liberty)");
   // 7. summary
   double total = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
   std::ostringstream md;
@@ -306,6 +320,9 @@ int cmd_all(const Env& env, const Template& t, const KitRules& rules, int jobs) 
   all_ok = all_ok && cmpr.pass && sized && lerr.empty();
   md << "Driver sizing from the kit's models: " << (sized ? "pass" : "**FAIL**")
      << ", written to `driver/sizing.conf` and `docs/driver-sizing.md`\n\n";
+  all_ok = all_ok && ds_ok;
+  md << "Driver datasheet: " << (ds_ok ? "written to `docs/driver-datasheet.md`" : "**FAIL** (see the log of `build/gaslice all`)")
+     << " (" << (int)(ds_seconds + 0.5) << " s)\n\n";
   all_ok = all_ok && lefchk.pass;
   md << "LEF against the GDS (`lef/gaslice.lef`: sizes, pins on their labelled metal, OBS on metal, all metal covered): "
      << (lefchk.pass ? "pass" : "**FAIL**") << " (" << lefchk.figure << ")" << (lefchk.detail.empty() ? "" : "; " + lefchk.detail)
