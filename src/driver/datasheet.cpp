@@ -119,14 +119,16 @@ struct Eye {
 };
 
 // Eye of signal y (threshold vth, static swing sw) for bits[first..first+count) whose input edges
-// cross 50 % at tin(i); the eye is centred on the median latency of the output's threshold crossings.
+// cross 50 % at tin(i); the eye is centred on the median latency of the output's threshold crossings, each
+// looked for within half a UI of the prior latency (that of the lowest rate; prior < 0: from the edge on).
 Eye eye_of(const Wave& w, const std::vector<double>& y, const std::vector<int>& bits, int first, int count, double ui,
-           const std::function<double(int)>& tin, double vth, double sw, int phases, double hfrac, double wfrac) {
+           const std::function<double(int)>& tin, double vth, double sw, int phases, double hfrac, double wfrac, double prior) {
   Eye e;
   std::vector<double> lat;
   for (int i = first; i < first + count; ++i) {
     if (bits[i] == bits[i - 1]) continue;
-    double t = w.cross(y, vth, bits[i] ? 1 : -1, tin(i), tin(i) + 4 * ui);
+    double t = prior < 0 ? w.cross(y, vth, bits[i] ? 1 : -1, tin(i), tin(i) + ui)
+                         : w.cross(y, vth, bits[i] ? 1 : -1, tin(i) + prior - ui / 2, tin(i) + prior + ui / 2);
     if (t > 0) lat.push_back(t - tin(i));
   }
   if (lat.empty()) return e;
@@ -372,8 +374,8 @@ int cmd_datasheet(const Env& env, int jobs) {
         const double vh = R.vh, vl = R.vl, sw = vh - vl;
         RateResult& rr = R.rates[ri];
         rr.gbps = rates[ri];
-        rr.se = eye_of(w, fp, bits, first, count, ui, tin, 0.5 * (vh + vl), sw, phases, hfrac, wfrac);
-        rr.diff = eye_of(w, diff, bits, first, count, ui, tin, 0.0, 2 * sw, phases, hfrac, wfrac);
+        rr.se = eye_of(w, fp, bits, first, count, ui, tin, 0.5 * (vh + vl), sw, phases, hfrac, wfrac, ri ? R.rates[0].se.latency : -1);
+        rr.diff = eye_of(w, diff, bits, first, count, ui, tin, 0.0, 2 * sw, phases, hfrac, wfrac, ri ? R.rates[0].diff.latency : -1);
         double ta = tin(first), tb = tin(first + count);
         rr.iddx = -(w.mean(w.col("i(vxp)"), ta, tb) + w.mean(w.col("i(vxn)"), ta, tb));
         rr.idd = -(w.mean(w.col("i(vpp)"), ta, tb) + w.mean(w.col("i(vpn)"), ta, tb));
