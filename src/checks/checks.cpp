@@ -1277,6 +1277,158 @@ static CheckResult zcode(const CellSpec& spec, const Corner& c, const Netlist& n
   return r;
 }
 
+// leak_hot (the full driver): standby leakage of the disabled array at the tristate lab's hot_corner
+// (labs/tristate/lab.conf), against leakage_multiple (driver/array.conf) x the kit reference: the kit's
+// tri-state buffer leak_ref_cell (driver/array.conf) in a count of equal total drive, from the kit's own
+// spice netlist, in the same bench. Two decks:
+//  1. drive match (tt, sizing.in's operating point: term_ohm far-end to VDD/2, +-delta_i_ma): our array
+//     with every slice on, and one kit cell into m x term_ohm (= m kit cells in parallel into term_ohm)
+//     for m = 1..2n; m = the count whose output impedance (mean of pull-up and pull-down) is nearest ours.
+//  2. leakage (hot corner, op): every EN = 0, every D = 0 then 1 (kit: TE_B = 1, A = D), PAD held by
+//     an ideal source at VSS, at VDD/2 (where the link's far-end termination to VDD/2 parks a disabled
+//     output) and at VDD; leakage = the larger of the two supply currents (VDDX with VDD, VSSX with VSS).
+// Pass: in every (D, PAD) state ours <= leakage_multiple x the kit group in the same state.
+static CheckResult leak_hot_array(const CellSpec& spec, const Netlist& nl, const Env& env, const std::string& dir) {
+  Clock clk;
+  std::string name = "leak_hot", why, hc, refcell;
+  LabConf lim = load_conf(env.root + "/driver/array.conf"), sz = load_conf(env.root + "/driver/sizing/sizing.in"),
+          dsg = load_conf(env.root + "/driver/sizing.conf"), lab = load_lab(env);
+  for (auto* L : {&lim, &sz, &dsg, &lab})
+    if (!L->err.empty()) return failed(name, L->err);
+  double mult, term, di_ma, nsl;
+  Corner hot;
+  if (!lim.num("leakage_multiple", mult, why) || !lim.str("leak_ref_cell", refcell, why) || !sz.num("term_ohm", term, why) ||
+      !sz.num("delta_i_ma", di_ma, why) || !dsg.num("slices", nsl, why) || !lab.str("hot_corner", hc, why) ||
+      !parse_corner(hc, hot, why))
+    return failed(name, why);
+  const int n = (int)nsl, mmax = 2 * n;
+  Dut ours = netlist_dut(nl), kit;
+  if (!kit_dut(env, refcell, kit, why)) return failed(name, why);
+  for (auto p : {"A", "TE_B", "Z"})
+    if (std::find(kit.ports.begin(), kit.ports.end(), p) == kit.ports.end())
+      return failed(name, refcell + " has no pin " + p + " (want a tri-state buffer: A, TE_B, Z)");
+  auto our_line = [&](const std::string& X, const std::string& vdd, const std::string& vss, const std::string& d,
+                      const std::string& en, const std::string& pad, std::string& line) {
+    std::map<std::string, std::string> node{{spec.vdd, vdd}, {spec.vss, vss}, {"PAD", pad}};
+    if (!spec.drv_vdd.empty()) node[spec.drv_vdd] = vdd;
+    if (!spec.drv_vss.empty()) node[spec.drv_vss] = vss;
+    for (int k = 0; k < n; ++k) {
+      node["D" + std::to_string(k)] = d;
+      node["EN" + std::to_string(k)] = en;
+    }
+    return inst(X, ours, node, line, why);
+  };
+  auto kit_line = [&](const std::string& X, const std::string& vdd, const std::string& vss, const std::string& a,
+                      const std::string& teb, const std::string& z, std::string& line) {
+    std::map<std::string, std::string> node{{"A", a}, {"TE_B", teb}, {"Z", z}};
+    node["VDD"] = vdd;
+    node["VSS"] = vss;
+    return inst(X, kit, node, line, why);
+  };
+  fs::create_directories(dir);
+  // 1. drive match at tt
+  int m = 0;
+  double zo = 0, zk = 0;
+  {
+    const Corner& c = kTT;
+    std::ostringstream d, ctl;
+    d << "* gaslice leak_hot drive match " << spec.name << " vs " << refcell << ", corner " << c.name << "\n"
+      << ".lib cornerMOSlv.lib " << c.mos << "\n.lib cornerRES.lib " << c.res << "\n.include " << nl.path << "\n.include "
+      << kit_spice(env) << "\n.temp " << c.temp << "\n.option rshunt=1e12\nVdd vdd 0 " << c.vdd
+      << "\nVlo lo 0 0\nEh half 0 vdd 0 0.5\nVdi di 0 0\n";
+    ctl << ".control\ndc Vdi -1 1 1\n";
+    auto probe = [&](const std::string& K, double rt, double gm) {
+      d << "Vm" << K << " o" << K << " t" << K << " 0\nRt" << K << " t" << K << " half " << rt << "\nG" << K << " 0 t" << K
+        << " di 0 " << fmt("%.6g", gm) << "\n";
+      ctl << "let s_z" << K << " = -(v(t" << K << ")[2]-v(t" << K << ")[0])/(i(vm" << K << ")[2]-i(vm" << K << ")[0])\nprint s_z"
+          << K << "\nlet s_v" << K << " = v(t" << K << ")[1]\nprint s_v" << K << "\nlet s_i" << K << " = i(vm" << K
+          << ")[1]\nprint s_i" << K << "\n";
+    };
+    for (std::string S : {"u", "d"}) {
+      std::string line;
+      if (!our_line("Xo" + S, "vdd", "0", S == "u" ? "vdd" : "lo", "vdd", "oo" + S, line)) return failed(name, why, clk.s());
+      d << line << "\n";
+      probe("o" + S, term, di_ma * 1e-3);
+      for (int k = 1; k <= mmax; ++k) {
+        std::string K = "k" + S + std::to_string(k);
+        if (!kit_line("X" + K, "vdd", "0", S == "u" ? "vdd" : "lo", "lo", "o" + K, line)) return failed(name, why, clk.s());
+        d << line << "\n";
+        probe(K, term * k, di_ma * 1e-3 / k);
+      }
+    }
+    std::map<std::string, double> meas;
+    fs::create_directories(dir + "/drive");
+    if (!ngspice(env, dir + "/drive", d.str() + ctl.str() + ".endc\n.end\n", meas, why, true)) return failed(name, why, clk.s());
+    zo = (meas_of(meas, "s_zou") + meas_of(meas, "s_zod")) / 2;
+    double best = 1e30;
+    for (int k = 1; k <= mmax; ++k) {
+      double z = (meas_of(meas, "s_zku" + std::to_string(k)) + meas_of(meas, "s_zkd" + std::to_string(k))) / 2 / k;
+      if (std::fabs(z - zo) < best) { best = std::fabs(z - zo); m = k; zk = z; }
+    }
+    if (std::isnan(zo) || m == 0) return failed(name, "drive match gave no impedance; see " + dir + "/drive/ngspice.log", clk.s());
+  }
+  // 2. leakage at the hot corner
+  struct St { int dv; const char* park; };
+  std::vector<St> sts;
+  for (int dv : {0, 1})
+    for (const char* p : {"lo", "mid", "hi"}) sts.push_back({dv, p});
+  std::ostringstream d, ctl;
+  d << lab_head(hot, "leak_hot " + spec.name + " vs " + std::to_string(m) + " x " + refcell, {nl.path, kit_spice(env)})
+    << "Vmid mid 0 {vsup/2}\n";
+  for (size_t s = 0; s < sts.size(); ++s)
+    for (int side = 0; side < 2; ++side) {
+      std::string K = (side ? "q" : "o") + std::to_string(s), line;
+      std::string dn = sts[s].dv ? "hi" : "lo";
+      if (side == 0) {
+        if (!our_line("X" + K, "vdd_" + K, "vss_" + K, dn, "lo", "z_" + K, line)) return failed(name, why, clk.s());
+        d << line << "\n";
+      } else
+        for (int j = 0; j < m; ++j) {
+          if (!kit_line("X" + K + "_" + std::to_string(j), "vdd_" + K, "vss_" + K, dn, "hi", "z_" + K, line))
+            return failed(name, why, clk.s());
+          d << line << "\n";
+        }
+      d << "Vdd_" << K << " vdd_" << K << " 0 {vsup}\nVss_" << K << " vss_" << K << " 0 0\nVz_" << K << " z_" << K << " "
+        << sts[s].park << " 0\n";
+      ctl << "let s_" << K << "_idd = -i(vdd_" << K << ")\nprint s_" << K << "_idd\nlet s_" << K << "_iss = i(vss_" << K
+          << ")\nprint s_" << K << "_iss\n";
+    }
+  std::map<std::string, double> meas;
+  fs::create_directories(dir + "/leak");
+  if (!ngspice(env, dir + "/leak", d.str() + ".control\nop\n" + ctl.str() + ".endc\n.end\n", meas, why, true))
+    return failed(name, why, clk.s());
+  CheckResult r;
+  r.name = name;
+  r.pass = true;
+  double worst_o = 0, worst_q = 0, worst_ratio = 0;
+  std::ostringstream tsv;
+  tsv << "# " << spec.name << " extracted vs " << m << " x " << refcell << " (kit netlist), every EN = 0, at " << hot.name << " ("
+      << hc << "); drive match at tt: ours " << fmt("%.2f", zo) << " ohm, kit group " << fmt("%.2f", zk) << " ohm\nD\tPAD\tours_A\tkit_A\tratio\n";
+  std::string wst;
+  for (size_t s = 0; s < sts.size(); ++s) {
+    double o = leak_of(meas, "o" + std::to_string(s)), q = leak_of(meas, "q" + std::to_string(s));
+    std::string st = "D=" + std::to_string(sts[s].dv) + " PAD=" + (std::string(sts[s].park) == "lo" ? "VSS" : std::string(sts[s].park) == "hi" ? "VDD" : "VDD/2");
+    tsv << sts[s].dv << "\t" << sts[s].park << "\t" << fmt("%.4g", o) << "\t" << fmt("%.4g", q) << "\t" << fmt("%.3f", o / q) << "\n";
+    worst_o = std::max(worst_o, o);
+    worst_q = std::max(worst_q, q);
+    if (o / q > worst_ratio || std::isnan(o / q)) { worst_ratio = o / q; wst = st + ": " + amps(o) + " vs " + amps(q); }
+    if (!(o <= mult * q) || std::isnan(o) || std::isnan(q)) {
+      r.pass = false;
+      r.detail += st + ": " + amps(o) + " > " + fmt("%g", mult) + " x " + std::to_string(m) + " " + refcell + " " + amps(q) + "; ";
+    }
+  }
+  spit(dir + "/leak_hot.tsv", tsv.str());
+  r.figure = "worst " + wst + " (" + fmt("%.2fx", worst_ratio) + "), ours max " + amps(worst_o) + " vs " + std::to_string(m) + " x " +
+             refcell + " (drive " + fmt("%.1f", zk) + " vs ours " + fmt("%.1f ohm", zo) + ") max " + amps(worst_q) + " at " +
+             hot.name + ", limit " + fmt("%gx", mult) + "; " + dir + "/leak_hot.tsv";
+  if (!r.pass) r.detail += "(every EN = 0 at " + hot.name + ")";
+  r.nums.push_back({"leak_A", worst_o});
+  r.nums.push_back({"leak_kit_A", worst_q});
+  r.nums.push_back({"leak_ref_count", (double)m});
+  r.seconds = clk.s();
+  return r;
+}
+
 // ---------------------------------------------------------------- per-cell driver
 
 static CheckResult kit_xor(const CellSpec& spec, const Env& env, const std::string& gds, const std::string& dir);
@@ -1317,7 +1469,7 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
   else if (spec.kind == "tap") names.push_back("tap_ties");
   else if (spec.kind == "fill") names.push_back("fill_nodev");
   else names.push_back("kind");
-  if (is_driver_array(spec)) names.insert(names.end(), {"zcode_tt", "zcode_ss"});
+  if (is_driver_array(spec)) names.insert(names.end(), {"zcode_tt", "zcode_ss", "leak_hot"});
   if (flat.empty()) {
     for (auto& n : names) res.push_back(failed(n, err, c0.s()));
     return res;
@@ -1343,8 +1495,11 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
         zs.push_back(std::async(std::launch::async, [&, c] {
           return ext_ok ? zcode(spec, *c, nl, env, rundir + "/zcode_" + c->name) : failed("zcode_" + c->name, eerr);
         }));
+      zs.push_back(std::async(std::launch::async, [&] {
+        return ext_ok ? leak_hot_array(spec, nl, env, rundir + "/leak_hot") : failed("leak_hot", eerr);
+      }));
       for (auto& f : zs) res.push_back(f.get());
-      res[res.size() - 2].seconds += text;  // extraction counted with zcode_tt
+      res[res.size() - 3].seconds += text;  // extraction counted with zcode_tt
     }
     res[0] = drc.get();
     return res;
