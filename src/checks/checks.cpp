@@ -1326,9 +1326,42 @@ static CheckResult leak_hot_array(const CellSpec& spec, const Netlist& nl, const
     return inst(X, kit, node, line, why);
   };
   fs::create_directories(dir);
+  // 2. leakage at the hot corner: one array and one kit cell (m identical kit cells in parallel draw
+  //    exactly m times its current), every state by alter in one deck, beside the drive match
+  struct St { int dv; const char* park; };
+  std::vector<St> sts;
+  for (int dv : {0, 1})
+    for (const char* p : {"lo", "mid", "hi"}) sts.push_back({dv, p});
+  auto leak_deck = [&](std::map<std::string, double>& meas, std::string& err) {
+    std::ostringstream d, ctl;
+    d << lab_head(hot, "leak_hot " + spec.name + " vs " + refcell, {nl.path, kit_spice(env)})
+      << "Vd dd 0 0\nVz z 0 0\n";
+    std::string line;
+    if (!our_line("Xo", "vdd_o", "vss_o", "dd", "lo", "z", line)) { err = why; return false; }
+    d << line << "\n";
+    if (!kit_line("Xq", "vdd_q", "vss_q", "dd", "hi", "zq", line)) { err = why; return false; }
+    d << line << "\nVzq zq z 0\n";
+    for (std::string K : {"o", "q"}) d << "Vdd_" << K << " vdd_" << K << " 0 {vsup}\nVss_" << K << " vss_" << K << " 0 0\n";
+    ctl << ".control\n";
+    for (size_t st = 0; st < sts.size(); ++st) {
+      double vz = std::string(sts[st].park) == "lo" ? 0 : std::string(sts[st].park) == "mid" ? hot.vdd / 2 : hot.vdd;
+      ctl << "alter vd dc=" << (sts[st].dv ? hot.vdd : 0.0) << "\nalter vz dc=" << vz << "\nop\n";
+      for (std::string K : {"o", "q"}) {
+        std::string S = K + std::to_string(st);
+        ctl << "let s_" << S << "_idd = -i(vdd_" << K << ")\nprint s_" << S << "_idd\nlet s_" << S << "_iss = i(vss_" << K
+            << ")\nprint s_" << S << "_iss\n";
+      }
+    }
+    fs::create_directories(dir + "/leak");
+    return ngspice(env, dir + "/leak", d.str() + ctl.str() + ".endc\n.end\n", meas, err, true);
+  };
+  std::map<std::string, double> lmeas;
+  std::string lerr;
+  auto lfut = std::async(std::launch::async, [&] { return leak_deck(lmeas, lerr); });
   // 1. drive match at tt
   int m = 0;
   double zo = 0, zk = 0;
+  std::ostringstream drive;
   {
     const Corner& c = kTT;
     std::ostringstream d, ctl;
@@ -1358,45 +1391,36 @@ static CheckResult leak_hot_array(const CellSpec& spec, const Netlist& nl, const
     }
     std::map<std::string, double> meas;
     fs::create_directories(dir + "/drive");
-    if (!ngspice(env, dir + "/drive", d.str() + ctl.str() + ".endc\n.end\n", meas, why, true)) return failed(name, why, clk.s());
+    if (!ngspice(env, dir + "/drive", d.str() + ctl.str() + ".endc\n.end\n", meas, why, true)) {
+      lfut.wait();
+      return failed(name, why, clk.s());
+    }
+    // small-signal slope (the zcode measure) and, for the record, the large-signal resistance (rail - V) / I
+    auto ls = [&](const std::string& K, bool up, int k) {
+      double v = meas_of(meas, "s_v" + K), i = std::fabs(meas_of(meas, "s_i" + K));
+      return (up ? c.vdd - v : v) / i / k;
+    };
     zo = (meas_of(meas, "s_zou") + meas_of(meas, "s_zod")) / 2;
+    drive << "# drive match at " << c.name << " (" << c.mos << " " << c.res << " " << fmt("%.2f V", c.vdd) << " " << fmt("%g C", c.temp)
+          << "), into " << fmt("%g", term) << " ohm to VDD/2: small-signal slope (the measure used) and large-signal (rail-V)/I, ohm\n"
+          << "who\tz_pu\tz_pd\tz_mean\tls_pu\tls_pd\n"
+          << spec.name << "\t" << fmt("%.2f", meas_of(meas, "s_zou")) << "\t" << fmt("%.2f", meas_of(meas, "s_zod")) << "\t"
+          << fmt("%.2f", zo) << "\t" << fmt("%.2f", ls("ou", true, 1)) << "\t" << fmt("%.2f", ls("od", false, 1)) << "\n";
     double best = 1e30;
     for (int k = 1; k <= mmax; ++k) {
-      double z = (meas_of(meas, "s_zku" + std::to_string(k)) + meas_of(meas, "s_zkd" + std::to_string(k))) / 2 / k;
+      std::string ku = "ku" + std::to_string(k), kd = "kd" + std::to_string(k);
+      double zu = meas_of(meas, "s_z" + ku) / k, zd = meas_of(meas, "s_z" + kd) / k, z = (zu + zd) / 2;
+      drive << k << " x " << refcell << "\t" << fmt("%.2f", zu) << "\t" << fmt("%.2f", zd) << "\t" << fmt("%.2f", z) << "\t"
+            << fmt("%.2f", ls(ku, true, k)) << "\t" << fmt("%.2f", ls(kd, false, k)) << "\n";
       if (std::fabs(z - zo) < best) { best = std::fabs(z - zo); m = k; zk = z; }
     }
-    if (std::isnan(zo) || m == 0) return failed(name, "drive match gave no impedance; see " + dir + "/drive/ngspice.log", clk.s());
-  }
-  // 2. leakage at the hot corner
-  struct St { int dv; const char* park; };
-  std::vector<St> sts;
-  for (int dv : {0, 1})
-    for (const char* p : {"lo", "mid", "hi"}) sts.push_back({dv, p});
-  std::ostringstream d, ctl;
-  d << lab_head(hot, "leak_hot " + spec.name + " vs " + std::to_string(m) + " x " + refcell, {nl.path, kit_spice(env)})
-    << "Vmid mid 0 {vsup/2}\n";
-  for (size_t s = 0; s < sts.size(); ++s)
-    for (int side = 0; side < 2; ++side) {
-      std::string K = (side ? "q" : "o") + std::to_string(s), line;
-      std::string dn = sts[s].dv ? "hi" : "lo";
-      if (side == 0) {
-        if (!our_line("X" + K, "vdd_" + K, "vss_" + K, dn, "lo", "z_" + K, line)) return failed(name, why, clk.s());
-        d << line << "\n";
-      } else
-        for (int j = 0; j < m; ++j) {
-          if (!kit_line("X" + K + "_" + std::to_string(j), "vdd_" + K, "vss_" + K, dn, "hi", "z_" + K, line))
-            return failed(name, why, clk.s());
-          d << line << "\n";
-        }
-      d << "Vdd_" << K << " vdd_" << K << " 0 {vsup}\nVss_" << K << " vss_" << K << " 0 0\nVz_" << K << " z_" << K << " "
-        << sts[s].park << " 0\n";
-      ctl << "let s_" << K << "_idd = -i(vdd_" << K << ")\nprint s_" << K << "_idd\nlet s_" << K << "_iss = i(vss_" << K
-          << ")\nprint s_" << K << "_iss\n";
+    if (std::isnan(zo) || m == 0) {
+      lfut.wait();
+      return failed(name, "drive match gave no impedance; see " + dir + "/drive/ngspice.log", clk.s());
     }
-  std::map<std::string, double> meas;
-  fs::create_directories(dir + "/leak");
-  if (!ngspice(env, dir + "/leak", d.str() + ".control\nop\n" + ctl.str() + ".endc\n.end\n", meas, why, true))
-    return failed(name, why, clk.s());
+  }
+  if (!lfut.get()) return failed(name, lerr, clk.s());
+  auto& meas = lmeas;
   CheckResult r;
   r.name = name;
   r.pass = true;
@@ -1406,7 +1430,7 @@ static CheckResult leak_hot_array(const CellSpec& spec, const Netlist& nl, const
       << hc << "); drive match at tt: ours " << fmt("%.2f", zo) << " ohm, kit group " << fmt("%.2f", zk) << " ohm\nD\tPAD\tours_A\tkit_A\tratio\n";
   std::string wst;
   for (size_t s = 0; s < sts.size(); ++s) {
-    double o = leak_of(meas, "o" + std::to_string(s)), q = leak_of(meas, "q" + std::to_string(s));
+    double o = leak_of(meas, "o" + std::to_string(s)), q = m * leak_of(meas, "q" + std::to_string(s));
     std::string st = "D=" + std::to_string(sts[s].dv) + " PAD=" + (std::string(sts[s].park) == "lo" ? "VSS" : std::string(sts[s].park) == "hi" ? "VDD" : "VDD/2");
     tsv << sts[s].dv << "\t" << sts[s].park << "\t" << fmt("%.4g", o) << "\t" << fmt("%.4g", q) << "\t" << fmt("%.3f", o / q) << "\n";
     worst_o = std::max(worst_o, o);
@@ -1417,7 +1441,7 @@ static CheckResult leak_hot_array(const CellSpec& spec, const Netlist& nl, const
       r.detail += st + ": " + amps(o) + " > " + fmt("%g", mult) + " x " + std::to_string(m) + " " + refcell + " " + amps(q) + "; ";
     }
   }
-  spit(dir + "/leak_hot.tsv", tsv.str());
+  spit(dir + "/leak_hot.tsv", tsv.str() + "\n" + drive.str());
   r.figure = "worst " + wst + " (" + fmt("%.2fx", worst_ratio) + "), ours max " + amps(worst_o) + " vs " + std::to_string(m) + " x " +
              refcell + " (drive " + fmt("%.1f", zk) + " vs ours " + fmt("%.1f ohm", zo) + ") max " + amps(worst_q) + " at " +
              hot.name + ", limit " + fmt("%gx", mult) + "; " + dir + "/leak_hot.tsv";
