@@ -1,7 +1,7 @@
 * gsl_slice: one slice of the voltage-mode driver. Predriver: PU_B = NAND(D, EN) drives the pull-up
 * switch, PD = NOR(D, EN_B) the pull-down switch (EN_B from an inverter), so PAD = D through the
 * series resistor when EN = 1 and high impedance when EN = 0. Output stage as gsl_segpu / gsl_segpd
-* on the driver supply VDDX / VSSX (Metal3). Hand-written.
+* on the driver supply VDDX / VSSX (Metal3); the predriver as gsl_pdrv. Hand-written.
 .SUBCKT gsl_slice D EN PAD VDDX VSSX VDD VSS
 * enable inverter
 MN0 EN_B EN VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
@@ -15,10 +15,11 @@ MP2 PU_B EN VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 MN3 PD D VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MN4 PD EN_B VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MP3 PD D x2 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
-MP4 x2 EN_B VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP4 x2 EN_B x3 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP6 x3 EN_B VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 * output stage
-MP5 n1 PU_B VDDX VDD sg13_lv_pmos w=5.6u l=0.13u ng=5 m=1
+MP5 n1 PU_B VDDX VDD sg13_lv_pmos w=10.08u l=0.26u ng=9 m=1
 MN5 n2 PD VSSX VSS sg13_lv_nmos w=2.22u l=0.13u ng=3 m=1
-R0 n1 PAD VSS rppd w=1u l=4.29u m=1
+R0 n1 PAD VSS rppd w=1u l=4.09u m=1
 R1 n2 PAD VSS rppd w=1u l=4.13u m=1
 .ENDS

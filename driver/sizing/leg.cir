@@ -9,7 +9,7 @@ Eh half 0 vdd 0 0.5
 Vdi di 0 0
 *@begin pu
 * pull-up, code @K@: VDD - pmos switch - x - resistor - o - ammeter - t - k*50 ohm - VDD/2
-XP@I@ x@I@ 0 vdd vdd sg13_lv_pmos w=@WP@u l=@L@u ng=@NGP@
+XP@I@ x@I@ 0 vdd vdd sg13_lv_pmos w=@WP@u l=@LP@u ng=@NGP@
 XR@I@ x@I@ o@I@ 0 @RTYPE@ w=@RW@u l=@RLPU@u
 Vm@I@ o@I@ t@I@ 0
 Rt@I@ t@I@ half @RT@
@@ -19,7 +19,7 @@ G@I@ 0 t@I@ di 0 @GM@
 * pull-down, code @K@: t - ammeter - o - resistor - x - nmos switch - VSS
 Vm@I@ o@I@ t@I@ 0
 XR@I@ o@I@ x@I@ 0 @RTYPE@ w=@RW@u l=@RLPD@u
-XN@I@ x@I@ vdd 0 0 sg13_lv_nmos w=@WN@u l=@L@u ng=@NGN@
+XN@I@ x@I@ vdd 0 0 sg13_lv_nmos w=@WN@u l=@LN@u ng=@NGN@
 Rt@I@ t@I@ half @RT@
 G@I@ 0 t@I@ di 0 @GM@
 *@end pd

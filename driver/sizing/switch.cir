@@ -6,10 +6,10 @@
 Vdd vdd 0 1.2
 Vsw s 0 0
 Vmn s dn 0
-XN dn vdd 0 0 sg13_lv_nmos w=@WN@u l=@L@u ng=1
+XN dn vdd 0 0 sg13_lv_nmos w=@WN@u l=@LN@u ng=1
 Ep dp0 0 vdd s 1
 Vmp dp dp0 0
-XP dp 0 vdd vdd sg13_lv_pmos w=@WP@u l=@L@u ng=1
+XP dp 0 vdd vdd sg13_lv_pmos w=@WP@u l=@LP@u ng=1
 .control
 set wr_singlescale
 set wr_vecnames

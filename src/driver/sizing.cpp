@@ -247,6 +247,10 @@ int cmd_size(const Env& env, const Template& tmpl, int jobs) {
   const double lsb_max = cf.num("lsb_max_ohm"), tol = cf.num("tol_lsb"), tol_m = cf.num("tol_lsb_mission");
   const int n_max = (int)cf.num("n_max"), fmax = (int)cf.num("fingers_max");
   const double gl = tmpl.num("gate_l");
+  // gate length per switch (sizing.in pu_gate_l / pd_gate_l; default the template's): a longer L leaks less
+  // per unit of on-current (standby leakage, leak_hot), the placer draws the cell at that L
+  auto side_l = [&](const char* k) { return cf.kv.count(k) ? cf.num(k) : gl; };
+  const double lp = side_l("pu_gate_l"), ln = side_l("pd_gate_l");
   const std::vector<Side> sides = {{"pu", "sg13_lv_pmos", tmpl.num("pmos_finger_wmax")},
                                    {"pd", "sg13_lv_nmos", tmpl.num("nmos_finger_wmax")}};
   std::vector<Point> points;
@@ -314,7 +318,7 @@ int cmd_size(const Env& env, const Template& tmpl, int jobs) {
       std::vector<Vars> pts;
       for (size_t p = 0; p < points.size(); ++p)
         pts.push_back({{"T", num_str(points[p].temp)}, {"V", fmt("%.3f", points[p].vdd)}, {"FILE", "p" + std::to_string(p) + ".dat"}});
-      Vars common{{"MOS", m}, {"WN", num_str(sides[1].finger_w)}, {"WP", num_str(sides[0].finger_w)}, {"L", num_str(gl)},
+      Vars common{{"MOS", m}, {"WN", num_str(sides[1].finger_w)}, {"WP", num_str(sides[0].finger_w)}, {"LP", num_str(lp)}, {"LN", num_str(ln)},
                   {"VSWMAX", num_str(cf.num("vsw_max"))}, {"VSWSTEP", num_str(vsw_step)}};
       run_ngspice(env, dir, expand(sw_tmpl, common, {{"point", pts}}));
       for (size_t p = 0; p < points.size(); ++p) {
@@ -440,7 +444,7 @@ int cmd_size(const Env& env, const Template& tmpl, int jobs) {
         for (size_t p = 0; p < points.size(); ++p)
           blocks["point"].push_back({{"T", num_str(points[p].temp)}, {"V", fmt("%.3f", points[p].vdd)},
                                      {"FILE", "p" + std::to_string(p) + ".dat"}});
-        Vars common{{"MOS", mos[mi]}, {"RES", resc[ri]}, {"L", num_str(gl)}, {"RTYPE", rc.type}, {"RW", num_str(rc.w)},
+        Vars common{{"MOS", mos[mi]}, {"RES", resc[ri]}, {"LP", num_str(lp)}, {"LN", num_str(ln)}, {"RTYPE", rc.type}, {"RW", num_str(rc.w)},
                     {"RLPU", num_str(cr.pu.l)}, {"RLPD", num_str(cr.pd.l)},
                     {"WP", num_str(cr.pu.fingers * sides[0].finger_w)}, {"NGP", std::to_string(cr.pu.fingers)},
                     {"WN", num_str(cr.pd.fingers * sides[1].finger_w)}, {"NGN", std::to_string(cr.pd.fingers)},
@@ -518,7 +522,8 @@ int cmd_size(const Env& env, const Template& tmpl, int jobs) {
       << "pd_nmos_fingers  " << cr.pd.fingers << "\n"
       << "pd_nmos_finger_w " << num_str(sides[1].finger_w) << "\n"
       << "pd_nmos_w        " << num_str(cr.pd.fingers * sides[1].finger_w) << "\n"
-      << "gate_l           " << num_str(gl) << "\n"
+      << "pu_pmos_l        " << num_str(lp) << "        # switch gate length (driver/sizing/sizing.in pu_gate_l)\n"
+      << "pd_nmos_l        " << num_str(ln) << "\n"
       << "pu_code_nominal  " << best["pu"][nom_ci].k << "        # best code at " << nom.mos << " " << nom.res << " "
       << num_str(nom.temp) << " C " << fmt("%.2f", nom.vdd) << " V\n"
       << "pd_code_nominal  " << best["pd"][nom_ci].k << "\n";
@@ -586,7 +591,9 @@ int cmd_size(const Env& env, const Template& tmpl, int jobs) {
     // switch
     md << "## Switches\n\n"
        << "Fingers of the template's widest finger (`tech/gaslice.tmpl`: pmos_finger_wmax " << num_str(sides[0].finger_w)
-       << ", nmos_finger_wmax " << num_str(sides[1].finger_w) << " um), L = " << num_str(gl)
+       << ", nmos_finger_wmax " << num_str(sides[1].finger_w) << " um), L = " << num_str(lp) << " um (pull-up) and "
+       << num_str(ln) << " um (pull-down), from `sizing.in` (pu_gate_l, pd_gate_l: a longer L leaks less per unit of "
+       << "on-current, for the standby leakage check leak_hot)"
        << " um; the fewest fingers whose on-resistance is at most " << num_str(cf.num("switch_share_max") * 100)
        << " % of the leg at the nominal corner (" << nom.mos << ", " << nom.res << ", " << num_str(nom.temp) << " C, "
        << f2(nom.vdd) << " V).\n\n"

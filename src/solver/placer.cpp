@@ -30,10 +30,12 @@ struct Geo {
   long ylo, yhi, tw, yn0, yp1, site, m2off, m2pitch, H;
 };
 
-Geo geometry(const Template& t, const KitRules& r, const std::set<std::string>& drop) {
+// gl: the cell's gate length (every MOS of one cell has the same L; 0 = the kit minimum Gat.a). The finger
+// pitch, the contact offset and the device width grow with it, as the PCell's own do.
+Geo geometry(const Template& t, const KitRules& r, const std::set<std::string>& drop, long gl = 0) {
   Geo g;
   bool dAct = drop.count("Act.b"), dM1 = drop.count("M1.b"), dGat = drop.count("Gat.b");
-  g.gl = r.nm("Gat.a");
+  g.gl = gl > 0 ? gl : r.nm("Gat.a");
   // Cnt.f: Cont on Activ to gate, Cnt.a contact size, Cnt.c Activ enclosure -> PCell finger pitch
   g.pitch = r.nm("Cnt.a") + 2 * r.nm("Cnt.f") + g.gl;
   g.hp = g.gl / 2 + r.nm("Cnt.f") + r.nm("Cnt.a") / 2;
@@ -129,8 +131,19 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
   for (auto& d : opt.drop)
     if (std::find(out.families.begin(), out.families.end(), d) == out.families.end())
       throw std::runtime_error("--drop " + d + ": no such constraint family (droppable: Act.b M1.b Gat.b M1.d M1.c1 V1.c1)");
-  Geo G = geometry(t, r, opt.drop);
   Problem P = build_problem(cell, t);
+  // one gate length per cell (a longer-L switch, e.g. the driver's pull-up segment: standby leakage)
+  long cell_l = 0;
+  for (auto* row : {&P.fn, &P.fp})
+    for (auto& f : *row) {
+      if (cell_l && f.l != cell_l)
+        throw std::runtime_error(cell.name + ": devices of one cell must share one gate length (" + std::to_string(cell_l) +
+                                 " and " + std::to_string(f.l) + " nm)");
+      cell_l = f.l;
+    }
+  if (cell_l && cell_l < r.nm("Gat.a"))
+    throw std::runtime_error(cell.name + ": gate length " + std::to_string(cell_l) + " nm below Gat.a");
+  Geo G = geometry(t, r, opt.drop, cell_l);
   // All fingers, NMOS first: finger i is in the NMOS row iff i < NF.
   std::vector<Finger> F = P.fn;
   F.insert(F.end(), P.fp.begin(), P.fp.end());

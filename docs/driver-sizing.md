@@ -23,36 +23,36 @@ Choice rule: among the candidates at least 1 um wide (the corners move only the 
 
 ## Switches
 
-Fingers of the template's widest finger (`tech/gaslice.tmpl`: pmos_finger_wmax 1.12, nmos_finger_wmax 0.74 um), L = 0.13 um; the fewest fingers whose on-resistance is at most 30 % of the leg at the nominal corner (mos_tt, res_typ, 25 C, 1.20 V).
+Fingers of the template's widest finger (`tech/gaslice.tmpl`: pmos_finger_wmax 1.12, nmos_finger_wmax 0.74 um), L = 0.26 um (pull-up) and 0.13 um (pull-down), from `sizing.in` (pu_gate_l, pd_gate_l: a longer L leaks less per unit of on-current, for the standby leakage check leak_hot) um; the fewest fingers whose on-resistance is at most 30 % of the leg at the nominal corner (mos_tt, res_typ, 25 C, 1.20 V).
 
 | side | device | fingers | W um | switch share at nominal | switch R per slice ohm (min..max over corners, at the best code) |
 |---|---|---|---|---|---|
-| pu | sg13_lv_pmos | 5 | 5.6 | 0.24 | 242 .. 601 |
+| pu | sg13_lv_pmos | 9 | 10.08 | 0.27 | 286 .. 637 |
 | pd | sg13_lv_nmos | 3 | 2.22 | 0.25 | 275 .. 684 |
 
 ## Slices and trim code
 
-n = 38 identical slices, each one pull-up and one pull-down leg (rppd w = 1 um, l = 4.285 / 4.13 um); the code is thermometer: k enabled slices give Z = Z_leg / k. Why thermometer: every slice stays identical (one tile, matched output routes, the segments of the slew control are the same slices); a code step switches exactly one slice, so the trim is monotonic and an update cannot glitch; binary-weighted slices would break the single tile and switch many slices at a major carry; coarse + fine is only needed when n identical slices cannot reach the LSB, and here they can (n <= n_max = 48). The LSB at a corner is the step between the two codes around 50 ohm (about 50/k).
+n = 38 identical slices, each one pull-up and one pull-down leg (rppd w = 1 um, l = 4.09 / 4.13 um); the code is thermometer: k enabled slices give Z = Z_leg / k. Why thermometer: every slice stays identical (one tile, matched output routes, the segments of the slew control are the same slices); a code step switches exactly one slice, so the trim is monotonic and an update cannot glitch; binary-weighted slices would break the single tile and switch many slices at a major carry; coarse + fine is only needed when n identical slices cannot reach the LSB, and here they can (n <= n_max = 48). The LSB at a corner is the step between the two codes around 50 ohm (about 50/k).
 
 Result over all 135 corners, both sides: mission (some code within 1 LSB) **met**; goal (within 0.5 LSB and LSB <= 2 ohm) **met**; worst |err|/LSB 0.50, largest LSB 1.98 ohm.
 
 | MOS | res | pu codes | pu worst err ohm | pu max LSB ohm | pd codes | pd worst err ohm | pd max LSB ohm |
 |---|---|---|---|---|---|---|---|
-| mos_tt | res_typ | 29..33 | 0.71 | 1.71 | 28..34 | 0.83 | 1.77 |
-| mos_tt | res_bcs | 27..31 | 0.72 | 1.87 | 26..32 | 0.85 | 1.97 |
-| mos_tt | res_wcs | 32..35 | 0.72 | 1.60 | 30..36 | 0.78 | 1.65 |
-| mos_ss | res_typ | 30..36 | 0.74 | 1.66 | 29..36 | 0.78 | 1.82 |
-| mos_ss | res_bcs | 28..33 | 0.83 | 1.77 | 27..34 | 0.92 | 1.98 |
-| mos_ss | res_wcs | 33..38 | 0.72 | 1.56 | 31..38 | 0.67 | 1.69 |
-| mos_ff | res_typ | 28..31 | 0.79 | 1.79 | 28..33 | 0.74 | 1.82 |
-| mos_ff | res_bcs | 26..29 | 0.87 | 1.92 | 26..31 | 0.85 | 1.96 |
-| mos_ff | res_wcs | 30..33 | 0.77 | 1.68 | 30..35 | 0.67 | 1.69 |
-| mos_sf | res_typ | 29..32 | 0.83 | 1.79 | 29..35 | 0.85 | 1.80 |
-| mos_sf | res_bcs | 27..30 | 0.78 | 1.91 | 27..33 | 0.92 | 1.94 |
-| mos_sf | res_wcs | 31..34 | 0.75 | 1.67 | 31..37 | 0.76 | 1.67 |
-| mos_fs | res_typ | 30..34 | 0.67 | 1.74 | 28..34 | 0.70 | 1.81 |
-| mos_fs | res_bcs | 28..32 | 0.82 | 1.86 | 26..32 | 0.68 | 1.95 |
-| mos_fs | res_wcs | 32..36 | 0.72 | 1.57 | 30..36 | 0.69 | 1.69 |
+| mos_tt | res_typ | 29..34 | 0.82 | 1.78 | 28..34 | 0.83 | 1.77 |
+| mos_tt | res_bcs | 27..32 | 0.85 | 1.92 | 26..32 | 0.85 | 1.97 |
+| mos_tt | res_wcs | 31..36 | 0.80 | 1.67 | 30..36 | 0.78 | 1.65 |
+| mos_ss | res_typ | 29..35 | 0.79 | 1.69 | 29..36 | 0.78 | 1.82 |
+| mos_ss | res_bcs | 27..33 | 0.85 | 1.82 | 27..34 | 0.92 | 1.98 |
+| mos_ss | res_wcs | 31..37 | 0.75 | 1.58 | 31..38 | 0.67 | 1.69 |
+| mos_ff | res_typ | 28..32 | 0.65 | 1.80 | 28..33 | 0.74 | 1.82 |
+| mos_ff | res_bcs | 26..30 | 0.70 | 1.94 | 26..31 | 0.85 | 1.96 |
+| mos_ff | res_wcs | 30..34 | 0.76 | 1.67 | 30..35 | 0.67 | 1.69 |
+| mos_sf | res_typ | 28..33 | 0.63 | 1.76 | 29..35 | 0.85 | 1.80 |
+| mos_sf | res_bcs | 26..31 | 0.62 | 1.89 | 27..33 | 0.92 | 1.94 |
+| mos_sf | res_wcs | 30..35 | 0.68 | 1.65 | 31..37 | 0.76 | 1.67 |
+| mos_fs | res_typ | 29..35 | 0.73 | 1.80 | 28..34 | 0.70 | 1.81 |
+| mos_fs | res_bcs | 27..33 | 0.78 | 1.94 | 26..32 | 0.68 | 1.95 |
+| mos_fs | res_wcs | 31..37 | 0.66 | 1.68 | 30..36 | 0.69 | 1.69 |
 
 ## Impedance per code (ohm)
 
@@ -62,20 +62,20 @@ Codes 25..38 (the codes any corner uses, +-1). Columns: each MOS corner at res_t
 
 | k | mos_tt | mos_ss | mos_ff | mos_sf | mos_fs | min | max |
 |---|---|---|---|---|---|---|---|
-| 25 | 62.23 | 65.47 | 58.79 | 60.43 | 63.75 | 52.04 | 76.34 |
-| 26 | 59.80 | 62.90 | 56.51 | 58.08 | 61.25 | 50.03 | 73.30 |
-| 27 | 57.55 | 60.51 | 54.39 | 55.90 | 58.93 | 48.16 | 70.50 |
-| 28 | 55.46 | 58.30 | 52.43 | 53.88 | 56.79 | 46.43 | 67.90 |
-| 29 | 53.52 | 56.24 | 50.61 | 52.00 | 54.79 | 44.81 | 65.48 |
-| 30 | 51.71 | 54.32 | 48.90 | 50.25 | 52.93 | 43.31 | 63.23 |
-| 31 | 50.01 | 52.53 | 47.31 | 48.61 | 51.19 | 41.90 | 61.12 |
-| 32 | 48.43 | 50.85 | 45.82 | 47.07 | 49.56 | 40.58 | 59.15 |
-| 33 | 46.94 | 49.27 | 44.42 | 45.63 | 48.03 | 39.35 | 57.30 |
-| 34 | 45.54 | 47.79 | 43.10 | 44.27 | 46.59 | 38.18 | 55.56 |
-| 35 | 44.22 | 46.39 | 41.86 | 42.99 | 45.24 | 37.08 | 53.92 |
-| 36 | 42.97 | 45.07 | 40.68 | 41.78 | 43.96 | 36.04 | 52.38 |
-| 37 | 41.79 | 43.83 | 39.57 | 40.64 | 42.75 | 35.06 | 50.92 |
-| 38 | 40.68 | 42.65 | 38.52 | 39.56 | 41.61 | 34.13 | 49.54 |
+| 25 | 61.58 | 63.29 | 59.54 | 60.51 | 62.38 | 52.04 | 75.57 |
+| 26 | 59.17 | 60.80 | 57.22 | 58.15 | 59.93 | 50.02 | 72.57 |
+| 27 | 56.94 | 58.50 | 55.07 | 55.96 | 57.67 | 48.15 | 69.79 |
+| 28 | 54.87 | 56.36 | 53.08 | 53.93 | 55.57 | 46.41 | 67.21 |
+| 29 | 52.94 | 54.37 | 51.22 | 52.05 | 53.62 | 44.80 | 64.82 |
+| 30 | 51.15 | 52.52 | 49.49 | 50.28 | 51.79 | 43.29 | 62.59 |
+| 31 | 49.47 | 50.79 | 47.88 | 48.64 | 50.09 | 41.88 | 60.50 |
+| 32 | 47.90 | 49.17 | 46.36 | 47.10 | 48.50 | 40.56 | 58.55 |
+| 33 | 46.42 | 47.65 | 44.94 | 45.65 | 47.00 | 39.32 | 56.72 |
+| 34 | 45.03 | 46.22 | 43.60 | 44.29 | 45.59 | 38.15 | 54.99 |
+| 35 | 43.73 | 44.87 | 42.34 | 43.00 | 44.26 | 37.05 | 53.37 |
+| 36 | 42.49 | 43.60 | 41.15 | 41.79 | 43.01 | 36.01 | 51.84 |
+| 37 | 41.32 | 42.39 | 40.02 | 40.65 | 41.83 | 35.03 | 50.40 |
+| 38 | 40.22 | 41.25 | 38.96 | 39.56 | 40.71 | 34.10 | 49.03 |
 
 **Pull-down**
 
