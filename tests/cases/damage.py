@@ -9,6 +9,9 @@
 #                                stripes, buses), so one tile of an array becomes one site too wide
 #   short_res   [arg=N]          a Metal1 strip over the N-th (default first, from the left) poly
 #                                resistor, from one head contact to the other: the resistor is shorted
+#   short_mos   arg=L_UM             a Metal1 strip across the first (from the left) MOS finger of gate
+#                                length L_UM (GatPoly width), from its source contact to its drain
+#                                contact: that switch is shorted (on in every state)
 #   erase_net   arg=LAYER:NET    (-rd place=build/place/<cell>.json) every top-level shape of LAYER
 #                                that the placer drew for NET is erased; prints "erased N"
 #   kit_cell    arg=KITCELL      the kit standard cell KITCELL (read from $PDK_ROOT), flattened, as
@@ -88,6 +91,27 @@ elif m == "short_res":
     p0, p1 = heads[int(a or 0)]
     hw = 0.08
     top.shapes(ly.layer(8, 0)).insert(pya.DBox(min(p0.x, p1.x) - hw, min(p0.y, p1.y) - hw, max(p0.x, p1.x) + hw, max(p0.y, p1.y) + hw))
+elif m == "short_mos":
+    cont, gat = ly.find_layer(6, 0), ly.find_layer(5, 0)
+    want = round(float(a) / ly.dbu)
+    fingers = []
+    for inst in top.each_inst():
+        c = inst.cell
+        if c.basic_name() not in ("pmos", "nmos") and not c.name.startswith(("pmos", "nmos")):
+            continue
+        g = [s.bbox() for s in c.shapes(gat).each()]
+        if not any(b.width() == want for b in g):
+            continue
+        pts = [s.dbbox().transformed(inst.dcplx_trans).center() for s in c.shapes(cont).each()]
+        xs = sorted(set(round(p.x, 3) for p in pts))
+        if len(xs) >= 2:
+            ys = [p.y for p in pts]
+            fingers.append((xs[0], xs[-1], min(ys), max(ys)))
+    if not fingers:
+        raise SystemExit("short_mos: no MOS finger of L = %s um in %s" % (a, src))  # noqa: F821
+    x0, x1, y0, y1 = sorted(fingers)[0]
+    hw = 0.08
+    top.shapes(ly.layer(8, 0)).insert(pya.DBox(x0 - hw, (y0 + y1) / 2 - hw, x1 + hw, (y0 + y1) / 2 + hw))
 elif m == "widen":
     x = float(a)
     d = 0.48
