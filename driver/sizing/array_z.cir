@@ -3,6 +3,8 @@
 * far end t, @RT@ ohm from t to VDD/2, +-dI (@GM@ A per volt of di) injected at t. Code k = slices 0..k-1
 * enabled; all data high (copy u: pull-up, output high) or low (copy d: pull-down, output low).
 * Z(k) = -dV(t)/dI(Vm), the driver's own small-signal slope.
+* The codes may be split over several decks run side by side: a deck for codes k0+1.. starts with slices
+* 0..k0-1 on (@E0@ of the en block).
 .lib cornerMOSlv.lib @MOS@
 .lib cornerRES.lib @RES@
 .include @NETLIST@
@@ -19,8 +21,8 @@ Rt@S@ t@S@ half @RT@
 G@S@ 0 t@S@ di 0 @GM@
 *@end side
 *@begin en
-Venu@J@ enu@J@ 0 0
-Vend@J@ end@J@ 0 0
+Venu@J@ enu@J@ 0 @E0@
+Vend@J@ end@J@ 0 @E0@
 *@end en
 .control
 set wr_singlescale

@@ -1230,27 +1230,45 @@ static CheckResult zcode(const CellSpec& spec, const Corner& c, const Netlist& n
     if (!inst("Xdut" + S, ext, node, line, why)) return failed(name, why, clk.s());
     blocks["side"].push_back({{"S", S}, {"XLINE", line}});
   }
-  for (int k = 0; k < n; ++k) {
-    blocks["en"].push_back({{"J", std::to_string(k)}});
-    blocks["code"].push_back({{"J", std::to_string(k)}, {"FILE", "k" + std::to_string(k + 1) + ".dat"}});
-  }
   Vars common{{"CORNER", c.name}, {"MOS", c.mos}, {"RES", c.res}, {"NETLIST", nl.path}, {"T", fmt("%g", c.temp)},
               {"V", fmt("%.3f", c.vdd)}, {"RT", fmt("%g", term)}, {"GM", fmt("%.6g", di_ma * 1e-3)}};
   std::vector<double> zu(n), zd(n);
-  try {
-    run_ngspice(env, dir, expand(slurp(env.root + "/driver/sizing/array_z.cir"), common, blocks));
-    for (int k = 1; k <= n; ++k) {
-      auto w = read_wrdata(dir + "/k" + std::to_string(k) + ".dat");
-      auto slope = [&](const char* v, const char* i) {
-        auto& V = w.at(v); auto& I = w.at(i);
-        return -(V.back() - V.front()) / (I.back() - I.front());
-      };
-      zu[k - 1] = slope("v(tu)", "i(vmu)");
-      zd[k - 1] = slope("v(td)", "i(vmd)");
-    }
-  } catch (const std::exception& e) {
-    return failed(name, e.what(), clk.s());
+  // the codes in kParts decks run side by side (each deck starts with the slices below its first code
+  // already on); one deck of every code took over ngspice's 300 s limit on a busy machine
+  const int kParts = 4;
+  std::vector<std::future<std::string>> parts;
+  for (int p = 0; p < kParts; ++p) {
+    int k0 = n * p / kParts, k1 = n * (p + 1) / kParts;  // codes k0+1 .. k1
+    if (k1 <= k0) continue;
+    parts.push_back(std::async(std::launch::async, [&, p, k0, k1]() -> std::string {
+      std::map<std::string, std::vector<Vars>> b = blocks;
+      for (int k = 0; k < n; ++k) b["en"].push_back({{"J", std::to_string(k)}, {"E0", k < k0 ? fmt("%.3f", c.vdd) : "0"}});
+      for (int k = k0; k < k1; ++k) b["code"].push_back({{"J", std::to_string(k)}, {"FILE", "k" + std::to_string(k + 1) + ".dat"}});
+      std::string pd = dir + "/part" + std::to_string(p);
+      try {
+        run_ngspice(env, pd, expand(slurp(env.root + "/driver/sizing/array_z.cir"), common, b));
+        for (int k = k0 + 1; k <= k1; ++k) {
+          auto w = read_wrdata(pd + "/k" + std::to_string(k) + ".dat");
+          auto slope = [&](const char* v, const char* i) {
+            auto& V = w.at(v); auto& I = w.at(i);
+            return -(V.back() - V.front()) / (I.back() - I.front());
+          };
+          zu[k - 1] = slope("v(tu)", "i(vmu)");
+          zd[k - 1] = slope("v(td)", "i(vmd)");
+        }
+      } catch (const std::exception& e) {
+        return e.what();
+      }
+      return "";
+    }));
   }
+  std::string perr;
+  for (auto& f : parts) {
+    std::string e = f.get();
+    if (!e.empty() && perr.empty()) perr = e;
+  }
+  if (!perr.empty()) return failed(name, perr, clk.s());
+  fs::create_directories(dir);
   std::ostringstream tsv;
   tsv << "# " << spec.name << " extracted, corner " << c.name << " (" << c.mos << " " << c.res << " " << fmt("%.2f V", c.vdd) << " "
       << fmt("%g C", c.temp) << "): output impedance per code, ohm\ncode\tpull_up\tpull_down\n";
