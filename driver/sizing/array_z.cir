@@ -30,7 +30,7 @@ set wr_vecnames
 *@begin code
 alter venu@J@ dc=@V@
 alter vend@J@ dc=@V@
-dc Vdi -1 1 1
+dc Vdi -1 1 2
 wrdata @FILE@ v(tu) i(vmu) v(td) i(vmd)
 *@end code
 .endc

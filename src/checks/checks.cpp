@@ -1235,7 +1235,7 @@ static CheckResult zcode(const CellSpec& spec, const Corner& c, const Netlist& n
   std::vector<double> zu(n), zd(n);
   // the codes in kParts decks run side by side (each deck starts with the slices below its first code
   // already on); one deck of every code took over ngspice's 300 s limit on a busy machine
-  const int kParts = 4;
+  const int kParts = 6;
   std::vector<std::future<std::string>> parts;
   for (int p = 0; p < kParts; ++p) {
     int k0 = n * p / kParts, k1 = n * (p + 1) / kParts;  // codes k0+1 .. k1
@@ -1387,13 +1387,13 @@ static CheckResult leak_hot_array(const CellSpec& spec, const Netlist& nl, const
       << ".lib cornerMOSlv.lib " << c.mos << "\n.lib cornerRES.lib " << c.res << "\n.include " << nl.path << "\n.include "
       << kit_spice(env) << "\n.temp " << c.temp << "\n.option rshunt=1e12\nVdd vdd 0 " << c.vdd
       << "\nVlo lo 0 0\nEh half 0 vdd 0 0.5\nVdi di 0 0\n";
-    ctl << ".control\ndc Vdi -1 1 1\n";
+    ctl << ".control\ndc Vdi -1 1 2\n";  // the two ends only: the slope, and their mean for the large-signal figure
     auto probe = [&](const std::string& K, double rt, double gm) {
       d << "Vm" << K << " o" << K << " t" << K << " 0\nRt" << K << " t" << K << " half " << rt << "\nG" << K << " 0 t" << K
         << " di 0 " << fmt("%.6g", gm) << "\n";
-      ctl << "let s_z" << K << " = -(v(t" << K << ")[2]-v(t" << K << ")[0])/(i(vm" << K << ")[2]-i(vm" << K << ")[0])\nprint s_z"
-          << K << "\nlet s_v" << K << " = v(t" << K << ")[1]\nprint s_v" << K << "\nlet s_i" << K << " = i(vm" << K
-          << ")[1]\nprint s_i" << K << "\n";
+      ctl << "let s_z" << K << " = -(v(t" << K << ")[1]-v(t" << K << ")[0])/(i(vm" << K << ")[1]-i(vm" << K << ")[0])\nprint s_z"
+          << K << "\nlet s_v" << K << " = (v(t" << K << ")[0]+v(t" << K << ")[1])/2\nprint s_v" << K << "\nlet s_i" << K
+          << " = (i(vm" << K << ")[0]+i(vm" << K << ")[1])/2\nprint s_i" << K << "\n";
     };
     for (std::string S : {"u", "d"}) {
       std::string line;
