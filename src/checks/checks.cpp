@@ -1385,7 +1385,7 @@ static CheckResult leak_hot_array(const CellSpec& spec, const Netlist& nl, const
     std::ostringstream d, ctl;
     d << "* gaslice leak_hot drive match " << spec.name << " vs " << refcell << ", corner " << c.name << "\n"
       << ".lib cornerMOSlv.lib " << c.mos << "\n.lib cornerRES.lib " << c.res << "\n.include " << nl.path << "\n.include "
-      << kit_spice(env) << "\n.temp " << c.temp << "\n.option rshunt=1e12\nVdd vdd 0 " << c.vdd
+      << kit_spice(env) << "\n.temp " << c.temp << "\n.option rshunt=1e9\nVdd vdd 0 " << c.vdd
       << "\nVlo lo 0 0\nEh half 0 vdd 0 0.5\nVdi di 0 0\n";
     ctl << ".control\ndc Vdi -1 1 2\n";  // the two ends only: the slope, and their mean for the large-signal figure
     auto probe = [&](const std::string& K, double rt, double gm) {
