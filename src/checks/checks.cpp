@@ -1382,34 +1382,53 @@ static CheckResult leak_hot_array(const CellSpec& spec, const Netlist& nl, const
   std::ostringstream drive;
   {
     const Corner& c = kTT;
-    std::ostringstream d, ctl;
-    d << "* gaslice leak_hot drive match " << spec.name << " vs " << refcell << ", corner " << c.name << "\n"
-      << ".lib cornerMOSlv.lib " << c.mos << "\n.lib cornerRES.lib " << c.res << "\n.include " << nl.path << "\n.include "
-      << kit_spice(env) << "\n.temp " << c.temp << "\n.option rshunt=1e9\nVdd vdd 0 " << c.vdd
-      << "\nVlo lo 0 0\nEh half 0 vdd 0 0.5\nVdi di 0 0\n";
-    ctl << ".control\ndc Vdi -1 1 2\n";  // the two ends only: the slope, and their mean for the large-signal figure
+    // three decks side by side: our array pulling up, our array pulling down, the kit cells
+    std::ostringstream d[3], ctl[3];
+    for (int g = 0; g < 3; ++g) {
+      d[g] << "* gaslice leak_hot drive match " << spec.name << " vs " << refcell << ", corner " << c.name << "\n"
+           << ".lib cornerMOSlv.lib " << c.mos << "\n.lib cornerRES.lib " << c.res << "\n.include " << nl.path << "\n.include "
+           << kit_spice(env) << "\n.temp " << c.temp << "\n.option rshunt=1e9\nVdd vdd 0 " << c.vdd
+           << "\nVlo lo 0 0\nEh half 0 vdd 0 0.5\nVdi di 0 0\n";
+      ctl[g] << ".control\ndc Vdi -1 1 2\n";  // the two ends only: the slope, and their mean for the large-signal figure
+    }
+    int g = 0;
     auto probe = [&](const std::string& K, double rt, double gm) {
-      d << "Vm" << K << " o" << K << " t" << K << " 0\nRt" << K << " t" << K << " half " << rt << "\nG" << K << " 0 t" << K
-        << " di 0 " << fmt("%.6g", gm) << "\n";
-      ctl << "let s_z" << K << " = -(v(t" << K << ")[1]-v(t" << K << ")[0])/(i(vm" << K << ")[1]-i(vm" << K << ")[0])\nprint s_z"
-          << K << "\nlet s_v" << K << " = (v(t" << K << ")[0]+v(t" << K << ")[1])/2\nprint s_v" << K << "\nlet s_i" << K
-          << " = (i(vm" << K << ")[0]+i(vm" << K << ")[1])/2\nprint s_i" << K << "\n";
+      d[g] << "Vm" << K << " o" << K << " t" << K << " 0\nRt" << K << " t" << K << " half " << rt << "\nG" << K << " 0 t" << K
+           << " di 0 " << fmt("%.6g", gm) << "\n";
+      ctl[g] << "let s_z" << K << " = -(v(t" << K << ")[1]-v(t" << K << ")[0])/(i(vm" << K << ")[1]-i(vm" << K << ")[0])\nprint s_z"
+             << K << "\nlet s_v" << K << " = (v(t" << K << ")[0]+v(t" << K << ")[1])/2\nprint s_v" << K << "\nlet s_i" << K
+             << " = (i(vm" << K << ")[0]+i(vm" << K << ")[1])/2\nprint s_i" << K << "\n";
     };
     for (std::string S : {"u", "d"}) {
       std::string line;
-      if (!our_line("Xo" + S, "vdd", "0", S == "u" ? "vdd" : "lo", "vdd", "oo" + S, line)) return failed(name, why, clk.s());
-      d << line << "\n";
+      g = S == "u" ? 0 : 1;
+      if (!our_line("Xo" + S, "vdd", "0", S == "u" ? "vdd" : "lo", "vdd", "oo" + S, line)) { lfut.wait(); return failed(name, why, clk.s()); }
+      d[g] << line << "\n";
       probe("o" + S, term, di_ma * 1e-3);
+      g = 2;
       for (int k = 1; k <= mmax; ++k) {
         std::string K = "k" + S + std::to_string(k);
-        if (!kit_line("X" + K, "vdd", "0", S == "u" ? "vdd" : "lo", "lo", "o" + K, line)) return failed(name, why, clk.s());
-        d << line << "\n";
+        if (!kit_line("X" + K, "vdd", "0", S == "u" ? "vdd" : "lo", "lo", "o" + K, line)) { lfut.wait(); return failed(name, why, clk.s()); }
+        d[g] << line << "\n";
         probe(K, term * k, di_ma * 1e-3 / k);
       }
     }
-    std::map<std::string, double> meas;
-    fs::create_directories(dir + "/drive");
-    if (!ngspice(env, dir + "/drive", d.str() + ctl.str() + ".endc\n.end\n", meas, why, true)) {
+    std::map<std::string, double> meas, mg[3];
+    std::string eg[3];
+    std::vector<std::future<bool>> runs;
+    for (int k = 0; k < 3; ++k) {
+      std::string dd = dir + "/drive" + std::to_string(k);
+      fs::create_directories(dd);
+      runs.push_back(std::async(std::launch::async, [&, k, dd] {
+        return ngspice(env, dd, d[k].str() + ctl[k].str() + ".endc\n.end\n", mg[k], eg[k], true);
+      }));
+    }
+    bool dok = true;
+    for (int k = 0; k < 3; ++k) {
+      if (!runs[k].get() && dok) { dok = false; why = eg[k]; }
+      meas.insert(mg[k].begin(), mg[k].end());
+    }
+    if (!dok) {
       lfut.wait();
       return failed(name, why, clk.s());
     }
@@ -1434,7 +1453,7 @@ static CheckResult leak_hot_array(const CellSpec& spec, const Netlist& nl, const
     }
     if (std::isnan(zo) || m == 0) {
       lfut.wait();
-      return failed(name, "drive match gave no impedance; see " + dir + "/drive/ngspice.log", clk.s());
+      return failed(name, "drive match gave no impedance; see " + dir + "/drive*/ngspice.log", clk.s());
     }
   }
   if (!lfut.get()) return failed(name, lerr, clk.s());
