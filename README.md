@@ -108,8 +108,8 @@ of `labs/tristate/lab.conf` (mos_ff, 1.32 V, 125 °C). In the link, the far-end 
 a disabled PAD at VDD/2; another driver on the line can hold it at either rail, so the check covers all three.
 The reference is the kit's `sg13g2_ebufn_8`, from the kit's own netlist in the same bench, in the count
 of equal total drive. That count is measured, not guessed: at the sizing operating point (tt, 50 Ω
-to VDD/2) the check measures the output impedance of our array with every slice on (39.9 Ω, the mean of
-pull-up and pull-down) and of 1 to 2n kit cells, and takes the nearest: 14 cells, 38.1 Ω. The limit is the tri-state lab's 2x.
+to VDD/2) the check measures the output impedance of our array with every slice on (the mean of
+pull-up and pull-down; 39.85 Ω) and of 1 to 2n kit cells, and takes the nearest: 14 cells, 38.1 Ω. The limit is the tri-state lab's 2x.
 Measured 2026-12-16: ours at most 1.48 µA against the kit group's 2.33 µA; worst ratio 1.57x
 (D = 0, PAD at VDD/2: 1.33 µA against 0.85 µA); D = 0, PAD at VSS: 1.43 µA against 0.97 µA (1.48x).
 The first design (pull-up switch 5 x 1.12 µm at L = 0.13 µm, a single enable PMOS in the predriver's NOR) leaked
@@ -117,7 +117,7 @@ The first design (pull-up switch 5 x 1.12 µm at L = 0.13 µm, a single enable P
 `pu_gate_l`, in the sizing benches, which chose 9 fingers). Leakage per unit of on-current was
 measured at 1.67e-4 at L = 0.13 µm, 6.05e-5 at 0.26 µm and 1.26e-4 for two stacked 0.13 µm devices. The predriver's
 enable PMOS is now two stacked devices. Together they cut the disabled slice from 102 to 38 nA. The
-placer draws one gate length per cell. The 38-slice op solves in about 15 s: one array and one kit cell, scaled by the count, run beside the drive match.
+placer draws one gate length per cell. The leakage deck holds one array and one kit cell, whose current is scaled by the count. It takes about 15 s of ngspice, run alone, and it runs beside the drive match.
 
 ## Views
 
