@@ -109,7 +109,7 @@ a disabled PAD at VDD/2; another driver on the line can hold it at either rail, 
 The reference is the kit's `sg13g2_ebufn_8`, from the kit's own netlist in the same bench, in the count
 of equal total drive. That count is measured, not guessed: at the sizing operating point (tt, 50 Ω
 to VDD/2) the check measures the output impedance of our array with every slice on (the mean of
-pull-up and pull-down; 39.85 Ω) and of 1 to 2n kit cells, and takes the nearest: 14 cells, 38.1 Ω. The limit is the tri-state lab's 2x.
+pull-up and pull-down; 39.85 Ω) and of 1 to 2n kit cells, and takes the nearest: 14 cells, 38.2 Ω. The limit is the tri-state lab's 2x.
 Measured 2026-12-16: ours at most 1.48 µA against the kit group's 2.33 µA; worst ratio 1.57x
 (D = 0, PAD at VDD/2: 1.33 µA against 0.85 µA); D = 0, PAD at VSS: 1.43 µA against 0.97 µA (1.48x).
 The first design (pull-up switch 5 x 1.12 µm at L = 0.13 µm, a single enable PMOS in the predriver's NOR) leaked
