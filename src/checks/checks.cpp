@@ -1795,29 +1795,46 @@ static bool zcode_measure(const CellSpec& spec, const Corner& c, const Netlist& 
     if (!inst("Xdut" + S, ext, node, line, why)) return false;
     blocks["side"].push_back({{"S", S}, {"XLINE", line}});
   }
-  for (int k = 0; k < n; ++k) {
-    blocks["en"].push_back({{"J", std::to_string(k)}});
-    blocks["code"].push_back({{"J", std::to_string(k)}, {"FILE", "k" + std::to_string(k + 1) + ".dat"}});
-  }
   Vars common{{"CORNER", c.name}, {"MOS", c.mos}, {"RES", c.res}, {"NETLIST", nl.path}, {"T", fmt("%g", c.temp)},
               {"V", fmt("%.3f", c.vdd)}, {"RT", fmt("%g", term)}, {"GM", fmt("%.6g", di_ma * 1e-3)}};
   zu.assign(n, 0);
   zd.assign(n, 0);
-  try {
-    run_ngspice(env, dir, expand(slurp(env.root + "/driver/sizing/array_z.cir"), common, blocks));
-    for (int k = 1; k <= n; ++k) {
-      auto w = read_wrdata(dir + "/k" + std::to_string(k) + ".dat");
-      auto slope = [&](const char* v, const char* i) {
-        auto& V = w.at(v); auto& I = w.at(i);
-        return -(V.back() - V.front()) / (I.back() - I.front());
-      };
-      zu[k - 1] = slope("v(tu)", "i(vmu)");
-      zd[k - 1] = slope("v(td)", "i(vmd)");
-    }
-  } catch (const std::exception& e) {
-    why = e.what();
-    return false;
+  // the codes in kParts decks run side by side (each deck starts with the slices below its first code
+  // already on); one deck of every code took over ngspice's 300 s limit on a busy machine
+  const int kParts = 6;
+  std::vector<std::future<std::string>> parts;
+  for (int p = 0; p < kParts; ++p) {
+    int k0 = n * p / kParts, k1 = n * (p + 1) / kParts;  // codes k0+1 .. k1
+    if (k1 <= k0) continue;
+    parts.push_back(std::async(std::launch::async, [&, p, k0, k1]() -> std::string {
+      std::map<std::string, std::vector<Vars>> b = blocks;
+      for (int k = 0; k < n; ++k) b["en"].push_back({{"J", std::to_string(k)}, {"E0", k < k0 ? fmt("%.3f", c.vdd) : "0"}});
+      for (int k = k0; k < k1; ++k) b["code"].push_back({{"J", std::to_string(k)}, {"FILE", "k" + std::to_string(k + 1) + ".dat"}});
+      std::string pd = dir + "/part" + std::to_string(p);
+      try {
+        run_ngspice(env, pd, expand(slurp(env.root + "/driver/sizing/array_z.cir"), common, b));
+        for (int k = k0 + 1; k <= k1; ++k) {
+          auto w = read_wrdata(pd + "/k" + std::to_string(k) + ".dat");
+          auto slope = [&](const char* v, const char* i) {
+            auto& V = w.at(v); auto& I = w.at(i);
+            return -(V.back() - V.front()) / (I.back() - I.front());
+          };
+          zu[k - 1] = slope("v(tu)", "i(vmu)");
+          zd[k - 1] = slope("v(td)", "i(vmd)");
+        }
+      } catch (const std::exception& e) {
+        return e.what();
+      }
+      return "";
+    }));
   }
+  std::string perr;
+  for (auto& f : parts) {
+    std::string e = f.get();
+    if (!e.empty() && perr.empty()) perr = e;
+  }
+  if (!perr.empty()) { why = perr; return false; }
+  fs::create_directories(dir);
   std::ostringstream tsv;
   tsv << "# " << spec.name << " extracted, corner " << c.name << " (" << c.mos << " " << c.res << " " << fmt("%.2f V", c.vdd) << " "
       << fmt("%g C", c.temp) << "): output impedance per code, ohm\ncode\tpull_up\tpull_down\n";
@@ -1946,6 +1963,201 @@ static CheckResult impedance(const CellSpec& spec, const Netlist& nl, const Env&
   return r;
 }
 
+// leak_hot (the full driver): standby leakage of the disabled array at the tristate lab's hot_corner
+// (labs/tristate/lab.conf), against leakage_multiple (driver/array.conf) x the kit reference: the kit's
+// tri-state buffer leak_ref_cell (driver/array.conf) in a count of equal total drive, from the kit's own
+// spice netlist, in the same bench. Two decks:
+//  1. drive match (tt, sizing.in's operating point: term_ohm far-end to VDD/2, +-delta_i_ma): our array
+//     with every slice on, and one kit cell into m x term_ohm (= m kit cells in parallel into term_ohm)
+//     for m = 1..2n; m = the count whose output impedance (mean of pull-up and pull-down) is nearest ours.
+//  2. leakage (hot corner, op): every EN = 0, every D = 0 then 1 (kit: TE_B = 1, A = D), PAD held by
+//     an ideal source at VSS, at VDD/2 (where the link's far-end termination to VDD/2 parks a disabled
+//     output) and at VDD; leakage = the larger of the two supply currents (VDDX with VDD, VSSX with VSS).
+// Pass: in every (D, PAD) state ours <= leakage_multiple x the kit group in the same state.
+static CheckResult leak_hot_array(const CellSpec& spec, const Netlist& nl, const Env& env, const std::string& dir) {
+  Clock clk;
+  std::string name = "leak_hot", why, hc, refcell;
+  LabConf lim = load_conf(env.root + "/driver/array.conf"), sz = load_conf(env.root + "/driver/sizing/sizing.in"),
+          dsg = load_conf(env.root + "/driver/sizing.conf"), lab = load_lab(env);
+  for (auto* L : {&lim, &sz, &dsg, &lab})
+    if (!L->err.empty()) return failed(name, L->err);
+  double mult, term, di_ma, nsl;
+  Corner hot;
+  if (!lim.num("leakage_multiple", mult, why) || !lim.str("leak_ref_cell", refcell, why) || !sz.num("term_ohm", term, why) ||
+      !sz.num("delta_i_ma", di_ma, why) || !dsg.num("slices", nsl, why) || !lab.str("hot_corner", hc, why) ||
+      !parse_corner(hc, hot, why))
+    return failed(name, why);
+  const int n = (int)nsl, mmax = 2 * n;
+  Dut ours = netlist_dut(nl), kit;
+  if (!kit_dut(env, refcell, kit, why)) return failed(name, why);
+  for (auto p : {"A", "TE_B", "Z"})
+    if (std::find(kit.ports.begin(), kit.ports.end(), p) == kit.ports.end())
+      return failed(name, refcell + " has no pin " + p + " (want a tri-state buffer: A, TE_B, Z)");
+  auto our_line = [&](const std::string& X, const std::string& vdd, const std::string& vss, const std::string& d,
+                      const std::string& en, const std::string& pad, std::string& line) {
+    std::map<std::string, std::string> node{{spec.vdd, vdd}, {spec.vss, vss}, {"PAD", pad}};
+    if (!spec.drv_vdd.empty()) node[spec.drv_vdd] = vdd;
+    if (!spec.drv_vss.empty()) node[spec.drv_vss] = vss;
+    for (int k = 0; k < n; ++k) {
+      node["D" + std::to_string(k)] = d;
+      node["EN" + std::to_string(k)] = en;
+    }
+    return inst(X, ours, node, line, why);
+  };
+  auto kit_line = [&](const std::string& X, const std::string& vdd, const std::string& vss, const std::string& a,
+                      const std::string& teb, const std::string& z, std::string& line) {
+    std::map<std::string, std::string> node{{"A", a}, {"TE_B", teb}, {"Z", z}};
+    node["VDD"] = vdd;
+    node["VSS"] = vss;
+    return inst(X, kit, node, line, why);
+  };
+  fs::create_directories(dir);
+  // 2. leakage at the hot corner: one array and one kit cell (m identical kit cells in parallel draw
+  //    exactly m times its current), every state by alter in one deck, beside the drive match
+  struct St { int dv; const char* park; };
+  std::vector<St> sts;
+  for (int dv : {0, 1})
+    for (const char* p : {"lo", "mid", "hi"}) sts.push_back({dv, p});
+  auto leak_deck = [&](std::map<std::string, double>& meas, std::string& err) {
+    std::ostringstream d, ctl;
+    d << lab_head(hot, "leak_hot " + spec.name + " vs " + refcell, {nl.path, kit_spice(env)})
+      << "Vd dd 0 0\nVz z 0 0\n";
+    std::string line;
+    if (!our_line("Xo", "vdd_o", "vss_o", "dd", "lo", "z", line)) { err = why; return false; }
+    d << line << "\n";
+    if (!kit_line("Xq", "vdd_q", "vss_q", "dd", "hi", "zq", line)) { err = why; return false; }
+    d << line << "\nVzq zq z 0\n";
+    for (std::string K : {"o", "q"}) d << "Vdd_" << K << " vdd_" << K << " 0 {vsup}\nVss_" << K << " vss_" << K << " 0 0\n";
+    ctl << ".control\n";
+    for (size_t st = 0; st < sts.size(); ++st) {
+      double vz = std::string(sts[st].park) == "lo" ? 0 : std::string(sts[st].park) == "mid" ? hot.vdd / 2 : hot.vdd;
+      ctl << "alter vd dc=" << (sts[st].dv ? hot.vdd : 0.0) << "\nalter vz dc=" << vz << "\nop\n";
+      for (std::string K : {"o", "q"}) {
+        std::string S = K + std::to_string(st);
+        ctl << "let s_" << S << "_idd = -i(vdd_" << K << ")\nprint s_" << S << "_idd\nlet s_" << S << "_iss = i(vss_" << K
+            << ")\nprint s_" << S << "_iss\n";
+      }
+    }
+    fs::create_directories(dir + "/leak");
+    return ngspice(env, dir + "/leak", d.str() + ctl.str() + ".endc\n.end\n", meas, err, true);
+  };
+  std::map<std::string, double> lmeas;
+  std::string lerr;
+  auto lfut = std::async(std::launch::async, [&] { return leak_deck(lmeas, lerr); });
+  // 1. drive match at tt
+  int m = 0;
+  double zo = 0, zk = 0;
+  std::ostringstream drive;
+  {
+    const Corner& c = kTT;
+    // three decks side by side: our array pulling up, our array pulling down, the kit cells
+    std::ostringstream d[3], ctl[3];
+    for (int g = 0; g < 3; ++g) {
+      d[g] << "* gaslice leak_hot drive match " << spec.name << " vs " << refcell << ", corner " << c.name << "\n"
+           << ".lib cornerMOSlv.lib " << c.mos << "\n.lib cornerRES.lib " << c.res << "\n.include " << nl.path << "\n.include "
+           << kit_spice(env) << "\n.temp " << c.temp << "\n.option rshunt=1e9\nVdd vdd 0 " << c.vdd
+           << "\nVlo lo 0 0\nEh half 0 vdd 0 0.5\nVdi di 0 0\n";
+      ctl[g] << ".control\ndc Vdi -1 1 2\n";  // the two ends only: the slope, and their mean for the large-signal figure
+    }
+    int g = 0;
+    auto probe = [&](const std::string& K, double rt, double gm) {
+      d[g] << "Vm" << K << " o" << K << " t" << K << " 0\nRt" << K << " t" << K << " half " << rt << "\nG" << K << " 0 t" << K
+           << " di 0 " << fmt("%.6g", gm) << "\n";
+      ctl[g] << "let s_z" << K << " = -(v(t" << K << ")[1]-v(t" << K << ")[0])/(i(vm" << K << ")[1]-i(vm" << K << ")[0])\nprint s_z"
+             << K << "\nlet s_v" << K << " = (v(t" << K << ")[0]+v(t" << K << ")[1])/2\nprint s_v" << K << "\nlet s_i" << K
+             << " = (i(vm" << K << ")[0]+i(vm" << K << ")[1])/2\nprint s_i" << K << "\n";
+    };
+    for (std::string S : {"u", "d"}) {
+      std::string line;
+      g = S == "u" ? 0 : 1;
+      if (!our_line("Xo" + S, "vdd", "0", S == "u" ? "vdd" : "lo", "vdd", "oo" + S, line)) { lfut.wait(); return failed(name, why, clk.s()); }
+      d[g] << line << "\n";
+      probe("o" + S, term, di_ma * 1e-3);
+      g = 2;
+      for (int k = 1; k <= mmax; ++k) {
+        std::string K = "k" + S + std::to_string(k);
+        if (!kit_line("X" + K, "vdd", "0", S == "u" ? "vdd" : "lo", "lo", "o" + K, line)) { lfut.wait(); return failed(name, why, clk.s()); }
+        d[g] << line << "\n";
+        probe(K, term * k, di_ma * 1e-3 / k);
+      }
+    }
+    std::map<std::string, double> meas, mg[3];
+    std::string eg[3];
+    std::vector<std::future<bool>> runs;
+    for (int k = 0; k < 3; ++k) {
+      std::string dd = dir + "/drive" + std::to_string(k);
+      fs::create_directories(dd);
+      runs.push_back(std::async(std::launch::async, [&, k, dd] {
+        return ngspice(env, dd, d[k].str() + ctl[k].str() + ".endc\n.end\n", mg[k], eg[k], true);
+      }));
+    }
+    bool dok = true;
+    for (int k = 0; k < 3; ++k) {
+      if (!runs[k].get() && dok) { dok = false; why = eg[k]; }
+      meas.insert(mg[k].begin(), mg[k].end());
+    }
+    if (!dok) {
+      lfut.wait();
+      return failed(name, why, clk.s());
+    }
+    // small-signal slope (the zcode measure) and, for the record, the large-signal resistance (rail - V) / I
+    auto ls = [&](const std::string& K, bool up, int k) {
+      double v = meas_of(meas, "s_v" + K), i = std::fabs(meas_of(meas, "s_i" + K));
+      return (up ? c.vdd - v : v) / i / k;
+    };
+    zo = (meas_of(meas, "s_zou") + meas_of(meas, "s_zod")) / 2;
+    drive << "# drive match at " << c.name << " (" << c.mos << " " << c.res << " " << fmt("%.2f V", c.vdd) << " " << fmt("%g C", c.temp)
+          << "), into " << fmt("%g", term) << " ohm to VDD/2: small-signal slope (the measure used) and large-signal (rail-V)/I, ohm\n"
+          << "who\tz_pu\tz_pd\tz_mean\tls_pu\tls_pd\n"
+          << spec.name << "\t" << fmt("%.2f", meas_of(meas, "s_zou")) << "\t" << fmt("%.2f", meas_of(meas, "s_zod")) << "\t"
+          << fmt("%.2f", zo) << "\t" << fmt("%.2f", ls("ou", true, 1)) << "\t" << fmt("%.2f", ls("od", false, 1)) << "\n";
+    double best = 1e30;
+    for (int k = 1; k <= mmax; ++k) {
+      std::string ku = "ku" + std::to_string(k), kd = "kd" + std::to_string(k);
+      double zu = meas_of(meas, "s_z" + ku) / k, zd = meas_of(meas, "s_z" + kd) / k, z = (zu + zd) / 2;
+      drive << k << " x " << refcell << "\t" << fmt("%.2f", zu) << "\t" << fmt("%.2f", zd) << "\t" << fmt("%.2f", z) << "\t"
+            << fmt("%.2f", ls(ku, true, k)) << "\t" << fmt("%.2f", ls(kd, false, k)) << "\n";
+      if (std::fabs(z - zo) < best) { best = std::fabs(z - zo); m = k; zk = z; }
+    }
+    if (std::isnan(zo) || m == 0) {
+      lfut.wait();
+      return failed(name, "drive match gave no impedance; see " + dir + "/drive*/ngspice.log", clk.s());
+    }
+  }
+  if (!lfut.get()) return failed(name, lerr, clk.s());
+  auto& meas = lmeas;
+  CheckResult r;
+  r.name = name;
+  r.pass = true;
+  double worst_o = 0, worst_q = 0, worst_ratio = 0;
+  std::ostringstream tsv;
+  tsv << "# " << spec.name << " extracted vs " << m << " x " << refcell << " (kit netlist), every EN = 0, at " << hot.name << " ("
+      << hc << "); drive match at tt: ours " << fmt("%.2f", zo) << " ohm, kit group " << fmt("%.2f", zk) << " ohm\nD\tPAD\tours_A\tkit_A\tratio\n";
+  std::string wst;
+  for (size_t s = 0; s < sts.size(); ++s) {
+    double o = leak_of(meas, "o" + std::to_string(s)), q = m * leak_of(meas, "q" + std::to_string(s));
+    std::string st = "D=" + std::to_string(sts[s].dv) + " PAD=" + (std::string(sts[s].park) == "lo" ? "VSS" : std::string(sts[s].park) == "hi" ? "VDD" : "VDD/2");
+    tsv << sts[s].dv << "\t" << sts[s].park << "\t" << fmt("%.4g", o) << "\t" << fmt("%.4g", q) << "\t" << fmt("%.3f", o / q) << "\n";
+    worst_o = std::max(worst_o, o);
+    worst_q = std::max(worst_q, q);
+    if (o / q > worst_ratio || std::isnan(o / q)) { worst_ratio = o / q; wst = st + ": " + amps(o) + " vs " + amps(q); }
+    if (!(o <= mult * q) || std::isnan(o) || std::isnan(q)) {
+      r.pass = false;
+      r.detail += st + ": " + amps(o) + " > " + fmt("%g", mult) + " x " + std::to_string(m) + " " + refcell + " " + amps(q) + "; ";
+    }
+  }
+  spit(dir + "/leak_hot.tsv", tsv.str() + "\n" + drive.str());
+  r.figure = "worst " + wst + " (" + fmt("%.2fx", worst_ratio) + "), ours max " + amps(worst_o) + " vs " + std::to_string(m) + " x " +
+             refcell + " (drive " + fmt("%.1f", zk) + " vs ours " + fmt("%.1f ohm", zo) + ") max " + amps(worst_q) + " at " +
+             hot.name + ", limit " + fmt("%gx", mult) + "; " + dir + "/leak_hot.tsv";
+  if (!r.pass) r.detail += "(every EN = 0 at " + hot.name + ")";
+  r.nums.push_back({"leak_A", worst_o});
+  r.nums.push_back({"leak_kit_A", worst_q});
+  r.nums.push_back({"leak_ref_count", (double)m});
+  r.seconds = clk.s();
+  return r;
+}
+
 // ---------------------------------------------------------------- per-cell driver
 
 static CheckResult kit_xor(const CellSpec& spec, const Env& env, const std::string& gds, const std::string& dir);
@@ -1990,7 +2202,7 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
   else if (spec.kind == "tap") names.push_back("tap_ties");
   else if (spec.kind == "fill") names.push_back("fill_nodev");
   else names.push_back("kind");
-  if (is_driver_array(spec)) names.insert(names.end(), {"zcode_tt", "zcode_ss"});
+  if (is_driver_array(spec)) names.insert(names.end(), {"zcode_tt", "zcode_ss", "leak_hot"});
   if (flat.empty()) {
     for (auto& n : names) res.push_back(failed(n, err, c0.s()));
     return res;
@@ -2016,8 +2228,11 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
         zs.push_back(std::async(std::launch::async, [&, c] {
           return ext_ok ? zcode(spec, *c, nl, env, rundir + "/zcode_" + c->name) : failed("zcode_" + c->name, eerr);
         }));
+      zs.push_back(std::async(std::launch::async, [&] {
+        return ext_ok ? leak_hot_array(spec, nl, env, rundir + "/leak_hot") : failed("leak_hot", eerr);
+      }));
       for (auto& f : zs) res.push_back(f.get());
-      res[res.size() - 2].seconds += text;  // extraction counted with zcode_tt
+      res[res.size() - 3].seconds += text;  // extraction counted with zcode_tt
     }
     else {
       // a part of the driver (the tiled-driver lab's 8 slices): impedance per code, extrapolated to n slices

@@ -422,8 +422,9 @@ int cmd_datasheet(const Env& env, int jobs) {
           "`driver/datasheet/array_dc.cir`, settings `driver/datasheet/datasheet.conf`).\n\n"
        << "## Configuration\n\n"
        << "- Driver `" << arr << "`: " << n << " slices `gsl_slice` (" << dsg.str("res_type") << " series resistors, pull-up "
-       << dsg.str("pu_res_l") << " um / " << dsg.str("pu_pmos_fingers") << " PMOS fingers, pull-down " << dsg.str("pd_res_l")
-       << " um / " << dsg.str("pd_nmos_fingers") << " NMOS fingers, from `driver/sizing.conf`), thermometer trim.\n"
+       << dsg.str("pu_res_l") << " um / " << dsg.str("pu_pmos_fingers") << " PMOS fingers at L = " << dsg.str("pu_pmos_l")
+       << " um, pull-down " << dsg.str("pd_res_l") << " um / " << dsg.str("pd_nmos_fingers") << " NMOS fingers at L = "
+       << dsg.str("pd_nmos_l") << " um, from `driver/sizing.conf`), thermometer trim.\n"
        << "- Trim code per corner: the code whose worse side (pull-up or pull-down: they share one enable per slice) is "
           "nearest " << fmt("%g", target) << " ohm in the extracted array's own impedance per code (the `zcode` checks).\n"
        << "- Model: the extracted `gsl_slice` with multiplicity m = code (the enabled slices in parallel) beside the "
