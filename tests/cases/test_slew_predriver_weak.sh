@@ -4,7 +4,7 @@
 # own CDL (lvs PASS) but turns the segments on too slowly and fails the lab with `slew` named.
 set -e; source tests/cases/lib.sh; T=$1
 R=$T/root; scratch_copy $R
-sed -i -E 's/^(MN[12] .*) w=0\.74u/\1 w=0.30u/; s/^(MP[34] .*) w=1\.12u/\1 w=0.30u/' $R/cells/gsl_pdrv/gsl_pdrv.cdl
+sed -i -E 's/^(MN[12] .*) w=[0-9.]+u l=([0-9.]+u) ng=[0-9]+/\1 w=0.30u l=\2 ng=1/; s/^(MP[34] .*) w=[0-9.]+u l=([0-9.]+u) ng=[0-9]+/\1 w=0.30u l=\2 ng=1/' $R/cells/gsl_pdrv/gsl_pdrv.cdl
 grep -E "^M" $R/cells/gsl_pdrv/gsl_pdrv.cdl
 $R/build/gaslice gen gsl_pdrv --out $R/build/gds/gsl_pdrv.gds
 out=$($R/build/gaslice check predriver $R/build/gds/gsl_pdrv.gds) && rc=0 || rc=$?
