@@ -1,5 +1,6 @@
 #include "solver/placer.h"
 
+#include <iomanip>
 #include <algorithm>
 #include <chrono>
 #include <cstdio>
@@ -681,7 +682,9 @@ Placement fixed_cell(const CellSpec& cell, const Template& t, const KitRules& r)
 void write_placement(const Placement& p, const std::string& path) {
   std::ofstream f(path);
   if (!f) throw std::runtime_error("cannot write " + path);
-  auto um = [](long v) { std::ostringstream s; s << v / 1000.0; return s.str(); };
+  // exact nm -> um (3 decimals): the default 6 significant digits rounded coordinates past 1000 um
+  // (the full driver gsl_drv38 is 1076 um wide) off the grid
+  auto um = [](long v) { std::ostringstream s; s << std::fixed << std::setprecision(3) << v / 1000.0; return s.str(); };
   f << "{\n \"cell\": \"" << p.cell << "\",\n \"kind\": \"" << p.kind << "\",\n \"width\": " << um(p.width) << ",\n \"height\": " << um(p.height)
     << ",\n \"sites\": " << p.sites << ",\n \"pcells\": [";
   for (size_t i = 0; i < p.pcells.size(); ++i) {
