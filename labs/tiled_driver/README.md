@@ -41,7 +41,7 @@ Numbers below are read by `build/gaslice lab tiled_driver` from `tech/gaslice.tm
 |---|---|---|
 | - | - | not yet available |
 
-Still needed before this lab can grade: graders for route_match, impedance, leak_standby and lef_block (the array gsl_drv8 and its tiling check exist; its cells line waits for them, so that no reference passes on missing checks).
+Still needed before this lab can grade: a grader for leak_standby (the array gsl_drv8 and its tiling, routes, impedance and lef_block checks exist; its cells line waits for it, so that no reference passes on a missing check).
 
 **Template** (`tech/gaslice.tmpl`, lengths in µm):
 
@@ -72,10 +72,10 @@ Still needed before this lab can grade: graders for route_match, impedance, leak
 | `drc` | the kit's KLayout DRC (`run_drc.py --no_density`) on the layout tap, cell, tap side by side: 0 errors |
 | `lvs` | the kit's KLayout LVS against the cell's hand CDL (pin labels included), plus the finger count of every device |
 | `tiling` | eight slices abutted: DRC 0, LVS against the 8-slice CDL, pitch = slice width, pins on the same tracks |
-| `route_match` | **not yet available** (planned): every slice's output route has the same length and via count |
-| `impedance` | **not yet available** (planned): output impedance per trim code, pull-up and pull-down, at tt and ss: some code within one LSB of 50 ohm |
+| `routes` | every slice's output route (traced from the PAD label through metals and vias to the devices) has the same length and via count |
+| `impedance` | output impedance per trim code, pull-up and pull-down, on the extracted array at tt and ss; the driver of n slices (`driver/sizing.conf`) built from your slice: some code within `zcode_lsb` (`driver/array.conf`) LSB of 50 ohm |
 | `leak_standby` | **not yet available** (planned): standby leakage of the disabled driver (all segments off, output parked) at the hot corner, against a stated multiple of its reference |
-| `lef_block` | **not yet available** (planned): the block's LEF reads into OpenROAD; supply pins on Metal3+, data/enable pins on Metal2 |
+| `lef_block` | a block LEF written from your layout (pins = the metal under the pin labels) reads into OpenROAD with no warning; driver supply pins on Metal3+, core supply on the Metal1 rails, data/enable pins on Metal2 |
 
 `width_slack_sites` = 0 (one site = 0.48 µm).
 
