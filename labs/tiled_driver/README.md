@@ -1,9 +1,10 @@
 # Lab: tiled driver (8 slices, impedance per trim code, leakage, LEF block)
 
-**Status: not yet available.** The slice `gsl_slice` and the 8-slice array `gsl_drv8` exist, with
-their `tiling` check, but the graders for `route_match`, `impedance`, `leak_standby` and
-`lef_block` do not yet; until they do, `build/gaslice check tiled_driver <file>` answers "not yet
-available" (exit 2) rather than grade a lab the reference could not pass.
+**Status: not yet available.** The slice `gsl_slice`, the 8-slice array `gsl_drv8` and the graders
+`tiling`, `routes`, `impedance` and `lef_block` exist; the standby-leakage grader `leak_standby` does
+not yet. Until it does, `build/gaslice check tiled_driver <file>` answers "not yet available" (exit 2)
+rather than grade a lab the reference could not pass. You can already run the array's own checks:
+`build/gaslice check gsl_drv8 my_drv8.gds`.
 
 ## Why this lab
 
@@ -23,11 +24,18 @@ the array also as a LEF block.
 - `pitch`, `width`, `abut`: the slice a whole number of sites and no wider than the reference: one site
   too wide makes the array eight sites wider.
 - `drc`, `lvs`: the whole array against an 8-slice CDL.
-- `tiling` (grader exists), `route_match`: pitch = slice width exactly, pins on the same tracks,
-  equal output routes.
-- `impedance`: output impedance per trim code, pull-up and pull-down, at tt and ss.
+- `tiling`, `routes`: pitch = slice width exactly, pins on the same tracks in every slice, and every
+  slice's output path (traced from the PAD label through the metals and vias to the series resistors)
+  of the same length and via count.
+- `impedance`: output impedance per trim code, pull-up and pull-down, at tt and ss, of the whole driver
+  (n slices, `driver/sizing.conf`) built from your slice. Eight slices are not 50 ohm, so the check
+  puts each of your eight at the whole driver's operating point: all eight on, the far-end termination
+  scaled by code/8, impedance = (8/code) x the measured one. Some code must land within one LSB of
+  50 ohm at both corners.
 - `leak_standby`: all segments off, output parked, at the hot corner against a stated reference.
-- `lef_block`: the LEF reads into OpenROAD, supply pins on Metal3+, data and enable on Metal2.
+- `lef_block`: a block LEF is written from your layout alone (each pin = the metal under its label) and
+  read into OpenROAD: no warning, every pin of the CDL, the driver supply on Metal3 or above, the core
+  supply on the Metal1 rails, data and enables on Metal2.
 
 Checks without a grader are listed as not yet available and fail rather than pass.
 
