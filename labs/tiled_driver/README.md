@@ -1,9 +1,10 @@
 # Lab: tiled driver (8 slices, impedance per trim code, leakage, LEF block)
 
-**Status: not yet available.** The slice `gsl_slice` and the 8-slice array `gsl_drv8` exist, with
-their `tiling` check, but the graders for `route_match`, `impedance`, `leak_standby` and
-`lef_block` do not yet; until they do, `build/gaslice check tiled_driver <file>` answers "not yet
-available" (exit 2) rather than grade a lab the reference could not pass.
+**Status: not yet available.** The slice `gsl_slice`, the 8-slice array `gsl_drv8` and the graders
+`tiling`, `routes`, `impedance` and `lef_block` exist; the standby-leakage grader `leak_standby` does
+not yet. Until it does, `build/gaslice check tiled_driver <file>` answers "not yet available" (exit 2)
+rather than grade a lab the reference could not pass. You can already run the array's own checks:
+`build/gaslice check gsl_drv8 my_drv8.gds`.
 
 ## Why this lab
 
@@ -23,11 +24,18 @@ the array also as a LEF block.
 - `pitch`, `width`, `abut`: the slice a whole number of sites and no wider than the reference: one site
   too wide makes the array eight sites wider.
 - `drc`, `lvs`: the whole array against an 8-slice CDL.
-- `tiling` (grader exists), `route_match`: pitch = slice width exactly, pins on the same tracks,
-  equal output routes.
-- `impedance`: output impedance per trim code, pull-up and pull-down, at tt and ss.
+- `tiling`, `routes`: pitch = slice width exactly, pins on the same tracks in every slice, and every
+  slice's output path (traced from the PAD label through the metals and vias to the series resistors)
+  of the same length and via count.
+- `impedance`: output impedance per trim code, pull-up and pull-down, at tt and ss, of the whole driver
+  (n slices, `driver/sizing.conf`) built from your slice. Eight slices are not 50 ohm, so the check
+  puts each of your eight at the whole driver's operating point: all eight on, the far-end termination
+  scaled by code/8, impedance = (8/code) x the measured one. Some code must land within one LSB of
+  50 ohm at both corners.
 - `leak_standby`: all segments off, output parked, at the hot corner against a stated reference.
-- `lef_block`: the LEF reads into OpenROAD, supply pins on Metal3+, data and enable on Metal2.
+- `lef_block`: a block LEF is written from your layout alone (each pin = the metal under its label) and
+  read into OpenROAD: no warning, every pin of the CDL, the driver supply on Metal3 or above, the core
+  supply on the Metal1 rails, data and enables on Metal2.
 
 Checks without a grader are listed as not yet available and fail rather than pass.
 
@@ -41,7 +49,7 @@ Numbers below are read by `build/gaslice lab tiled_driver` from `tech/gaslice.tm
 |---|---|---|
 | - | - | not yet available |
 
-Still needed before this lab can grade: graders for route_match, impedance, leak_standby and lef_block (the array gsl_drv8 and its tiling check exist; its cells line waits for them, so that no reference passes on missing checks).
+Still needed before this lab can grade: a grader for leak_standby (the array gsl_drv8 and its tiling, routes, impedance and lef_block checks exist; its cells line waits for it, so that no reference passes on a missing check).
 
 **Template** (`tech/gaslice.tmpl`, lengths in µm):
 
@@ -72,10 +80,10 @@ Still needed before this lab can grade: graders for route_match, impedance, leak
 | `drc` | the kit's KLayout DRC (`run_drc.py --no_density`) on the layout tap, cell, tap side by side: 0 errors |
 | `lvs` | the kit's KLayout LVS against the cell's hand CDL (pin labels included), plus the finger count of every device |
 | `tiling` | eight slices abutted: DRC 0, LVS against the 8-slice CDL, pitch = slice width, pins on the same tracks |
-| `route_match` | **not yet available** (planned): every slice's output route has the same length and via count |
-| `impedance` | **not yet available** (planned): output impedance per trim code, pull-up and pull-down, at tt and ss: some code within one LSB of 50 ohm |
+| `routes` | every slice's output route (traced from the PAD label through metals and vias to the devices) has the same length and via count |
+| `impedance` | output impedance per trim code, pull-up and pull-down, on the extracted array at tt and ss; the driver of n slices (`driver/sizing.conf`) built from your slice: some code within `zcode_lsb` (`driver/array.conf`) LSB of 50 ohm |
 | `leak_standby` | **not yet available** (planned): standby leakage of the disabled driver (all segments off, output parked) at the hot corner, against a stated multiple of its reference |
-| `lef_block` | **not yet available** (planned): the block's LEF reads into OpenROAD; supply pins on Metal3+, data/enable pins on Metal2 |
+| `lef_block` | a block LEF written from your layout (pins = the metal under the pin labels) reads into OpenROAD with no warning; driver supply pins on Metal3+, core supply on the Metal1 rails, data/enable pins on Metal2 |
 
 `width_slack_sites` = 0 (one site = 0.48 µm).
 
