@@ -20,12 +20,14 @@ with CMake into `build/`.
 `.ci/run` runs what `make test` runs (`make`, then `tests/run.sh`) and ends with a time table:
 make's stages (also at the end of `build/reports/summary.md`), each test, and the totals. Cells are
 solved, drawn and checked `nproc` at a time, and the tests run `nproc` at a time.
-Measured 2026-12-16 on a clean clone (`git clone -b ci /work/main /tmp/x/gaslice`, with `../shared`
-beside it, at commit 40f3949 before the last rebase on main): `.ci/run` passed in **728 s
-(12 min 8 s)**. The machine had 8 cores, shared with other jobs (load average 32 to 45). The
-stages: driver sizing 10 s, solve and draw 113 s, check every cell 363 s, abutment 24 s,
-comparison 22 s, venv and tool build 47 s, so make took 579 s in all; the 17 tests took 149 s of
-wall time. Earlier runs, 4 cores at a time, before the parallel solve and tests: 351 to 428 s.
+Measured 2026-12-16 08:12-08:37 on a clean clone of main at 6b3e293 (`git clone /work/main /tmp/ci2/gaslice`,
+`../shared` beside it): `.ci/run` passed in **1445 s (24 min 5 s)**, 35/35 tests. The 8-core
+machine also ran a second full `make` of another tree during it. make took 749 s (sizing 4 s, solve and
+draw 29 cells 126 s, check every cell 182 s, abutment 30 s, comparison 12 s, Liberty 159 s with the
+datasheet beside it, the ORFS block and tool build in the remaining 236 s); the tests took 696 s of wall
+time, the longest the placer lab (642 s) and the Liberty regeneration (438 s). The same tree's `make` plus
+tests under a load average of 30 to 80 (other builds) took 85 min and failed one test on an ngspice
+time-out, so the 60-minute budget assumes the machine is not shared that heavily.
 See [docs/ci.md](docs/ci.md) for the CI checks (kit XOR, LEF against GDS, the damage tests).
 
 Determinism: the placer never looks at a clock. Every z3 query runs under z3's resource limit
