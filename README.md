@@ -25,8 +25,8 @@ Measured 2026-12-16 08:12-08:37 on a clean clone of main at 6b3e293 (`git clone 
 machine also ran a second full `make` of another tree during it. make took 749 s (sizing 4 s, solve and
 draw 29 cells 126 s, check every cell 182 s, abutment 30 s, comparison 12 s, Liberty 159 s with the
 datasheet beside it, the ORFS block and tool build in the remaining 236 s); the tests took 696 s of wall
-time, the longest the placer lab (642 s) and the Liberty regeneration (438 s). The same tree's `make` plus
-tests under a load average of 30 to 80 (other builds) took 85 min and failed one test on an ngspice
+time, the longest the placer lab (642 s) and the Liberty regeneration (438 s). The previous main's (d531433) `.ci/run`
+on a clean clone under a load average of 25 to 45 (six helpers building) took 85 min and failed one test on an ngspice
 time-out, so the 60-minute budget assumes the machine is not shared that heavily.
 See [docs/ci.md](docs/ci.md) for the CI checks (kit XOR, LEF against GDS, the damage tests).
 
