@@ -41,11 +41,6 @@ static std::string lower(std::string s) {
   for (auto& c : s) c = (char)std::tolower((unsigned char)c);
   return s;
 }
-static std::string fmt(const char* f, double v) {
-  char b[64];
-  std::snprintf(b, sizeof b, f, v);
-  return b;
-}
 // Run "cmd" in cwd with stdout+stderr to log; returns the exit code.
 // TMPDIR=cwd: the kit's PCell library (loaded by every klayout started with the kit's KLAYOUT_PATH)
 // writes and reads back <tmp>/<module>_pre.py, a race when checks run in parallel with a shared /tmp.
@@ -1772,7 +1767,33 @@ static CheckResult lef_block(const CellSpec& spec, const std::string& gds, const
 // with the sizing program's operating point (driver/sizing/sizing.in: term_ohm far-end to VDD/2, +-delta_i_ma)
 // in the bench driver/sizing/array_z.cir (expanded by the sizing program's own template code). Pass: on
 // each side the code nearest target_ohm (driver/sizing.conf) is within zcode_lsb (driver/array.conf) LSB.
-// Every code is written to <dir>/zcode.tsv.
+// The two copies of an extracted driver array in the impedance benches (driver/sizing/array_z*.cir): copy u
+// with every D high (pull-up, output ou), copy d with every D low (pull-down, output od); slice k's enable on
+// node en(S, k); core and driver supplies on vdd / 0. Adds the "side" blocks.
+static bool array_sides(const CellSpec& spec, const Netlist& nl, int slices,
+                        const std::function<std::string(const std::string&, int)>& en,
+                        std::map<std::string, std::vector<Vars>>& blocks, std::string& why) {
+  Dut ext = netlist_dut(nl);
+  for (std::string S : {"u", "d"}) {
+    std::map<std::string, std::string> node{{spec.vdd, "vdd"}, {spec.vss, "0"}, {"PAD", "o" + S}};
+    if (!spec.drv_vdd.empty()) node[spec.drv_vdd] = "vdd";
+    if (!spec.drv_vss.empty()) node[spec.drv_vss] = "0";
+    for (int k = 0; k < slices; ++k) {
+      node["D" + std::to_string(k)] = S == "u" ? "vdd" : "0";
+      node["EN" + std::to_string(k)] = en(S, k);
+    }
+    std::string line;
+    if (!inst("Xdut" + S, ext, node, line, why)) return false;
+    blocks["side"].push_back({{"S", S}, {"XLINE", line}});
+  }
+  return true;
+}
+// The impedance benches' settings at one corner (operating point from driver/sizing/sizing.in).
+static Vars array_bench_vars(const Corner& c, const Netlist& nl, double term, double di_ma) {
+  return {{"CORNER", c.name}, {"MOS", c.mos}, {"RES", c.res}, {"NETLIST", nl.path}, {"T", fmt("%g", c.temp)},
+          {"V", fmt("%.3f", c.vdd)}, {"RT", fmt("%g", term)}, {"GM", fmt("%.6g", di_ma * 1e-3)}};
+}
+
 // Output impedance of codes 1..n (n = the array's slice count, slices 0..k-1 enabled for code k) on the
 // extracted array at one corner, pull-up (zu) and pull-down (zd); every code also written to <dir>/zcode.tsv.
 static bool zcode_measure(const CellSpec& spec, const Corner& c, const Netlist& nl, const Env& env, const std::string& dir, int n,
@@ -1781,26 +1802,13 @@ static bool zcode_measure(const CellSpec& spec, const Corner& c, const Netlist& 
   if (!sz.err.empty()) { why = sz.err; return false; }
   double term, di_ma;
   if (!sz.num("term_ohm", term, why) || !sz.num("delta_i_ma", di_ma, why)) return false;
-  Dut ext = netlist_dut(nl);
   std::map<std::string, std::vector<Vars>> blocks;
-  for (std::string S : {"u", "d"}) {
-    std::map<std::string, std::string> node{{spec.vdd, "vdd"}, {spec.vss, "0"}, {"PAD", "o" + S}};
-    if (!spec.drv_vdd.empty()) node[spec.drv_vdd] = "vdd";
-    if (!spec.drv_vss.empty()) node[spec.drv_vss] = "0";
-    for (int k = 0; k < n; ++k) {
-      node["D" + std::to_string(k)] = S == "u" ? "vdd" : "0";
-      node["EN" + std::to_string(k)] = "en" + S + std::to_string(k);
-    }
-    std::string line;
-    if (!inst("Xdut" + S, ext, node, line, why)) return false;
-    blocks["side"].push_back({{"S", S}, {"XLINE", line}});
-  }
+  if (!array_sides(spec, nl, n, [](const std::string& S, int k) { return "en" + S + std::to_string(k); }, blocks, why)) return false;
   for (int k = 0; k < n; ++k) {
     blocks["en"].push_back({{"J", std::to_string(k)}});
     blocks["code"].push_back({{"J", std::to_string(k)}, {"FILE", "k" + std::to_string(k + 1) + ".dat"}});
   }
-  Vars common{{"CORNER", c.name}, {"MOS", c.mos}, {"RES", c.res}, {"NETLIST", nl.path}, {"T", fmt("%g", c.temp)},
-              {"V", fmt("%.3f", c.vdd)}, {"RT", fmt("%g", term)}, {"GM", fmt("%.6g", di_ma * 1e-3)}};
+  Vars common = array_bench_vars(c, nl, term, di_ma);
   zu.assign(n, 0);
   zd.assign(n, 0);
   try {
@@ -1884,20 +1892,8 @@ static CheckResult impedance(const CellSpec& spec, const Netlist& nl, const Env&
     return failed(name, why);
   const int n = (int)nsl, m = std::atoi(tc.c_str());
   if (m < 1) return failed(name, spec.dir + "/cell.conf: tile_count " + tc);
-  Dut ext = netlist_dut(nl);
   std::map<std::string, std::vector<Vars>> blocks;
-  for (std::string S : {"u", "d"}) {
-    std::map<std::string, std::string> node{{spec.vdd, "vdd"}, {spec.vss, "0"}, {"PAD", "o" + S}};
-    if (!spec.drv_vdd.empty()) node[spec.drv_vdd] = "vdd";
-    if (!spec.drv_vss.empty()) node[spec.drv_vss] = "0";
-    for (int k = 0; k < m; ++k) {
-      node["D" + std::to_string(k)] = S == "u" ? "vdd" : "0";
-      node["EN" + std::to_string(k)] = "en";
-    }
-    std::string line;
-    if (!inst("Xdut" + S, ext, node, line, why)) return failed(name, why);
-    blocks["side"].push_back({{"S", S}, {"XLINE", line}});
-  }
+  if (!array_sides(spec, nl, m, [](const std::string&, int) { return std::string("en"); }, blocks, why)) return failed(name, why);
   for (int c = 1; c <= n; ++c)
     blocks["code"].push_back({{"RTC", fmt("%.6g", term * c / m)}, {"FILE", "c" + std::to_string(c) + ".dat"}});
   struct Res { std::vector<double> zu, zd; std::string why; };
@@ -1908,8 +1904,7 @@ static CheckResult impedance(const CellSpec& spec, const Netlist& nl, const Env&
     fs.push_back(std::async(std::launch::async, [&, i] {
       const Corner& c = *corners[i];
       std::string d = dir + "/" + c.name;
-      Vars common{{"CORNER", c.name}, {"MOS", c.mos}, {"RES", c.res}, {"NETLIST", nl.path}, {"T", fmt("%g", c.temp)},
-                  {"V", fmt("%.3f", c.vdd)}, {"RT", fmt("%g", term)}, {"GM", fmt("%.6g", di_ma * 1e-3)}};
+      Vars common = array_bench_vars(c, nl, term, di_ma);
       try {
         run_ngspice(env, d, expand(slurp(env.root + "/driver/sizing/array_zpart.cir"), common, blocks));
         std::ostringstream tsv;

@@ -24,11 +24,6 @@ namespace gsl {
 
 namespace {
 
-std::string fmt(const char* f, double v) {
-  char b[96];
-  std::snprintf(b, sizeof b, f, v);
-  return b;
-}
 std::vector<std::string> words(const std::string& s) { return split_words(s); }
 double num_of(const CheckResult& r, const std::string& k) {
   for (auto& n : r.nums)

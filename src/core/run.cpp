@@ -8,6 +8,12 @@
 
 namespace gsl {
 
+std::string fmt(const char* f, double v) {
+  char b[96];
+  std::snprintf(b, sizeof b, f, v);
+  return b;
+}
+
 std::vector<std::string> split_words(const std::string& s) {
   std::vector<std::string> v;
   std::istringstream is(s);

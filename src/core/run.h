@@ -12,4 +12,5 @@ bool exists(const std::string& path);
 void mkdirs(const std::string& path);
 std::string shell_quote(const std::string& s);
 std::vector<std::string> split_words(const std::string& s);  // whitespace-separated words
+std::string fmt(const char* f, double v);                     // one number through a printf format
 }  // namespace gsl

@@ -20,11 +20,6 @@ namespace gsl {
 
 namespace {
 
-std::string fmt(const char* f, double v) {
-  char b[64];
-  std::snprintf(b, sizeof b, f, v);
-  return b;
-}
 
 // key value... per line, '#' starts a comment; a key may repeat (corner)
 struct Conf {

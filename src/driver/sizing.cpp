@@ -51,11 +51,6 @@ struct Conf {
   }
 };
 
-std::string fmt(const char* f, double x) {
-  char b[64];
-  std::snprintf(b, sizeof b, f, x);
-  return b;
-}
 std::string num_str(double x) { return fmt("%g", x); }
 
 }  // namespace
