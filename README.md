@@ -20,14 +20,14 @@ with CMake into `build/`.
 `.ci/run` runs what `make test` runs (`make`, then `tests/run.sh`) and ends with a time table:
 make's stages (also at the end of `build/reports/summary.md`), each test, and the totals. Cells are
 solved, drawn and checked `nproc` at a time, and the tests run `nproc` at a time.
-Measured 2026-12-16 08:12-08:37 on a clean clone of main at 6b3e293 (`git clone /work/main /tmp/ci2/gaslice`,
-`../shared` beside it): `.ci/run` passed in **1445 s (24 min 5 s)**, 35/35 tests. The 8-core
-machine also ran a second full `make` of another tree during it. make took 749 s (sizing 4 s, solve and
-draw 29 cells 126 s, check every cell 182 s, abutment 30 s, comparison 12 s, Liberty 159 s with the
-datasheet beside it, the ORFS block and tool build in the remaining 236 s); the tests took 696 s of wall
-time, the longest the placer lab (642 s) and the Liberty regeneration (438 s). The previous main's (d531433) `.ci/run`
-on a clean clone under a load average of 25 to 45 (six helpers building) took 85 min and failed one test on an ngspice
-time-out, so the 60-minute budget assumes the machine is not shared that heavily.
+Measured 2026-12-16 08:41-09:03 on a clean clone of main at 3d69f9d (`git clone /work/main /tmp/ci3/gaslice`,
+`../shared` beside it, no `.venv`: make created it with pip): `.ci/run` passed in **1301 s (21 min 41 s)**,
+35/35 tests, on 8 cores while `tests/verify_catchers.sh` ran beside the tests. make took 705 s (sizing 4 s,
+solve and draw 29 cells 117 s, check every cell 199 s, abutment 29 s, comparison 11 s, Liberty 127 s with
+the datasheet beside it, the venv, tool build and the ORFS block in the remaining 218 s); the tests took
+596 s of wall time. The previous main's (d531433) `.ci/run` on a clean clone under a load average of 25
+to 45 (six other builds) took 85 min and failed one test on an ngspice time-out, so the 60-minute budget
+assumes the machine is not shared that heavily.
 See [docs/ci.md](docs/ci.md) for the CI checks (kit XOR, LEF against GDS, the damage tests).
 
 Determinism: the placer never looks at a clock. Every z3 query runs under z3's resource limit
