@@ -20,12 +20,14 @@ with CMake into `build/`.
 `.ci/run` runs what `make test` runs (`make`, then `tests/run.sh`) and ends with a time table:
 make's stages (also at the end of `build/reports/summary.md`), each test, and the totals. Cells are
 solved, drawn and checked `nproc` at a time, and the tests run `nproc` at a time.
-Measured 2026-12-16 on a clean clone (`git clone -b ci /work/main /tmp/x/gaslice`, with `../shared`
-beside it, at commit 40f3949 before the last rebase on main): `.ci/run` passed in **728 s
-(12 min 8 s)**. The machine had 8 cores, shared with other jobs (load average 32 to 45). The
-stages: driver sizing 10 s, solve and draw 113 s, check every cell 363 s, abutment 24 s,
-comparison 22 s, venv and tool build 47 s, so make took 579 s in all; the 17 tests took 149 s of
-wall time. Earlier runs, 4 cores at a time, before the parallel solve and tests: 351 to 428 s.
+Measured 2026-12-16 08:41-09:03 on a clean clone of main at 3d69f9d (`git clone /work/main /tmp/ci3/gaslice`,
+`../shared` beside it, no `.venv`: make created it with pip): `.ci/run` passed in **1301 s (21 min 41 s)**,
+35/35 tests, on 8 cores while `tests/verify_catchers.sh` ran beside the tests. make took 705 s (sizing 4 s,
+solve and draw 29 cells 117 s, check every cell 199 s, abutment 29 s, comparison 11 s, Liberty 127 s with
+the datasheet beside it, the venv, tool build and the ORFS block in the remaining 218 s); the tests took
+596 s of wall time. The previous main's (d531433) `.ci/run` on a clean clone under a load average of 25
+to 45 (six other builds) took 85 min and failed one test on an ngspice time-out, so the 60-minute budget
+assumes the machine is not shared that heavily.
 See [docs/ci.md](docs/ci.md) for the CI checks (kit XOR, LEF against GDS, the damage tests).
 
 Determinism: the placer never looks at a clock. Every z3 query runs under z3's resource limit
