@@ -30,8 +30,8 @@ export GSL_TAP_PITCH         = $(shell awk '$$1=="tap_max_pitch"{print $$2}' $(G
 # a 24-row block is too small for the platform's TopMetal ring (it wants a 100 um core)
 export PDN_TCL     = $(GASLICE)/block/pdn.tcl
 export POST_TAPCELL_TCL = $(GASLICE)/block/segments.tcl
-export DIE_AREA    = 0 0 80.08 46
-export CORE_AREA   = 10.08 11.34 69.12 34.02
+export DIE_AREA    = 0 0 72.00 46
+export CORE_AREA   = 10.08 11.34 61.92 34.02
 export PLACE_DENSITY = 0.6
 
 # keep the netlist as written: no kit cell is inserted, no gaslice instance resized or removed
