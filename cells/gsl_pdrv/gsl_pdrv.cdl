@@ -2,7 +2,7 @@
 * PD = NOR(D, EN_B) for the pull-down switch (high = on), EN_B from an inverter: with EN = 0 both
 * switches are off. Unit fingers (N 0.74 / P 1.12 um) on the switch gates. The NOR's enable PMOS is
 * two stacked devices (MP4, MP5): disabled (EN_B = 1) with D = 0 it is the one off device between VDD
-* and PD, and the stack leaks about 3x less (standby leakage, leak_hot in driver/array.conf). The stack
+* and PD, and the stack leaks about 3x less (standby leakage, leak_standby in driver/array.conf). The stack
 * is two fingers wide (else PD rose too slowly at ss for the Liberty's largest load), and the NAND's
 * MN1/MN2 and MP1 are two fingers wide for the segment's longer-L (0.26 um) pull-up gate (`slew`). Hand-written.
 .SUBCKT gsl_pdrv D EN PU_B PD VDD VSS

@@ -1958,36 +1958,60 @@ static CheckResult impedance(const CellSpec& spec, const Netlist& nl, const Env&
   return r;
 }
 
-// leak_hot (the full driver): standby leakage of the disabled array at the tristate lab's hot_corner
-// (labs/tristate/lab.conf), against leakage_multiple (driver/array.conf) x the kit reference: the kit's
-// tri-state buffer leak_ref_cell (driver/array.conf) in a count of equal total drive, from the kit's own
-// spice netlist, in the same bench. Two decks:
+// the full driver's slice count (driver/sizing.conf slices) and an array part's (cell.conf tile_count); 0 if unknown
+static int driver_slices(const Env& env) {
+  LabConf dsg = load_conf(env.root + "/driver/sizing.conf");
+  double v;
+  std::string why;
+  return dsg.err.empty() && dsg.num("slices", v, why) ? (int)v : 0;
+}
+static int tile_count(const CellSpec& spec) {
+  LabConf conf = load_conf(spec.dir + "/cell.conf");
+  std::string v, why;
+  return conf.err.empty() && conf.str("tile_count", v, why) ? std::atoi(v.c_str()) : 0;
+}
+
+// leak_standby (the driver, or an m-slice part of it such as the tiled-driver lab's gsl_drv8): standby
+// leakage of the disabled array at the tristate lab's hot_corner (labs/tristate/lab.conf), against
+// leakage_multiple (driver/array.conf) x the kit reference: kit tri-state buffers (leak_ref_cells, largest
+// first) in the count of equal total drive, from the kit's own spice netlist, in the same bench. Two decks:
 //  1. drive match (tt, sizing.in's operating point: term_ohm far-end to VDD/2, +-delta_i_ma): our array
-//     with every slice on, and one kit cell into m x term_ohm (= m kit cells in parallel into term_ohm)
-//     for m = 1..2n; m = the count whose output impedance (mean of pull-up and pull-down) is nearest ours.
+//     with every slice on, and each kit cell into k x term_ohm (= k such cells in parallel into term_ohm)
+//     for k = 1..2 x slices; the reference is the (cell, k) whose output impedance (mean of pull-up and
+//     pull-down) is nearest ours; on a tie the larger cell (listed first).
 //  2. leakage (hot corner, op): every EN = 0, every D = 0 then 1 (kit: TE_B = 1, A = D), PAD held by
 //     an ideal source at VSS, at VDD/2 (where the link's far-end termination to VDD/2 parks a disabled
 //     output) and at VDD; leakage = the larger of the two supply currents (VDDX with VDD, VSSX with VSS).
 // Pass: in every (D, PAD) state ours <= leakage_multiple x the kit group in the same state.
-static CheckResult leak_hot_array(const CellSpec& spec, const Netlist& nl, const Env& env, const std::string& dir) {
+static CheckResult leak_standby(const CellSpec& spec, const Netlist& nl, const Env& env, const std::string& dir, int n) {
   Clock clk;
-  std::string name = "leak_hot", why, hc, refcell;
+  std::string name = "leak_standby", why, hc, refs;
   LabConf lim = load_conf(env.root + "/driver/array.conf"), sz = load_conf(env.root + "/driver/sizing/sizing.in"),
-          dsg = load_conf(env.root + "/driver/sizing.conf"), lab = load_lab(env);
-  for (auto* L : {&lim, &sz, &dsg, &lab})
+          lab = load_lab(env);
+  for (auto* L : {&lim, &sz, &lab})
     if (!L->err.empty()) return failed(name, L->err);
-  double mult, term, di_ma, nsl;
+  double mult, term, di_ma;
   Corner hot;
-  if (!lim.num("leakage_multiple", mult, why) || !lim.str("leak_ref_cell", refcell, why) || !sz.num("term_ohm", term, why) ||
-      !sz.num("delta_i_ma", di_ma, why) || !dsg.num("slices", nsl, why) || !lab.str("hot_corner", hc, why) ||
-      !parse_corner(hc, hot, why))
+  if (!lim.num("leakage_multiple", mult, why) || !lim.str("leak_ref_cells", refs, why) || !sz.num("term_ohm", term, why) ||
+      !sz.num("delta_i_ma", di_ma, why) || !lab.str("hot_corner", hc, why) || !parse_corner(hc, hot, why))
     return failed(name, why);
-  const int n = (int)nsl, mmax = 2 * n;
-  Dut ours = netlist_dut(nl), kit;
-  if (!kit_dut(env, refcell, kit, why)) return failed(name, why);
-  for (auto p : {"A", "TE_B", "Z"})
-    if (std::find(kit.ports.begin(), kit.ports.end(), p) == kit.ports.end())
-      return failed(name, refcell + " has no pin " + p + " (want a tri-state buffer: A, TE_B, Z)");
+  if (n < 1) return failed(name, spec.name + ": no slices");
+  const int mmax = 2 * n;
+  std::vector<std::string> refcells;
+  {
+    std::istringstream is(refs);
+    for (std::string w; is >> w;) refcells.push_back(w);
+  }
+  if (refcells.empty()) return failed(name, "driver/array.conf: leak_ref_cells names no kit cell");
+  const int nr = (int)refcells.size();
+  Dut ours = netlist_dut(nl);
+  std::vector<Dut> kit(nr);
+  for (int j = 0; j < nr; ++j) {
+    if (!kit_dut(env, refcells[j], kit[j], why)) return failed(name, why);
+    for (auto p : {"A", "TE_B", "Z"})
+      if (std::find(kit[j].ports.begin(), kit[j].ports.end(), p) == kit[j].ports.end())
+        return failed(name, refcells[j] + " has no pin " + p + " (want a tri-state buffer: A, TE_B, Z)");
+  }
   auto our_line = [&](const std::string& X, const std::string& vdd, const std::string& vss, const std::string& d,
                       const std::string& en, const std::string& pad, std::string& line) {
     std::map<std::string, std::string> node{{spec.vdd, vdd}, {spec.vss, vss}, {"PAD", pad}};
@@ -1999,36 +2023,42 @@ static CheckResult leak_hot_array(const CellSpec& spec, const Netlist& nl, const
     }
     return inst(X, ours, node, line, why);
   };
-  auto kit_line = [&](const std::string& X, const std::string& vdd, const std::string& vss, const std::string& a,
+  auto kit_line = [&](int j, const std::string& X, const std::string& vdd, const std::string& vss, const std::string& a,
                       const std::string& teb, const std::string& z, std::string& line) {
     std::map<std::string, std::string> node{{"A", a}, {"TE_B", teb}, {"Z", z}};
     node["VDD"] = vdd;
     node["VSS"] = vss;
-    return inst(X, kit, node, line, why);
+    return inst(X, kit[j], node, line, why);
   };
+  std::string kit_list;
+  for (auto& rc : refcells) kit_list += (kit_list.empty() ? "" : ", ") + rc;
   fs::create_directories(dir);
-  // 2. leakage at the hot corner: one array and one kit cell (m identical kit cells in parallel draw
-  //    exactly m times its current), every state by alter in one deck, beside the drive match
+  // 2. leakage at the hot corner: one array and one of each kit cell (k identical kit cells in parallel
+  //    draw exactly k times its current), every state by alter in one deck, beside the drive match
   struct St { int dv; const char* park; };
   std::vector<St> sts;
   for (int dv : {0, 1})
     for (const char* p : {"lo", "mid", "hi"}) sts.push_back({dv, p});
   auto leak_deck = [&](std::map<std::string, double>& meas, std::string& err) {
     std::ostringstream d, ctl;
-    d << lab_head(hot, "leak_hot " + spec.name + " vs " + refcell, {nl.path, kit_spice(env)})
-      << "Vd dd 0 0\nVz z 0 0\n";
+    d << lab_head(hot, "leak_standby " + spec.name + " vs " + kit_list, {nl.path, kit_spice(env)}) << "Vd dd 0 0\nVz z 0 0\n";
     std::string line;
     if (!our_line("Xo", "vdd_o", "vss_o", "dd", "lo", "z", line)) { err = why; return false; }
     d << line << "\n";
-    if (!kit_line("Xq", "vdd_q", "vss_q", "dd", "hi", "zq", line)) { err = why; return false; }
-    d << line << "\nVzq zq z 0\n";
-    for (std::string K : {"o", "q"}) d << "Vdd_" << K << " vdd_" << K << " 0 {vsup}\nVss_" << K << " vss_" << K << " 0 0\n";
+    std::vector<std::string> keys{"o"};
+    for (int j = 0; j < nr; ++j) {
+      std::string K = "q" + std::to_string(j);
+      if (!kit_line(j, "X" + K, "vdd_" + K, "vss_" + K, "dd", "hi", "z" + K, line)) { err = why; return false; }
+      d << line << "\nV" << K << " z" << K << " z 0\n";
+      keys.push_back(K);
+    }
+    for (auto& K : keys) d << "Vdd_" << K << " vdd_" << K << " 0 {vsup}\nVss_" << K << " vss_" << K << " 0 0\n";
     ctl << ".control\n";
     for (size_t st = 0; st < sts.size(); ++st) {
       double vz = std::string(sts[st].park) == "lo" ? 0 : std::string(sts[st].park) == "mid" ? hot.vdd / 2 : hot.vdd;
       ctl << "alter vd dc=" << (sts[st].dv ? hot.vdd : 0.0) << "\nalter vz dc=" << vz << "\nop\n";
-      for (std::string K : {"o", "q"}) {
-        std::string S = K + std::to_string(st);
+      for (auto& K : keys) {
+        std::string S = K + "_" + std::to_string(st);
         ctl << "let s_" << S << "_idd = -i(vdd_" << K << ")\nprint s_" << S << "_idd\nlet s_" << S << "_iss = i(vss_" << K
             << ")\nprint s_" << S << "_iss\n";
       }
@@ -2040,15 +2070,16 @@ static CheckResult leak_hot_array(const CellSpec& spec, const Netlist& nl, const
   std::string lerr;
   auto lfut = std::async(std::launch::async, [&] { return leak_deck(lmeas, lerr); });
   // 1. drive match at tt
-  int m = 0;
+  int m = 0, jr = 0;
   double zo = 0, zk = 0;
   std::ostringstream drive;
   {
     const Corner& c = kTT;
-    // three decks side by side: our array pulling up, our array pulling down, the kit cells
-    std::ostringstream d[3], ctl[3];
-    for (int g = 0; g < 3; ++g) {
-      d[g] << "* gaslice leak_hot drive match " << spec.name << " vs " << refcell << ", corner " << c.name << "\n"
+    // decks side by side: our array pulling up, our array pulling down, each kit cell
+    const int ng = 2 + nr;
+    std::vector<std::ostringstream> d(ng), ctl(ng);
+    for (int g = 0; g < ng; ++g) {
+      d[g] << "* gaslice leak_standby drive match " << spec.name << " vs " << kit_list << ", corner " << c.name << "\n"
            << ".lib cornerMOSlv.lib " << c.mos << "\n.lib cornerRES.lib " << c.res << "\n.include " << nl.path << "\n.include "
            << kit_spice(env) << "\n.temp " << c.temp << "\n.option rshunt=1e9\nVdd vdd 0 " << c.vdd
            << "\nVlo lo 0 0\nEh half 0 vdd 0 0.5\nVdi di 0 0\n";
@@ -2068,18 +2099,21 @@ static CheckResult leak_hot_array(const CellSpec& spec, const Netlist& nl, const
       if (!our_line("Xo" + S, "vdd", "0", S == "u" ? "vdd" : "lo", "vdd", "oo" + S, line)) { lfut.wait(); return failed(name, why, clk.s()); }
       d[g] << line << "\n";
       probe("o" + S, term, di_ma * 1e-3);
-      g = 2;
-      for (int k = 1; k <= mmax; ++k) {
-        std::string K = "k" + S + std::to_string(k);
-        if (!kit_line("X" + K, "vdd", "0", S == "u" ? "vdd" : "lo", "lo", "o" + K, line)) { lfut.wait(); return failed(name, why, clk.s()); }
-        d[g] << line << "\n";
-        probe(K, term * k, di_ma * 1e-3 / k);
+      for (int j = 0; j < nr; ++j) {
+        g = 2 + j;
+        for (int k = 1; k <= mmax; ++k) {
+          std::string K = "k" + std::to_string(j) + S + std::to_string(k);
+          if (!kit_line(j, "X" + K, "vdd", "0", S == "u" ? "vdd" : "lo", "lo", "o" + K, line)) { lfut.wait(); return failed(name, why, clk.s()); }
+          d[g] << line << "\n";
+          probe(K, term * k, di_ma * 1e-3 / k);
+        }
       }
     }
-    std::map<std::string, double> meas, mg[3];
-    std::string eg[3];
+    std::map<std::string, double> meas;
+    std::vector<std::map<std::string, double>> mg(ng);
+    std::vector<std::string> eg(ng);
     std::vector<std::future<bool>> runs;
-    for (int k = 0; k < 3; ++k) {
+    for (int k = 0; k < ng; ++k) {
       std::string dd = dir + "/drive" + std::to_string(k);
       fs::create_directories(dd);
       runs.push_back(std::async(std::launch::async, [&, k, dd] {
@@ -2087,7 +2121,7 @@ static CheckResult leak_hot_array(const CellSpec& spec, const Netlist& nl, const
       }));
     }
     bool dok = true;
-    for (int k = 0; k < 3; ++k) {
+    for (int k = 0; k < ng; ++k) {
       if (!runs[k].get() && dok) { dok = false; why = eg[k]; }
       meas.insert(mg[k].begin(), mg[k].end());
     }
@@ -2107,13 +2141,14 @@ static CheckResult leak_hot_array(const CellSpec& spec, const Netlist& nl, const
           << spec.name << "\t" << fmt("%.2f", meas_of(meas, "s_zou")) << "\t" << fmt("%.2f", meas_of(meas, "s_zod")) << "\t"
           << fmt("%.2f", zo) << "\t" << fmt("%.2f", ls("ou", true, 1)) << "\t" << fmt("%.2f", ls("od", false, 1)) << "\n";
     double best = 1e30;
-    for (int k = 1; k <= mmax; ++k) {
-      std::string ku = "ku" + std::to_string(k), kd = "kd" + std::to_string(k);
-      double zu = meas_of(meas, "s_z" + ku) / k, zd = meas_of(meas, "s_z" + kd) / k, z = (zu + zd) / 2;
-      drive << k << " x " << refcell << "\t" << fmt("%.2f", zu) << "\t" << fmt("%.2f", zd) << "\t" << fmt("%.2f", z) << "\t"
-            << fmt("%.2f", ls(ku, true, k)) << "\t" << fmt("%.2f", ls(kd, false, k)) << "\n";
-      if (std::fabs(z - zo) < best) { best = std::fabs(z - zo); m = k; zk = z; }
-    }
+    for (int j = 0; j < nr; ++j)
+      for (int k = 1; k <= mmax; ++k) {
+        std::string ku = "k" + std::to_string(j) + "u" + std::to_string(k), kd = "k" + std::to_string(j) + "d" + std::to_string(k);
+        double zu = meas_of(meas, "s_z" + ku) / k, zd = meas_of(meas, "s_z" + kd) / k, z = (zu + zd) / 2;
+        drive << k << " x " << refcells[j] << "\t" << fmt("%.2f", zu) << "\t" << fmt("%.2f", zd) << "\t" << fmt("%.2f", z) << "\t"
+              << fmt("%.2f", ls(ku, true, k)) << "\t" << fmt("%.2f", ls(kd, false, k)) << "\n";
+        if (std::fabs(z - zo) < best) { best = std::fabs(z - zo); m = k; jr = j; zk = z; }
+      }
     if (std::isnan(zo) || m == 0) {
       lfut.wait();
       return failed(name, "drive match gave no impedance; see " + dir + "/drive*/ngspice.log", clk.s());
@@ -2121,16 +2156,18 @@ static CheckResult leak_hot_array(const CellSpec& spec, const Netlist& nl, const
   }
   if (!lfut.get()) return failed(name, lerr, clk.s());
   auto& meas = lmeas;
+  const std::string& refcell = refcells[jr];
   CheckResult r;
   r.name = name;
   r.pass = true;
   double worst_o = 0, worst_q = 0, worst_ratio = 0;
   std::ostringstream tsv;
-  tsv << "# " << spec.name << " extracted vs " << m << " x " << refcell << " (kit netlist), every EN = 0, at " << hot.name << " ("
-      << hc << "); drive match at tt: ours " << fmt("%.2f", zo) << " ohm, kit group " << fmt("%.2f", zk) << " ohm\nD\tPAD\tours_A\tkit_A\tratio\n";
+  tsv << "# " << spec.name << " extracted (" << n << " slices) vs " << m << " x " << refcell << " (kit netlist), every EN = 0, at "
+      << hot.name << " (" << hc << "); drive match at tt: ours " << fmt("%.2f", zo) << " ohm, kit group " << fmt("%.2f", zk)
+      << " ohm\nD\tPAD\tours_A\tkit_A\tratio\n";
   std::string wst;
   for (size_t s = 0; s < sts.size(); ++s) {
-    double o = leak_of(meas, "o" + std::to_string(s)), q = m * leak_of(meas, "q" + std::to_string(s));
+    double o = leak_of(meas, "o_" + std::to_string(s)), q = m * leak_of(meas, "q" + std::to_string(jr) + "_" + std::to_string(s));
     std::string st = "D=" + std::to_string(sts[s].dv) + " PAD=" + (std::string(sts[s].park) == "lo" ? "VSS" : std::string(sts[s].park) == "hi" ? "VDD" : "VDD/2");
     tsv << sts[s].dv << "\t" << sts[s].park << "\t" << fmt("%.4g", o) << "\t" << fmt("%.4g", q) << "\t" << fmt("%.3f", o / q) << "\n";
     worst_o = std::max(worst_o, o);
@@ -2141,10 +2178,10 @@ static CheckResult leak_hot_array(const CellSpec& spec, const Netlist& nl, const
       r.detail += st + ": " + amps(o) + " > " + fmt("%g", mult) + " x " + std::to_string(m) + " " + refcell + " " + amps(q) + "; ";
     }
   }
-  spit(dir + "/leak_hot.tsv", tsv.str() + "\n" + drive.str());
+  spit(dir + "/leak_standby.tsv", tsv.str() + "\n" + drive.str());
   r.figure = "worst " + wst + " (" + fmt("%.2fx", worst_ratio) + "), ours max " + amps(worst_o) + " vs " + std::to_string(m) + " x " +
              refcell + " (drive " + fmt("%.1f", zk) + " vs ours " + fmt("%.1f ohm", zo) + ") max " + amps(worst_q) + " at " +
-             hot.name + ", limit " + fmt("%gx", mult) + "; " + dir + "/leak_hot.tsv";
+             hot.name + ", limit " + fmt("%gx", mult) + "; " + dir + "/leak_standby.tsv";
   if (!r.pass) r.detail += "(every EN = 0 at " + hot.name + ")";
   r.nums.push_back({"leak_A", worst_o});
   r.nums.push_back({"leak_kit_A", worst_q});
@@ -2191,13 +2228,13 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
   if (spec.kind == "logic" && conf_has_key(spec, "spacing_load")) names.push_back("spacing");
   else if (spec.kind == "tristate") names.insert(names.end(), {"sim_tt", "sim_ss", "z_tt", "z_ss", "leak_hot"});
   else if (spec.kind == "array") names.insert(names.end(), {"tiling", "routes"});
-  if (spec.kind == "array" && !is_driver_array(spec)) names.insert(names.end(), {"impedance", "lef_block"});
+  if (spec.kind == "array" && !is_driver_array(spec)) names.insert(names.end(), {"impedance", "lef_block", "leak_standby"});
   else if (spec.kind == "segment") names.insert(names.end(), {"sim_tt", "sim_ss", "z_tt", "z_ss", "series_r"});
   else if (spec.kind == "tie") names.insert(names.end(), {"dc_tt", "dc_ss"});
   else if (spec.kind == "tap") names.push_back("tap_ties");
   else if (spec.kind == "fill") names.push_back("fill_nodev");
   else names.push_back("kind");
-  if (is_driver_array(spec)) names.insert(names.end(), {"zcode_tt", "zcode_ss", "leak_hot"});
+  if (is_driver_array(spec)) names.insert(names.end(), {"zcode_tt", "zcode_ss", "leak_standby"});
   if (flat.empty()) {
     for (auto& n : names) res.push_back(failed(n, err, c0.s()));
     return res;
@@ -2224,7 +2261,7 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
           return ext_ok ? zcode(spec, *c, nl, env, rundir + "/zcode_" + c->name) : failed("zcode_" + c->name, eerr);
         }));
       zs.push_back(std::async(std::launch::async, [&] {
-        return ext_ok ? leak_hot_array(spec, nl, env, rundir + "/leak_hot") : failed("leak_hot", eerr);
+        return ext_ok ? leak_standby(spec, nl, env, rundir + "/leak_standby", driver_slices(env)) : failed("leak_standby", eerr);
       }));
       for (auto& f : zs) res.push_back(f.get());
       res[res.size() - 3].seconds += text;  // extraction counted with zcode_tt
@@ -2236,10 +2273,14 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
       Clock ce;
       bool ext_ok = extract(flat, spec.name, env, rundir + "/ext", nl, eerr);
       auto lb = std::async(std::launch::async, [&] { return lef_block(spec, gds, env, rundir + "/lef_block"); });
+      auto lk = std::async(std::launch::async, [&] {
+        return ext_ok ? leak_standby(spec, nl, env, rundir + "/leak_standby", tile_count(spec)) : failed("leak_standby", eerr);
+      });
       CheckResult z = ext_ok ? impedance(spec, nl, env, rundir + "/impedance") : failed("impedance", eerr);
       z.seconds = ce.s();
       res.push_back(z);
       res.push_back(lb.get());
+      res.push_back(lk.get());
     }
     res[0] = drc.get();
     return res;

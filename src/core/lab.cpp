@@ -79,7 +79,7 @@ bool is_lab_level_check(const std::string& c) { return c == "pitch" || c == "wid
 bool is_implemented_check(const std::string& c) {
   static const std::set<std::string> done = {"pitch", "width", "abut", "drc", "lvs", "sim_tt", "sim_ss", "dc_tt", "dc_ss",
                                              "tap_ties", "fill_nodev", "z_tt", "z_ss", "leak_hot", "series_r", "tiling",
-                                             "routes", "impedance", "lef_block", "glitch", "slew", "spacing"};
+                                             "routes", "impedance", "lef_block", "leak_standby", "glitch", "slew", "spacing"};
   return done.count(c) != 0;
 }
 
@@ -109,7 +109,9 @@ std::string check_what(const std::string& c) {
       {"tiling", "eight slices abutted: DRC 0, LVS against the 8-slice CDL, pitch = slice width, pins on the same tracks"},
       {"lef_block", "a block LEF written from your layout (pins = the metal under the pin labels) reads into OpenROAD with no warning; "
                     "driver supply pins on Metal3+, core supply on the Metal1 rails, data/enable pins on Metal2"},
-      {"leak_standby", "standby leakage of the disabled driver (all segments off, output parked) at the hot corner, against a stated multiple of its reference"},
+      {"leak_standby", "standby leakage of the disabled slices (every EN = 0, D = 0 and 1, PAD held at VSS, VDD/2 and VDD) on the extracted "
+                       "array at the tri-state lab's hot corner, at most `leakage_multiple` (`driver/array.conf`) x the kit tri-state "
+                       "buffers of equal total drive (`leak_ref_cells`, count measured at tt), in every state"},
       {"slew", "at tt, extracted, the outputs drive the segments' gates (their hand CDLs, `slew_load` in the cell's cell.conf, "
                "PAD at VDD/2) while the data input steps with the driver enabled; 20-80 % transition of each edge: the edges "
                "that turn a segment on within [`slew_lo_slot_frac` x T/G, `slew_hi_t_frac` x T], the turn-off edges below "

@@ -243,7 +243,7 @@ int cmd_size(const Env& env, const Template& tmpl, int jobs) {
   const int n_max = (int)cf.num("n_max"), fmax = (int)cf.num("fingers_max");
   const double gl = tmpl.num("gate_l");
   // gate length per switch (sizing.in pu_gate_l / pd_gate_l; default the template's): a longer L leaks less
-  // per unit of on-current (standby leakage, leak_hot), the placer draws the cell at that L
+  // per unit of on-current (standby leakage, leak_standby), the placer draws the cell at that L
   auto side_l = [&](const char* k) { return cf.kv.count(k) ? cf.num(k) : gl; };
   const double lp = side_l("pu_gate_l"), ln = side_l("pd_gate_l");
   const std::vector<Side> sides = {{"pu", "sg13_lv_pmos", tmpl.num("pmos_finger_wmax")},
@@ -588,7 +588,7 @@ int cmd_size(const Env& env, const Template& tmpl, int jobs) {
        << "Fingers of the template's widest finger (`tech/gaslice.tmpl`: pmos_finger_wmax " << num_str(sides[0].finger_w)
        << ", nmos_finger_wmax " << num_str(sides[1].finger_w) << " um), L = " << num_str(lp) << " um (pull-up) and "
        << num_str(ln) << " um (pull-down), from `sizing.in` (pu_gate_l, pd_gate_l: a longer L leaks less per unit of "
-       << "on-current, for the standby leakage check leak_hot)"
+       << "on-current, for the standby leakage check leak_standby)"
        << " um; the fewest fingers whose on-resistance is at most " << num_str(cf.num("switch_share_max") * 100)
        << " % of the leg at the nominal corner (" << nom.mos << ", " << nom.res << ", " << num_str(nom.temp) << " C, "
        << f2(nom.vdd) << " V).\n\n"

@@ -1,6 +1,6 @@
 # The full driver array: driver/array.py (run by `make`) regenerates the committed cell from
 # driver/sizing.conf, and `make`'s check of it ran and passed DRC, LVS, tiling, matched output routes
-# (routes), the standby leakage (leak_hot) and the output impedance per code on the extracted array at tt and ss (zcode_tt, zcode_ss:
+# (routes), the standby leakage (leak_standby) and the output impedance per code on the extracted array at tt and ss (zcode_tt, zcode_ss:
 # some code within zcode_lsb LSB of the target, driver/array.conf), read from its report.
 set -e
 n=$(awk '$1=="slices"{print $2}' driver/sizing.conf)
@@ -15,7 +15,7 @@ cell = sys.argv[1]
 r = json.load(open("build/reports/%s.json" % cell))
 got = {c["name"]: c for c in r["checks"]}
 bad = 0
-for k in ("drc", "lvs", "tiling", "routes", "zcode_tt", "zcode_ss", "leak_hot"):
+for k in ("drc", "lvs", "tiling", "routes", "zcode_tt", "zcode_ss", "leak_standby"):
     c = got.get(k)
     print("%-9s %s  %s %s" % (k, "PASS" if c and c["pass"] else "FAIL", c["figure"] if c else "(missing)", c["detail"] if c else ""))
     bad += not (c and c["pass"])

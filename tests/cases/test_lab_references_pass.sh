@@ -6,10 +6,11 @@
 set -e; source tests/cases/lib.sh; T=$1
 for f in Act.b M1.b Gat.b M1.d M1.c1 V1.c1; do echo "require $f"; done > $T/all.conf
 printf '%s\n' "mux build/gds/gsl_mux2_1.gds" "tristate build/gds/gsl_ebufn_1.gds" "template build/gds/gsl_tiehi.gds" \
-  "placer $T/all.conf" "segment build/gds/gsl_segpu.gds" "predriver build/gds/gsl_pdrv.gds" "segment_delay build/gds/gsl_dly_1.gds" | xargs -P 4 -L 1 sh -c 'build/gaslice check "$0" "$1" --json '$T'/"$0".json > '$T'/"$0".out 2>&1; echo "$0 exit $?" >> '$T'/rc.txt'
+  "placer $T/all.conf" "segment build/gds/gsl_segpu.gds" "predriver build/gds/gsl_pdrv.gds" "segment_delay build/gds/gsl_dly_1.gds" \
+  "serialiser build/gds/gsl_ser2_1.gds" "tiled_driver build/gds/gsl_drv8.gds" | xargs -P 4 -L 1 sh -c 'build/gaslice check "$0" "$1" --json '$T'/"$0".json > '$T'/"$0".out 2>&1; echo "$0 exit $?" >> '$T'/rc.txt'
 cat $T/*.out
 cat $T/rc.txt
-[ $(grep -c "exit 0" $T/rc.txt) -eq 7 ]
+[ $(grep -c "exit 0" $T/rc.txt) -eq 9 ]
 for l in labs/*/; do
   l=$(basename $l)
   [ -f labs/$l/lab.conf ] || continue

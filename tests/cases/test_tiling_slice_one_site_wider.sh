@@ -13,3 +13,4 @@ PY
 echo "widen at x = $x um"
 damage build/gds/gsl_drv8.gds $T/drv8_wide.gds widen "$x"
 expect_caught gsl_drv8 $T/drv8_wide.gds "tiling"
+expect_caught tiled_driver $T/drv8_wide.gds "tiling"
