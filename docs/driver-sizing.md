@@ -23,7 +23,7 @@ Choice rule: among the candidates at least 1 um wide (the corners move only the 
 
 ## Switches
 
-Fingers of the template's widest finger (`tech/gaslice.tmpl`: pmos_finger_wmax 1.12, nmos_finger_wmax 0.74 um), L = 0.26 um (pull-up) and 0.13 um (pull-down), from `sizing.in` (pu_gate_l, pd_gate_l: a longer L leaks less per unit of on-current, for the standby leakage check leak_hot) um; the fewest fingers whose on-resistance is at most 30 % of the leg at the nominal corner (mos_tt, res_typ, 25 C, 1.20 V).
+Fingers of the template's widest finger (`tech/gaslice.tmpl`: pmos_finger_wmax 1.12, nmos_finger_wmax 0.74 um), L = 0.26 um (pull-up) and 0.13 um (pull-down), from `sizing.in` (pu_gate_l, pd_gate_l: a longer L leaks less per unit of on-current, for the standby leakage check leak_standby) um; the fewest fingers whose on-resistance is at most 30 % of the leg at the nominal corner (mos_tt, res_typ, 25 C, 1.20 V).
 
 | side | device | fingers | W um | switch share at nominal | switch R per slice ohm (min..max over corners, at the best code) |
 |---|---|---|---|---|---|
