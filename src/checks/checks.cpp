@@ -1983,7 +1983,9 @@ static int tile_count(const CellSpec& spec) {
 //     an ideal source at VSS, at VDD/2 (where the link's far-end termination to VDD/2 parks a disabled
 //     output) and at VDD; leakage = the larger of the two supply currents (VDDX with VDD, VSSX with VSS).
 // Pass: in every (D, PAD) state ours <= leakage_multiple x the kit group in the same state.
-static CheckResult leak_standby(const CellSpec& spec, const Netlist& nl, const Env& env, const std::string& dir, int n) {
+// n = the array's slices; nfull = the full driver's. A part (n < nfull) is matched at its slices' operating
+// point in the full driver: termination term_ohm x nfull / n, probe current delta_i_ma x n / nfull.
+static CheckResult leak_standby(const CellSpec& spec, const Netlist& nl, const Env& env, const std::string& dir, int n, int nfull) {
   Clock clk;
   std::string name = "leak_standby", why, hc, refs;
   LabConf lim = load_conf(env.root + "/driver/array.conf"), sz = load_conf(env.root + "/driver/sizing/sizing.in"),
@@ -1995,7 +1997,8 @@ static CheckResult leak_standby(const CellSpec& spec, const Netlist& nl, const E
   if (!lim.num("leakage_multiple", mult, why) || !lim.str("leak_ref_cells", refs, why) || !sz.num("term_ohm", term, why) ||
       !sz.num("delta_i_ma", di_ma, why) || !lab.str("hot_corner", hc, why) || !parse_corner(hc, hot, why))
     return failed(name, why);
-  if (n < 1) return failed(name, spec.name + ": no slices");
+  if (n < 1 || nfull < n) return failed(name, spec.name + ": " + std::to_string(n) + " slices of a driver of " + std::to_string(nfull));
+  const double rt = term * nfull / n, di = di_ma * 1e-3 * n / nfull;
   const int mmax = 2 * n;
   std::vector<std::string> refcells;
   {
@@ -2098,14 +2101,14 @@ static CheckResult leak_standby(const CellSpec& spec, const Netlist& nl, const E
       g = S == "u" ? 0 : 1;
       if (!our_line("Xo" + S, "vdd", "0", S == "u" ? "vdd" : "lo", "vdd", "oo" + S, line)) { lfut.wait(); return failed(name, why, clk.s()); }
       d[g] << line << "\n";
-      probe("o" + S, term, di_ma * 1e-3);
+      probe("o" + S, rt, di);
       for (int j = 0; j < nr; ++j) {
         g = 2 + j;
         for (int k = 1; k <= mmax; ++k) {
           std::string K = "k" + std::to_string(j) + S + std::to_string(k);
           if (!kit_line(j, "X" + K, "vdd", "0", S == "u" ? "vdd" : "lo", "lo", "o" + K, line)) { lfut.wait(); return failed(name, why, clk.s()); }
           d[g] << line << "\n";
-          probe(K, term * k, di_ma * 1e-3 / k);
+          probe(K, rt * k, di / k);
         }
       }
     }
@@ -2136,7 +2139,7 @@ static CheckResult leak_standby(const CellSpec& spec, const Netlist& nl, const E
     };
     zo = (meas_of(meas, "s_zou") + meas_of(meas, "s_zod")) / 2;
     drive << "# drive match at " << c.name << " (" << c.mos << " " << c.res << " " << fmt("%.2f V", c.vdd) << " " << fmt("%g C", c.temp)
-          << "), into " << fmt("%g", term) << " ohm to VDD/2: small-signal slope (the measure used) and large-signal (rail-V)/I, ohm\n"
+          << "), into " << fmt("%g", rt) << " ohm to VDD/2 (" << fmt("%g", term) << " ohm x " << nfull << "/" << n << " slices): small-signal slope (the measure used) and large-signal (rail-V)/I, ohm\n"
           << "who\tz_pu\tz_pd\tz_mean\tls_pu\tls_pd\n"
           << spec.name << "\t" << fmt("%.2f", meas_of(meas, "s_zou")) << "\t" << fmt("%.2f", meas_of(meas, "s_zod")) << "\t"
           << fmt("%.2f", zo) << "\t" << fmt("%.2f", ls("ou", true, 1)) << "\t" << fmt("%.2f", ls("od", false, 1)) << "\n";
@@ -2261,7 +2264,7 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
           return ext_ok ? zcode(spec, *c, nl, env, rundir + "/zcode_" + c->name) : failed("zcode_" + c->name, eerr);
         }));
       zs.push_back(std::async(std::launch::async, [&] {
-        return ext_ok ? leak_standby(spec, nl, env, rundir + "/leak_standby", driver_slices(env)) : failed("leak_standby", eerr);
+        return ext_ok ? leak_standby(spec, nl, env, rundir + "/leak_standby", driver_slices(env), driver_slices(env)) : failed("leak_standby", eerr);
       }));
       for (auto& f : zs) res.push_back(f.get());
       res[res.size() - 3].seconds += text;  // extraction counted with zcode_tt
@@ -2274,7 +2277,7 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
       bool ext_ok = extract(flat, spec.name, env, rundir + "/ext", nl, eerr);
       auto lb = std::async(std::launch::async, [&] { return lef_block(spec, gds, env, rundir + "/lef_block"); });
       auto lk = std::async(std::launch::async, [&] {
-        return ext_ok ? leak_standby(spec, nl, env, rundir + "/leak_standby", tile_count(spec)) : failed("leak_standby", eerr);
+        return ext_ok ? leak_standby(spec, nl, env, rundir + "/leak_standby", tile_count(spec), driver_slices(env)) : failed("leak_standby", eerr);
       });
       CheckResult z = ext_ok ? impedance(spec, nl, env, rundir + "/impedance") : failed("impedance", eerr);
       z.seconds = ce.s();
