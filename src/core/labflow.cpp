@@ -147,10 +147,11 @@ LabRow grade(const Lab& L, const std::string& cell, const Template& t, const std
   row.ref_area = ref.area;
   for (auto& r : rs) {
     if (r.name == "sim_tt") row.delay = num_of(r, "delay_ps");
-    if (r.name == "leak_hot") { row.leak = num_of(r, "leak_A"); row.leak_kit = num_of(r, "leak_kit_A"); }
+    if (r.name == "leak_hot" || r.name == "leak_standby") { row.leak = num_of(r, "leak_A"); row.leak_kit = num_of(r, "leak_kit_A"); }
   }
   if (ref.checks.count("sim_tt")) row.ref_delay = num_of(ref.checks.at("sim_tt"), "delay_ps");
-  if (ref.checks.count("leak_hot")) row.ref_leak = num_of(ref.checks.at("leak_hot"), "leak_A");
+  for (const char* k : {"leak_hot", "leak_standby"})
+    if (ref.checks.count(k)) row.ref_leak = num_of(ref.checks.at(k), "leak_A");
   return row;
 }
 
