@@ -35,6 +35,9 @@ struct LibConf {
   double settle_ns = 1, settle_ns_per_pf = 40, settle_check = 0.02, steps = 400, min_step_ps = 1;
   int cap_slew = 0, cap_load = 0;
   double disable_frac = 0.1;
+  // clocked cells: setup / hold tables
+  std::vector<int> cons_slews;  // indices into slews
+  double cons_res_ps = 1, cons_range_ns = 0.5, setup_pushout = 0.1, hold_glitch = 0.1, cons_warm_ps = 32, cons_steps = 100;
 };
 
 std::vector<std::string> lines(const std::string& s) {
@@ -58,7 +61,13 @@ LibConf load_conf(const std::string& path) {
                                      {"settle_check", &c.settle_check},
                                      {"steps_per_window", &c.steps},
                                      {"min_step_ps", &c.min_step_ps},
-                                     {"disable_frac", &c.disable_frac}};
+                                     {"disable_frac", &c.disable_frac},
+                                     {"constraint_resolution_ps", &c.cons_res_ps},
+                                     {"constraint_range_ns", &c.cons_range_ns},
+                                     {"constraint_warm_ps", &c.cons_warm_ps},
+                                     {"constraint_steps", &c.cons_steps},
+                                     {"setup_pushout", &c.setup_pushout},
+                                     {"hold_glitch", &c.hold_glitch}};
   for (auto& l : lines(s)) {
     auto h = l.find('#');
     auto w = split_words(h == std::string::npos ? l : l.substr(0, h));
@@ -69,6 +78,8 @@ LibConf load_conf(const std::string& path) {
         for (size_t i = 1; i < w.size(); ++i) v.push_back(std::stod(w[i]));
       } else if (w[0] == "corner" && w.size() == 7) {
         c.corners.push_back({w[1], w[2], w[3], w[6], std::stod(w[4]), std::stod(w[5])});
+      } else if (w[0] == "constraint_slews") {
+        for (size_t i = 1; i < w.size(); ++i) c.cons_slews.push_back(std::stoi(w[i]));
       } else if (w[0] == "cap_slew" && w.size() == 2) {
         c.cap_slew = std::stoi(w[1]);
       } else if (w[0] == "cap_load" && w.size() == 2) {
@@ -85,6 +96,9 @@ LibConf load_conf(const std::string& path) {
   if (c.slews.empty() || c.loads.empty() || c.corners.empty()) throw std::runtime_error(path + " needs slews, loads and a corner");
   if (c.cap_slew < 0 || c.cap_slew >= (int)c.slews.size() || c.cap_load < 0 || c.cap_load >= (int)c.loads.size())
     throw std::runtime_error(path + ": cap_slew / cap_load out of range");
+  if (c.cons_slews.empty()) c.cons_slews.push_back(0);
+  for (int i : c.cons_slews)
+    if (i < 0 || i >= (int)c.slews.size()) throw std::runtime_error(path + ": constraint_slews out of range");
   return c;
 }
 
@@ -154,6 +168,7 @@ struct ArcState {
   bool pos = false;  // combinational: output follows the input
   int inactive = 0;  // tri: the input level that gives z
   int driven = 0;    // tri: the output level when enabled
+  bool clk = false;  // clocked cell: the clock switches, the data inputs are static
 };
 
 std::vector<ArcState> find_arcs(const CellSpec& spec, const std::vector<Vec>& vv) {
@@ -239,6 +254,128 @@ std::string boolean(const std::vector<std::string>& names, const std::set<unsign
   return o;
 }
 
+// ---------------------------------------------------------------- clocked cells (latch model)
+
+// A clocked cell is modelled as one latch, transparent while the clock pin is 0 (cell.conf `clock`),
+// with data pin cell.conf `latch_data` and state IQ, and the output as a Boolean function of the
+// inputs and IQ (cell.conf `latch_function`, Liberty syntax: names, !, &, |, parentheses). While
+// the clock is 0, IQ = the data pin.
+struct Expr {
+  std::string text;
+  std::vector<std::string> names;  // inputs, then IQ
+  bool eval(unsigned bits) const {  // bit k = names[k]
+    size_t i = 0;
+    bool v = parse_or(bits, i);
+    skip(i);
+    if (i != text.size()) throw std::runtime_error("latch_function: unexpected '" + text.substr(i) + "' in " + text);
+    return v;
+  }
+  void skip(size_t& i) const { while (i < text.size() && text[i] == ' ') ++i; }
+  bool parse_or(unsigned b, size_t& i) const {
+    bool v = parse_and(b, i);
+    for (skip(i); i < text.size() && text[i] == '|'; skip(i)) { ++i; v = parse_and(b, i) || v; }
+    return v;
+  }
+  bool parse_and(unsigned b, size_t& i) const {
+    bool v = parse_not(b, i);
+    for (skip(i); i < text.size() && text[i] == '&'; skip(i)) { ++i; v = parse_not(b, i) && v; }
+    return v;
+  }
+  bool parse_not(unsigned b, size_t& i) const {
+    skip(i);
+    if (i >= text.size()) throw std::runtime_error("latch_function: ends early: " + text);
+    if (text[i] == '!') { ++i; return !parse_not(b, i); }
+    if (text[i] == '(') {
+      ++i;
+      bool v = parse_or(b, i);
+      skip(i);
+      if (i >= text.size() || text[i] != ')') throw std::runtime_error("latch_function: missing ')' in " + text);
+      ++i;
+      return v;
+    }
+    size_t j = i;
+    while (j < text.size() && (std::isalnum((unsigned char)text[j]) || text[j] == '_')) ++j;
+    std::string n = text.substr(i, j - i);
+    i = j;
+    if (n == "0" || n == "1") return n == "1";
+    for (size_t k = 0; k < names.size(); ++k)
+      if (names[k] == n) return (b >> k) & 1;
+    throw std::runtime_error("latch_function: unknown name '" + n + "' in " + text);
+  }
+};
+
+struct Seq {
+  bool on = false;
+  int clk = -1, data = -1;  // input indices
+  Expr fn;                  // the (single) output's function of the inputs and IQ (bit inputs.size())
+  // output with the clock at `c`: the inputs `in` (clock bit ignored), IQ = iq (ignored while c = 0)
+  int out(unsigned in, int c, int iq) const {
+    unsigned b = (in & ~(1u << clk)) | ((unsigned)c << clk);
+    int q = c ? iq : (int)((in >> data) & 1);
+    return fn.eval(b | ((unsigned)q << (fn.names.size() - 1))) ? 1 : 0;
+  }
+};
+
+Seq load_seq(const CellSpec& s) {
+  Seq q;
+  if (s.kind != "clocked") return q;
+  std::string data, fn;
+  for (auto& l : lines(read_file(s.dir + "/cell.conf"))) {
+    auto h = l.find('#');
+    std::string t = h == std::string::npos ? l : l.substr(0, h);
+    auto w = split_words(t);
+    if (w.size() >= 2 && w[0] == "latch_data") data = w[1];
+    if (w.size() >= 2 && w[0] == "latch_function") fn = t.substr(t.find("latch_function") + 14);
+  }
+  auto idx = [&](const std::string& n) {
+    for (size_t k = 0; k < s.inputs.size(); ++k)
+      if (s.inputs[k] == n) return (int)k;
+    return -1;
+  };
+  q.clk = idx(s.clock);
+  q.data = idx(data);
+  if (q.clk < 0 || q.data < 0 || q.clk == q.data || s.outputs.size() != 1 || fn.empty())
+    throw std::runtime_error(s.name + ": a clocked cell needs cell.conf clock, latch_data (another input) and latch_function, and one output");
+  fn.erase(0, fn.find_first_not_of(" \t"));
+  fn.erase(fn.find_last_not_of(" \t") + 1);
+  q.fn.text = fn;
+  q.fn.names = s.inputs;
+  q.fn.names.push_back("IQ");
+  q.on = true;
+  for (unsigned b = 0; b < (2u << s.inputs.size()); ++b) q.fn.eval(b);  // syntax and names, once
+  return q;
+}
+
+// The arcs of a clocked cell, for the benches of run_arc (static inputs, one switching):
+// every data input but the clock with the clock at 0 (transparent), where the output changes with it
+// (combinational); and the clock itself with the data inputs static (iq = data), where a clock edge
+// changes the output (ArcState::clk: edge 1 is the closing, rising edge, edge 2 the opening one).
+std::vector<ArcState> clocked_arcs(const CellSpec& s, const Seq& q) {
+  std::vector<ArcState> v;
+  int n = (int)s.inputs.size();
+  for (int k = 0; k < n; ++k)
+    for (unsigned i = 0; i < (1u << n); ++i) {
+      if (i & (1u << k)) continue;
+      if (i & (1u << q.clk)) continue;  // the clock (when a side input) at 0
+      ArcState a;
+      a.k = k;
+      a.side = i;
+      int o0, o1;
+      if (k == q.clk) {
+        o0 = q.out(i, 0, 0);
+        o1 = q.out(i, 1, (i >> q.data) & 1);
+        a.clk = true;
+      } else {
+        o0 = q.out(i, 0, 0);
+        o1 = q.out(i | (1u << k), 0, 0);
+      }
+      if (o0 == o1) continue;
+      a.pos = o1 == 1;
+      v.push_back(a);
+    }
+  return v;
+}
+
 // ---------------------------------------------------------------- characterisation jobs
 
 struct Point {  // one (slew, load) point of one arc state
@@ -253,6 +390,13 @@ struct Job {
   std::vector<Point> pts;            // arc jobs: slews x loads, row-major
   std::vector<std::string> when;     // leak jobs: one per state
   std::vector<double> leak_pw;       // leak jobs
+  // clocked cells: "open" (the enable's opening edge with the data changed while closed; the state in
+  // arc.side, the new data value dnew) or "setup" / "hold" (the data moving to dnew; cons per point
+  // of constraint_slews x constraint_slews, clock row-major; qd the data's charge on its edge)
+  std::string seq;
+  int dnew = 0;
+  std::vector<double> cons;
+  double qd = NAN;
   std::string err, dir;
   double seconds = 0;
 };
@@ -263,7 +407,9 @@ struct Ctx {
   const std::vector<LibertyCell>* cells;
   std::vector<CellSpec> specs;
   std::vector<std::vector<Vec>> vv;
+  std::vector<Seq> seqs;
   std::string t_arc, t_point, t_tri, t_tri_point, t_leak;
+  std::string t_open, t_open_point, t_cons, t_cons_point, t_setup_run, t_hold_run, t_leak_clk;
 };
 
 std::string dut_line(const std::string& inst, const Netlist& nl, const std::map<std::string, std::string>& node) {
@@ -376,6 +522,164 @@ void run_arc(const Ctx& x, Job& j) {
   }
 }
 
+// node map of a clocked cell's bench: `sw` inputs on their own nodes, the others on the rails by `side`
+std::map<std::string, std::string> seq_nodes(const CellSpec& s, unsigned side, const std::map<int, std::string>& sw,
+                                             const std::string& out) {
+  std::map<std::string, std::string> m{{s.vdd, "vdd"}, {s.vss, "vss"}, {s.outputs[0], out}};
+  for (size_t i = 0; i < s.inputs.size(); ++i) {
+    auto it = sw.find((int)i);
+    m[s.inputs[i]] = it != sw.end() ? it->second : (((side >> i) & 1) ? "vdd" : "vss");
+  }
+  return m;
+}
+
+std::string seq_title(const CellSpec& s, const std::string& what, unsigned side, const std::vector<int>& skip, const LibCorner& c) {
+  std::string t = s.name + " " + what + ", state";
+  for (size_t i = 0; i < s.inputs.size(); ++i)
+    if (std::find(skip.begin(), skip.end(), (int)i) == skip.end()) t += " " + s.inputs[i] + "=" + std::to_string((side >> i) & 1);
+  return t + ", corner " + c.name;
+}
+
+// The opening (falling) edge of the clock of a latch whose output does not change on a clock edge with
+// static data (views/liberty/clocked_open*.spice): stored value !dnew, data dnew, the clock falls.
+void run_open(const Ctx& x, Job& j) {
+  const CellSpec& s = x.specs[j.cell];
+  const Seq& q = x.seqs[j.cell];
+  const LibConf& C = *x.conf;
+  const LibCorner& c = C.corners[j.corner];
+  Netlist nl;
+  std::string err;
+  if (!parse_netlist((*x.cells)[j.cell].netlist, nl, err)) throw std::runtime_error(err);
+  const double vdd = c.vdd;
+  auto kv = corner_kv(c, nl, seq_title(s, s.inputs[q.clk] + " -> " + s.outputs[0] + " opening edge, " + s.inputs[q.data] + " " +
+                                              std::to_string(1 - j.dnew) + " -> " + std::to_string(j.dnew), j.arc.side, {q.clk, q.data}, c));
+  kv["PIN"] = s.inputs[q.clk];
+  kv["DUT"] = dut_line("Xdut", nl, seq_nodes(s, j.arc.side, {{q.clk, "in"}, {q.data, "dat"}}, "out"));
+  kv["DOLD"] = g((1 - j.dnew) * vdd);
+  kv["DNEW"] = g(j.dnew * vdd);
+  const bool rise = j.arc.pos;
+  const double lo = C.lower / 100 * vdd, hi = C.upper / 100 * vdd;
+  const int drive = drive_of(s.name);
+  const double rd = C.slews[0] * 1e-9 / ((C.upper - C.lower) / 100);
+  std::string points;
+  size_t ns = C.slews.size(), nc = C.loads.size();
+  for (size_t i = 0; i < ns; ++i)
+    for (size_t k = 0; k < nc; ++k) {
+      double ramp = C.slews[i] * 1e-9 / ((C.upper - C.lower) / 100);
+      double cl = C.loads[k] * drive * 1e-12;
+      double w = (C.settle_ns + C.settle_ns_per_pf * C.loads[k]) * 1e-9;
+      // clock rises at td (closing), the data moves 0.2 ns after it is high, the clock falls
+      // (opening) 0.3 ns after the data's ramp; then the output settles within w
+      double td = 0.1e-9, tdd = td + ramp + 0.2e-9, pw = 0.2e-9 + rd + 0.3e-9, tf = td + ramp + pw, tend = tf + ramp + w;
+      double step = std::max(C.min_step_ps * 1e-12, (ramp + w) / C.steps);
+      std::map<std::string, std::string> p{
+          {"K", std::to_string(i * nc + k)}, {"SLEW", g(C.slews[i])}, {"LOAD", g(C.loads[k] * drive)}, {"VDD", g(vdd)},
+          {"TD", sec(td)}, {"TR", sec(ramp)}, {"PW", sec(pw)}, {"PER", sec(4 * tend)}, {"DOLD", kv["DOLD"]}, {"DNEW", kv["DNEW"]},
+          {"TDD", sec(tdd)}, {"TRD", sec(rd)}, {"CL", sec(cl)}, {"TSTEP", sec(step)}, {"TSTOP", sec(tend + 0.05e-9)},
+          {"VIN", g(C.in_thr / 100 * vdd)}, {"VOUT", g(C.out_thr / 100 * vdd)}, {"O1", rise ? "RISE" : "FALL"},
+          {"VA1", g(rise ? lo : hi)}, {"VB1", g(rise ? hi : lo)}, {"W0", sec(td / 2)}, {"WD", sec(tdd - 0.05e-9)},
+          {"W1", sec(tf - 0.02e-9)}, {"W2", sec(tend)}};
+      points += fill(x.t_open_point, p, "clocked_open point");
+    }
+  kv["POINTS"] = points;
+  std::string deck = fill(x.t_open, kv, "clocked_open");
+  std::map<std::string, double> m;
+  mkdirs(j.dir);
+  if (!ngspice(*x.env, j.dir, deck, m, err, true)) throw std::runtime_error(err);
+  j.pts.assign(ns * nc, Point());
+  auto get = [&](size_t pt, const char* f) {
+    auto it = m.find("s_p" + std::to_string(pt) + "_" + f);
+    if (it == m.end()) throw std::runtime_error(std::string("no result ") + f + " at point " + std::to_string(pt) + "; see " + j.dir + "/ngspice.log");
+    return it->second;
+  };
+  for (size_t pt = 0; pt < ns * nc; ++pt) {
+    Point& P = j.pts[pt];
+    P.d1 = get(pt, "d1");
+    P.t1 = get(pt, "t1");
+    P.q1 = get(pt, "q1");  // the clock falling
+    P.q2 = get(pt, "q2");  // the clock rising
+    P.e1 = get(pt, "e1");
+    double v0 = get(pt, "v0"), v1 = get(pt, "v1");
+    if (std::fabs(v0 - (rise ? 0 : vdd)) > C.settle_check * vdd)
+      throw std::runtime_error("the latch did not hold its old value before the opening edge, point " + std::to_string(pt) + " (" + g(v0) + " V); see " + j.dir);
+    if (std::fabs(v1 - (rise ? vdd : 0)) > C.settle_check * vdd)
+      throw std::runtime_error("output not settled after the opening edge, point " + std::to_string(pt) + " (" + g(v1) + " V); see " + j.dir);
+  }
+}
+
+// Setup (j.seq "setup") or hold ("hold") of the latch data against the clock's closing (rising) edge,
+// the data moving to j.dnew, the side inputs in j.arc.side (views/liberty/constraint*.spice). The
+// value per point: setup = -(latest passing data edge), hold = earliest passing data edge, both from
+// the clock's 50 % crossing to the data's, in ns.
+void run_constraint(const Ctx& x, Job& j) {
+  const CellSpec& s = x.specs[j.cell];
+  const Seq& q = x.seqs[j.cell];
+  const LibConf& C = *x.conf;
+  const LibCorner& c = C.corners[j.corner];
+  Netlist nl;
+  std::string err;
+  if (!parse_netlist((*x.cells)[j.cell].netlist, nl, err)) throw std::runtime_error(err);
+  const double vdd = c.vdd;
+  const bool setup = j.seq == "setup";
+  const unsigned side = j.arc.side;
+  const int vold = q.out(side, 1, 1 - j.dnew), vnew = q.out(side, 1, j.dnew);
+  // the output follows the data directly while transparent: setup delays are measured from the data edge
+  const bool from_data = q.out(side & ~(1u << q.data), 0, 0) != q.out(side | (1u << q.data), 0, 0);
+  auto kv = corner_kv(c, nl, seq_title(s, j.seq + " of " + s.inputs[q.data] + " " + std::to_string(1 - j.dnew) + " -> " +
+                                              std::to_string(j.dnew) + " against " + s.inputs[q.clk] + " rising", side, {q.clk, q.data}, c));
+  kv["PIN"] = s.inputs[q.data];
+  kv["CLK"] = s.inputs[q.clk];
+  kv["DUT"] = dut_line("Xdut", nl, seq_nodes(s, side, {{q.clk, "ck"}, {q.data, "in"}}, "out"));
+  kv["DOLD"] = g((1 - j.dnew) * vdd);
+  kv["DNEW"] = g(j.dnew * vdd);
+  kv["CL"] = sec(C.loads[C.cap_load] * drive_of(s.name) * 1e-12);
+  std::string points;
+  const size_t n = C.cons_slews.size();
+  for (size_t a = 0; a < n; ++a)
+    for (size_t b = 0; b < n; ++b) {
+      double rc = C.slews[C.cons_slews[a]] * 1e-9 / ((C.upper - C.lower) / 100);
+      double rd = C.slews[C.cons_slews[b]] * 1e-9 / ((C.upper - C.lower) / 100);
+      double R = C.cons_range_ns * 1e-9 + rc / 2 + rd / 2;  // the search range: +-R around the clock edge
+      double w = C.settle_ns * 1e-9 + C.settle_ns_per_pf * C.loads[C.cap_load] * 1e-9;
+      // each run: the clock's 50 % at c_tc = TA + max(0, -c_dl), so the first ramp starts at 0.1 ns; the
+      // run ends TB after the clock's 50 % or the data's, whichever is later
+      double ta = 0.1e-9 + rd / 2 + rc / 2, tb = rd / 2 + rc / 2 + w;
+      double step = std::max(C.min_step_ps * 1e-12, (rc + w) / C.cons_steps);
+      std::map<std::string, std::string> r{
+          {"TA", sec(ta)}, {"TB", sec(tb)}, {"TRCH", sec(rc / 2)}, {"TRC", sec(rc)}, {"VDD", g(vdd)},
+          {"TRDH", sec(rd / 2)}, {"TRD", sec(rd)}, {"DOLD", kv["DOLD"]}, {"DNEW", kv["DNEW"]},
+          {"TQW", sec(rd + 0.3e-9)}, {"TSTEP", sec(step)},
+          {"TQ0", sec(0.05e-9)}, {"VNEW", g(vnew * vdd)}, {"VTOL", g(C.settle_check * vdd)}, {"VMID", g(C.out_thr / 100 * vdd)},
+          {"T0", std::string("c_tc") + (from_data ? " + c_dl" : "")}, {"T0WHAT", from_data ? "the data edge" : "the clock edge"},
+          {"PUSH", g(1 + C.setup_pushout)}, {"MAXMIN", vold ? "MIN" : "MAX"}, {"CMP", vold ? ">" : "<"},
+          {"VLIM", g(vold ? (1 - C.hold_glitch) * vdd : C.hold_glitch * vdd)}};
+      std::string run = fill(setup ? x.t_setup_run : x.t_hold_run, r, setup ? "constraint_setup_run" : "constraint_hold_run");
+      std::map<std::string, std::string> p{
+          {"K", std::to_string(a * n + b)}, {"CSLEW", g(C.slews[C.cons_slews[a]])}, {"DSLEW", g(C.slews[C.cons_slews[b]])},
+          {"LO", sec(-R)}, {"HI", sec(R)}, {"RES", sec(C.cons_res_ps * 1e-12)}, {"RUN", run},
+          {"WARM", sec(C.cons_warm_ps * 1e-12)}, {"RESULT", setup ? "c_lo" : "c_hi"}};
+      points += fill(x.t_cons_point, p, "constraint point");
+    }
+  kv["POINTS"] = points;
+  std::string deck = fill(x.t_cons, kv, "constraint");
+  std::map<std::string, double> m;
+  mkdirs(j.dir);
+  if (!ngspice(*x.env, j.dir, deck, m, err, true)) throw std::runtime_error(err);
+  for (size_t pt = 0; pt < n * n; ++pt) {
+    auto get = [&](const char* f) {
+      auto it = m.find("s_p" + std::to_string(pt) + "_" + f);
+      if (it == m.end()) throw std::runtime_error(std::string("no result ") + f + " at point " + std::to_string(pt) + "; see " + j.dir + "/ngspice.log");
+      return it->second;
+    };
+    // setup passes at the search's early end and fails at its late end; hold the reverse
+    if (get("a") != (setup ? 1 : 0) || get("b") != (setup ? 0 : 1))
+      throw std::runtime_error(j.seq + " search: the pass criterion does not change inside the range at point " + std::to_string(pt) + "; see " + j.dir);
+    double v = get("c") * 1e9;
+    j.cons.push_back(setup ? -v : v);
+    if (pt == 0) j.qd = get("q");
+  }
+}
+
 // Leakage: every input state; where the model gives z, the output held at VSS and at VDD.
 // Value per state: the larger supply-pin current x VDD (pW).
 void run_leak(const Ctx& x, Job& j) {
@@ -418,6 +722,59 @@ void run_leak(const Ctx& x, Job& j) {
   }
 }
 
+// Leakage of a clocked cell (views/liberty/leakage_clocked.spice): every input state, and with the
+// clock at 1 both stored values where the output shows them (the state's `when` names the output).
+void run_leak_clocked(const Ctx& x, Job& j) {
+  const CellSpec& s = x.specs[j.cell];
+  const Seq& q = x.seqs[j.cell];
+  const LibCorner& c = x.conf->corners[j.corner];
+  Netlist nl;
+  std::string err;
+  if (!parse_netlist((*x.cells)[j.cell].netlist, nl, err)) throw std::runtime_error(err);
+  std::ostringstream inst, pr;
+  std::vector<int> want;  // the output each state must show at the end
+  const int last = 80;    // dc vt 0 4 0.05: the last point
+  int n = 0;
+  const std::string V = g(c.vdd);
+  for (unsigned i = 0; i < (1u << s.inputs.size()); ++i) {
+    std::string w;
+    for (size_t k = 0; k < s.inputs.size(); ++k) w += (w.empty() ? "" : "&") + std::string(((i >> k) & 1) ? "" : "!") + s.inputs[k];
+    const int ck = (i >> q.clk) & 1, d = (i >> q.data) & 1;
+    std::vector<int> iqs{d};
+    if (ck && q.out(i, 1, 0) != q.out(i, 1, 1)) iqs = {0, 1};
+    for (int iq : iqs) {
+      std::string K = "l" + std::to_string(n++);
+      std::map<std::string, std::string> node{{s.vdd, "vdd_" + K}, {s.vss, "vss_" + K}, {s.outputs[0], "o_" + K}};
+      for (size_t k = 0; k < s.inputs.size(); ++k) node[s.inputs[k]] = ((i >> k) & 1) ? "hi" : "lo";
+      node[s.inputs[q.clk]] = "c_" + K;
+      node[s.inputs[q.data]] = "d_" + K;
+      inst << dut_line("X" + K, nl, node) << "\nVdd_" << K << " vdd_" << K << " 0 " << V << "\nVss_" << K << " vss_" << K << " 0 0\n"
+           << "Bc_" << K << " c_" << K << " 0 V = pwl(v(t), 0,0, 1,0, 2," << (ck ? V : "0") << ", 4," << (ck ? V : "0") << ")\n"
+           << "Bd_" << K << " d_" << K << " 0 V = pwl(v(t), 0," << (iq ? V : "0") << ", 2.5," << (iq ? V : "0") << ", 3.5,"
+           << (d ? V : "0") << ", 4," << (d ? V : "0") << ")\n";
+      pr << "let s_" << K << "_idd = -i(vdd_" << K << ")[" << last << "]\nprint s_" << K << "_idd\nlet s_" << K << "_iss = i(vss_" << K
+         << ")[" << last << "]\nprint s_" << K << "_iss\nlet s_" << K << "_o = v(o_" << K << ")[" << last << "]\nprint s_" << K << "_o\n";
+      int o = q.out(i, ck, iq);
+      want.push_back(o);
+      j.when.push_back(iqs.size() == 2 ? w + "&" + (o ? "" : "!") + s.outputs[0] : w);
+    }
+  }
+  auto kv = corner_kv(c, nl, s.name + " leakage, corner " + c.name);
+  kv["INSTANCES"] = inst.str();
+  kv["PRINTS"] = pr.str();
+  std::map<std::string, double> m;
+  mkdirs(j.dir);
+  if (!ngspice(*x.env, j.dir, fill(x.t_leak_clk, kv, "leakage_clocked"), m, err, true)) throw std::runtime_error(err);
+  for (int k = 0; k < n; ++k) {
+    std::string K = "s_l" + std::to_string(k);
+    if (!m.count(K + "_idd") || !m.count(K + "_iss") || !m.count(K + "_o"))
+      throw std::runtime_error("no leakage result for state " + j.when[k] + "; see " + j.dir);
+    if (std::fabs(m[K + "_o"] - want[k] * c.vdd) > x.conf->settle_check * c.vdd)
+      throw std::runtime_error("leakage state " + j.when[k] + ": the output is " + g(m[K + "_o"]) + " V; see " + j.dir);
+    j.leak_pw.push_back(std::max(m[K + "_idd"], m[K + "_iss"]) * c.vdd * 1e12);
+  }
+}
+
 // ---------------------------------------------------------------- Liberty text
 
 struct Table {
@@ -436,6 +793,9 @@ struct PinCap {
 
 struct CombArc {  // one related input, combinational
   bool pos = false, neg = false;
+  Table rise, fall, rtr, ftr, prise, pfall;
+};
+struct EdgeArc {  // clocked cells: the output launched by one edge of the clock
   Table rise, fall, rtr, ftr, prise, pfall;
 };
 struct TriArc {  // one related (enable) input
@@ -518,8 +878,17 @@ std::string corner_lib(const Ctx& x, int ci, const std::vector<Job>& jobs) {
         << list(C.loads, d) << "\");\n  }\n";
     }
   }
+  const size_t ncs = C.cons_slews.size();
+  const std::string ctt = "constraint_" + std::to_string(ncs) + "x" + std::to_string(ncs);
+  if (std::any_of(x.seqs.begin(), x.seqs.end(), [](const Seq& q) { return q.on; })) {
+    std::vector<double> cs;
+    for (int i : C.cons_slews) cs.push_back(C.slews[i]);
+    o << "  lu_table_template (" << ctt << ") {\n    variable_1 : related_pin_transition;\n    variable_2 : constrained_pin_transition;\n"
+      << "    index_1 (\"" << list(cs, 1) << "\");\n    index_2 (\"" << list(cs, 1) << "\");\n  }\n";
+  }
   for (size_t ci2 = 0; ci2 < x.specs.size(); ++ci2) {
     const CellSpec& s = x.specs[ci2];
+    const Seq& sq = x.seqs[ci2];
     const LibertyCell& lc = (*x.cells)[ci2];
     const int d = drive_of(s.name);
     const std::string dt = "delay_" + std::to_string(C.slews.size()) + "x" + std::to_string(nc) + "_d" + std::to_string(d);
@@ -530,13 +899,37 @@ std::string corner_lib(const Ctx& x, int ci, const std::vector<Job>& jobs) {
     std::map<int, std::map<int, CombArc>> combo;  // output -> input -> arc
     std::map<int, std::map<int, TriArc>> trio;
     std::map<int, PinCap> cap;
+    EdgeArc edge[2];             // clocked: launched by the clock's rising (closing) / falling (opening) edge
+    Table cons[2][2];            // clocked: [setup, hold][data falls, rises]
+    PinCap dcap;                 // clocked: the latch data pin's charge from the constraint benches
     for (auto& j : jobs) {
       if (j.cell != ci2 || j.corner != ci) continue;
       if (j.leak) { leak = &j; continue; }
+      if (j.seq == "setup" || j.seq == "hold") {
+        cons[j.seq == "hold"][j.dnew].max_with(j.cons);
+        if (j.dnew) dcap.rise = -j.qd / vdd * 1e12;
+        else dcap.fall = j.qd / vdd * 1e12;
+        dcap.set = true;
+        continue;
+      }
       const ArcState& a = j.arc;
       size_t n = j.pts.size();
       auto col = [&](auto f) { std::vector<double> v(n); for (size_t q = 0; q < n; ++q) v[q] = f(j.pts[q], q); return v; };
       auto cl = [&](size_t q) { return C.loads[q % nc] * d * 1e-12; };
+      auto e_int = [&](double e, bool rise, size_t q) { return (-e * vdd - (rise ? cl(q) * vdd * vdd : 0)) * 1e12; };
+      if (j.seq == "open") {  // the clock's falling edge: q1 its charge falling, q2 rising
+        const Point& cp = j.pts[C.cap_slew * nc + C.cap_load];
+        PinCap& pc = cap[a.k];
+        pc.rise = pc.set ? std::max(pc.rise, -cp.q2 / vdd * 1e12) : -cp.q2 / vdd * 1e12;
+        pc.fall = pc.set ? std::max(pc.fall, cp.q1 / vdd * 1e12) : cp.q1 / vdd * 1e12;
+        pc.set = true;
+        EdgeArc& ea = edge[1];
+        bool r = a.pos;
+        (r ? ea.rise : ea.fall).max_with(col([&](const Point& p, size_t) { return p.d1 * 1e9; }));
+        (r ? ea.rtr : ea.ftr).max_with(col([&](const Point& p, size_t) { return p.t1 * 1e9; }));
+        (r ? ea.prise : ea.pfall).max_with(col([&](const Point& p, size_t q) { return e_int(p.e1, r, q); }));
+        continue;
+      }
       // input charge of the pin: edge 1 goes to 1 - v0
       int v0 = a.tri ? a.inactive : 0;
       const Point& cp = j.pts[C.cap_slew * nc + C.cap_load];
@@ -546,8 +939,16 @@ std::string corner_lib(const Ctx& x, int ci, const std::vector<Job>& jobs) {
       pc.fall = pc.set ? std::max(pc.fall, q_fall / vdd * 1e12) : q_fall / vdd * 1e12;
       pc.set = true;
       // energy drawn from VDD over an edge, pJ; internal = that minus the load's C VDD^2 on a rising output
-      auto e_int = [&](double e, bool rise, size_t q) { return (-e * vdd - (rise ? cl(q) * vdd * vdd : 0)) * 1e12; };
-      if (!a.tri) {
+      if (a.clk) {  // clocked: edge 1 the clock rising (output to the stored value), edge 2 falling
+        bool r1 = a.pos;
+        EdgeArc &er = edge[0], &ef = edge[1];
+        (r1 ? er.rise : er.fall).max_with(col([&](const Point& p, size_t) { return p.d1 * 1e9; }));
+        (r1 ? er.rtr : er.ftr).max_with(col([&](const Point& p, size_t) { return p.t1 * 1e9; }));
+        (r1 ? er.prise : er.pfall).max_with(col([&](const Point& p, size_t q) { return e_int(p.e1, r1, q); }));
+        (r1 ? ef.fall : ef.rise).max_with(col([&](const Point& p, size_t) { return p.d2 * 1e9; }));
+        (r1 ? ef.ftr : ef.rtr).max_with(col([&](const Point& p, size_t) { return p.t2 * 1e9; }));
+        (r1 ? ef.pfall : ef.prise).max_with(col([&](const Point& p, size_t q) { return e_int(p.e2, !r1, q); }));
+      } else if (!a.tri) {
         CombArc& ca = combo[a.o][a.k];
         (a.pos ? ca.pos : ca.neg) = true;
         // edge 1 is the input rising; the output rises on edge 1 if positive
@@ -591,13 +992,28 @@ std::string corner_lib(const Ctx& x, int ci, const std::vector<Job>& jobs) {
       for (size_t k = 0; k < leak->when.size(); ++k)
         o << "    leakage_power () {\n      value : " << sig4(leak->leak_pw[k]) << ";\n      when : \"" << leak->when[k] << "\";\n    }\n";
     const std::string rel = "      related_power_pin : \"" + s.vdd + "\";\n      related_ground_pin : \"" + s.vss + "\";\n";
+    // clocked: one latch, transparent while the clock is 0 (cell.conf clock, latch_data)
+    if (sq.on) {
+      o << "    latch (IQ, IQN) {\n      enable : \"!" << s.inputs[sq.clk] << "\";\n      data_in : \"" << s.inputs[sq.data] << "\";\n    }\n";
+      if (!cap[sq.data].set && dcap.set) cap[sq.data] = dcap;
+    }
     for (size_t k = 0; k < s.inputs.size(); ++k) {
       const PinCap& pc = cap[(int)k];
       o << "    pin (" << s.inputs[k] << ") {\n      direction : input;\n" << rel;
+      if (sq.on && (int)k == sq.clk) o << "      clock : true;\n";
       if (pc.set)
         o << "      capacitance : " << sig4((pc.rise + pc.fall) / 2) << ";\n      rise_capacitance : " << sig4(pc.rise)
           << ";\n      fall_capacitance : " << sig4(pc.fall) << ";\n";
-      o << "      max_transition : " << g(C.slews.back()) << ";\n    }\n";
+      o << "      max_transition : " << g(C.slews.back()) << ";\n";
+      if (sq.on && (int)k == sq.data)  // setup / hold against the clock's closing (rising) edge
+        for (int h = 0; h < 2; ++h) {
+          o << "      timing () {\n        related_pin : \"" << s.inputs[sq.clk] << "\";\n        timing_type : "
+            << (h ? "hold_rising" : "setup_rising") << ";\n";
+          if (cons[h][1].set) table(o, "rise_constraint", ctt, cons[h][1], ncs, "        ");
+          if (cons[h][0].set) table(o, "fall_constraint", ctt, cons[h][0], ncs, "        ");
+          o << "      }\n";
+        }
+      o << "    }\n";
     }
     const auto& vv = x.vv[ci2];
     for (size_t oi = 0; oi < s.outputs.size(); ++oi) {
@@ -609,7 +1025,8 @@ std::string corner_lib(const Ctx& x, int ci, const std::vector<Job>& jobs) {
         if (vv[i].out[oi] == 1) ones.insert(i);
         if (vv[i].out[oi] < 0) zs.insert(i);
       }
-      o << "    pin (" << out << ") {\n      direction : output;\n" << rel << "      function : \"" << boolean(s.inputs, ones, zs) << "\";\n";
+      o << "    pin (" << out << ") {\n      direction : output;\n" << rel << "      function : \""
+        << (sq.on ? sq.fn.text : boolean(s.inputs, ones, zs)) << "\";\n";
       if (!zs.empty()) {
         std::set<unsigned> none;
         o << "      three_state : \"" << boolean(s.inputs, zs, none) << "\";\n";
@@ -624,6 +1041,15 @@ std::string corner_lib(const Ctx& x, int ci, const std::vector<Job>& jobs) {
         table(o, "rise_transition", dt, ca.rtr, nc, I);
         table(o, "cell_fall", dt, ca.fall, nc, I);
         table(o, "fall_transition", dt, ca.ftr, nc, I);
+        o << "      }\n";
+      }
+      for (int e = 0; e < 2 && sq.on; ++e) {
+        const EdgeArc& ea = edge[e];
+        if (!ea.rise.set && !ea.fall.set) continue;
+        o << "      timing () {\n        related_pin : \"" << s.inputs[sq.clk] << "\";\n        timing_type : "
+          << (e ? "falling_edge" : "rising_edge") << ";\n";
+        if (ea.rise.set) { table(o, "cell_rise", dt, ea.rise, nc, I); table(o, "rise_transition", dt, ea.rtr, nc, I); }
+        if (ea.fall.set) { table(o, "cell_fall", dt, ea.fall, nc, I); table(o, "fall_transition", dt, ea.ftr, nc, I); }
         o << "      }\n";
       }
       for (auto& [k, ta] : tri) {
@@ -648,6 +1074,12 @@ std::string corner_lib(const Ctx& x, int ci, const std::vector<Job>& jobs) {
         o << "      }\n";
       };
       for (auto& [k, ca] : comb) power(k, ca.prise, ca.pfall);
+      if (sq.on) {  // the clock's two edges in one group (the larger energy per point)
+        Table r = edge[0].prise, f = edge[0].pfall;
+        if (edge[1].prise.set) r.max_with(edge[1].prise.v);
+        if (edge[1].pfall.set) f.max_with(edge[1].pfall.v);
+        if (r.set || f.set) power(sq.clk, r, f);
+      }
       for (auto& [k, ta] : tri) power(k, ta.prise, ta.pfall);
       o << "    }\n";
     }
@@ -672,7 +1104,15 @@ std::string write_liberty(const Env& env, const std::vector<LibertyCell>& cells,
   x.t_tri = read_file(vdir + "/arc_tristate.spice");
   x.t_tri_point = read_file(vdir + "/arc_tristate_point.spice");
   x.t_leak = read_file(vdir + "/leakage.spice");
-  for (auto* t : {&x.t_arc, &x.t_point, &x.t_tri, &x.t_tri_point, &x.t_leak})
+  x.t_open = read_file(vdir + "/clocked_open.spice");
+  x.t_open_point = read_file(vdir + "/clocked_open_point.spice");
+  x.t_cons = read_file(vdir + "/constraint.spice");
+  x.t_cons_point = read_file(vdir + "/constraint_point.spice");
+  x.t_setup_run = read_file(vdir + "/constraint_setup_run.spice");
+  x.t_hold_run = read_file(vdir + "/constraint_hold_run.spice");
+  x.t_leak_clk = read_file(vdir + "/leakage_clocked.spice");
+  for (auto* t : {&x.t_arc, &x.t_point, &x.t_tri, &x.t_tri_point, &x.t_leak, &x.t_open, &x.t_open_point, &x.t_cons,
+                  &x.t_cons_point, &x.t_setup_run, &x.t_hold_run, &x.t_leak_clk})
     if (t->empty()) return "cannot read the bench templates in " + vdir;
   std::vector<int> corners;
   for (int i = 0; i < (int)conf.corners.size(); ++i)
@@ -685,14 +1125,42 @@ std::string write_liberty(const Env& env, const std::vector<LibertyCell>& cells,
     x.specs.push_back(s);
     std::vector<Vec> vv;
     bool active = s.kind != "fill" && s.kind != "tap";
+    Seq sq;
+    try {
+      sq = load_seq(s);
+    } catch (const std::exception& e) {
+      return e.what();
+    }
+    x.seqs.push_back(sq);
     if (active) {
       std::string err;
-      if (!model_vectors(s, rundir + "/model/" + s.name, vv, err)) return s.name + ": " + err;
+      if (!sq.on && !model_vectors(s, rundir + "/model/" + s.name, vv, err)) return s.name + ": " + err;
       if (!exists(cells[i].netlist)) return s.name + ": no extracted netlist " + cells[i].netlist + " (run `gaslice all` first)";
     }
     x.vv.push_back(vv);
     if (!active) continue;
-    auto arcs = find_arcs(s, vv);
+    auto arcs = sq.on ? clocked_arcs(s, sq) : find_arcs(s, vv);
+    // clocked: the opening-edge benches (only where no clock arc with static data exists) and the
+    // side states of the setup / hold benches (the output shows the stored value with the clock at 1,
+    // and the old value before the edge)
+    std::vector<std::pair<unsigned, int>> opens, conss;  // (side, new data value)
+    if (sq.on) {
+      bool static_clk = std::any_of(arcs.begin(), arcs.end(), [](const ArcState& a) { return a.clk; });
+      unsigned cd = (1u << sq.clk) | (1u << sq.data);
+      for (int dn = 0; dn < 2; ++dn) {
+        bool found = false;
+        for (unsigned i = 0; i < (1u << s.inputs.size()); ++i) {
+          if (i & cd) continue;
+          unsigned in = i | ((unsigned)dn << sq.data);
+          if (!static_clk && sq.out(in, 1, 1 - dn) != sq.out(in, 0, 0)) opens.push_back({in, dn});
+          if (!found && sq.out(i, 1, 0) != sq.out(i, 1, 1) && sq.out(i | ((unsigned)(1 - dn) << sq.data), 0, 0) == sq.out(i, 1, 1 - dn)) {
+            conss.push_back({i, dn});
+            found = true;
+          }
+        }
+        if (!found) return s.name + ": no state shows the latch's stored value on the output (latch_function)";
+      }
+    }
     for (int ci : corners) {
       std::string base = rundir + "/" + conf.corners[ci].name + "/" + s.name;
       Job lj;
@@ -709,19 +1177,46 @@ std::string write_liberty(const Env& env, const std::vector<LibertyCell>& cells,
         j.dir = base + "/" + s.inputs[a.k] + "_" + s.outputs[a.o] + (a.tri ? "_tri" : "") + "_" + std::to_string(a.side);
         todo.push_back(j);
       }
+      for (auto& [side, dn] : opens) {
+        Job j;
+        j.cell = i;
+        j.corner = ci;
+        j.seq = "open";
+        j.dnew = dn;
+        j.arc.k = sq.clk;
+        j.arc.side = side;
+        j.arc.pos = sq.out(side, 0, 0) == 1;
+        j.dir = base + "/" + s.inputs[sq.clk] + "_" + s.outputs[0] + "_open_" + std::to_string(side);
+        todo.push_back(j);
+      }
+      for (auto& [side, dn] : conss)
+        for (const char* t : {"setup", "hold"}) {
+          Job j;
+          j.cell = i;
+          j.corner = ci;
+          j.seq = t;
+          j.dnew = dn;
+          j.arc.k = sq.data;
+          j.arc.side = side;
+          j.dir = base + "/" + s.inputs[sq.data] + "_" + t + "_" + (dn ? "rise" : "fall");
+          todo.push_back(j);
+        }
     }
   }
   // longest first (tri-state and big loads), so the pool ends together
   std::vector<size_t> order(todo.size());
   for (size_t i = 0; i < order.size(); ++i) order[i] = i;
-  std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) { return !todo[a].leak && todo[b].leak; });
+  auto rank = [&](size_t a) { return todo[a].leak ? 2 : (todo[a].seq == "setup" || todo[a].seq == "hold") ? 0 : 1; };
+  std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) { return rank(a) < rank(b); });
   std::atomic<size_t> next{0};
   auto worker = [&]() {
     for (size_t n; (n = next++) < order.size();) {
       Job& j = todo[order[n]];
       auto t0 = std::chrono::steady_clock::now();
       try {
-        if (j.leak) run_leak(x, j);
+        if (j.leak) x.seqs[j.cell].on ? run_leak_clocked(x, j) : run_leak(x, j);
+        else if (j.seq == "open") run_open(x, j);
+        else if (!j.seq.empty()) run_constraint(x, j);
         else run_arc(x, j);
       } catch (const std::exception& e) {
         j.err = e.what();
@@ -741,9 +1236,8 @@ std::string write_liberty(const Env& env, const std::vector<LibertyCell>& cells,
   return "";
 }
 
-// arrays are copies of a characterised cell; clocked cells (latch, serialiser) need sequential
-// tables (setup/hold, clock-to-output), which the characteriser does not write yet
-bool liberty_kind(const CellSpec& c) { return c.kind != "array" && c.kind != "clocked"; }
+// arrays are copies of a characterised cell
+bool liberty_kind(const CellSpec& c) { return c.kind != "array"; }
 
 std::string verilog_library(const std::vector<CellSpec>& cells) {
   std::string o =
