@@ -11,6 +11,9 @@
 // driver slice (gsl_slice: its own tap, predriver and segments) drives the same pad in parallel, so
 // pad = drv_en ? m0 : z. Segments and slice are supplied from the driver supply VDDX / VSSX (block
 // pins, wired by segments.tcl).
+// A clocked lane on ck: the serialiser gsl_ser2_1 sends d1a while ck = 0 and d1b (held by its latch
+// from the rising edge) while ck = 1 onto outs; the latch gsl_latn_1 (transparent while ck = 0)
+// holds the low-half bit of that stream over the high half, onto outq.
 //
 // One instance line per cell: a new row cell joins the block with one line here
 // (tests/cases/test_block_flow.sh requires every row cell of cells/ORDER but the ones it names).
@@ -19,11 +22,14 @@ module gsl_block (
   input  sel,
   input  [5:0] en_b,
   input  drv_en,
+  input  ck,
   output out0, out1,
+  output outs, outq,
   output line0, line1,
   output pad
 );
   wire s, lo, hi, m0, m1, t, i1, i2, b1, pu_b, pd, m0d;
+  wire sx;
 
   gsl_buf_2   u_sel  (.A(sel), .X(s));             // select fans out to three muxes
   gsl_tielo   u_lo   (.LO(lo));
@@ -51,4 +57,8 @@ module gsl_block (
   gsl_segpd   u_pd   (.EN(pd),     .PAD(pad));
   gsl_dly_1   u_dly  (.A(m0), .X(m0d));               // segment delay: the slice turns on one slew group later
   gsl_slice   u_slice (.D(m0d), .EN(drv_en), .PAD(pad));  // one slice in parallel
+
+  gsl_ser2_1  u_ser  (.D0(d1a), .D1(d1b), .CK(ck), .X(sx));   // clocked lane: serialiser on ck
+  gsl_buf_1   u_sb   (.A(sx), .X(outs));
+  gsl_latn_1  u_lat  (.D(sx), .GN(ck), .Q(outq));             // the low-half bit, held while ck = 1
 endmodule

@@ -9,6 +9,11 @@ on the output, the other inputs at the first levels that pass the arc (driver su
 between the Liberty thresholds. Combinational: the input rises, then falls. Enable: the input goes
 from its inactive to its active level once, the output preset (.ic) to the opposite rail. Every
 table of the arc (delay and transition) must be within tol of its value at that point.
+Clocked cells (a latch group): their first clock edge arc (rising_edge / falling_edge) instead; two
+instances, one whose output rises on the edge and one whose output falls, in the first states (from
+the output's function of the inputs and the latch state IQ) where the edge moves the output. The
+clock starts at the latch's transparent level; for an opening edge the clock first closes and the
+latch data then moves, so the latch holds the other value until the edge.
 Exit 1 on any miss or a cell without a result.
 """
 import concurrent.futures as cf
@@ -33,6 +38,8 @@ def ports(netlist):
 
 def bench(job):
     cell, lib, mos, res, frm, to, sense, kind, slew, load, vdd, temp, thr, want, out, others, side = job
+    if kind in ("rising_edge", "falling_edge"):
+        return edge_bench(job)
     d = os.path.join(out, os.path.basename(lib)[:-4], cell)
     os.makedirs(d, exist_ok=True)
     net = os.path.abspath("build/runs/%s/ext/cell.spice" % cell)
@@ -94,6 +101,90 @@ def bench(job):
     return job, got
 
 
+def py_expr(e):
+    return " ".join(e.replace("!", " not ").replace("&", " and ").replace("|", " or ").replace("(", " ( ").replace(")", " ) ").split())
+
+
+def edge_states(cell, to, clk, data, kind):
+    """For a clock edge arc of a latch cell (enable "!clk", data_in data): {"rise": (levels, iq0),
+    "fall": ...}, the first input levels (clock excluded) and the latch state before the edge for
+    which the edge moves the output up / down."""
+    pins = {p["args"][0]: p["attrs"] for p in cell["groups"] if p["type"] == "pin"}
+    ins = [n for n, a in pins.items() if a.get("direction") == "input" and n != clk]
+    fn = py_expr(pins[to]["function"])
+    f = lambda env, c, iq: bool(eval(fn, {}, dict(env, **{clk: c, "IQ": iq})))  # noqa: E731,S307
+    got = {}
+    for k in range(1 << len(ins)):
+        env = {n: (k >> i) & 1 for i, n in enumerate(ins)}
+        for iq0 in (0, 1):
+            if kind == "rising_edge":  # transparent before (IQ = data), holding after
+                if iq0 != env[data]:
+                    continue
+                a, b = f(env, 0, env[data]), f(env, 1, env[data])
+            else:  # holding iq0 before, transparent after
+                a, b = f(env, 1, iq0), f(env, 0, env[data])
+            if a != b:
+                got.setdefault("rise" if b else "fall", (env, iq0))
+    return got
+
+
+def edge_bench(job):
+    cell, lib, mos, res, clk, to, sense, kind, slew, load, vdd, temp, thr, want, out, others, side = job
+    data, states = side
+    d = os.path.join(out, os.path.basename(lib)[:-4], cell)
+    os.makedirs(d, exist_ok=True)
+    net = os.path.abspath("build/runs/%s/ext/cell.spice" % cell)
+    sub, pp = ports(net)
+    lo, hi, mid = thr[0] / 100 * vdd, thr[1] / 100 * vdd, thr[2] / 100 * vdd
+    ramp = slew * 1e-9 / ((thr[1] - thr[0]) / 100)
+    t1, settle, dr = 0.2e-9, 15e-9, 20e-12
+    if kind == "rising_edge":  # the clock rises once at t1
+        src = "PWL(0 0 %g 0 %g %g)" % (t1, t1 + ramp, vdd)
+        td, edge = None, "RISE"
+    else:  # the clock closes at t1, the data moves at td, the clock opens at t2
+        td = t1 + ramp + 0.2e-9
+        t2 = td + dr + 0.3e-9
+        src = "PWL(0 0 %g 0 %g %g %g %g %g 0)" % (t1, t1 + ramp, vdd, t2, vdd, t2 + ramp)
+        edge = "FALL"
+    tend = t1 + 2 * ramp + 0.7e-9 + settle
+    lines = ["Vin in 0 " + src]
+    for n, (o, dirn) in enumerate((("out", "rise"), ("outb", "fall"))):
+        env, iq0 = states[dirn]
+        node = {"VDD": "vdd", "VSS": "0", clk: "in", to: o}
+        for i, v in env.items():
+            node[i] = "vdd" if v else "0"
+        if td is not None:  # the data starts at the stored value and moves while the clock is high
+            node[data] = "dat%d" % n
+            a, b = iq0 * vdd, env[data] * vdd
+            lines.append("Vd%d dat%d 0 PWL(0 %g %g %g %g %g)" % (n, n, a, td, a, td + dr, b))
+        node.update({x: "nc%d_%s" % (n, x) for x in others})
+        lines.append("X%d " % (n + 1) + " ".join(node.get(p, "0") for p in pp) + " " + sub)
+        lines.append("C%d %s 0 %gp" % (n, o, load))
+    meas = [".meas tran s_cell_rise TRIG v(in) VAL=%g %s=1 TARG v(out) VAL=%g RISE=1" % (mid, edge, mid),
+            ".meas tran s_cell_fall TRIG v(in) VAL=%g %s=1 TARG v(outb) VAL=%g FALL=1" % (mid, edge, mid),
+            ".meas tran s_rise_transition TRIG v(out) VAL=%g RISE=1 TARG v(out) VAL=%g RISE=1" % (lo, hi),
+            ".meas tran s_fall_transition TRIG v(outb) VAL=%g FALL=1 TARG v(outb) VAL=%g FALL=1" % (hi, lo)]
+    deck = ["* liberty spot check %s %s -> %s (%s)" % (cell, clk, to, kind), ".lib cornerMOSlv.lib " + mos,
+            ".lib cornerRES.lib " + res, ".include " + net, ".temp %g" % temp, ".option rshunt=1e12",
+            "Vdd vdd 0 %g" % vdd] + lines + [".tran 1p %g" % tend] + meas + [".end"]
+    return job, run_deck(d, deck)
+
+
+def run_deck(d, deck):
+    open(os.path.join(d, "spot.cir"), "w").write("\n".join(deck) + "\n")
+    init = open(os.path.join(KIT, "libs.tech/ngspice/.spiceinit")).read()
+    open(os.path.join(d, ".spiceinit"), "w").write("set num_threads=1\n" + init)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.path.dirname(KIT))
+    log = subprocess.run(["ngspice", "-b", "spot.cir"], cwd=d, env=env, capture_output=True, text=True).stdout
+    open(os.path.join(d, "ngspice.log"), "w").write(log)
+    got = {}
+    for line in log.splitlines():
+        w = line.split()
+        if len(w) >= 3 and w[1] == "=" and w[0].startswith("s_"):
+            got[w[0][2:]] = float(w[2]) * 1e9
+    return got
+
+
 def side_state(cell, to, frm):
     """Levels of the other inputs (first in binary order) for which the output's function changes
     with `frm` and the output is not tri-stated; {} if none is found (then all at 0)."""
@@ -113,6 +204,7 @@ def main():
     kw = dict(a.split("=", 1) for a in sys.argv[1:])
     tol = float(kw["tol"])
     jobs = []
+    bad_setup = []
     for spec in kw["libs"].split(","):
         path, mos, res = spec.split(":")
         lib = parse(open(path).read())["groups"][0]
@@ -125,7 +217,9 @@ def main():
             if c["type"] != "cell":
                 continue
             arc = None
-            for kind in ("combinational", "three_state_enable"):
+            latch = [g for g in c["groups"] if g["type"] == "latch"]
+            kinds = ("rising_edge", "falling_edge") if latch else ("combinational", "three_state_enable")
+            for kind in kinds:
                 for p in c["groups"]:
                     if p["type"] != "pin" or p["attrs"].get("direction") != "output":
                         continue
@@ -144,11 +238,21 @@ def main():
                 vals = nums(tb["attrs"]["values"])
                 want[tb["type"]] = vals[3 * len(i2) + 3]
                 slew, load = i1[3], i2[3]
-            jobs.append((c["args"][0], path, mos, res, t["attrs"]["related_pin"], to, t["attrs"]["timing_sense"],
-                         t["attrs"]["timing_type"], slew, load, vdd, temp, thr, want, kw["out"],
+            frm, kind = t["attrs"]["related_pin"], t["attrs"]["timing_type"]
+            if latch:
+                data = latch[0]["attrs"]["data_in"]
+                side = (data, edge_states(c, to, frm, data, kind))
+                if set(side[1]) != {"rise", "fall"}:
+                    print("FAIL %s %s: no states that move %s both ways on the %s" % (os.path.basename(path), c["args"][0], to, kind))
+                    bad_setup.append(c["args"][0])
+                    continue
+            else:
+                side = side_state(c, to, frm)
+            jobs.append((c["args"][0], path, mos, res, frm, to, t["attrs"].get("timing_sense", ""),
+                         kind, slew, load, vdd, temp, thr, want, kw["out"],
                          [p["args"][0] for p in c["groups"] if p["type"] == "pin" and p["attrs"].get("direction") == "output"
-                          and p["args"][0] != to], side_state(c, to, t["attrs"]["related_pin"])))
-    bad = 0
+                          and p["args"][0] != to], side))
+    bad = len(bad_setup)
     with cf.ThreadPoolExecutor(max_workers=os.cpu_count() or 4) as ex:
         for job, got in ex.map(bench, jobs):
             cell, path, frm, to, slew, load, want = job[0], job[1], job[4], job[5], job[8], job[9], job[13]

@@ -14,7 +14,6 @@ echo "== every row cell placed (routed CDL, taps and fillers included)"
 # A new row cell joins the block with one instance line in block/gsl_block.v.
 not_row() {  # not_row CELL: prints the reason if CELL is not required in the block
   grep -qx "kind array" cells/$1/cell.conf && echo "kind array: a macro of tiled gsl_slice, not a row cell"
-  grep -qx "kind clocked" cells/$1/cell.conf && echo "kind clocked: no sequential Liberty yet, so the flow cannot time it (issue 4 stays open for it)"
   return 0
 }
 for c in $(grep -v '^#' cells/ORDER); do
