@@ -101,8 +101,8 @@ netlist but no placement yet: docs/template.md, "Capacity of the channel"); tri-
 launched after the rising edge of `CK`; `D1` retimed by the latch, so `X` = `D0` while `CK` = 0 and
 the held `D1` while `CK` = 1; composed of `gsl_latn_1` and `gsl_mux2_1` by `cell.conf` `parts`).
 Cells of kind `clocked` (cell.conf `clock` names the clock pin) are simulated with a clocked PRBS7
-sequence sampled before every clock edge against the Verilog model, plus a `glitch` check; they
-have no Liberty entry yet (no sequential tables) and are not in `gsl_block`. Cells are tapless; place
+sequence sampled before every clock edge against the Verilog model, plus a `glitch` check; their
+Liberty entries are sequential (a `latch` group, below) and both are in `gsl_block`. Cells are tapless; place
 `gsl_tap` at most every 38.40 µm.
 Driver (issue 5): pull-up / pull-down segments `gsl_segpu`, `gsl_segpd` (switch on the driver supply
 VDDX / VSSX, which enters on Metal3 stripes, in series with a kit `rppd` placed by the solver; sizes from
@@ -180,6 +180,36 @@ C lines canonically (nodes in name order, lines sorted, renumbered; `canonical_c
 `src/checks/checks.cpp`; Magic's raw output stays in `ext/cell.magic.spice`).
 
 Arrays (kind array, e.g. gsl_drv8) get no entry: they are copies of gsl_slice, which has one.
+
+Clocked cells (kind `clocked`) are modelled as one latch, transparent while the clock pin
+(cell.conf `clock`) is 0, with the data pin cell.conf `latch_data` and the output a function of
+the inputs and the latch state `IQ` (cell.conf `latch_function`): `gsl_latn_1` is
+`latch (IQ, IQN) { enable : "!GN"; data_in : "D"; }` with `Q = IQ`; `gsl_ser2_1` is the latch on
+`D1` (enable `!CK`) with `X = (CK&IQ) | (!CK&D0)`, the mux of the cell, so OpenSTA times `D0 -> X`
+and both clock edges to `X`, and checks `D1` against `CK`. Arcs: the data inputs that pass to the
+output while the clock is 0 get `combinational` arcs (`D -> Q` of the latch, `D0 -> X`), benched like
+the logic cells with the clock at 0; a clock edge that moves the output with the data static gets a
+`rising_edge` / `falling_edge` arc from the same bench with the clock switching (`CK -> X`: the rising
+edge selects the held `D1`, the falling edge `D0`); where no such edge exists (the latch), the
+opening edge is benched with the data changed while the latch was closed
+(`views/liberty/clocked_open*.spice`: `GN -> Q`, `falling_edge`). Internal power per arc as above
+(the clock's two edges in one group). Leakage: every input state, and with the clock at 1 both
+stored values, named by the output in `when` (`D&GN&Q`); the stored value is set by a DC sweep that
+closes the latch on it (`views/liberty/leakage_clocked.spice`). Setup and hold
+(`setup_rising` / `hold_rising` of the data pin against the clock's closing edge, rise and fall
+constraints, 3 × 3 tables over slews 1, 4 and 7 of the clock and the data, `constraint_slews` in
+`liberty.conf`; the closing edge of an active-low enable is its rising edge, hence `_rising` where an
+active-high latch has `setup_falling`): one ngspice run per table searches each point's data edge by
+bisection inside its `.control` loop (`views/liberty/constraint*.spice`) to 1 ps, measured from the clock's 50 % crossing
+to the data's. Setup pass criterion: the new value is captured (the output ends within 2 % of VDD of
+the new rail with the clock high) and its output crossing comes no later than 1.1 × the delay with
+the data 0.5 ns + half of both ramps early (measured from the data edge for the latch, whose output follows the
+data while transparent; from the clock edge for the serialiser, whose output shows the latch only
+after it); the setup is minus the latest passing edge. Hold pass criterion: the output never leaves
+its old rail by more than 10 % of VDD; the hold is the earliest passing edge. Each point after the
+first starts from a ±32 ps bracket around the previous point's edge (checked at both ends, else the
+whole range). With a slow clock ramp the 10 % pushout is reached gradually, so those setup values
+move by tens of ps with the simulator's step (a rerun with the same settings is byte-identical).
 Measured: 22 cells at the 3 corners, `build/gaslice liberty -j 4`: 324 s wall (571 s CPU) on this
 8-core machine while other builds kept the load average at 21–30 (2026-12-16); with 24 cells and
 internal power, `build/gaslice liberty -j 4` took 1326 s wall but 1015 s CPU (992 s user) while
@@ -192,7 +222,9 @@ bench of one arc per cell at tt and ss lands within 10 % of the table (measured:
 ## The ORFS block (`block/`)
 
 `make` also builds `gsl_block` (`block/gsl_block.v`): a small transmitter slice hand-instantiated from
-gaslice cells only (two lanes of 2:1 serialising `gsl_mux2`, a training-pattern mux on `gsl_tielo`/
+gaslice cells only (two lanes of 2:1 serialising `gsl_mux2`, a clocked lane on the clock `ck`
+(the serialiser `gsl_ser2_1` onto `outs`, and the latch `gsl_latn_1` holding its low-half bit onto
+`outq`), a training-pattern mux on `gsl_tielo`/
 `gsl_tiehi`, inverter and buffer chains, six `gsl_einvn`/`gsl_ebufn` taps onto two shared lines,
 and a pull-up and a pull-down driver segment `gsl_segpu`/`gsl_segpd` on a pad, gated by the
 predriver `gsl_pdrv`, with one whole `gsl_slice` in parallel on the same pad, enabled by `drv_en`),
