@@ -42,6 +42,9 @@ export DONT_USE_CELLS        += sg13g2_*
 export PRE_FLOORPLAN_TCL      = $(GASLICE)/block/keep.tcl
 export PRE_PDN_TCL            = $(GASLICE)/block/release.tcl
 export POST_PDN_TCL           = $(GASLICE)/block/keep.tcl
+# the clock ck: no clock tree (block/cts_pre.tcl, cts_post.tcl)
+export PRE_CTS_TCL            = $(GASLICE)/block/cts_pre.tcl
+export POST_CTS_TCL           = $(GASLICE)/block/cts_post.tcl
 export GPL_TIMING_DRIVEN      = 0
 export SKIP_REPAIR_TIE_FANOUT = 1
 export DONT_BUFFER_PORTS      = 1

@@ -232,8 +232,13 @@ placed and routed by OpenROAD through `$FLOW_HOME`'s Makefile on the ihp-sg13g2 
 of `GslSite`, tapped with `gsl_tap` and filled with `gsl_fill_*` (`block/run.sh`, outputs in
 `build/block/`, summary in `build/reports/block.md`). It then writes the routed netlist as CDL
 (OpenROAD `write_cdl` with the cells' own CDLs), times the block with OpenSTA at tt and ss on
-`lib/`, and runs the kit DRC (`run_drc.py --no_density --mp=N`) on the routed GDS and the kit LVS
+`lib/` (`block/constraint.sdc`: a virtual clock for the combinational paths, the clock `ck` of the
+clocked lane, 2 ns; OpenSTA times the serialiser-to-latch path as a latch path with time borrowing,
+so its max slack reads 0.000 with the borrowed time listed), and runs the kit DRC (`run_drc.py --no_density --mp=N`) on the routed GDS and the kit LVS
 (`run_lvs.py`, flat) against that CDL. `tests/cases/test_block_*.sh` check the results.
+The clock `ck` gets no clock tree: it drives two clock pins straight from its port and the netlist
+stays as written, so `block/cts_pre.tcl` takes the clock out of the constraints for the CTS step
+and `block/cts_post.tcl` reads them again (timing with an ideal clock).
 `test_block_flow.sh` requires every cell of `cells/ORDER` in the routed block but arrays (`kind
 array`, named with that reason): a new row cell joins the block with one instance line in
 `block/gsl_block.v` (a cell on the driver supply — any master with a `VDDX` pin — is placed and
