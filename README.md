@@ -210,15 +210,18 @@ its old rail by more than 10 % of VDD; the hold is the earliest passing edge. Ea
 first starts from a ±32 ps bracket around the previous point's edge (checked at both ends, else the
 whole range). With a slow clock ramp the 10 % pushout is reached gradually, so those setup values
 move by tens of ps with the simulator's step (a rerun with the same settings is byte-identical).
-Measured: 22 cells at the 3 corners, `build/gaslice liberty -j 4`: 324 s wall (571 s CPU) on this
-8-core machine while other builds kept the load average at 21–30 (2026-12-16); with 24 cells and
-internal power, `build/gaslice liberty -j 4` took 1326 s wall but 1015 s CPU (992 s user) while
-the load average stood at 60–85 (2026-12-16, about 6 other builds): the wall time on a shared
-machine is set by the load; the CPU time, spread over 4 free cores, is about 4.3 minutes, under the
-10-minute budget, but that was not measured on an idle 4-core machine; a rerun of the tt corner
-alone (`--corners tt -j 4`) took 225 s wall (344 s CPU) and gave a byte-identical tt file. The tests check that OpenSTA reads each file without a
+Time to characterise every cell at every corner on 4 cores, measured 2026-12-16 11:06-11:12 UTC
+after `make` (27 cells with the two clocked ones, tt, ss and ff):
+`taskset -c 0-3 build/gaslice liberty -j 4 --out /tmp/libm` took **352 s wall (5 min 52 s)**, 1289 s
+user CPU (371 % of a core), under the 10-minute budget; the output was byte-identical to `lib/`. The
+machine (8 cores) had a load average of 2.4 when it started, about 5-9 in the first half of the run
+(its own 4 jobs included) and 10-18 in the second half as other builds started, so cores 0-3 were
+not entirely ours for the whole run. Earlier, with 24 cells and no clocked cells, the same command
+without `taskset` took 1326 s wall (1015 s CPU) under a load average of 60-85: on a shared machine
+the wall time is set by the load. The tests check that OpenSTA reads each file without a
 warning, that `lib/` equals what `make` wrote and a rerun is byte-identical, and that a fresh ngspice
-bench of one arc per cell at tt and ss lands within 10 % of the table (measured: within 0.6 %).
+bench of one arc per cell at tt and ss lands within 10 % of the table (measured: within 0.6 %;
+for the clocked cells a clock edge arc, `GN -> Q` and `CK -> X`: within 0.2 %, 2026-12-16).
 ## The ORFS block (`block/`)
 
 `make` also builds `gsl_block` (`block/gsl_block.v`): a small transmitter slice hand-instantiated from
