@@ -1,7 +1,9 @@
 // Liberty and Verilog library views of the gaslice cells.
 //
 // Liberty: NLDM tables (slews x loads from views/liberty/liberty.conf) for every arc, pin
-// capacitance, leakage per input state, three_state enable / disable arcs and internal power,
+// capacitance, leakage per input state, three_state enable / disable arcs and internal power;
+// clocked cells as one latch (cell.conf clock, latch_data, latch_function) with clock edge arcs and
+// setup / hold tables found by bisection (views/liberty/constraint*.spice),
 // characterised by ngspice on each cell's Magic-extracted netlist (<build>/runs/<cell>/ext/cell.spice,
 // written by the checks of `gaslice all`). The SPICE benches are the templates in views/liberty/;
 // one ngspice run covers the whole table of one arc (and one input state), runs go `jobs` at a time.
