@@ -68,6 +68,7 @@ CellSpec load_cell(const std::string& root, const std::string& name) {
     else if (k == "m2_bridges") c.m2_bridges = (v == "yes");
     else if (k == "drv_vss") c.drv_vss = v;
     else if (k == "clock") c.clock = v;
+    else if (k == "why_composed") c.why_composed += (c.why_composed.empty() ? "" : " ") + v;
   }
   std::ifstream cdl(c.cdl());
   if (!cdl) throw std::runtime_error("cell " + name + ": missing hand-written CDL " + c.cdl());

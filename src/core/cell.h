@@ -32,6 +32,7 @@ struct CellSpec {
   std::vector<std::string> parts;
   std::vector<std::vector<std::string>> joins, ports;  // "net part.pin part.pin ..." / "port part.pin"
   std::set<std::string> buses;     // joins whose Metal3 track spans the cell (cell.conf "bus")
+  std::string why_composed;        // cell.conf why_composed: why no flat placement (added to the gap note)
   bool m2_bridges = false;        // cell.conf m2_bridges yes: the placer may use the template's Metal2 bridges
   unsigned long long place_rlimit = 0;  // cell.conf place_rlimit: z3 resource limit per width query, for large cells (0 = default)
   std::vector<Mos> devices;

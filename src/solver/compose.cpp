@@ -40,7 +40,7 @@ Placement compose_cell(const CellSpec& c, const std::function<Placement(const st
   out.lower_bound = out.sites;
   out.proven = false;
   out.gap_note = std::string("composed of ") + std::to_string(c.parts.size()) + " parts side by side" +
-                 (all_proven ? ", each proven optimal" : "");
+                 (all_proven ? ", each proven optimal" : "") + (c.why_composed.empty() ? "" : "; " + c.why_composed);
   auto find = [&](const std::string& ref) -> const PinShape& {
     auto it = pin.find(ref);
     if (it == pin.end()) throw std::runtime_error(c.name + ": cell.conf names " + ref + ", which is no pin of a part");

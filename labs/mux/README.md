@@ -11,8 +11,8 @@ data-to-output delay: a mux that is correct but slower in one corner skews that 
 
 ## What to draw
 
-Draw `gsl_mux2_1` (drive 1) or `gsl_mux2_2` (drive 2); `gsl_mux4_1` joins the lab when its
-reference cell exists (see the table below). Follow the cell's CDL exactly:
+Draw `gsl_mux2_1` (drive 1), `gsl_mux2_2` (drive 2) or `gsl_mux4_1` (drive 1). Follow the cell's
+CDL exactly. The 2:1 mux:
 
 1. an inverter S -> Sb;
 2. transmission gate 0 passes A0 to the inner node m while S = 0 (NMOS gate Sb, PMOS gate S);
@@ -23,7 +23,16 @@ reference cell exists (see the table below). Follow the cell's CDL exactly:
    sites wide and one row high, rails, wells, pSD band, Metal2 pins with labels `A0 A1 S X` on
    10/25 and `VDD VSS` on 8/25. The numbers you need are in the generated section below.
 
-Name the top cell `gsl_mux2_1` or `gsl_mux2_2`: that name chooses the CDL and Verilog model.
+The 4:1 mux (`X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0)`) is two levels of transmission gates:
+two unbuffered 2:1 muxes by S0 (A0/A1 onto m0, A2/A3 onto m1, each with its own S0 inverter, as
+the cell `gsl_tgmux2`), then a 2:1 mux by S1 from m0/m1 with the output buffer of step 3 (as
+`gsl_mux2_1`); 22 devices, pins `A0 A1 A2 A3 S0 S1 X`. The reference places the three parts side
+by side and joins m0, m1 and S0 on Metal3 over the parts' Metal2 pins: one row of the template
+has too few horizontal tracks to wire all six transmission gates of a 4:1 mux in one piece (see
+`docs/template.md`, "Capacity of the channel"). You may draw it in one piece if you find a way.
+
+Name the top cell `gsl_mux2_1`, `gsl_mux2_2` or `gsl_mux4_1`: that name chooses the CDL and
+Verilog model.
 
 ## What each check measures, and why it matters
 
@@ -33,8 +42,8 @@ Name the top cell `gsl_mux2_1` or `gsl_mux2_2`: that name chooses the CDL and Ve
   each other; the Activ and GatPoly spacings decide the width.
 - `lvs`: against the hand CDL. Swapping the data and select labels is caught here: the nets no
   longer connect to the devices the CDL says.
-- `sim_tt`, `sim_ss`: all 8 input combinations, extracted with wiring capacitance, against
-  `X = S ? A1 : A0` at tt and ss; the figure carries the worst input-to-output delay (the
+- `sim_tt`, `sim_ss`: every input combination (8 for a 2:1 mux, 64 for the 4:1), extracted with
+  wiring capacitance, against the Verilog model (`X = S ? A1 : A0`) at tt and ss; the figure carries the worst input-to-output delay (the
   number a serialiser's timing budget uses). Also caught: data and select crossed.
 
 ## Grade it
