@@ -10,28 +10,32 @@
 // (gsl_pdrv) gates one pull-up and one pull-down driver segment (gsl_segpu / gsl_segpd), and a whole
 // driver slice (gsl_slice: its own tap, predriver and segments) drives the same pad in parallel, so
 // pad = drv_en ? m0 : z. Segments and slice are supplied from the driver supply VDDX / VSSX (block
-// pins, wired by segments.tcl).
+// pins, wired by segments.tcl). A 4:1 mux picks one of the four data bits by sel and sel1 onto out2;
+// its S1 comes through the unbuffered TG mux gsl_tgmux2 from the tie cells (s1 = sel1), which drives
+// only gates.
 //
 // One instance line per cell: a new row cell joins the block with one line here
 // (tests/cases/test_block_flow.sh requires every row cell of cells/ORDER but the ones it names).
 module gsl_block (
   input  d0a, d0b, d1a, d1b,
-  input  sel,
+  input  sel, sel1,
   input  [5:0] en_b,
   input  drv_en,
-  output out0, out1,
+  output out0, out1, out2,
   output line0, line1,
   output pad
 );
-  wire s, lo, hi, m0, m1, t, i1, i2, b1, pu_b, pd, m0d;
+  wire s, s1, lo, hi, m0, m1, t, i1, i2, b1, pu_b, pd, m0d;
 
-  gsl_buf_2   u_sel  (.A(sel), .X(s));             // select fans out to three muxes
+  gsl_buf_2   u_sel  (.A(sel), .X(s));             // select fans out to four muxes
   gsl_tielo   u_lo   (.LO(lo));
   gsl_tiehi   u_hi   (.HI(hi));
 
   gsl_mux2_1  u_m0   (.A0(d0a), .A1(d0b), .S(s), .X(m0));   // lane 0 serialiser
   gsl_mux2_2  u_m1   (.A0(d1a), .A1(d1b), .S(s), .X(m1));   // lane 1 serialiser
   gsl_mux2_1  u_trn  (.A0(lo),  .A1(hi),  .S(s), .X(t));    // training pattern: t = s
+  gsl_tgmux2  u_s1   (.A0(lo),  .A1(hi),  .S(sel1), .Y(s1)); // s1 = sel1, passed from the ties
+  gsl_mux4_1  u_m4   (.A0(d0a), .A1(d0b), .A2(d1a), .A3(d1b), .S0(s), .S1(s1), .X(out2));
 
   gsl_inv_1   u_i1   (.A(m0), .Y(i1));             // lane 0: inverter chain to out0
   gsl_inv_2   u_i2   (.A(i1), .Y(i2));
