@@ -94,8 +94,9 @@ Outputs (never committed): `build/gds/<cell>.gds`, `build/reports/<cell>.json`,
 ## Cells
 
 Inverters `gsl_inv_{1,2,4}`, buffers `gsl_buf_{1,2,4}`, `gsl_tiehi`, `gsl_tielo`, `gsl_tap`,
-fillers `gsl_fill_{1,2,4}`; transmission-gate multiplexers `gsl_mux2_{1,2}` (the 4:1 `gsl_mux4_1` has a
-netlist but no placement yet: docs/template.md, "Capacity of the channel"); tri-state inverters
+fillers `gsl_fill_{1,2,4}`; transmission-gate multiplexers `gsl_mux2_{1,2}` and the 4:1 `gsl_mux4_1` (composed by `cell.conf`
+`parts` of two unbuffered TG muxes `gsl_tgmux2` and `gsl_mux2_1`: no flat placement fits, docs/template.md,
+"Capacity of the channel"); tri-state inverters
 `gsl_einvn_{1,2,4}` and buffers `gsl_ebufn_{1,2,4}` (active-low enable). Clocked: the D latch `gsl_latn_1`
 (transparent while `GN` = 0) and the clocked 2:1 serialiser `gsl_ser2_1` (half-rate `D0`, `D1`
 launched after the rising edge of `CK`; `D1` retimed by the latch, so `X` = `D0` while `CK` = 0 and

@@ -30,7 +30,7 @@ on a `# caught-by:` line, and the test passes only if that check's own line says
 |---|---|---|
 | a spacing cut below its rule (`--drop M1.b`) | `test_drop_constraint_caught_by_drc` | drc (M1.b named) |
 | the only contact of a node removed (the one Cont of `gsl_buf_1`'s inner node net1, its output stage's gate contact) | `test_only_contact_removed` | lvs (sim_tt/ss fail too) |
-| two inputs of an asymmetric cell swapped (mux2 A0/S, einvn A/TE_B; buf A/X) | `test_mux_data_select_swapped`, `test_tristate_enable_data_swapped`, `test_swapped_labels_fail_lvs` | lvs, sim_tt (z_tt) |
+| two inputs of an asymmetric cell swapped (mux2 A0/S, mux4 A1/S1, einvn A/TE_B; buf A/X) | `test_mux_data_select_swapped`, `test_mux4_data_select_swapped`, `test_tristate_enable_data_swapped`, `test_swapped_labels_fail_lvs` | lvs, sim_tt (z_tt) |
 | the serialiser's clock and a data label swapped (`gsl_ser2_1` CK/D1), as the cell and in the serialiser lab | `test_serialiser_clock_data_swapped` | lvs, sim_tt |
 | an unretimed serialiser (`gsl_mux2_1` renamed `gsl_ser2_1`, pins relabelled D0/D1/CK: D1 changes while selected) | `test_serialiser_unretimed_glitch` | glitch (lvs, sim_tt/ss fail too) |
 | an inner node cut (the Metal1 the placer drew for `gsl_buf_1`'s net1 erased) | `test_inner_node_cut` | lvs |

@@ -71,7 +71,7 @@ it had before (same rlimit counts, same placement). The wire descent of a bridge
 for a placement without bridges at the optimal width and, either way, keeps the set of bridged nets
 of its start. Cells with poly resistors (driver segments) never get bridges.
 
-### Capacity of the channel: why there is no mux4 yet (open)
+### Capacity of the channel: why the mux4 is composed
 
 A transmission-gate mux4 (`cells/gsl_mux4_1/`: S0/S1 inverters, four first-level TGs onto m0/m1,
 two second-level TGs onto m, the two-inverter output buffer of gsl_mux2_1; 20 devices) has no
@@ -97,7 +97,15 @@ devices) separates the groups; measured with the same command on a scratch cell:
 UNSAT (at most 20.2 M), 18 and 19 undecided within 25 M, and a single query at 30 sites (200 M
 limit) gave no answer in 23 min of wall time on the shared machine. What is left to try: a gate net with
 more than one poly bar (each with its own contact, joined on Metal1 or a bridge), which removes the
-one-bar-per-select rule that forms the groups. The cell is not in `cells/ORDER` yet.
+one-bar-per-select rule that forms the groups.
+
+So `gsl_mux4_1` is composed (`cell.conf` `parts`, `src/solver/compose.cpp`): two unbuffered TG
+muxes `gsl_tgmux2` (S0 inverter and two TGs, 6 devices, 8 sites, proven) for the first level and
+`gsl_mux2_1` (10 sites, proven) for the second level and the output buffer, joined on Metal3 (m0,
+m1, S0): 26 sites, 22 devices (each first-level part keeps its own S0 inverter). The first level
+as one placed part (both TG pairs with one shared S0 inverter, 10 devices) hits the same two-group
+count: UNSAT from 7 to 22 sites (`GSL_TRACE=1 build/gaslice place`, 2026-12-16, at most 13.5 M
+rlimit and 22 s per width; stopped at 22), already wider than the two separate parts (16).
 
 ## Wells and implant
 

@@ -8,7 +8,7 @@ lab sheets link them instead of copying them.
 | lab | you hand in | status |
 |---|---|---|
 | [template](template/README.md) | GDS of an inverter, buffer, tie, tap or filler | gradable |
-| [mux](mux/README.md) | GDS of a transmission-gate mux | gradable (mux2; mux4 when its reference lands) |
+| [mux](mux/README.md) | GDS of a transmission-gate mux | gradable (mux2, mux4) |
 | [tristate](tristate/README.md) | GDS of a tri-state inverter or buffer | gradable |
 | [placer](placer/README.md) | a constraint file for the exact placer | gradable |
 | [serialiser](serialiser/README.md) | GDS of the 2:1 serialiser (or its latch) | gradable |
