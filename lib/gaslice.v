@@ -67,6 +67,16 @@ module gsl_mux2_2 (input A0, input A1, input S, output X);
   assign X = S ? A1 : A0;
 endmodule
 
+// gsl_tgmux2: behavioural model, unbuffered 2:1 multiplexer (transmission gates)
+module gsl_tgmux2 (input A0, input A1, input S, output Y);
+  assign Y = S ? A1 : A0;
+endmodule
+
+// gsl_mux4_1: behavioural model, 4:1 multiplexer
+module gsl_mux4_1 (input A0, input A1, input A2, input A3, input S0, input S1, output X);
+  assign X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0);
+endmodule
+
 // gsl_latn_1: behavioural model, D latch transparent while GN = 0 (Q = D), holding while GN = 1
 module gsl_latn_1 (input D, input GN, output reg Q);
   always @(D or GN)

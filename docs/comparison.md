@@ -16,6 +16,7 @@ Benches (one ngspice run per cell and corner, identical for every circuit): dela
 | gsl_ebufn_4 | sg13g2_ebufn_4 | 25.40 / 27.22 | 115/124 · 94/101 · 94/101 · 92/95 | 5.17 · 3.74 · 3.74 · 2.96 | 510 · 511 · 540 | 243 · 243 · 213 |
 | gsl_mux2_1 | sg13g2_mux2_1 | 18.14 / 18.14 | 136/140 · 113/113 · 118/141 · 120/140 | 8.16 · 6.23 · 3.52 · 2.78 | 130 · 219 · 246 | - · - · - |
 | gsl_mux2_2 | sg13g2_mux2_2 | 19.96 / 19.96 | 142/153 · 113/119 · 116/145 · 120/148 | 9.09 · 6.23 · 3.52 · 2.77 | 190 · 279 · 309 | - · - · - |
+| gsl_mux4_1 | sg13g2_mux4_1 | 47.17 / 38.10 | 198/195 · 152/148 · 189/216 · 183/205 | 15.83 · 10.36 · 3.10 · 2.78 | 206 · 390 · 465 | - · - · - |
 | gsl_inv_1 | sg13g2_inv_1 | 5.44 / 5.44 | 62/56 · 58/53 · 58/53 · 58/53 | 4.88 · 3.74 · 3.74 · 2.87 | 60 · 60 · 63 | - · - · - |
 | gsl_inv_2 | sg13g2_inv_2 | 7.26 / 7.26 | 46/42 · 43/40 · 43/40 · 39/37 | 8.84 · 6.67 · 6.67 · 5.67 | 120 · 120 · 126 | - · - · - |
 | gsl_inv_4 | sg13g2_inv_4 | 10.89 / 10.89 | 37/35 · 34/32 · 34/32 · 30/29 | 16.35 · 12.60 · 12.60 · 11.22 | 240 · 241 · 252 | - · - · - |
@@ -35,6 +36,7 @@ Benches (one ngspice run per cell and corner, identical for every circuit): dela
 | gsl_ebufn_4 | sg13g2_ebufn_4 | 25.40 / 27.22 | 172/183 · 137/145 · 137/145 · 135/135 | 4.98 · 3.55 · 3.55 · 2.77 | 1693 · 1692 · 1709 | 1794 · 1793 · 1089 |
 | gsl_mux2_1 | sg13g2_mux2_1 | 18.14 / 18.14 | 208/214 · 169/171 · 180/217 · 180/211 | 8.06 · 6.18 · 3.34 · 2.59 | 816 · 1044 · 1057 | - · - · - |
 | gsl_mux2_2 | sg13g2_mux2_2 | 19.96 / 19.96 | 218/233 · 169/177 · 176/219 · 181/220 | 8.99 · 6.18 · 3.34 · 2.60 | 1120 · 1348 · 1363 | - · - · - |
+| gsl_mux4_1 | sg13g2_mux4_1 | 47.17 / 38.10 | 313/310 · 235/232 · 300/337 · 286/314 | 15.76 · 10.38 · 2.92 · 2.56 | 1507 · 2319 · 2354 | - · - · - |
 | gsl_inv_1 | sg13g2_inv_1 | 5.44 / 5.44 | 87/79 · 81/73 · 81/73 · 82/76 | 4.69 · 3.55 · 3.55 · 2.70 | 304 · 304 · 307 | - · - · - |
 | gsl_inv_2 | sg13g2_inv_2 | 7.26 / 7.26 | 61/56 · 56/52 · 56/52 · 55/53 | 8.49 · 6.32 · 6.32 · 5.34 | 608 · 608 · 613 | - · - · - |
 | gsl_inv_4 | sg13g2_inv_4 | 10.89 / 10.89 | 48/45 · 44/42 · 44/42 · 42/41 | 15.57 · 11.80 · 11.80 · 10.55 | 1216 · 1216 · 1226 | - · - · - |
@@ -69,4 +71,4 @@ The configured hot corner is the candidate with the highest kit leakage in this 
 
 ## Where ours is bigger or slower, and why
 
-Ours is larger for buf_1 1.25x and buf_2 1.20x with 1.00-1.00x the kit's transistor width, so the extra area is layout (our template's row and the placer's rules), not the netlist. At tt einvn_2, einvn_4, ebufn_4, mux2_1, mux2_2, inv_1, inv_2, inv_4, buf_1 and buf_2 are more than 5 % slower than the kit's spice netlist while their hand netlist is not: the gap (3-31 ps) is the layout's wiring capacitance, which the kit's spice netlist does not carry. Slower already as a netlist (mean of rise and fall at tt, parts in ps, our total transistor width against the kit's): einvn_1 96 vs 58 ps (netlist +28, layout +10, 0.56x the width), ebufn_1 138 vs 97 ps (netlist +26, layout +15, 0.54x the width), ebufn_2 131 vs 97 ps (netlist +13, layout +21, 0.89x the width) and buf_4 107 vs 79 ps (netlist +8, layout +19, 0.94x the width). The data input loads more than 1.2x the kit's by circuit for mux2_1 8.2 vs 3.5 (6.2 before layout) and mux2_2 9.1 vs 3.5 (6.2 before layout) fF, and by layout capacitance for einvn_2 8.6 vs 6.7 (6.7 before layout), einvn_4 16.5 vs 12.6 (12.6 before layout), ebufn_4 5.2 vs 3.7 (3.7 before layout), inv_1 4.9 vs 3.7 (3.7 before layout), inv_2 8.8 vs 6.7 (6.7 before layout), inv_4 16.3 vs 12.6 (12.6 before layout) and buf_1 3.6 vs 2.8 (2.8 before layout) fF.
+Ours is larger for mux4_1 1.24x, buf_1 1.25x and buf_2 1.20x with 0.67-1.00x the kit's transistor width, so the extra area is layout (our template's row and the placer's rules), not the netlist. At tt einvn_2, einvn_4, ebufn_4, mux2_1, mux2_2, inv_1, inv_2, inv_4, buf_1 and buf_2 are more than 5 % slower than the kit's spice netlist while their hand netlist is not: the gap (3-31 ps) is the layout's wiring capacitance, which the kit's spice netlist does not carry. Slower already as a netlist (mean of rise and fall at tt, parts in ps, our total transistor width against the kit's): einvn_1 96 vs 58 ps (netlist +28, layout +10, 0.56x the width), ebufn_1 138 vs 97 ps (netlist +26, layout +15, 0.54x the width), ebufn_2 131 vs 97 ps (netlist +13, layout +21, 0.89x the width) and buf_4 107 vs 79 ps (netlist +8, layout +19, 0.94x the width). The data input loads more than 1.2x the kit's by circuit for mux2_1 8.2 vs 3.5 (6.2 before layout), mux2_2 9.1 vs 3.5 (6.2 before layout) and mux4_1 15.8 vs 3.1 (10.4 before layout) fF, and by layout capacitance for einvn_2 8.6 vs 6.7 (6.7 before layout), einvn_4 16.5 vs 12.6 (12.6 before layout), ebufn_4 5.2 vs 3.7 (3.7 before layout), inv_1 4.9 vs 3.7 (3.7 before layout), inv_2 8.8 vs 6.7 (6.7 before layout), inv_4 16.3 vs 12.6 (12.6 before layout) and buf_1 3.6 vs 2.8 (2.8 before layout) fF.

@@ -64,7 +64,7 @@ Numbers below are read by `build/gaslice lab mux` from `tech/gaslice.tmpl`, the 
 |---|---|---|
 | `gsl_mux2_1` | [CDL](../../cells/gsl_mux2_1/gsl_mux2_1.cdl), [Verilog](../../cells/gsl_mux2_1/gsl_mux2_1.v) | available |
 | `gsl_mux2_2` | [CDL](../../cells/gsl_mux2_2/gsl_mux2_2.cdl), [Verilog](../../cells/gsl_mux2_2/gsl_mux2_2.v) | available |
-| `gsl_mux4_1` | - | not yet available (not in `cells/ORDER`, so `make` builds no reference) |
+| `gsl_mux4_1` | [CDL](../../cells/gsl_mux4_1/gsl_mux4_1.cdl), [Verilog](../../cells/gsl_mux4_1/gsl_mux4_1.v) | available |
 
 **Template** (`tech/gaslice.tmpl`, lengths in µm):
 
