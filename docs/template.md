@@ -107,6 +107,17 @@ as one placed part (both TG pairs with one shared S0 inverter, 10 devices) hits 
 count: UNSAT from 7 to 22 sites (`GSL_TRACE=1 build/gaslice place`, 2026-12-16, at most 13.5 M
 rlimit and 22 s per width; stopped at 22), already wider than the two separate parts (16).
 
+The idea left open above, measured (2026-12-16, scratch branch `h-mux4b-x`, not merged): a gate net
+may have a second poly bar on its track, with its own pad and contact on the net's Metal1 segment
+(each gate finger picks a bar; the bars keep Gat.b between them and from every other net's bar and
+crossing gate column). The flat 20-device mux4 with it and the bridges, one width per query
+(`place_rlimit` 400 M): 25 sites undecided (400 M, 1255 s), 30 sites undecided (400 M, 2230 s),
+so it gives no placement narrower than the composed 26 sites within that budget, and it was not
+switched in. The model is larger for every cell: `gsl_mux2_1` with it found 12 sites with 11
+undecided within the default 25 M (188 s) instead of its proven 10 in 16 s; that 12-site layout
+(two gate nets on two bars each) passed DRC, LVS and sim_tt / sim_ss, so the encoding itself drew
+clean geometry once.
+
 ## Wells and implant
 
 | key | value | why |
