@@ -30,16 +30,13 @@ export GSL_TAP_PITCH         = $(shell awk '$$1=="tap_max_pitch"{print $$2}' $(G
 # a 24-row block is too small for the platform's TopMetal ring (it wants a 100 um core)
 export PDN_TCL     = $(GASLICE)/block/pdn.tcl
 export POST_TAPCELL_TCL = $(GASLICE)/block/segments.tcl
-# 69.12 um (144 sites) wide: room for gsl_mux4_1 and gsl_tgmux2 and the placement padding below;
+# 69.12 um (144 sites) wide: room for gsl_mux4_1, gsl_tgmux2 and the placement padding below;
 # six rows as before, so the driver row (top) keeps its orientation
 export DIE_AREA    = 0 0 90.16 46
 export CORE_AREA   = 10.08 11.34 79.20 34.02
 export PLACE_DENSITY = 0.6
-# one free site left and right of every placed cell: two abutted cells with Metal2 pins on their
-# edge tracks (gsl_mux2_1's X beside gsl_mux4_1's S0, or beside gsl_mux2_2) left the detailed router one M2 spacing
-# violation between the nets (m0 / s) in two runs with gsl_mux4_1 in the block
-export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
-export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+# one free site beside every placed logic cell (block/pad.tcl says why and which)
+export PRE_DETAIL_PLACE_TCL = $(GASLICE)/block/pad.tcl
 
 # keep the netlist as written: no kit cell is inserted, no gaslice instance resized or removed
 # (tests/cases/test_block_flow.sh compares the routed netlist with gsl_block.v)
