@@ -194,7 +194,7 @@ bench of one arc per cell at tt and ss lands within 10 % of the table (measured:
 
 `make` also builds `gsl_block` (`block/gsl_block.v`): a small transmitter slice hand-instantiated from
 gaslice cells only (two lanes of 2:1 serialising `gsl_mux2`, a training-pattern mux on `gsl_tielo`/
-`gsl_tiehi`, inverter and buffer chains, six `gsl_einvn`/`gsl_ebufn` taps onto two shared lines,
+`gsl_tiehi`, a `gsl_mux4_1` over the four data bits whose S1 passes an unbuffered `gsl_tgmux2`, inverter and buffer chains, six `gsl_einvn`/`gsl_ebufn` taps onto two shared lines,
 and a pull-up and a pull-down driver segment `gsl_segpu`/`gsl_segpd` on a pad, gated by the
 predriver `gsl_pdrv`, with one whole `gsl_slice` in parallel on the same pad, enabled by `drv_en`),
 placed and routed by OpenROAD through `$FLOW_HOME`'s Makefile on the ihp-sg13g2 platform, on rows
@@ -206,7 +206,9 @@ of `GslSite`, tapped with `gsl_tap` and filled with `gsl_fill_*` (`block/run.sh`
 `test_block_flow.sh` requires every cell of `cells/ORDER` in the routed block but arrays (`kind
 array`, named with that reason): a new row cell joins the block with one instance line in
 `block/gsl_block.v` (a cell on the driver supply — any master with a `VDDX` pin — is placed and
-strapped by `block/segments.tcl` without further edits).
+strapped by `block/segments.tcl` without further edits). Every logic cell is placed with one free
+site on either side (`block/pad.tcl`): abutted, two cells with Metal2 pins on their edge tracks
+left the detailed router a Metal2 spacing violation.
 Arrays are not row cells: `gsl_drv8` and `gsl_drv<n>` are tiled `gsl_slice`s (no Liberty entry of
 their own; `gsl_slice` is in the block). `gsl_drv<n>` is a macro: a user adds `lef/gsl_drv.lef` (CLASS
 BLOCK) to `ADDITIONAL_LEFS`, places it with `MACRO_PLACEMENT_TCL` (`place_macro`), and wires its
