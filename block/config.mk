@@ -30,9 +30,13 @@ export GSL_TAP_PITCH         = $(shell awk '$$1=="tap_max_pitch"{print $$2}' $(G
 # a 24-row block is too small for the platform's TopMetal ring (it wants a 100 um core)
 export PDN_TCL     = $(GASLICE)/block/pdn.tcl
 export POST_TAPCELL_TCL = $(GASLICE)/block/segments.tcl
-export DIE_AREA    = 0 0 72.00 46
-export CORE_AREA   = 10.08 11.34 61.92 34.02
+# 69.12 um (144 sites) wide: room for gsl_mux4_1, gsl_tgmux2 and the placement padding below;
+# six rows as before, so the driver row (top) keeps its orientation
+export DIE_AREA    = 0 0 90.16 46
+export CORE_AREA   = 10.08 11.34 79.20 34.02
 export PLACE_DENSITY = 0.6
+# one free site beside every placed logic cell (block/pad.tcl says why and which)
+export PRE_DETAIL_PLACE_TCL = $(GASLICE)/block/pad.tcl
 
 # keep the netlist as written: no kit cell is inserted, no gaslice instance resized or removed
 # (tests/cases/test_block_flow.sh compares the routed netlist with gsl_block.v)

@@ -94,8 +94,9 @@ Outputs (never committed): `build/gds/<cell>.gds`, `build/reports/<cell>.json`,
 ## Cells
 
 Inverters `gsl_inv_{1,2,4}`, buffers `gsl_buf_{1,2,4}`, `gsl_tiehi`, `gsl_tielo`, `gsl_tap`,
-fillers `gsl_fill_{1,2,4}`; transmission-gate multiplexers `gsl_mux2_{1,2}` (the 4:1 `gsl_mux4_1` has a
-netlist but no placement yet: docs/template.md, "Capacity of the channel"); tri-state inverters
+fillers `gsl_fill_{1,2,4}`; transmission-gate multiplexers `gsl_mux2_{1,2}` and the 4:1 `gsl_mux4_1` (composed by `cell.conf`
+`parts` of two unbuffered TG muxes `gsl_tgmux2` and `gsl_mux2_1`: no flat placement fits, docs/template.md,
+"Capacity of the channel"); tri-state inverters
 `gsl_einvn_{1,2,4}` and buffers `gsl_ebufn_{1,2,4}` (active-low enable). Clocked: the D latch `gsl_latn_1`
 (transparent while `GN` = 0) and the clocked 2:1 serialiser `gsl_ser2_1` (half-rate `D0`, `D1`
 launched after the rising edge of `CK`; `D1` retimed by the latch, so `X` = `D0` while `CK` = 0 and
@@ -225,7 +226,7 @@ for the clocked cells a clock edge arc, `GN -> Q` and `CK -> X`: within 0.2 %, 2
 gaslice cells only (two lanes of 2:1 serialising `gsl_mux2`, a clocked lane on the clock `ck`
 (the serialiser `gsl_ser2_1` onto `outs`, and the latch `gsl_latn_1` holding its low-half bit onto
 `outq`), a training-pattern mux on `gsl_tielo`/
-`gsl_tiehi`, inverter and buffer chains, six `gsl_einvn`/`gsl_ebufn` taps onto two shared lines,
+`gsl_tiehi`, a `gsl_mux4_1` over the four data bits whose S1 passes an unbuffered `gsl_tgmux2`, inverter and buffer chains, six `gsl_einvn`/`gsl_ebufn` taps onto two shared lines,
 and a pull-up and a pull-down driver segment `gsl_segpu`/`gsl_segpd` on a pad, gated by the
 predriver `gsl_pdrv`, with one whole `gsl_slice` in parallel on the same pad, enabled by `drv_en`),
 placed and routed by OpenROAD through `$FLOW_HOME`'s Makefile on the ihp-sg13g2 platform, on rows
@@ -242,7 +243,9 @@ and `block/cts_post.tcl` reads them again (timing with an ideal clock).
 `test_block_flow.sh` requires every cell of `cells/ORDER` in the routed block but arrays (`kind
 array`, named with that reason): a new row cell joins the block with one instance line in
 `block/gsl_block.v` (a cell on the driver supply — any master with a `VDDX` pin — is placed and
-strapped by `block/segments.tcl` without further edits).
+strapped by `block/segments.tcl` without further edits). Every logic cell is placed with one free
+site on either side (`block/pad.tcl`): abutted, two cells with Metal2 pins on their edge tracks
+left the detailed router a Metal2 spacing violation.
 Arrays are not row cells: `gsl_drv8` and `gsl_drv<n>` are tiled `gsl_slice`s (no Liberty entry of
 their own; `gsl_slice` is in the block). `gsl_drv<n>` is a macro: a user adds `lef/gsl_drv.lef` (CLASS
 BLOCK) to `ADDITIONAL_LEFS`, places it with `MACRO_PLACEMENT_TCL` (`place_macro`), and wires its
