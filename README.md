@@ -133,10 +133,11 @@ three. The reference is the kit's tri-state buffers (`leak_ref_cells`: sg13g2_eb
 kit's own netlist in the same bench, in the count of equal total drive. That count is measured, not
 guessed: at the sizing operating point (tt, 50 Ω to VDD/2) the check measures the output impedance of
 our array with every slice on (mean of pull-up and pull-down) and of 1 to 2n of each kit cell, and takes
-the nearest (cell, count). The limit is the tri-state lab's 2x. Measured 2026-12-16 (`make`, reports in
+the nearest (cell, count); a part of m slices is matched at the termination 50 Ω x n/m. The limit is the tri-state lab's 2x. Measured 2026-12-16 (`make`, reports in
 `build/reports/gsl_drv38.json`, `gsl_drv8.json`): gsl_drv38 39.8 Ω against 27 x sg13g2_ebufn_4 (40.3 Ω),
-worst ratio 1.49x (D = 0, PAD at VDD/2: 1.56 µA against 1.04 µA); gsl_drv8 196.6 Ω against 11 x
-sg13g2_ebufn_4 (180.8 Ω), worst 0.77x (327.75 nA against 424.29 nA).
+worst ratio 1.49x (D = 0, PAD at VDD/2: 1.56 µA against 1.04 µA); gsl_drv8, matched at its slices' operating
+point in the full driver (termination 50 Ω x 38/8), 189.3 Ω against 11 x sg13g2_ebufn_2 (201.3 Ω), worst
+1.07x (D = 0, PAD at VDD/2: 327.75 nA against 306.87 nA).
 
 ## Views
 
