@@ -209,15 +209,15 @@ its old rail by more than 10 % of VDD; the hold is the earliest passing edge. Ea
 first starts from a ±32 ps bracket around the previous point's edge (checked at both ends, else the
 whole range). With a slow clock ramp the 10 % pushout is reached gradually, so those setup values
 move by tens of ps with the simulator's step (a rerun with the same settings is byte-identical).
-Time to characterise every cell at every corner on 4 cores, measured 2026-12-16 11:06-11:12 UTC
-after `make` (27 cells with the two clocked ones, tt, ss and ff):
-`taskset -c 0-3 build/gaslice liberty -j 4 --out /tmp/libm` took **352 s wall (5 min 52 s)**, 1289 s
-user CPU (371 % of a core), under the 10-minute budget; the output was byte-identical to `lib/`. The
-machine (8 cores) had a load average of 2.4 when it started, about 5-9 in the first half of the run
-(its own 4 jobs included) and 10-18 in the second half as other builds started, so cores 0-3 were
-not entirely ours for the whole run. Earlier, with 24 cells and no clocked cells, the same command
-without `taskset` took 1326 s wall (1015 s CPU) under a load average of 60-85: on a shared machine
-the wall time is set by the load. The tests check that OpenSTA reads each file without a
+Time to characterise every cell at every corner on 4 cores (issue 4 asks for under 10 minutes):
+`taskset -c 0-3 build/gaslice liberty -j 4 --out /tmp/libm4`, measured twice on 2026-12-16 after `make`.
+With 27 cells (the two clocked ones included; tt, ss and ff) at 11:06-11:12 UTC: **352 s wall**, 1289 s
+user CPU, load average 2.4 at the start and 5-18 later. With 29 cells (`gsl_tgmux2` and the 6-input
+`gsl_mux4_1` added) at 12:31-12:45 UTC: **821 s wall (13 min 41 s)**, 3151 s user CPU, while another
+8-core `make` ran on the same machine (load average 4 at the start, 12-17 later). Both outputs were
+byte-identical to `lib/`. The second run is over the budget; how much of that is the shared machine
+and how much the two new cells has not been measured on an idle machine yet, so the 10-minute
+target is not shown to hold for the current library. The tests check that OpenSTA reads each file without a
 warning, that `lib/` equals what `make` wrote and a rerun is byte-identical, and that a fresh ngspice
 bench of one arc per cell at tt and ss lands within 10 % of the table (measured: within 0.6 %;
 for the clocked cells a clock edge arc, `GN -> Q` and `CK -> X`: within 0.2 %, 2026-12-16).
