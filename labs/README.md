@@ -15,7 +15,7 @@ lab sheets link them instead of copying them.
 | [predriver](predriver/README.md) | GDS of the predriver | gradable |
 | [segment](segment/README.md) | GDS of a driver segment with its series resistor | gradable |
 | [segment_delay](segment_delay/README.md) | GDS of the segment delay cell | gradable |
-| [tiled_driver](tiled_driver/README.md) | GDS of the 8-slice driver | not yet available |
+| [tiled_driver](tiled_driver/README.md) | GDS of the 8-slice driver (`gsl_drv8`) | gradable |
 
 ## How to grade your work
 
