@@ -4,8 +4,16 @@
 #   mode=tapped  tap | cell | tap, flat, top cell named after the cell (so its hand CDL is used unchanged)
 #       -rd cell=<cell.gds> -rd name=<cell> -rd tap=<gsl_tap.gds> -rd out=<out.gds> [-rd taps_only=1]
 #       taps_only=1: the layout is tap | tap (used for the tap cell itself)
-#   mode=abut    every cell side by side between taps, plus a second row mirrored about y=row_height
-#                (pya.Trans M0 at y = 2*row_height) that shares the VDD rail; top cell "gsl_abut"
+#   mode=abut    every cell side by side between taps (row 0, y = 0 .. row_height), plus a second row
+#                in reverse order mirrored about y=row_height (pya.Trans M0 at y = 2*row_height) that
+#                shares the VDD rail, plus a third row in the same order mirrored about y=0 (pya.Trans M0,
+#                y = -row_height .. 0) that shares the VSS rail, as OpenROAD's alternating rows do;
+#                every cell meets itself across VSS. Top cell "gsl_abut"
+#       [-rd tie_row=1]  (not used by the flow) adds a fourth row (R0, y = 2..3*row_height) of taps only
+#                (gsl_fill_1 closing the width) sharing the VSS rail of the second row, so every cell also
+#                meets the substrate tie that a tap or kit cell centres on VSS. It fails pSD.j today:
+#                NMOS gates start nmos_activ_y0 = 0.40 um above the edge, the tie's pSD reaches 0.18 um
+#                across it (the kit cells' gates start at 0.48 um).
 #       -rd dir=<gds_dir> -rd cells=a,b,c -rd tap=<gsl_tap.gds> -rd out=<out.gds>
 #       -rd row_h=<um> -rd tap_pitch=<um>  (a tap is inserted before a cell would end farther than
 #       tap_pitch from the previous tap, as a placer must do; each row starts and ends with a tap)
@@ -84,6 +92,16 @@ def finish(ly, top, out):
             ly.delete_cell(c)
     ly.write(out)
 
+def add_tie_row(top, srcs, names, width, row_h, tw, gdir):
+    fill = ([s for s, n in zip(srcs, names) if n == "gsl_fill_1"] or [None])[0] or Src(gdir + "/gsl_fill_1.gds", "gsl_fill_1")
+    x = 0.0
+    while x + tw <= width + 1e-6:
+        x += place(top, tap, x, 2 * row_h)
+    while x + fill.box.width() <= width + 1e-6:
+        x += place(top, fill, x, 2 * row_h)
+    if abs(x - width) > 1e-6:
+        fail("tap row %.3f um cannot match the row width %.3f um" % (x, width))
+
 mode = var("mode")
 out = var("out")
 ly = pya.Layout()
@@ -110,9 +128,9 @@ elif mode == "abut":
     top = ly.create_cell("gsl_abut")
     tw = tap.box.width()
     widths = []
-    for row, order in ((0, srcs), (1, list(reversed(srcs)))):
-        mir = row == 1
-        y = 2 * row_h if mir else 0.0
+    # (row, order, mirrored, y passed to place): place() puts a mirrored cell's top edge at y
+    for row, order, mir, y in ((0, srcs, False, 0.0), (1, list(reversed(srcs)), True, 2 * row_h),
+                               (2, srcs, True, 0.0)):
         x = place(top, tap, 0.0, y, mir)
         last_tap = tw / 2
         for s in order:
@@ -122,7 +140,9 @@ elif mode == "abut":
             x += place(top, s, x, y, mir)
         x += place(top, tap, x, y, mir)
         widths.append(x)
+    if str(globals().get("tie_row", "0")) == "1":
+        add_tie_row(top, srcs, names, widths[0], row_h, tw, gdir)
     finish(ly, top, out)
-    print("width_um %.3f %.3f" % tuple(widths))
+    print("width_um %.3f %.3f %.3f" % tuple(widths))
 else:
     fail("unknown mode " + mode)

@@ -71,7 +71,8 @@ std::vector<CheckResult> run_cell_checks(const CellSpec&, const Template&, const
 
 // All cells side by side between taps (a tap inserted whenever tap_max_pitch would be exceeded),
 // plus a second row in reverse order mirrored with pya.Trans M0 at y = 2*row_height, sharing the
-// VDD rail; pass = 0 kit DRC errors. The tap cell itself is not repeated in the list.
+// VDD rail, plus a third row in the same order mirrored with M0 at y = 0 (below the first), sharing the
+// VSS rail (OpenROAD rows alternate); pass = 0 kit DRC errors. The tap cell itself is not repeated in the list.
 CheckResult run_abutment_check(const std::vector<CellSpec>&, const Template&, const Env&,
                                const std::string& gds_dir, const std::string& rundir);
 

@@ -217,7 +217,7 @@ int cmd_all(const Env& env, const Template& t, const KitRules& rules, int jobs) 
     std::fflush(stdout);
     return rc == 0;
   });
-  // 3. abutment of the whole library, one row plus a mirrored row
+  // 3. abutment of the whole library: one row, a row mirrored about VDD above it and one mirrored about VSS below it
   std::string ab = env.build + "/runs/abutment";
   run("rm -rf " + shell_quote(ab));
   mkdirs(ab);
@@ -300,7 +300,7 @@ int cmd_all(const Env& env, const Template& t, const KitRules& rules, int jobs) 
        << get({"sim_tt", "dc_tt", "tap_ties", "fill_nodev"}) << " | " << get({"sim_ss", "dc_ss", "tap_ties", "fill_nodev"})
        << " | " << get({"kit_xor"}) << " |\n";
   }
-  md << "\nAbutment (all cells in one row between taps, plus a mirrored row sharing VDD): "
+  md << "\nAbutment (all cells in one row between taps, plus a row mirrored about VDD sharing its VDD rail and a row mirrored about VSS sharing its VSS rail): "
      << (abut.pass ? "pass" : "**FAIL**") << " (" << abut.figure << ")\n\n";
   // slew control (driver/slew.conf): the predriver's slew and the delay cell's spacing, not in the table's columns
   std::ostringstream sl;

@@ -40,10 +40,20 @@ ResModel res_model(z3::context& ctx, const CellSpec& c, const Template& t, const
   g.keep_f = r.nm("pSD.d");
   g.keep_bar = g.head + r.nm("Gat.b");
   g.keep_res_x = r.nm("Sal.b");
+  g.keep_f_cut = r.nm("EXTB.c") + r.nm("pSD.i");
+  g.cut_h = r.nm("EXTB.c");
   // a neighbour's substrate tie (the tap's, the kit's) has its pSD at the VSS rail up to the cell edge
   g.edge_h = ceil5(std::max({r.nm("pSD.d") - r.nm("Act.b") / 2, r.nm("EXTB.b") / 2, r.nm("pSD.b")}));
   const long yhi = t.nm("m1_track_hi_y"), nw0 = t.nm("nwell_y0");
   const long floor_y = t.nm("rail_width") / 2 + r.nm("M1.b");
+  // SalBlock keep-out from the bottom edge (tech/gaslice.tmpl res_edge_keep): the row across VSS may hold
+  // a substrate tie centred on the rail (gsl_tap, every kit cell), and two such cells may abut there
+  const long keep_y = t.nm("res_edge_keep");
+  const long keep_need = std::max({r.nm("Sal.d") + t.nm("tie_activ_h") / 2, r.nm("Sal.e") + r.nm("Cnt.a") / 2,
+                                   (r.nm("Sal.b") + 1) / 2});
+  if (keep_y < keep_need)
+    throw std::runtime_error("template: res_edge_keep " + std::to_string(keep_y) + " nm < " + std::to_string(keep_need) +
+                             " nm (Sal.d from a VSS-rail tie of the row across, Sal.e from its Cont, Sal.b/2)");
   for (auto& rs : c.resistors) {
     auto bad = [&](const std::string& why) { return std::runtime_error(c.name + ": resistor " + rs.name + ": " + why); };
     if (rs.model != "rppd") throw bad("only rppd is placed (rsil has no SalBlock frame here)");
@@ -57,15 +67,18 @@ ResModel res_model(z3::context& ctx, const CellSpec& c, const Template& t, const
     long y0 = yhi - rs.l - g.cont_c;
     bool up_ok = y0 + rs.l + 5 < nw0 && y0 - g.cont_c - g.pad_half_h >= floor_y;
     // lying: head pads M1.b above the VSS rail; EXTBlock (Sal.c beyond the body) EXTB.c below the pSD band
-    long yb = ceil5(floor_y - g.pad_in);
-    bool lie_ok = yb + rs.w + g.sal + r.nm("EXTB.c") <= t.nm("psd_y0") && yb + rs.w + 5 < nw0;
+    long yb = ceil5(std::max(floor_y - g.pad_in, keep_y + g.sal));
+    // EXTBlock within EXTB.c of the pSD band: the band is cut above the body (res_draw), PMOS fingers keep clear in x
+    bool lie_cut = yb + rs.w + g.sal + r.nm("EXTB.c") > t.nm("psd_y0");
+    bool lie_ok = yb + rs.w + 5 < nw0;
     if (!up_ok && !lie_ok)
       throw bad("w=" + std::to_string(rs.w) + " l=" + std::to_string(rs.l) + " nm fits the row neither upright (l <= " +
                 std::to_string(yhi - 2 * g.cont_c - g.pad_half_h - floor_y) + " nm) nor lying (w <= " +
-                std::to_string(t.nm("psd_y0") - r.nm("EXTB.c") - g.sal - yb) + " nm)");
+                std::to_string(nw0 - 5 - yb) + " nm, below the NWell band)");
     m.res.push_back(rs);
     m.y0.push_back(y0);
     m.yb.push_back(yb);
+    m.lie_cut.push_back(lie_cut);
     m.xr.push_back(gvar("xr_" + rs.name));
     m.flip.push_back(ctx.bool_const(("rflip_" + rs.name).c_str()));
     m.horiz.push_back(ctx.bool_const(("rlie_" + rs.name).c_str()));
@@ -123,8 +136,12 @@ void res_constraints(const ResModel& m, const AddFn& add, const z3::expr& W, con
     }
     // ---- lying
     add("res.edge", z3::implies(h, X0.back() >= (int)g.edge_h && X1.back() + (int)g.edge_h <= W));
-    for (auto& f : fingers)
-      add(f.nrow ? "pSD.d" : "EXTB.c", z3::implies(h, f.x + (int)(f.devw / 2) + (int)g.keep_f <= X0.back() || f.x - (int)(f.devw / 2) >= X1.back() + (int)g.keep_f));
+    for (auto& f : fingers) {
+      // a body that reaches within EXTB.c of the pSD band has the band cut above it: a PMOS finger's own pSD
+      // (pSD.i around its Activ) then keeps EXTB.c from the EXTBlock
+      int k = (int)((!f.nrow && m.lie_cut[j]) ? g.keep_f_cut : g.keep_f);
+      add(f.nrow ? "pSD.d" : "EXTB.c", z3::implies(h, f.x + (int)(f.devw / 2) + k <= X0.back() || f.x - (int)(f.devw / 2) >= X1.back() + k));
+    }
     for (int n = 0; n < NN; ++n)
       if (has_gate[n]) add("Gat.b", z3::implies(h, PR[n] + (int)g.keep_bar <= x || PL[n] >= x + l + (int)g.keep_bar));
     // head pads against the lower track: a pad that reaches it is joined by its own net's segment;
@@ -179,6 +196,7 @@ void res_draw(const ResModel& m, const Template& t, const KitRules& r, const std
       // pSD down to the cell edge under the resistor's own: a substrate tie of the row mirrored about
       // VSS has its pSD up to just below our body's, which would leave a pSD.b gap; this closes it
       out.rects.push_back({"pSD", x - g.ext, 0, x + rs.l + g.ext, yb, ""});
+      if (m.lie_cut[j]) cuts.push_back({x - g.ext - g.cut_h, x + rs.l + g.ext + g.cut_h});
     } else {
       out.pcells.push_back({rs.model, "res_" + rs.model, rs.name, x, y0, rs.w, rs.l, 0});
       long bot_c = y0 - g.cont_c, top_c = y0 + rs.l + g.cont_c;
@@ -200,6 +218,8 @@ void res_draw(const ResModel& m, const Template& t, const KitRules& r, const std
           }
         } else if (tm.head == 3 && bv(tm.s2)) {
           out.rects.push_back({"Via1", xc - vs, sn_y - vs, xc + vs, sn_y + vs, nets[n]});
+          // the head pad starts res_edge_keep + Sal.c above the edge: Metal1 around the Via1 (V1.c1)
+          out.rects.push_back({"Metal1", xc - vext, sn_y - vext, xc + vext, sn_y + vext, nets[n]});
         }
       }
   }

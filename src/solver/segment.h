@@ -46,6 +46,8 @@ struct ResGeo {
   long keep_bar;    // body end to a gate-net poly bar: head + Gat.b
   long edge_h;      // extent to the cell edge: max(pSD.d - Act.b / 2, EXTB.b / 2)
   long keep_res_x;  // x extent to x extent of two resistors: Sal.b
+  long keep_f_cut;  // extent to a PMOS finger's Activ when the pSD band is cut above the body: EXTB.c + pSD.i
+  long cut_h;       // pSD band cut beyond a lying body's x extent: EXTB.c
 };
 
 struct ResModel {
@@ -56,7 +58,8 @@ struct ResModel {
   std::vector<z3::expr> horiz; // the body lies along x (else it stands along y)
   std::vector<long> y0;        // upright body's bottom (fixed: the upper head pad sits on the upper track)
   std::vector<z3::expr> forced;  // orientation fixed where only one fits the row
-  std::vector<long> yb;        // lying body's bottom (fixed: its head pads clear the VSS rail by M1.b)
+  std::vector<long> yb;        // lying body's bottom (fixed: head pads M1.b above the VSS rail, SalBlock res_edge_keep above the edge)
+  std::vector<bool> lie_cut;   // lying body's EXTBlock within EXTB.c of the pSD band: the band is cut above it
 };
 
 // Variables and the resistor heads as router terminals (appended to terms).

@@ -124,6 +124,7 @@ clean geometry once.
 |---|---|---|
 | `nwell_y0` | 1.70 | between NMOS Activ + NW.d (1.45) and PMOS Activ − NW.c (1.88); the kit uses 1.75 |
 | `nwell_y1` | 4.17 | = the kit's NWell top; merges with the NWell of the row mirrored about VDD |
+| `res_edge_keep` | 0.35 | a lying rppd's SalBlock starts this far above the cell's bottom edge: the row across VSS may hold a substrate tie centred on the rail (gsl_tap, kit cells; Activ 0.15 into this row), and Sal.d (0.20) from it gives 0.35 (Sal.e from its Cont needs 0.28, Sal.b/2 0.21). Before it, the SalBlock sat 0.18 above the edge and two driver cells abutted across VSS failed Sal.b, against a tap Sal.d and Sal.e (abutment check). The body (w 1) then reaches within EXTB.c of the pSD band, so the band is cut above it and PMOS fingers keep EXTB.c + pSD.i from it in x |
 | `psd_y0`, `psd_y1` | 1.89, 3.61 | a pSD band that covers the PCells' own pSD boxes entirely, so adjacent PMOS never leave a pSD.b notch; the tap cell has no band (its N+ tie is there) |
 
 ## Pins
