@@ -20,14 +20,14 @@ with CMake into `build/`.
 `.ci/run` runs what `make test` runs (`make`, then `tests/run.sh`) and ends with a time table:
 make's stages (also at the end of `build/reports/summary.md`), each test, and the totals. Cells are
 solved, drawn and checked `nproc` at a time, and the tests run `nproc` at a time.
-Measured 2026-12-16 08:41-09:03 on a clean clone of main at 3d69f9d (`git clone /work/main /tmp/ci3/gaslice`,
-`../shared` beside it, no `.venv`: make created it with pip): `.ci/run` passed in **1301 s (21 min 41 s)**,
-35/35 tests, on 8 cores while `tests/verify_catchers.sh` ran beside the tests. make took 705 s (sizing 4 s,
-solve and draw 29 cells 117 s, check every cell 199 s, abutment 29 s, comparison 11 s, Liberty 127 s with
-the datasheet beside it, the venv, tool build and the ORFS block in the remaining 218 s); the tests took
-596 s of wall time. The previous main's (d531433) `.ci/run` on a clean clone under a load average of 25
-to 45 (six other builds) took 85 min and failed one test on an ngspice time-out, so the 60-minute budget
-assumes the machine is not shared that heavily.
+Measured 2026-12-16 12:48-13:35 on a clean clone of main at fb5adc5 (`git clone /work/main /tmp/ci6/gaslice`,
+`../shared` beside it, no `.venv`: make created it with pip): `.ci/run` passed in **2819 s (47 min)**,
+38/38 tests, on 8 cores shared with another full `make` (load average 11-17). make took 1537 s (solve
+and draw 31 cells 173 s, check every cell 329 s, abutment 49 s, comparison 115 s, Liberty 648 s with the
+datasheet beside it, venv, tool build and the ORFS block 217 s). An earlier clean-clone run (3d69f9d, 29
+cells without the clocked Liberty, nothing else running) took 1301 s. The Liberty stage has grown most
+(29 cells, setup/hold by bisection for the clocked ones) and is the one to watch against the 60-minute
+budget; a machine shared with several other builds can push the whole run past it.
 See [docs/ci.md](docs/ci.md) for the CI checks (kit XOR, LEF against GDS, the damage tests).
 
 Determinism: the placer never looks at a clock. Every z3 query runs under z3's resource limit
