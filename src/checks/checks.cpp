@@ -1767,6 +1767,20 @@ static CheckResult lef_block(const CellSpec& spec, const std::string& gds, const
 // with the sizing program's operating point (driver/sizing/sizing.in: term_ohm far-end to VDD/2, +-delta_i_ma)
 // in the bench driver/sizing/array_z.cir (expanded by the sizing program's own template code). Pass: on
 // each side the code nearest target_ohm (driver/sizing.conf) is within zcode_lsb (driver/array.conf) LSB.
+// The nodes of an extracted driver array's ports: core and driver supplies on vdd / vss, the output on pad,
+// every slice's D on d, slice k's EN on en(k).
+static std::map<std::string, std::string> array_nodes(const CellSpec& spec, int slices, const std::string& vdd,
+                                                      const std::string& vss, const std::string& pad, const std::string& d,
+                                                      const std::function<std::string(int)>& en) {
+  std::map<std::string, std::string> node{{spec.vdd, vdd}, {spec.vss, vss}, {"PAD", pad}};
+  if (!spec.drv_vdd.empty()) node[spec.drv_vdd] = vdd;
+  if (!spec.drv_vss.empty()) node[spec.drv_vss] = vss;
+  for (int k = 0; k < slices; ++k) {
+    node["D" + std::to_string(k)] = d;
+    node["EN" + std::to_string(k)] = en(k);
+  }
+  return node;
+}
 // The two copies of an extracted driver array in the impedance benches (driver/sizing/array_z*.cir): copy u
 // with every D high (pull-up, output ou), copy d with every D low (pull-down, output od); slice k's enable on
 // node en(S, k); core and driver supplies on vdd / 0. Adds the "side" blocks.
@@ -1775,13 +1789,7 @@ static bool array_sides(const CellSpec& spec, const Netlist& nl, int slices,
                         std::map<std::string, std::vector<Vars>>& blocks, std::string& why) {
   Dut ext = netlist_dut(nl);
   for (std::string S : {"u", "d"}) {
-    std::map<std::string, std::string> node{{spec.vdd, "vdd"}, {spec.vss, "0"}, {"PAD", "o" + S}};
-    if (!spec.drv_vdd.empty()) node[spec.drv_vdd] = "vdd";
-    if (!spec.drv_vss.empty()) node[spec.drv_vss] = "0";
-    for (int k = 0; k < slices; ++k) {
-      node["D" + std::to_string(k)] = S == "u" ? "vdd" : "0";
-      node["EN" + std::to_string(k)] = en(S, k);
-    }
+    auto node = array_nodes(spec, slices, "vdd", "0", "o" + S, S == "u" ? "vdd" : "0", [&](int k) { return en(S, k); });
     std::string line;
     if (!inst("Xdut" + S, ext, node, line, why)) return false;
     blocks["side"].push_back({{"S", S}, {"XLINE", line}});
@@ -2017,14 +2025,7 @@ static CheckResult leak_standby(const CellSpec& spec, const Netlist& nl, const E
   }
   auto our_line = [&](const std::string& X, const std::string& vdd, const std::string& vss, const std::string& d,
                       const std::string& en, const std::string& pad, std::string& line) {
-    std::map<std::string, std::string> node{{spec.vdd, vdd}, {spec.vss, vss}, {"PAD", pad}};
-    if (!spec.drv_vdd.empty()) node[spec.drv_vdd] = vdd;
-    if (!spec.drv_vss.empty()) node[spec.drv_vss] = vss;
-    for (int k = 0; k < n; ++k) {
-      node["D" + std::to_string(k)] = d;
-      node["EN" + std::to_string(k)] = en;
-    }
-    return inst(X, ours, node, line, why);
+    return inst(X, ours, array_nodes(spec, n, vdd, vss, pad, d, [&](int) { return en; }), line, why);
   };
   auto kit_line = [&](int j, const std::string& X, const std::string& vdd, const std::string& vss, const std::string& a,
                       const std::string& teb, const std::string& z, std::string& line) {
