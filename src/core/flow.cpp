@@ -32,7 +32,10 @@ std::string place_json(const Placement& p) {
   s << "{\"sites\": " << p.sites << ", \"width_um\": " << p.width / 1000.0 << ", \"area_um2\": "
     << p.width / 1000.0 * p.height / 1000.0 << ", \"lower_bound_sites\": " << p.lower_bound
     << ", \"proven_optimal\": " << (p.proven ? "true" : "false") << ", \"gap\": \"" << json_escape(p.gap_note)
-    << "\", \"solve_seconds\": " << p.seconds << ", \"wire_um\": " << p.wire / 1000.0 << "}";
+    << "\", \"solve_seconds\": " << p.seconds << ", \"proof_seconds\": " << p.proof_seconds
+    << ", \"wire_seconds\": " << p.wire_seconds << ", \"proof_steps\": " << p.proof_steps << ", \"width_steps\": "
+    << p.width_steps << ", \"wire_steps\": " << p.wire_steps << ", \"columns\": " << p.columns
+    << ", \"wire_um\": " << p.wire / 1000.0 << "}";
   return s.str();
 }
 std::string with_place(std::string report, const Placement& p) {
@@ -341,15 +344,53 @@ int cmd_all(const Env& env, const Template& t, const KitRules& rules, int jobs) 
   md << "Liberty: " << (lerr.empty() ? "written to `lib/`" : "**FAIL** " + lerr) << "\n\n";
   char tot[64];
   std::snprintf(tot, sizeof tot, "%.0f", total);
-  for (auto& c : cells) {
-    const Placement& p = placed[c.name];
-    if (p.seconds > 10)
-      md << "- " << c.name << ": solve took " << (int)p.seconds << " s (over 10 s), of which "
-         << (int)(p.proof_seconds + 0.5)
-         << (p.proven ? " s the UNSAT proof that one site fewer cannot be placed and routed"
-                      : " s on widths the resource limit left undecided (width " + std::to_string(p.sites) + " found, " +
-                            p.gap_note + "; lower bound " + std::to_string(p.lower_bound) + " sites)")
-         << " and " << (int)(p.wire_seconds + 0.5) << " s the wire-length descent (fixed resource budget).\n";
+  // why a cell took over 10 s: each width query with the z3 steps it needed (rlimit count, the same
+  // on every run and machine) and its seconds in this run, then the wire-length descent
+  {
+    auto msteps = [](unsigned long long n) {
+      char b[32];
+      std::snprintf(b, sizeof b, "%.1f M", n / 1e6);
+      return std::string(b);
+    };
+    auto fixed1 = [](double v) {
+      char b[32];
+      std::snprintf(b, sizeof b, "%.1f", v);
+      return std::string(b);
+    };
+    bool head = false;
+    for (auto& c : cells) {
+      const Placement& p = placed[c.name];
+      if (p.seconds <= 10) continue;
+      if (!head) {
+        md << "Solves over 10 s, and why. Every width from the arithmetic bound up is asked in turn (UNSAT: no "
+              "placement and routing fits; SAT: one found, the width; undecided: the step limit ran out), then the "
+              "wire-length descent runs on a fixed step budget. Steps are z3's rlimit count, identical on every run; "
+              "seconds depend on the machine and on the "
+           << jobs << " cells solved at once.\n\n";
+        head = true;
+      }
+      md << "- " << c.name << " (" << p.columns << " transistor columns): " << fixed1(p.seconds) << " s =";
+      for (auto& q : p.width_queries)
+        md << " " << q.sites << " sites " << (q.result == 's' ? "SAT" : q.result == 'u' ? "UNSAT" : "undecided") << " "
+           << msteps(q.steps) << " " << fixed1(q.seconds) << " s;";
+      md << " descent " << msteps(p.wire_steps) << " " << fixed1(p.wire_seconds) << " s. ";
+      const Placement::Query* big = nullptr;
+      for (auto& q : p.width_queries)
+        if (!big || q.steps > big->steps) big = &q;
+      if (!big || p.wire_steps > big->steps)
+        md << "Most of it is the wire-length descent, which stops at its step budget or at a proven shortest wiring.";
+      else if (big->result == 's')
+        md << "Most of it is finding a placement at the optimal width: a SAT search over column order, flips, "
+              "diffusion sharing and track choices that the narrower widths' refutations do not shorten.";
+      else if (big->result == 'u')
+        md << "Most of it is the proof that " << big->sites << " sites cannot hold the cell: every column order, flip and "
+              "diffusion-sharing choice, each with its tracks, has to be refuted.";
+      else
+        md << "Most of it is width " << big->sites << ", left undecided at the step limit: the optimum is not proven "
+           << "(lower bound " << p.lower_bound << " sites).";
+      md << "\n";
+    }
+    if (head) md << "\n";
   }
   md << "\nEvery cell solved with width-1 sites proven infeasible unless marked. Wall time of this run: " << tot
      << " s with " << jobs << " jobs.\n";

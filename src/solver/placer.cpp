@@ -494,11 +494,14 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
     sv.push();
     sv.add(sites == w);
     auto tq = std::chrono::steady_clock::now();
-    auto res = check(sv, width_rlimit, "sites", w).first;
+    auto rr = check(sv, width_rlimit, "sites", w);
+    auto res = rr.first;
+    out.width_steps += rr.second;
     double dt = std::chrono::duration<double>(std::chrono::steady_clock::now() - tq).count();
+    out.width_queries.push_back({w, res == z3::sat ? 's' : res == z3::unsat ? 'u' : '?', rr.second, dt});
     if (res == z3::sat) { mdl = sv.get_model(); best = w; }
-    else if (res == z3::unsat) { lb = w + 1; out.proof_seconds = dt; }  // infeasible at w => at every narrower width too
-    else { undecided = w; out.proof_seconds += dt; }
+    else if (res == z3::unsat) { lb = w + 1; out.proof_seconds = dt; out.proof_steps = rr.second; }  // infeasible at w => at every narrower width too
+    else { undecided = w; out.proof_seconds += dt; out.proof_steps += rr.second; }
     sv.pop();
   }
   if (best < 0) throw std::runtime_error(cell.name + ": no placement found up to 64 sites within the resource limit");
@@ -523,6 +526,7 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
     long c = (long)mdl.eval(cost, true).get_numeral_int64();
     out.wire_optimal = false;
     unsigned long long left = opt.wire_rlimit;
+    auto tw = std::chrono::steady_clock::now();
     // Metal2 bridges only where the width needs them: if the optimal width has a placement without
     // any, the descent starts from it; either way it keeps the set of bridged nets of its start
     // (a smaller model than one that may still add or remove bridges)
@@ -540,7 +544,6 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
       }
       for (int n = 0; n < NN; ++n) sw.add(hole[n] == mdl.eval(hole[n], true));
     }
-    auto tw = std::chrono::steady_clock::now();
     while (left > 0) {
       sw.push();
       sw.add(cost < (int)c);
@@ -557,12 +560,14 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
       break;
     }
     out.wire_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - tw).count();
+    out.wire_steps = opt.wire_rlimit - left;
     if (std::getenv("GSL_TRACE")) std::fprintf(stderr, "  cost %ld (%s) at %.2f s\n", c, out.wire_optimal ? "optimal" : "budget", std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count());
   }
   out.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
   auto iv = [&](const z3::expr& e) { return (long)mdl.eval(e, true).get_numeral_int64(); };
   auto bv = [&](const z3::expr& e) { return mdl.eval(e, true).is_true(); };
   out.sites = best;
+  out.columns = FF;
   out.width = best * G.site;
   out.height = G.H;
   out.wire = iv(wire);

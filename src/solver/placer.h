@@ -26,6 +26,13 @@ struct Placement {
   double seconds = 0;
   double proof_seconds = 0;  // of which: the UNSAT query at one site fewer (or the undecided ones)
   double wire_seconds = 0;   // of which: the wire-length descent
+  // z3 steps (rlimit count: machine-independent, the same on every run) behind those times
+  unsigned long long proof_steps = 0;  // the UNSAT query at one site fewer (or the undecided ones)
+  unsigned long long width_steps = 0;  // every width query, the SAT one and the proof included
+  unsigned long long wire_steps = 0;   // the wire-length descent
+  int columns = 0;                     // transistor columns (fingers) the model orders
+  struct Query { int sites; char result; unsigned long long steps; double seconds; };  // result: 's'at, 'u'nsat, '?'
+  std::vector<Query> width_queries;    // in the order asked (narrowest first)
   long wire = 0;            // secondary objective (Metal1 + Metal2 + GatPoly length, nm)
   bool wire_optimal = false;  // secondary objective proven optimal within its budget
   std::vector<std::string> dropped;

@@ -1231,6 +1231,19 @@ std::string write_liberty(const Env& env, const std::vector<LibertyCell>& cells,
   for (auto& j : todo)
     if (!j.err.empty()) errs += x.specs[j.cell].name + " " + conf.corners[j.corner].name + ": " + j.err + "\n";
   if (!errs.empty()) return errs;
+  {  // where the time went: one line per job (CPU-bound ngspice runs), slowest first
+    std::vector<size_t> by(todo.size());
+    for (size_t i = 0; i < by.size(); ++i) by[i] = i;
+    std::stable_sort(by.begin(), by.end(), [&](size_t a, size_t b) { return todo[a].seconds > todo[b].seconds; });
+    std::ostringstream tt;
+    tt << "# seconds\tcell\tcorner\tjob\n";
+    for (size_t i : by) {
+      char b[32];
+      std::snprintf(b, sizeof b, "%.1f", todo[i].seconds);
+      tt << b << "\t" << x.specs[todo[i].cell].name << "\t" << conf.corners[todo[i].corner].name << "\t" << todo[i].dir.substr(todo[i].dir.rfind('/') + 1) << "\n";
+    }
+    write_file(rundir + "/times.tsv", tt.str());
+  }
   mkdirs(outdir);
   for (int ci : corners) write_file(outdir + "/" + conf.corners[ci].lib + ".lib", corner_lib(x, ci, todo));
   return "";

@@ -209,15 +209,23 @@ its old rail by more than 10 % of VDD; the hold is the earliest passing edge. Ea
 first starts from a ±32 ps bracket around the previous point's edge (checked at both ends, else the
 whole range). With a slow clock ramp the 10 % pushout is reached gradually, so those setup values
 move by tens of ps with the simulator's step (a rerun with the same settings is byte-identical).
-Time to characterise every cell at every corner on 4 cores (issue 4 asks for under 10 minutes):
-`taskset -c 0-3 build/gaslice liberty -j 4 --out /tmp/libm4`, measured twice on 2026-12-16 after `make`.
-With 27 cells (the two clocked ones included; tt, ss and ff) at 11:06-11:12 UTC: **352 s wall**, 1289 s
-user CPU, load average 2.4 at the start and 5-18 later. With 29 cells (`gsl_tgmux2` and the 6-input
-`gsl_mux4_1` added) at 12:31-12:45 UTC: **821 s wall (13 min 41 s)**, 3151 s user CPU, while another
-8-core `make` ran on the same machine (load average 4 at the start, 12-17 later). Both outputs were
-byte-identical to `lib/`. The second run is over the budget; how much of that is the shared machine
-and how much the two new cells has not been measured on an idle machine yet, so the 10-minute
-target is not shown to hold for the current library. The tests check that OpenSTA reads each file without a
+Time to characterise every cell at every corner on 4 cores (issue 4 asks for under 10 minutes): **not met**.
+`taskset -c 0-3 build/gaslice liberty -j 4 --out /tmp/libm4` after a `make`, 2026-12-16 15:15-15:28 UTC, cores
+0-3 given to it alone (a helper's make ran pinned to cores 4-7): **813 s wall** (13 min 33 s), 2983 s user CPU,
+29 cells at tt, ss and ff, output byte-identical to `lib/`. The run writes `build/runs/liberty/times.tsv` (seconds
+per ngspice job, slowest first): of 3240 job-seconds, `gsl_mux4_1` takes 1774 (65 jobs per corner: every side
+state of every arc, 8 per data input and 16 per select, about 9 s each), `gsl_ser2_1` 302 (setup/hold
+bisections), `gsl_slice` 200, `gsl_latn_1` 145, the other 25 cells 819. The pool is balanced (3240 / 4 = 810 s),
+so only less simulation can meet the target. Earlier measurements (27 cells: 352 s; 29 cells on a machine
+shared with another make: 821 s) agree. Two cheaper ways were measured and are not taken: doubling the print
+step (`steps_per_window` 100) halves a `gsl_mux4_1` job but moves its values by up to 10.7 %; and one state per
+group of logically equivalent side states (the kit's practice for its mux4) is not safe, because the tables are
+the maximum over every state and the states of one group are not electrically equal:
+`python3 views/liberty/state_spread.py gsl_mux4_1 '(A3 if S0 else A2) if S1 else (A1 if S0 else A0)'` prints
+a spread of at most 0.2 % within the groups of A0..A3 and S1, but 6-21 % within those of S0 (the other
+first-level mux's output moves with S0). What is left: characterise the S0 states in full and the others once,
+decided from such a measured spread per run rather than by assumption.
+The tests check that OpenSTA reads each file without a
 warning, that `lib/` equals what `make` wrote and a rerun is byte-identical, and that a fresh ngspice
 bench of one arc per cell at tt and ss lands within 10 % of the table (measured: within 0.6 %;
 for the clocked cells a clock edge arc, `GN -> Q` and `CK -> X`: within 0.2 %, 2026-12-16).
