@@ -371,9 +371,9 @@ int cmd_all(const Env& env, const Template& t, const KitRules& rules, int jobs) 
       }
       md << "- " << c.name << " (" << p.columns << " transistor columns): " << fixed1(p.seconds) << " s =";
       for (auto& q : p.width_queries)
-        md << " " << q.sites << " sites " << (q.result == 's' ? "SAT" : q.result == 'u' ? "UNSAT" : "undecided") << " "
-           << msteps(q.steps) << " " << fixed1(q.seconds) << " s;";
-      md << " descent " << msteps(p.wire_steps) << " " << fixed1(p.wire_seconds) << " s. ";
+        md << " " << q.sites << " sites " << (q.result == 's' ? "SAT" : q.result == 'u' ? "UNSAT" : "undecided") << " ("
+           << msteps(q.steps) << " steps, " << fixed1(q.seconds) << " s);";
+      md << " descent (" << msteps(p.wire_steps) << " steps, " << fixed1(p.wire_seconds) << " s). ";
       const Placement::Query* big = nullptr;
       for (auto& q : p.width_queries)
         if (!big || q.steps > big->steps) big = &q;
