@@ -49,7 +49,8 @@ conf += ["port PAD gsl_slice@0.PAD",
          "tile_cell gsl_slice", "tile_count %d" % n, "tile_pins D,EN",
          "# matched output routes: the output net traced in every tile (checks/routes.py)", "tile_out PAD",
          "# the full driver: output impedance per thermometer code on the extracted array (zcode_tt, zcode_ss)",
-         "driver 1"]
+         "driver 1",
+         "why_composed by design: %d copies of gsl_slice on its pitch (the tiling check compares them)" % n]
 write(os.path.join(d, "cell.conf"), "\n".join(conf) + "\n")
 
 pins = " ".join(["D%d" % k for k in range(n)] + ["EN%d" % k for k in range(n)] + ["PAD", "VDDX", "VSSX", "VDD", "VSS"])

@@ -38,6 +38,11 @@ struct LibConf {
   // clocked cells: setup / hold tables
   std::vector<int> cons_slews;  // indices into slews
   double cons_res_ps = 1, cons_range_ns = 0.5, setup_pushout = 0.1, hold_glitch = 0.1, cons_warm_ps = 32, cons_steps = 100;
+  // side states of one arc that differ only in logical don't-cares: every state is first run at the
+  // probe points (indices into slews x loads); a state within merge_tol (relative) of an earlier fully
+  // characterised state of its group at every probe point is not characterised again
+  std::vector<int> probe_slews{0}, probe_loads{0};
+  double merge_tol = 0;  // 0: every state in full
 };
 
 std::vector<std::string> lines(const std::string& s) {
@@ -80,6 +85,12 @@ LibConf load_conf(const std::string& path) {
         c.corners.push_back({w[1], w[2], w[3], w[6], std::stod(w[4]), std::stod(w[5])});
       } else if (w[0] == "constraint_slews") {
         for (size_t i = 1; i < w.size(); ++i) c.cons_slews.push_back(std::stoi(w[i]));
+      } else if ((w[0] == "merge_probe_slews" || w[0] == "merge_probe_loads") && w.size() > 1) {
+        auto& v = w[0] == "merge_probe_slews" ? c.probe_slews : c.probe_loads;
+        v.clear();
+        for (size_t i = 1; i < w.size(); ++i) v.push_back(std::stoi(w[i]));
+      } else if (w[0] == "merge_tol" && w.size() == 2) {
+        c.merge_tol = std::stod(w[1]) / 100;
       } else if (w[0] == "cap_slew" && w.size() == 2) {
         c.cap_slew = std::stoi(w[1]);
       } else if (w[0] == "cap_load" && w.size() == 2) {
@@ -99,6 +110,13 @@ LibConf load_conf(const std::string& path) {
   if (c.cons_slews.empty()) c.cons_slews.push_back(0);
   for (int i : c.cons_slews)
     if (i < 0 || i >= (int)c.slews.size()) throw std::runtime_error(path + ": constraint_slews out of range");
+  for (int i : c.probe_slews)
+    if (i < 0 || i >= (int)c.slews.size()) throw std::runtime_error(path + ": merge_probe_slews out of range");
+  for (int i : c.probe_loads)
+    if (i < 0 || i >= (int)c.loads.size()) throw std::runtime_error(path + ": merge_probe_loads out of range");
+  if (std::find(c.probe_slews.begin(), c.probe_slews.end(), c.cap_slew) == c.probe_slews.end() ||
+      std::find(c.probe_loads.begin(), c.probe_loads.end(), c.cap_load) == c.probe_loads.end())
+    throw std::runtime_error(path + ": the pin-capacitance point (cap_slew, cap_load) must be a probe point");
   return c;
 }
 
@@ -399,6 +417,10 @@ struct Job {
   double qd = NAN;
   std::string err, dir;
   double seconds = 0;
+  // combinational arc states of a don't-care group (LibConf merge_tol): `only` the probe points run
+  bool probe = false;
+  std::vector<size_t> only;  // empty: every point
+  std::string stands_for;    // a full job: the states of its group merged into it, with their spread
 };
 
 struct Ctx {
@@ -408,7 +430,7 @@ struct Ctx {
   std::vector<CellSpec> specs;
   std::vector<std::vector<Vec>> vv;
   std::vector<Seq> seqs;
-  std::string t_arc, t_point, t_tri, t_tri_point, t_leak;
+  std::string t_arc, t_point, t_tri, t_tri_point, t_dis, t_dis_point, t_leak;
   std::string t_open, t_open_point, t_cons, t_cons_point, t_setup_run, t_hold_run, t_leak_clk;
 };
 
@@ -444,7 +466,7 @@ void run_arc(const Ctx& x, Job& j) {
     for (size_t o = 0; o < s.outputs.size(); ++o) m[s.outputs[o]] = (int)o == a.o ? out : out + "_nc" + std::to_string(o);  // others open
     if (!s.drv_vdd.empty()) m[s.drv_vdd] = vdd;  // a driver segment's own supplies sit on the same rails
     if (!s.drv_vss.empty()) m[s.drv_vss] = "vss";
-    for (size_t i = 0; i < s.inputs.size(); ++i) m[s.inputs[i]] = (int)i == a.k ? in : (((a.side >> i) & 1) ? "vdd" : "vss");
+    for (size_t i = 0; i < s.inputs.size(); ++i) m[s.inputs[i]] = (int)i == a.k ? in : (((a.side >> i) & 1) ? "vhi" : "vss");
     return m;
   };
   auto kv = corner_kv(c, nl, title);
@@ -455,9 +477,10 @@ void run_arc(const Ctx& x, Job& j) {
   int v0 = a.tri ? a.inactive : 0;
   kv["V0"] = g(v0 * vdd);
   kv["V1"] = g((1 - v0) * vdd);
+  auto kv2 = kv;  // tri-state: the disable bench, the output clamped to VDD/2 (arc_disable.spice)
   if (a.tri) {
-    kv["DUT2"] = dut_line("Xclamp", nl, nodes("in2", "outc", "vdd2"));
-    kv["VMID"] = g(vdd / 2);
+    kv2["DUT"] = dut_line("Xdut", nl, nodes("in", "outc", "vdd"));
+    kv2["VMID"] = g(vdd / 2);
     kv["VPRESET"] = g(a.driven ? 0.0 : vdd);
   }
   const bool out1_rise = a.tri ? a.driven == 1 : a.pos;
@@ -465,10 +488,12 @@ void run_arc(const Ctx& x, Job& j) {
   const std::string O1 = out1_rise ? "RISE" : "FALL", O2 = out1_rise ? "FALL" : "RISE";
   const double lo = C.lower / 100 * vdd, hi = C.upper / 100 * vdd;
   const int drive = drive_of(s.name);
-  std::string points;
+  std::string points, points2;
   size_t ns = C.slews.size(), nc = C.loads.size();
+  auto runs = [&](size_t q) { return j.only.empty() || std::find(j.only.begin(), j.only.end(), q) != j.only.end(); };
   for (size_t i = 0; i < ns; ++i)
     for (size_t k = 0; k < nc; ++k) {
+      if (!runs(i * nc + k)) continue;
       double ramp = C.slews[i] * 1e-9 / ((C.upper - C.lower) / 100);
       double cl = C.loads[k] * drive * 1e-12;
       double w = (C.settle_ns + C.settle_ns_per_pf * C.loads[k]) * 1e-9;
@@ -483,12 +508,21 @@ void run_arc(const Ctx& x, Job& j) {
           {"VB2", g(out1_rise ? lo : hi)}, {"W0", sec(td / 2)}, {"W1", sec(w1)}, {"W2", sec(w2)},
           {"DISABLE_FRAC", g(C.disable_frac)}, {"FRAC_UPPER", g(C.upper / 100)}, {"FRAC_LOWER", g(C.lower / 100)}};
       points += fill(a.tri ? x.t_tri_point : x.t_point, p, "arc point");
+      if (a.tri && k == 0) points2 += fill(x.t_dis_point, p, "disable point");  // independent of the load
     }
   kv["POINTS"] = points;
   std::string deck = fill(a.tri ? x.t_tri : x.t_arc, kv, "arc");
   std::map<std::string, double> m;
   mkdirs(j.dir);
   if (!ngspice(*x.env, j.dir, deck, m, err, true)) throw std::runtime_error(err);
+  if (a.tri) {
+    kv2["POINTS"] = points2;
+    kv2["TITLE"] = s.name + " " + pin + " -> " + s.outputs[a.o] + " disable" + title.substr(title.find(", state"));
+    std::map<std::string, double> m2;
+    mkdirs(j.dir + "/disable");
+    if (!ngspice(*x.env, j.dir + "/disable", fill(x.t_dis, kv2, "disable"), m2, err, true)) throw std::runtime_error(err);
+    for (auto& [key, v] : m2) m[key] = v;  // disable results (i0, x, xt, i2) at the load-0 points
+  }
   j.pts.assign(ns * nc, Point());
   auto get = [&](size_t q, const char* f) {
     auto it = m.find("s_p" + std::to_string(q) + "_" + f);
@@ -496,6 +530,7 @@ void run_arc(const Ctx& x, Job& j) {
     return it->second;
   };
   for (size_t q = 0; q < ns * nc; ++q) {
+    if (!runs(q)) continue;
     Point& P = j.pts[q];
     P.d1 = get(q, "d1");
     P.t1 = get(q, "t1");
@@ -506,11 +541,13 @@ void run_arc(const Ctx& x, Job& j) {
     if (std::fabs(v1 - (out1_rise ? vdd : 0)) > C.settle_check * vdd)
       throw std::runtime_error("output not settled at the end of edge 1, point " + std::to_string(q) + " (" + g(v1) + " V); see " + j.dir);
     if (a.tri) {
-      P.x = get(q, "x");
-      P.xt = get(q, "xt");
-      double i0 = get(q, "i0"), i2 = get(q, "i2");
-      if (!(std::fabs(i0) > 0) || std::fabs(i2) > C.disable_frac * std::fabs(i0))
-        throw std::runtime_error("clamp current did not fall after disable, point " + std::to_string(q) + "; see " + j.dir);
+      if (q % nc == 0) {  // the disable bench runs load 0 only; corner_lib reads each row's first point
+        P.x = get(q, "x");
+        P.xt = get(q, "xt");
+        double i0 = get(q, "i0"), i2 = get(q, "i2");
+        if (!(std::fabs(i0) > 0) || std::fabs(i2) > C.disable_frac * std::fabs(i0))
+          throw std::runtime_error("clamp current did not fall after disable, point " + std::to_string(q) + "; see " + j.dir + "/disable");
+      }
     } else {
       P.d2 = get(q, "d2");
       P.t2 = get(q, "t2");
@@ -528,7 +565,7 @@ std::map<std::string, std::string> seq_nodes(const CellSpec& s, unsigned side, c
   std::map<std::string, std::string> m{{s.vdd, "vdd"}, {s.vss, "vss"}, {s.outputs[0], out}};
   for (size_t i = 0; i < s.inputs.size(); ++i) {
     auto it = sw.find((int)i);
-    m[s.inputs[i]] = it != sw.end() ? it->second : (((side >> i) & 1) ? "vdd" : "vss");
+    m[s.inputs[i]] = it != sw.end() ? it->second : (((side >> i) & 1) ? "vhi" : "vss");
   }
   return m;
 }
@@ -826,7 +863,10 @@ std::string corner_lib(const Ctx& x, int ci, const std::vector<Job>& jobs) {
   std::ostringstream o;
   o << "/* " << c.lib << ".lib: gaslice cells at " << c.mos << " / " << c.res << ", " << g(c.vdd) << " V, " << g(c.temp)
     << " C.\n   Written by `build/gaslice all` (src/views/liberty.cpp): ngspice on each cell's Magic-extracted\n"
-    << "   netlist, benches in views/liberty/, settings in views/liberty/liberty.conf. Do not edit. */\n"
+    << "   netlist, benches in views/liberty/, settings in views/liberty/liberty.conf. Do not edit.\n"
+    << "   Each arc's tables are the maximum over its input states (state: bit i = the cell's input i); a state\n"
+    << "   within merge_tol of a state characterised in full, at every probe point, is covered by it (noted\n"
+    << "   in the cell). */\n"
     << "library (" << c.lib << ") {\n"
     << "  comment : \"gaslice standard cells for IHP SG13G2, characterised from the extracted layout\";\n"
     << "  delay_model : table_lookup;\n"
@@ -903,7 +943,7 @@ std::string corner_lib(const Ctx& x, int ci, const std::vector<Job>& jobs) {
     Table cons[2][2];            // clocked: [setup, hold][data falls, rises]
     PinCap dcap;                 // clocked: the latch data pin's charge from the constraint benches
     for (auto& j : jobs) {
-      if (j.cell != ci2 || j.corner != ci) continue;
+      if (j.cell != ci2 || j.corner != ci || j.probe) continue;
       if (j.leak) { leak = &j; continue; }
       if (j.seq == "setup" || j.seq == "hold") {
         cons[j.seq == "hold"][j.dnew].max_with(j.cons);
@@ -974,6 +1014,10 @@ std::string corner_lib(const Ctx& x, int ci, const std::vector<Job>& jobs) {
     }
     o << "  cell (" << s.name << ") {\n    area : " << g(lc.width_um * lc.height_um) << ";\n    cell_footprint : \""
       << footprint(s.name) << "\";\n";
+    for (auto& j : jobs)  // the states covered by another (LibConf merge_tol)
+      if (j.cell == ci2 && j.corner == ci && !j.probe && !j.stands_for.empty())
+        o << "    /* " << s.inputs[j.arc.k] << " -> " << s.outputs[j.arc.o] << ": state " << j.arc.side << " covers "
+          << j.stands_for << " at the probe points) */\n";
     if (leak) {
       double sum = 0;
       for (double v : leak->leak_pw) sum += v;
@@ -1089,6 +1133,45 @@ std::string corner_lib(const Ctx& x, int ci, const std::vector<Job>& jobs) {
   return o.str();
 }
 
+// runs todo[order[..]] on `jobs` threads, in that order
+void run_jobs(const Ctx& x, std::vector<Job>& todo, const std::vector<size_t>& order, int jobs) {
+  std::atomic<size_t> next{0};
+  auto worker = [&]() {
+    for (size_t n; (n = next++) < order.size();) {
+      Job& j = todo[order[n]];
+      auto t0 = std::chrono::steady_clock::now();
+      try {
+        if (j.leak) x.seqs[j.cell].on ? run_leak_clocked(x, j) : run_leak(x, j);
+        else if (j.seq == "open") run_open(x, j);
+        else if (!j.seq.empty()) run_constraint(x, j);
+        else run_arc(x, j);
+      } catch (const std::exception& e) {
+        j.err = e.what();
+      }
+      j.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+    }
+  };
+  std::vector<std::thread> pool;
+  for (int k = 0; k < std::max(1, jobs); ++k) pool.emplace_back(worker);
+  for (auto& t : pool) t.join();
+}
+
+// largest relative difference of two states of one arc at the probe points: delays, transitions,
+// the input's charge and the supply charge of both edges
+double state_spread(const Job& a, const Job& b, const std::vector<size_t>& pts) {
+  double w = 0;
+  auto cmp = [&](double u, double v) {
+    double m = std::max(std::fabs(u), std::fabs(v));
+    if (std::isnan(u) || std::isnan(v)) w = INFINITY;
+    else if (m > 0) w = std::max(w, std::fabs(u - v) / m);
+  };
+  for (size_t q : pts) {
+    const Point &p = a.pts[q], &r = b.pts[q];
+    for (auto f : {&Point::d1, &Point::t1, &Point::d2, &Point::t2, &Point::q1, &Point::q2, &Point::e1, &Point::e2}) cmp(p.*f, r.*f);
+  }
+  return w;
+}
+
 }  // namespace
 
 std::string write_liberty(const Env& env, const std::vector<LibertyCell>& cells, const std::string& outdir,
@@ -1103,6 +1186,8 @@ std::string write_liberty(const Env& env, const std::vector<LibertyCell>& cells,
   x.t_point = read_file(vdir + "/arc_point.spice");
   x.t_tri = read_file(vdir + "/arc_tristate.spice");
   x.t_tri_point = read_file(vdir + "/arc_tristate_point.spice");
+  x.t_dis = read_file(vdir + "/arc_disable.spice");
+  x.t_dis_point = read_file(vdir + "/arc_disable_point.spice");
   x.t_leak = read_file(vdir + "/leakage.spice");
   x.t_open = read_file(vdir + "/clocked_open.spice");
   x.t_open_point = read_file(vdir + "/clocked_open_point.spice");
@@ -1111,7 +1196,7 @@ std::string write_liberty(const Env& env, const std::vector<LibertyCell>& cells,
   x.t_setup_run = read_file(vdir + "/constraint_setup_run.spice");
   x.t_hold_run = read_file(vdir + "/constraint_hold_run.spice");
   x.t_leak_clk = read_file(vdir + "/leakage_clocked.spice");
-  for (auto* t : {&x.t_arc, &x.t_point, &x.t_tri, &x.t_tri_point, &x.t_leak, &x.t_open, &x.t_open_point, &x.t_cons,
+  for (auto* t : {&x.t_arc, &x.t_point, &x.t_tri, &x.t_tri_point, &x.t_dis, &x.t_dis_point, &x.t_leak, &x.t_open, &x.t_open_point, &x.t_cons,
                   &x.t_cons_point, &x.t_setup_run, &x.t_hold_run, &x.t_leak_clk})
     if (t->empty()) return "cannot read the bench templates in " + vdir;
   std::vector<int> corners;
@@ -1120,6 +1205,12 @@ std::string write_liberty(const Env& env, const std::vector<LibertyCell>& cells,
   if (corners.empty()) return "no corner of views/liberty/liberty.conf matches '" + only + "'";
   // model vectors and the job list (cells in the given order, corners in conf order)
   std::vector<Job> todo;
+  std::vector<std::vector<size_t>> groups;  // don't-care groups of arc states: their probe jobs
+  std::vector<size_t> probe_pts;
+  for (int si : conf.probe_slews)
+    for (int li : conf.probe_loads) probe_pts.push_back((size_t)si * conf.loads.size() + li);
+  std::sort(probe_pts.begin(), probe_pts.end());
+  probe_pts.erase(std::unique(probe_pts.begin(), probe_pts.end()), probe_pts.end());
   for (size_t i = 0; i < cells.size(); ++i) {
     const CellSpec& s = cells[i].spec;
     x.specs.push_back(s);
@@ -1140,6 +1231,26 @@ std::string write_liberty(const Env& env, const std::vector<LibertyCell>& cells,
     x.vv.push_back(vv);
     if (!active) continue;
     auto arcs = sq.on ? clocked_arcs(s, sq) : find_arcs(s, vv);
+    // don't-care groups (combinational arcs of unclocked cells): two side states of one arc that differ
+    // in one input j whose value leaves the output unchanged before and after the edge
+    std::vector<size_t> root(arcs.size());
+    for (size_t a = 0; a < arcs.size(); ++a) root[a] = a;
+    auto find = [&](size_t a) { while (root[a] != a) a = root[a]; return a; };
+    std::map<size_t, int> gsize;
+    if (!sq.on && conf.merge_tol > 0) {
+      std::map<std::tuple<int, int, unsigned>, size_t> at;
+      for (size_t a = 0; a < arcs.size(); ++a)
+        if (!arcs[a].tri && !arcs[a].clk) at[{arcs[a].o, arcs[a].k, arcs[a].side}] = a;
+      for (auto& [key, a] : at)
+        for (int jn = 0; jn < (int)s.inputs.size(); ++jn) {
+          auto [o, k, side] = key;
+          auto t = at.find({o, k, side ^ (1u << jn)});
+          if (jn == k || t == at.end() || vv[side].out[o] != vv[side ^ (1u << jn)].out[o]) continue;
+          size_t ra = find(a), rb = find(t->second);
+          if (ra != rb) root[std::max(ra, rb)] = std::min(ra, rb);
+        }
+      for (size_t a = 0; a < arcs.size(); ++a) gsize[find(a)]++;
+    }
     // clocked: the opening-edge benches (only where no clock arc with static data exists) and the
     // side states of the setup / hold benches (the output shows the stored value with the clock at 1,
     // and the old value before the edge)
@@ -1169,12 +1280,25 @@ std::string write_liberty(const Env& env, const std::vector<LibertyCell>& cells,
       lj.leak = true;
       lj.dir = base + "/leakage";
       todo.push_back(lj);
-      for (auto& a : arcs) {
+      std::map<size_t, int> gmap;  // group root -> index into groups
+      for (size_t ai = 0; ai < arcs.size(); ++ai) {
+        const ArcState& a = arcs[ai];
         Job j;
         j.cell = i;
         j.corner = ci;
         j.arc = a;
         j.dir = base + "/" + s.inputs[a.k] + "_" + s.outputs[a.o] + (a.tri ? "_tri" : "") + "_" + std::to_string(a.side);
+        if (gsize[find(ai)] > 1) {
+          auto g = gmap.find(find(ai));
+          if (g == gmap.end()) {
+            groups.push_back({});
+            g = gmap.emplace(find(ai), (int)groups.size() - 1).first;
+          }
+          j.probe = true;
+          j.only = probe_pts;
+          j.dir += "_probe";
+          groups[g->second].push_back(todo.size());
+        }
         todo.push_back(j);
       }
       for (auto& [side, dn] : opens) {
@@ -1203,31 +1327,59 @@ std::string write_liberty(const Env& env, const std::vector<LibertyCell>& cells,
         }
     }
   }
-  // longest first (tri-state and big loads), so the pool ends together
-  std::vector<size_t> order(todo.size());
-  for (size_t i = 0; i < order.size(); ++i) order[i] = i;
+  // phase 1: the probe points of every state of a don't-care group; then each group is split into
+  // clusters (the first state left, and every other state within merge_tol of it at every probe
+  // point), and the first state of each cluster is characterised in full in phase 2 with the rest
+  std::vector<size_t> order;
+  for (size_t i = 0; i < todo.size(); ++i)
+    if (todo[i].probe) order.push_back(i);
+  run_jobs(x, todo, order, jobs);
+  std::string errs;
+  for (size_t i : order)
+    if (!todo[i].err.empty()) errs += x.specs[todo[i].cell].name + " " + conf.corners[todo[i].corner].name + ": " + todo[i].err + "\n";
+  if (!errs.empty()) return errs;
+  std::ostringstream mt;
+  mt << "# corner\tcell\tarc\tcharacterised state\tstates it covers\tlargest spread of those at the probe points, %\n";
+  for (auto& g : groups) {
+    std::vector<size_t> left = g;
+    while (!left.empty()) {
+      Job full = todo[left[0]];
+      full.probe = false;
+      full.only.clear();
+      full.pts.clear();
+      full.dir = full.dir.substr(0, full.dir.size() - 6);  // without _probe
+      std::vector<size_t> rest;
+      std::string merged;
+      double worst = 0;
+      char b[32] = "-";
+      for (size_t n = 1; n < left.size(); ++n) {
+        double sp = state_spread(todo[left[0]], todo[left[n]], probe_pts);
+        if (sp <= conf.merge_tol) {
+          merged += (merged.empty() ? "" : " ") + std::to_string(todo[left[n]].arc.side);
+          worst = std::max(worst, sp);
+        } else {
+          rest.push_back(left[n]);
+        }
+      }
+      if (!merged.empty()) {
+        std::snprintf(b, sizeof b, "%.2f", 100 * worst);
+        full.stands_for = merged + " (within " + b + " %";
+      }
+      const CellSpec& s = x.specs[full.cell];
+      mt << conf.corners[full.corner].name << "\t" << s.name << "\t" << s.inputs[full.arc.k] << " -> " << s.outputs[full.arc.o]
+         << "\t" << full.arc.side << "\t" << (merged.empty() ? "-" : merged) << "\t" << b << "\n";
+      todo.push_back(full);
+      left = rest;
+    }
+  }
+  write_file(rundir + "/merges.tsv", mt.str());
+  // phase 2, longest first (tri-state and big loads), so the pool ends together
+  order.clear();
+  for (size_t i = 0; i < todo.size(); ++i)
+    if (!todo[i].probe) order.push_back(i);
   auto rank = [&](size_t a) { return todo[a].leak ? 2 : (todo[a].seq == "setup" || todo[a].seq == "hold") ? 0 : 1; };
   std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) { return rank(a) < rank(b); });
-  std::atomic<size_t> next{0};
-  auto worker = [&]() {
-    for (size_t n; (n = next++) < order.size();) {
-      Job& j = todo[order[n]];
-      auto t0 = std::chrono::steady_clock::now();
-      try {
-        if (j.leak) x.seqs[j.cell].on ? run_leak_clocked(x, j) : run_leak(x, j);
-        else if (j.seq == "open") run_open(x, j);
-        else if (!j.seq.empty()) run_constraint(x, j);
-        else run_arc(x, j);
-      } catch (const std::exception& e) {
-        j.err = e.what();
-      }
-      j.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
-    }
-  };
-  std::vector<std::thread> pool;
-  for (int k = 0; k < std::max(1, jobs); ++k) pool.emplace_back(worker);
-  for (auto& t : pool) t.join();
-  std::string errs;
+  run_jobs(x, todo, order, jobs);
   for (auto& j : todo)
     if (!j.err.empty()) errs += x.specs[j.cell].name + " " + conf.corners[j.corner].name + ": " + j.err + "\n";
   if (!errs.empty()) return errs;

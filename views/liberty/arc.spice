@@ -8,6 +8,8 @@
 .option rshunt=1e12
 Vdd vdd 0 {{VDD}}
 Vss vss 0 0
+* side inputs at 1 sit on their own source, so their pins' charge is not counted in i(vdd)
+Vhi vhi 0 {{VDD}}
 Vin in 0 PULSE({{V0}} {{V1}} 0.1n 10p 10p 1n 100n)
 {{DUT}}
 Cl out 0 1f

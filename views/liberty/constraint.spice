@@ -12,6 +12,8 @@
 .option rshunt=1e12
 Vdd vdd 0 {{VDD}}
 Vss vss 0 0
+* side inputs at 1 sit on their own source, so their pins' charge is not counted in i(vdd)
+Vhi vhi 0 {{VDD}}
 Vck ck 0 PULSE(0 {{VDD}} 1n 10p 10p 1 2)
 Vd in 0 PULSE({{DOLD}} {{DNEW}} 0.5n 10p 10p 1 2)
 {{DUT}}

@@ -163,8 +163,29 @@ Internal power: `internal_power` with `rise_power`/`fall_power` (pJ, same 7 × 7
 combinational arc and for the enable edge of every tri-state arc, at every corner. Convention: the
 energy drawn from VDD over the edge (`INTEG i(vdd)`) minus, on a rising output, the load's
 C_load·VDD² — the switching energy of the load is excluded, as the timing tool adds ½·C·VDD² per
-transition itself; the input pin's charge is not counted (it is the driving cell's). A segment's or
+transition itself; the input pin's charge is not counted (it is the driving cell's), and neither is
+the charge through the pins of the other inputs: a side input at 1 sits on its own source `Vhi`, not on
+the supply `Vdd` (until 2026-12-16 it sat on `Vdd`; on the benches of 1af52c8, `gsl_mux4_1` A0 -> X with
+A1 tied to 1 drew 1.05 fC more from `Vdd` on the falling edge than with A1 at 0, 7 % of that edge's
+charge, which was the A1 pin's, not the cell's). A segment's or
 slice's driver supply (VDDX/VSSX) sits on the same rails in the bench, so its energy is included.
+Tri-state arcs: the enable edge (delay, transition, energy, input charge) on the loaded output over the
+7 × 7 table (`views/liberty/arc_tristate*.spice`), the disable edge in its own bench with the output
+clamped to VDD/2 (`views/liberty/arc_disable*.spice`), one point per input slew: it does not depend on
+the load, so each row of the table repeats its slew's value (until 2026-12-16 the clamped copy ran in
+the same deck at all 49 points, which doubled the devices of every point for 7 values).
+Side states: an arc's table is the maximum over the input states that sensitise it. States that differ
+only in logical don't-cares (A1..A3 of `gsl_mux4_1` for A0 -> X, the unselected data input of a mux2)
+are first run at the table's four corners only; then each state not yet covered is characterised in full
+and covers every later state of its group whose delays, transitions, input charge and supply charge are
+within `merge_tol` (1 %) of its own at all four corners (`views/liberty/liberty.conf`). What covers what,
+with the measured spread, is a comment in the Liberty cell (`/* A0 -> X: state 0 covers 2 4 6 ... */`,
+state bit i = input i) and a line of `build/runs/liberty/merges.tsv`; `test_liberty_state_merge` checks
+them. Electrically distinct states stay apart by measurement, not by rule: `gsl_mux4_1`'s 16 S0 -> X
+states differ by up to 7-21 % in delay or transition at the corners (the unselected first-level mux
+moves with S0) and every pair by over 1 % in some quantity (the closest pairs, 0.1-0.2 % apart in timing,
+by 1.0-1.6 % in supply charge), so all 16 are run in full at every corner, while within A0..A3 -> X and
+S1 -> X the covered states are within 0.9 % (merges.tsv of `make`, 2026-12-16).
 Reproducibility: these integrals once differed in the 4th digit between two clean builds. Measured
 cause: Magic writes an extracted netlist's coupling capacitors in an order that follows memory
 addresses (the same flat GDS extracted from a folder with a longer path gave the same capacitors in
@@ -209,22 +230,16 @@ its old rail by more than 10 % of VDD; the hold is the earliest passing edge. Ea
 first starts from a ±32 ps bracket around the previous point's edge (checked at both ends, else the
 whole range). With a slow clock ramp the 10 % pushout is reached gradually, so those setup values
 move by tens of ps with the simulator's step (a rerun with the same settings is byte-identical).
-Time to characterise every cell at every corner on 4 cores (issue 4 asks for under 10 minutes): **not met**.
-`taskset -c 0-3 build/gaslice liberty -j 4 --out /tmp/libm4` after a `make`, 2026-12-16 15:15-15:28 UTC, cores
-0-3 given to it alone (a helper's make ran pinned to cores 4-7): **813 s wall** (13 min 33 s), 2983 s user CPU,
-29 cells at tt, ss and ff, output byte-identical to `lib/`. The run writes `build/runs/liberty/times.tsv` (seconds
-per ngspice job, slowest first): of 3240 job-seconds, `gsl_mux4_1` takes 1774 (65 jobs per corner: every side
-state of every arc, 8 per data input and 16 per select, about 9 s each), `gsl_ser2_1` 302 (setup/hold
-bisections), `gsl_slice` 200, `gsl_latn_1` 145, the other 25 cells 819. The pool is balanced (3240 / 4 = 810 s),
-so only less simulation can meet the target. Earlier measurements (27 cells: 352 s; 29 cells on a machine
-shared with another make: 821 s) agree. Two cheaper ways were measured and are not taken: doubling the print
-step (`steps_per_window` 100) halves a `gsl_mux4_1` job but moves its values by up to 10.7 %; and one state per
-group of logically equivalent side states (the kit's practice for its mux4) is not safe, because the tables are
-the maximum over every state and the states of one group are not electrically equal:
-`python3 views/liberty/state_spread.py gsl_mux4_1 '(A3 if S0 else A2) if S1 else (A1 if S0 else A0)'` prints
-a spread of at most 0.2 % within the groups of A0..A3 and S1, but 6-21 % within those of S0 (the other
-first-level mux's output moves with S0). What is left: characterise the S0 states in full and the others once,
-decided from such a measured spread per run rather than by assumption.
+Time to characterise every cell at every corner on 4 cores (issue 4 asks for under 10 minutes): **469 s**
+(7 min 49 s). `taskset -c 0-3 build/gaslice liberty -j 4 --out /tmp/lib4c` after a `make`, 2026-12-16
+17:40-17:48 UTC, nothing else running: 29 cells at tt, ss and ff, 555 ngspice jobs, 1874 job-seconds
+(1840 s user CPU), output byte-identical to the `lib/` that `make` wrote with 8 jobs. The run writes
+`build/runs/liberty/times.tsv` (seconds per ngspice job, slowest first): `gsl_mux4_1` takes 756 job-seconds
+(67 arc states run in full, 584 s; 192 corner probes of 0.8 s, 153 s), `gsl_ser2_1` 283 (setup/hold bisections), `gsl_latn_1`
+135, `gsl_slice` 116, the other 25 cells 584. Before the side-state merging and the separate disable
+bench the same command took 813 s (3240 job-seconds, of which `gsl_mux4_1` 1774: all 65 states of every
+corner in full), measured 2026-12-16 15:15 on the same machine kind; with the merging alone, 512 s.
+In `make` the stage runs `nproc` jobs (240 s on 8 cores, summary table).
 The tests check that OpenSTA reads each file without a
 warning, that `lib/` equals what `make` wrote and a rerun is byte-identical, and that a fresh ngspice
 bench of one arc per cell at tt and ss lands within 10 % of the table (measured: within 0.6 %;
