@@ -14,10 +14,16 @@ instances, one whose output rises on the edge and one whose output falls, in the
 the output's function of the inputs and the latch state IQ) where the edge moves the output. The
 clock starts at the latch's transparent level; for an opening edge the clock first closes and the
 latch data then moves, so the latch holds the other value until the edge.
+With covered=1, instead: for every arc whose Liberty cell notes that one state covers others
+(`/* A0 -> X: state 0 covers 2 4 6 (within ...) */`, views/liberty/liberty.conf merge_tol), every
+covered state (bit i = input i of cells/<cell>/cell.conf) is simulated the same way, so the table (the
+maximum over the states run in full) is checked against a state that was only run at the probe points:
+it must not exceed the table by more than tol (it may lie below it, where another state is slower).
 Exit 1 on any miss or a cell without a result.
 """
 import concurrent.futures as cf
 import os
+import re
 import subprocess
 import sys
 
@@ -200,14 +206,58 @@ def side_state(cell, to, frm):
     return {}
 
 
+def covered_jobs(c, notes, path, mos, res, thr, vdd, temp, tmpl, out, points):
+    """Bench jobs for the covered states noted in cell c at the table points (slew, load indices)."""
+    name = c["args"][0]
+    if not notes:
+        return []
+    conf = open(os.path.join("cells", name, "cell.conf")).read()
+    inputs = re.search(r"^inputs\s+(\S+)", conf, re.M).group(1).split(",")
+    outs = [p["args"][0] for p in c["groups"] if p["type"] == "pin" and p["attrs"].get("direction") == "output"]
+    jobs = []
+    for frm, to, state in notes:
+        pin = next(p for p in c["groups"] if p["type"] == "pin" and p["args"][0] == to)
+        t = next(t for t in pin["groups"] if t["type"] == "timing" and t["attrs"].get("related_pin") == frm
+                 and t["attrs"].get("timing_type", "combinational") == "combinational")
+        side = {n: (state >> i) & 1 for i, n in enumerate(inputs) if n != frm}
+        # the sense in this state (a non_unate arc is positive in some states, negative in others)
+        fn = " ".join(pin["attrs"]["function"].replace("!", " not ").replace("&", " and ").replace("|", " or ")
+                      .replace("(", " ( ").replace(")", " ) ").split())
+        rises = [bool(eval(fn, {}, dict(side, **{frm: v}))) for v in (0, 1)]  # noqa: S307
+        sense = "positive_unate" if rises == [False, True] else "negative_unate"
+        for a, b in points:
+            want = {}
+            for tb in t["groups"]:
+                tm = tmpl[tb["args"][0]]["attrs"]
+                i1, i2 = nums(tm["index_1"]), nums(tm["index_2"])
+                want[tb["type"]] = nums(tb["attrs"]["values"])[a * len(i2) + b]
+                slew, load = i1[a], i2[b]
+            jobs.append((name, path, mos, res, frm, to, sense, "combinational", slew, load, vdd, temp, thr, want,
+                         os.path.join(out, "state%d_%s_%d_%d" % (state, frm, a, b)), [o for o in outs if o != to], side))
+    return jobs
+
+
 def main():
     kw = dict(a.split("=", 1) for a in sys.argv[1:])
     tol = float(kw["tol"])
     jobs = []
     bad_setup = []
+    covered = kw.get("covered") == "1"
+    # covered=1: the table points to check, "slew index,load index" separated by ";" (default 3,3)
+    cpoints = [tuple(int(v) for v in p.split(",")) for p in kw.get("points", "3,3").split(";")]
     for spec in kw["libs"].split(","):
         path, mos, res = spec.split(":")
-        lib = parse(open(path).read())["groups"][0]
+        text = open(path).read()
+        lib = parse(text)["groups"][0]
+        notes = {}  # cell -> [(input, output, covered state)]: every state the notes name
+        cell = None
+        for line in text.splitlines():
+            m = re.match(r"\s*cell \((\w+)\)", line)
+            if m:
+                cell = m.group(1)
+            m = re.match(r"\s*/\* (\w+) -> (\w+): state \d+ covers ([\d ]+) \(", line)
+            if m and cell:
+                notes.setdefault(cell, []).extend((m.group(1), m.group(2), int(st)) for st in m.group(3).split())
         la = lib["attrs"]
         thr = [float(la["slew_lower_threshold_pct_rise"]), float(la["slew_upper_threshold_pct_rise"]),
                float(la["input_threshold_pct_rise"])]
@@ -215,6 +265,9 @@ def main():
         tmpl = {g["args"][0]: g for g in lib["groups"] if g["type"] == "lu_table_template"}
         for c in lib["groups"]:
             if c["type"] != "cell":
+                continue
+            if covered:
+                jobs += covered_jobs(c, notes.get(c["args"][0], []), path, mos, res, thr, vdd, temp, tmpl, kw["out"], cpoints)
                 continue
             arc = None
             latch = [g for g in c["groups"] if g["type"] == "latch"]
@@ -267,14 +320,19 @@ def main():
                     bad += 1
                     continue
                 err = got[k] / want[k] - 1
-                ok = abs(err) <= tol
+                # covered: the table is the maximum over the states run in full, so a covered state
+                # must not exceed it by more than tol (it may lie below: another state sets the maximum)
+                ok = err <= tol if covered else abs(err) <= tol
                 bad += not ok
                 print("%s %s %s %s->%s slew %g ns load %g pF %s: liberty %.4f ns, ngspice %.4f ns (%+.1f %%)" % (
                     "ok  " if ok else "FAIL", os.path.basename(path), cell, frm, to, slew, load, k, want[k], got[k], 100 * err))
             if compared < 2:
                 print("FAIL %s %s %s->%s: no delay and transition compared" % (os.path.basename(path), cell, frm, to))
                 bad += 1
-    print("%d cells checked, %d misses" % (len(jobs) // max(1, len(kw["libs"].split(","))), bad))
+    if covered:
+        print("%d covered states checked at %d table points, %d misses" % (len(jobs) // len(cpoints), len(cpoints), bad))
+    else:
+        print("%d cells checked, %d misses" % (len(jobs) // max(1, len(kw["libs"].split(","))), bad))
     return 1 if bad or not jobs else 0
 
 

@@ -182,7 +182,10 @@ and covers every later state of its group whose delays, transitions, input charg
 within `merge_tol` (1 %) of its own at all four corners (`views/liberty/liberty.conf`). What covers what,
 with the measured spread, is a comment in the Liberty cell (`/* A0 -> X: state 0 covers 2 4 6 ... */`,
 state bit i = input i) and a line of `build/runs/liberty/merges.tsv`; `test_liberty_state_merge` checks
-them. Electrically distinct states stay apart by measurement, not by rule: `gsl_mux4_1`'s 16 S0 -> X
+them, and `test_liberty_spot_covered` runs every covered state afresh (its own bench, at the table's
+middle point and at slew 7 / load 1) and requires it within 2 % of the table or below it (measured: 141
+covered states at the three corners, none over the table by more than 0.1 %; with `merge_tol 100` the same
+check fails on `gsl_mux4_1` S0 -> X, up to +5.4 %). Electrically distinct states stay apart by measurement, not by rule: `gsl_mux4_1`'s 16 S0 -> X
 states differ by up to 7-21 % in delay or transition at the corners (the unselected first-level mux
 moves with S0) and every pair by over 1 % in some quantity (the closest pairs, 0.1-0.2 % apart in timing,
 by 1.0-1.6 % in supply charge), so all 16 are run in full at every corner, while within A0..A3 -> X and
