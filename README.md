@@ -20,15 +20,14 @@ with CMake into `build/`.
 `.ci/run` runs what `make test` runs (`make`, then `tests/run.sh`) and ends with a time table:
 make's stages (also at the end of `build/reports/summary.md`), each test, and the totals. Cells are
 solved, drawn and checked `nproc` at a time, and the tests run `nproc` at a time.
-Measured 2026-12-16 17:49-18:14 on a clean clone of main at ea5c0c7 (`git clone /work/main /tmp/ci/gaslice`,
+Measured 2026-12-16 18:40-19:12 on a clean clone of main at fd4c93c (`git clone /work/main /tmp/ci2/gaslice`,
 `shared/` copied beside it, no `.venv`: make created it with pip, nothing else running): `.ci/run` passed
-in **1478 s (24 min 38 s)**, 39/39 tests (656 s wall, 8 at a time; the longest
-test_liberty_committed_equals_regenerated 567 s, test_lab_placer_constraint_dropped 548 s). make took 822 s
-(solve and draw 31 cells 152 s, check every cell 179 s, abutment 24 s, comparison 67 s, Liberty 205 s
-with the datasheet beside it, venv, tool build and the ORFS block 191 s). The run before the side-state
-merging (fb5adc5, on a machine shared with another full `make`, load average 11-17) took 2819 s, of
-which Liberty 648 s; a machine shared with several other builds can still push a run towards the
-60-minute budget.
+in **1917 s (31 min 57 s)**, 40/40 tests (1150 s wall, 8 at a time; the longest test_liberty_spot_covered
+1056 s: 282 fresh ngspice benches at a 1 ps step, then test_liberty_committed_equals_regenerated 873 s and
+test_lab_placer_constraint_dropped 576 s). make took 767 s (Liberty 222 s on 8 cores). The run of ea5c0c7,
+without test_liberty_spot_covered, took 1478 s (39 tests, 656 s). The run before the side-state merging
+(fb5adc5, on a machine shared with another full `make`, load average 11-17) took 2819 s, of which Liberty
+648 s; a machine shared with several other builds can still push a run towards the 60-minute budget.
 See [docs/ci.md](docs/ci.md) for the CI checks (kit XOR, LEF against GDS, the damage tests).
 
 Determinism: the placer never looks at a clock. Every z3 query runs under z3's resource limit
