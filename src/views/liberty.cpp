@@ -1333,10 +1333,14 @@ std::string write_liberty(const Env& env, const std::vector<LibertyCell>& cells,
   std::vector<size_t> order;
   for (size_t i = 0; i < todo.size(); ++i)
     if (todo[i].probe) order.push_back(i);
+  auto errors = [&]() {  // every failed job, one line each
+    std::string e;
+    for (auto& j : todo)
+      if (!j.err.empty()) e += x.specs[j.cell].name + " " + conf.corners[j.corner].name + ": " + j.err + "\n";
+    return e;
+  };
   run_jobs(x, todo, order, jobs);
-  std::string errs;
-  for (size_t i : order)
-    if (!todo[i].err.empty()) errs += x.specs[todo[i].cell].name + " " + conf.corners[todo[i].corner].name + ": " + todo[i].err + "\n";
+  std::string errs = errors();
   if (!errs.empty()) return errs;
   std::ostringstream mt;
   mt << "# corner\tcell\tarc\tcharacterised state\tstates it covers\tlargest spread of those at the probe points, %\n";
@@ -1380,8 +1384,7 @@ std::string write_liberty(const Env& env, const std::vector<LibertyCell>& cells,
   auto rank = [&](size_t a) { return todo[a].leak ? 2 : (todo[a].seq == "setup" || todo[a].seq == "hold") ? 0 : 1; };
   std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) { return rank(a) < rank(b); });
   run_jobs(x, todo, order, jobs);
-  for (auto& j : todo)
-    if (!j.err.empty()) errs += x.specs[j.cell].name + " " + conf.corners[j.corner].name + ": " + j.err + "\n";
+  errs = errors();
   if (!errs.empty()) return errs;
   {  // where the time went: one line per job (CPU-bound ngspice runs), slowest first
     std::vector<size_t> by(todo.size());

@@ -111,6 +111,17 @@ def py_expr(e):
     return " ".join(e.replace("!", " not ").replace("&", " and ").replace("|", " or ").replace("(", " ( ").replace(")", " ) ").split())
 
 
+def table_point(t, tmpl, a, b):
+    """Every table of timing group t at slew index a, load index b: ({table: value}, slew, load)."""
+    want, slew, load = {}, None, None
+    for tb in t["groups"]:
+        tm = tmpl[tb["args"][0]]["attrs"]
+        i1, i2 = nums(tm["index_1"]), nums(tm["index_2"])
+        want[tb["type"]] = nums(tb["attrs"]["values"])[a * len(i2) + b]
+        slew, load = i1[a], i2[b]
+    return want, slew, load
+
+
 def edge_states(cell, to, clk, data, kind):
     """For a clock edge arc of a latch cell (enable "!clk", data_in data): {"rise": (levels, iq0),
     "fall": ...}, the first input levels (clock excluded) and the latch state before the edge for
@@ -196,8 +207,7 @@ def side_state(cell, to, frm):
     with `frm` and the output is not tri-stated; {} if none is found (then all at 0)."""
     pins = {p["args"][0]: p["attrs"] for p in cell["groups"] if p["type"] == "pin"}
     ins = [n for n, a in pins.items() if a.get("direction") == "input" and n != frm]
-    py = lambda e: " ".join(e.replace("!", " not ").replace("&", " and ").replace("|", " or ").replace("(", " ( ").replace(")", " ) ").split())  # noqa: E731
-    fn, ts = py(pins[to].get("function", "0")), py(pins[to].get("three_state", "0"))
+    fn, ts = py_expr(pins[to].get("function", "0")), py_expr(pins[to].get("three_state", "0"))
     for k in range(1 << len(ins)):
         env = {n: (k >> i) & 1 for i, n in enumerate(ins)}
         vals = [bool(eval(fn, {}, dict(env, **{frm: v}))) for v in (0, 1)]  # noqa: S307
@@ -221,17 +231,11 @@ def covered_jobs(c, notes, path, mos, res, thr, vdd, temp, tmpl, out, points):
                  and t["attrs"].get("timing_type", "combinational") == "combinational")
         side = {n: (state >> i) & 1 for i, n in enumerate(inputs) if n != frm}
         # the sense in this state (a non_unate arc is positive in some states, negative in others)
-        fn = " ".join(pin["attrs"]["function"].replace("!", " not ").replace("&", " and ").replace("|", " or ")
-                      .replace("(", " ( ").replace(")", " ) ").split())
+        fn = py_expr(pin["attrs"]["function"])
         rises = [bool(eval(fn, {}, dict(side, **{frm: v}))) for v in (0, 1)]  # noqa: S307
         sense = "positive_unate" if rises == [False, True] else "negative_unate"
         for a, b in points:
-            want = {}
-            for tb in t["groups"]:
-                tm = tmpl[tb["args"][0]]["attrs"]
-                i1, i2 = nums(tm["index_1"]), nums(tm["index_2"])
-                want[tb["type"]] = nums(tb["attrs"]["values"])[a * len(i2) + b]
-                slew, load = i1[a], i2[b]
+            want, slew, load = table_point(t, tmpl, a, b)
             jobs.append((name, path, mos, res, frm, to, sense, "combinational", slew, load, vdd, temp, thr, want,
                          os.path.join(out, "state%d_%s_%d_%d" % (state, frm, a, b)), [o for o in outs if o != to], side))
     return jobs
@@ -283,14 +287,7 @@ def main():
                 print("%s %s: no timing arc (no inputs), skipped" % (os.path.basename(path), c["args"][0]))
                 continue
             to, t = arc
-            want = {}
-            slew = load = None
-            for tb in t["groups"]:
-                tm = tmpl[tb["args"][0]]["attrs"]
-                i1, i2 = nums(tm["index_1"]), nums(tm["index_2"])
-                vals = nums(tb["attrs"]["values"])
-                want[tb["type"]] = vals[3 * len(i2) + 3]
-                slew, load = i1[3], i2[3]
+            want, slew, load = table_point(t, tmpl, 3, 3)
             frm, kind = t["attrs"]["related_pin"], t["attrs"]["timing_type"]
             if latch:
                 data = latch[0]["attrs"]["data_in"]
