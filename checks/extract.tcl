@@ -1,9 +1,11 @@
-# gaslice checks: Magic extraction of one flat layout to a flat SPICE netlist with C (no R).
+# gaslice checks: Magic extraction of one flat layout to a flat SPICE netlist with C, and with the
+# wiring resistance when gsl_rc is 1 (extresist: the driver's segments, slice and arrays, issue 14).
 # The caller writes a small script that sets these variables and then sources this file:
 #   set gsl_gds  <flat layout .gds>   ;# tap | cell | tap, built by checks/tapped.py
 #   set gsl_top  <top cell name>
 #   set gsl_dir  <output folder>      ;# .ext files and the netlist stay here
 #   set gsl_out  <netlist file name>  ;# written into gsl_dir
+#   set gsl_rc   0 | 1                ;# 1: R+C (the .res.ext network stays in gsl_dir for checks/bus_r.py)
 # Run: magic -dnull -noconsole -rcfile $KIT/libs.tech/magic/ihp-sg13g2.magicrc <that script>
 # The input is already flat, but 'flatten' is applied anyway so that no subcircuit (and no negative
 # top-level coupling cap from hierarchical extraction) can appear in the netlist.
@@ -15,8 +17,27 @@ load gsl_flat
 cellname rename gsl_flat ${gsl_top}_x
 select top cell
 extract path $gsl_dir
-extract all
-ext2spice lvs              ;# 'lvs' sets cthresh to infinity, so override it afterwards
-ext2spice cthresh 0
+if {[info exists gsl_rc] && $gsl_rc} {
+  # resistance: every net's wiring as a network between its device terminals and its port (the command
+  # sequence of ../shared/toolchain.md); tolerance 10 is Magic's usual setting
+  extract do resistance
+  extract all
+  ext2sim labels on
+  ext2sim -p $gsl_dir
+  extresist tolerance 10
+  # the core supply (the Metal1 rails and the substrate / well ties, 3 Mohm per square in Magic's IHP
+  # tech) carries no driver current: its network kept each operating point of the 40-slice zcode bench
+  # over 60 s against 5 s without it (measured), so VDD and VSS stay lumped, with their capacitance
+  extresist ignore VDD
+  extresist ignore VSS
+  extresist all
+  ext2spice lvs            ;# 'lvs' sets cthresh to infinity, so override it afterwards
+  ext2spice cthresh 0
+  ext2spice extresist on
+} else {
+  extract all
+  ext2spice lvs            ;# 'lvs' sets cthresh to infinity, so override it afterwards
+  ext2spice cthresh 0
+}
 ext2spice -p $gsl_dir -o $gsl_dir/$gsl_out
 quit -noprompt

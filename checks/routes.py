@@ -1,9 +1,10 @@
 # gaslice checks: matched output routes of an array of identical tiles (the driver's slices).
-# Run as  $PYTHON_EXE routes.py gds=<array.gds> name=<array cell> count=<n> net=PAD
-# The tile window is the array's prBoundary (189/4) width / n (the tiling check proves it is the tile's width).
+# Run as  $PYTHON_EXE routes.py gds=<array.gds> name=<array cell> count=<n> net=PAD [rows=R row_h=H]
+# The tile window is the array's prBoundary (189/4) width / (n / R) (the tiling check proves it is the tile's
+# width); with R rows (klayout/gen_array.py) also one row high, odd rows mirrored in y about their shared rail.
 # From the layout alone: the output net is traced from its label (text on a */25 layer) through
-# Metal3/Via2/Metal2/Via1/Metal1 (stopping at Cont, i.e. at the devices' terminals: the series
-# resistors' heads). In each tile window (k * pitch .. (k+1) * pitch) the net's shapes are measured:
+# TopMetal2 .. Metal1 and their vias (stopping at Cont, i.e. at the devices' terminals: the series
+# resistors' heads). In each tile window the net's shapes are measured:
 # wire length per metal (each merged polygon's long side, i.e. its centreline for straight wires) and
 # the via count per via layer. Every tile must equal tile 0 (and its shapes, shifted by k * pitch, must
 # be tile 0's: the same path, not just the same totals). Prints "key value" lines; "ok 1" when all hold.
@@ -16,8 +17,11 @@ for _a in sys.argv[1:]:
     if "=" in _a:
         globals()[_a.split("=", 1)[0]] = _a.split("=", 1)[1]
 
-METALS = [("Metal1", 8), ("Metal2", 10), ("Metal3", 30)]
-VIAS = [("Via1", 19, "Metal1", "Metal2"), ("Via2", 29, "Metal2", "Metal3")]
+METALS = [("Metal1", 8), ("Metal2", 10), ("Metal3", 30), ("Metal4", 50), ("Metal5", 67), ("TopMetal1", 126), ("TopMetal2", 134)]
+VIAS = [("Via1", 19, "Metal1", "Metal2"), ("Via2", 29, "Metal2", "Metal3"), ("Via3", 49, "Metal3", "Metal4"),
+        ("Via4", 66, "Metal4", "Metal5"), ("TopVia1", 125, "Metal5", "TopMetal1"), ("TopVia2", 133, "TopMetal1", "TopMetal2")]
+nrows = int(globals().get("rows", "1"))
+row_h = float(globals().get("row_h", "0") or 0)
 
 ly = pya.Layout()
 ly.read(gds)  # noqa: F821
@@ -46,7 +50,8 @@ if li_b is not None:
     bb = pya.Region(top.begin_shapes_rec(li_b)).bbox()
     if not bb.empty():
         x_org = bb.left
-P = (bound_w := (bb.width() if li_b is not None and not bb.empty() else top.bbox().width())) // n
+P = (bound_w := (bb.width() if li_b is not None and not bb.empty() else top.bbox().width())) // (n // nrows)
+Hn = int(round(row_h / dbu))
 print("pitch_um %.3f" % (P * dbu))
 # seed: the output label on its metal
 seed = {m: pya.Region() for m, _ in METALS}
@@ -83,10 +88,18 @@ while True:
 
 
 def tile(k):
-    win = pya.Region(pya.Box(x_org + k * P, bound.bottom * 0 - 10 ** 9, x_org + (k + 1) * P, 10 ** 9))
+    c, r = k % (n // nrows), k // (n // nrows)
+    if nrows > 1:
+        win = pya.Region(pya.Box(x_org + c * P, r * Hn, x_org + (c + 1) * P, (r + 1) * Hn))
+        back = pya.Trans(0, r % 2 == 1, -c * P, (r + 1) * Hn if r % 2 else -r * Hn)  # into tile 0's frame
+        if r % 2:
+            back = pya.Trans(pya.Trans.M0, pya.Vector(-c * P, (r + 1) * Hn))
+    else:
+        win = pya.Region(pya.Box(x_org + k * P, bound.bottom * 0 - 10 ** 9, x_org + (k + 1) * P, 10 ** 9))
+        back = pya.Trans(-k * P, 0)
     out = {}
-    for key, r in netr.items():
-        out[key] = (r & win).moved(-k * P, 0)
+    for key, rg in netr.items():
+        out[key] = (rg & win).transformed(back)
         out[key].merge()
     return out
 

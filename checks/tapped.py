@@ -85,6 +85,11 @@ def place(top, src, x_um, y_um=0.0, mirror=False, cache={}):
     top.insert(pya.DCellInstArray(nc.cell_index(), t))
     return src.box.width()
 
+def _copy(src):
+    nc = ly.create_cell(src.cell.name + "_src")
+    nc.copy_tree(src.cell)
+    return nc
+
 def finish(ly, top, out):
     top.flatten(-1, True)
     for c in [c.cell_index() for c in ly.each_cell()]:
@@ -111,11 +116,23 @@ tap = Src(var("tap"))
 if mode == "tapped":
     name = var("name")
     top = ly.create_cell(name + "__build")
-    x = place(top, tap, 0.0)
+    # rows > 1: an array of mirrored row pairs (klayout/gen_array.py), its rows from y = 0 up whatever its
+    # prBoundary below them holds (the PAD pin tab); a tap at both ends of every row, mirrored as the row
+    nrows = int(globals().get("rows", "1"))
+    row_h = float(globals().get("row_h", "0") or 0)
+    if nrows > 1 and row_h <= 0:
+        fail("rows > 1 needs -rd row_h")
+    taps = lambda x0: [place(top, tap, x0, (r + 1) * row_h if r % 2 else r * row_h, mirror=r % 2 == 1) for r in range(nrows)][0]
+    x = taps(0.0)
     if str(globals().get("taps_only", "0")) != "1":
         cell = Src(var("cell"), name)
-        x += place(top, cell, x)
-    x += place(top, tap, x)
+        if nrows > 1:
+            top.insert(pya.DCellInstArray(place.__defaults__[2].setdefault(id(cell), _copy(cell)).cell_index(),
+                                          pya.DTrans(pya.DVector(x - cell.box.left, 0.0))))
+            x += cell.box.width()
+        else:
+            x += place(top, cell, x)
+    x += taps(x)
     top.name = name
     finish(ly, top, out)
     print("width_um %.3f" % x)

@@ -29,6 +29,11 @@ def write(path, text):
 
 
 n = slices()
+# four columns (a power of two, for the output tree) of n / 4 rows: for n = 40 about 119 x 38 um, a pad's size;
+# the rows pair up (mirrored about their shared rail), so n must be a multiple of 8 (sizing.in slice_group)
+COLS = 4
+if n % (2 * COLS):
+    sys.exit("driver/sizing.conf: %d slices do not fill mirrored row pairs of %d columns" % (n, COLS))
 name = "gsl_drv%d" % n
 cells = os.path.join(root, "cells")
 d = os.path.join(cells, name)
@@ -36,8 +41,10 @@ os.makedirs(d, exist_ok=True)
 
 conf = ["# %s: %s from driver/sizing.conf (slices %d); do not edit." % (name, MARK, n),
         "kind array",
-        "# %d driver slices abutted on their pitch (the slice width): one PAD bus and the driver-supply" % n,
-        "# stripes run through on Metal3; each slice keeps its own data and enable pins (Metal2).",
+        "# %d driver slices in %d rows of %d (klayout/gen_array.py: rows mirrored in pairs, the output bus and" % (n, n // COLS, COLS),
+        "# the driver supply on thick metal up to a TopMetal2 strip per column, fed alike by a TopMetal2 tree",
+        "# from the PAD pin, its root tab below); each slice keeps its own data and enable pins (Metal2). Slice k = row * %d + column." % COLS,
+        "floorplan %d %d" % (n // COLS, COLS),
         "drv_vdd VDDX", "drv_vss VSSX",
         "inputs " + ",".join(["D%d" % k for k in range(n)] + ["EN%d" % k for k in range(n)]),
         "outputs PAD",

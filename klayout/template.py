@@ -21,4 +21,8 @@ LAYERS = {
     "Metal1.pin": (8, 2), "Metal1.text": (8, 25), "Metal2": (10, 0), "Metal2.pin": (10, 2),
     "Metal2.text": (10, 25), "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Metal3.pin": (30, 2), "Metal3.text": (30, 25), "NWell": (31, 0), "prBoundary": (189, 4),
+    "Via3": (49, 0), "Metal4": (50, 0), "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
+    "Via4": (66, 0), "Metal5": (67, 0), "Metal5.pin": (67, 2), "Metal5.text": (67, 25),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopMetal1.pin": (126, 2), "TopMetal1.text": (126, 25),
+    "TopVia2": (133, 0), "TopMetal2": (134, 0), "TopMetal2.pin": (134, 2), "TopMetal2.text": (134, 25),
 }

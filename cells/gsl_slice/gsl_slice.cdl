@@ -7,8 +7,8 @@
 MN0 EN_B EN VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
 MP0 EN_B EN VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1 m=1
 * NAND(D, EN) -> PU_B
-MN1 PU_B D x1 VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1
-MN2 x1 EN VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1
+MN1 PU_B D x1 VSS sg13_lv_nmos w=2.22u l=0.13u ng=3 m=1
+MN2 x1 EN VSS VSS sg13_lv_nmos w=2.22u l=0.13u ng=3 m=1
 MP1 PU_B D VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1
 MP2 PU_B EN VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 * NOR(D, EN_B) -> PD
@@ -18,8 +18,8 @@ MP3 PD D x2 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 MP4 x2 EN_B x3 VDD sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1
 MP6 x3 EN_B VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1
 * output stage
-MP5 n1 PU_B VDDX VDD sg13_lv_pmos w=10.08u l=0.26u ng=9 m=1
-MN5 n2 PD VSSX VSS sg13_lv_nmos w=2.22u l=0.13u ng=3 m=1
-R0 n1 PAD VSS rppd w=1u l=4.09u m=1
-R1 n2 PAD VSS rppd w=1u l=4.13u m=1
+MP5 n1 PU_B VDDX VDD sg13_lv_pmos w=13.44u l=0.26u ng=12 m=1
+MN5 n2 PD VSSX VSS sg13_lv_nmos w=3.7u l=0.13u ng=5 m=1
+R0 n1 PAD VSS rppd w=1u l=4.18u m=1
+R1 n2 PAD VSS rppd w=1u l=4.4u m=1
 .ENDS

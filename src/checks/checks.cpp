@@ -185,6 +185,13 @@ InputProblem validate_input(const CellSpec& spec, const std::string& gds) {
 
 // ---------------------------------------------------------------- flat test layouts
 
+// the template's row height (um), for the checks that step through an array's rows
+static double row_h_um(const Env& env) {
+  Template t;
+  t.load(env.root + "/tech/gaslice.tmpl");
+  return t.num("row_height");
+}
+
 static std::string build_flat(const CellSpec& spec, const Env& env, const std::string& gds,
                               const std::string& dir, std::string& err) {
   fs::create_directories(dir);
@@ -195,6 +202,8 @@ static std::string build_flat(const CellSpec& spec, const Env& env, const std::s
     cmd += " taps_only=1";  // tap | tap
   else
     cmd += " cell=" + q(absp(gds));
+  if (spec.fp_rows > 1)  // an array of mirrored row pairs: a tap at both ends of every row
+    cmd += " rows=" + std::to_string(spec.fp_rows) + " row_h=" + fmt("%.3f", row_h_um(env));
   int rc = sh(cmd, dir, dir + "/tapped.log");
   if (rc != 0 || !fs::exists(out)) {
     err = "building tap|cell|tap failed (rc " + std::to_string(rc) + "): " + slurp(dir + "/tapped.log").substr(0, 300);
@@ -350,24 +359,50 @@ static std::string canonical_caps(const std::string& s) {
   return o;
 }
 
+// The kit's poly resistor models (libs.tech/ngspice/models/resistors_mod.lib, subckt rppd / rsil) carry a
+// switch for extracted netlists: with postsim=1 each head's contact resistance (rqrc) leaves the model,
+// because the extraction's network already holds the contacts. Set on every poly resistor of an R+C
+// netlist, so a head is counted once.
+static std::string postsim_resistors(const std::string& s) {
+  std::string o;
+  for (auto& l : lines_of(s)) {
+    auto w = words(l);
+    bool res = w.size() >= 5 && (w[0][0] == 'X' || w[0][0] == 'x') && (w[4] == "rppd" || w[4] == "rsil" || w[4] == "rhigh");
+    o += l + (res ? " postsim=1" : "") + "\n";
+  }
+  return o;
+}
+
 static bool extract(const std::string& flat, const std::string& top, const Env& env, const std::string& dir,
-                    Netlist& nl, std::string& err) {
+                    Netlist& nl, std::string& err, bool rc = false) {
   fs::create_directories(dir);
   std::string tcl = dir + "/run.tcl";
   spit(tcl, "set gsl_gds {" + flat + "}\nset gsl_top {" + top + "}\nset gsl_dir {" + dir +
-                "}\nset gsl_out {cell.spice}\nsource {" + checks_dir(env) + "/extract.tcl}\n");
+                "}\nset gsl_out {cell.spice}\nset gsl_rc " + (rc ? "1" : "0") + "\nsource {" + checks_dir(env) + "/extract.tcl}\n");
   std::string rcfile = env.kit + "/libs.tech/magic/ihp-sg13g2.magicrc";
   fs::remove(dir + "/cell.spice");
   // a broken layout can make Magic's extractor loop; 300 s is far above any cell here (0.3 s)
-  int rc = sh("timeout 300 magic -dnull -noconsole -rcfile " + q(rcfile) + " " + q(tcl) + " </dev/null", dir, dir + "/magic.log");
+  int mrc = sh("timeout 300 magic -dnull -noconsole -rcfile " + q(rcfile) + " " + q(tcl) + " </dev/null", dir, dir + "/magic.log");
   nl.path = dir + "/cell.spice";
   if (slurp(nl.path).empty()) {
-    err = "Magic extraction wrote no netlist (rc " + std::to_string(rc) + "); see " + dir + "/magic.log";
+    err = "Magic extraction wrote no netlist (rc " + std::to_string(mrc) + "); see " + dir + "/magic.log";
     return false;
   }
   std::string raw = slurp(nl.path);
   spit(dir + "/cell.magic.spice", raw);
-  spit(nl.path, canonical_caps(raw));
+  spit(nl.path, rc ? postsim_resistors(canonical_caps(raw)) : canonical_caps(raw));
+  nl.rc = rc;
+  if (rc) {  // every port where its pin label is (checks/rc_ports.py: Magic roots a net at its lowest tile)
+    std::string resext = dir + "/" + top + "_x.res.ext";
+    int prc = 0;
+    std::string out = capture(q(env.python) + " " + q(checks_dir(env) + "/rc_ports.py") + " spice=" + q(nl.path) + " resext=" + q(resext) +
+                              " gds=" + q(flat) + " 2>&1", &prc);
+    spit(dir + "/rc_ports.txt", out);
+    if (prc != 0 || out.find("moved ") == std::string::npos) {
+      err = "checks/rc_ports.py failed on " + nl.path + ": " + out.substr(0, 300);
+      return false;
+    }
+  }
   return parse_netlist(nl.path, nl, err);
 }
 
@@ -394,7 +429,9 @@ bool parse_netlist(const std::string& path, Netlist& nl, std::string& err) {
       in = true;
     } else if (w0 == ".ends") {
       in = false;
-    } else if (in && (w0[0] == 'x' || w0[0] == 'm' || w0[0] == 'r' || w0[0] == 'd' || w0[0] == 'q')) {
+    } else if (in && w0[0] == 'r') {
+      nl.wires++;  // Magic writes devices as X lines; R lines are the wiring of an R+C extraction
+    } else if (in && (w0[0] == 'x' || w0[0] == 'm' || w0[0] == 'd' || w0[0] == 'q')) {
       nl.devices++;
       if (w.size() >= 6 && w[5].find("mos") != std::string::npos) {
         long wn = 0, ln = 0;
@@ -1313,8 +1350,10 @@ static CheckResult leak_hot(const CellSpec& spec, const Netlist& nl, const std::
 // series_r: output resistance of every driven state (the Verilog model gives 0 or 1), PAD held by an
 // ideal source 10 % of VDD away from the rail it is driven to (the switch in its linear region, as in
 // a terminated voltage-mode driver), R = 0.1 VDD / |I(PAD)|, on the extracted netlist and on the hand CDL
-// (switch + rppd before layout), both in one tt deck. The layout must keep the CDL's series
-// resistance within series_r_tol (cell.conf): a shorted or bypassed resistor leaves the switch alone.
+// (switch + rppd before layout), both in one tt deck. On an R+C extraction the layout adds its wiring: the
+// cell states its legs' wiring (cell.conf series_r_wire, measured; a state driving 1 is a pull-up leg), so the
+// layout must keep the CDL's series resistance plus that wiring within series_r_tol (cell.conf): a shorted or
+// bypassed resistor leaves the switch alone, and wiring that grows past the stated figure shows too.
 static CheckResult series_r(const CellSpec& spec, const Netlist& nl, const std::vector<Vec>& vv, const LabConf& conf,
                             const Env& env, const std::string& dir) {
   Clock clk;
@@ -1349,21 +1388,36 @@ static CheckResult series_r(const CellSpec& spec, const Netlist& nl, const std::
   std::string deck = lab_head(kTT, "series_r " + spec.name, {nl.path, sch_path}) + d.str() + ".control\nop\n" + ctl.str() + ".endc\n.end\n";
   std::map<std::string, double> m;
   if (!ngspice(env, dir, deck, m, why, true)) return failed(name, why, clk.s());
+  double wpu = 0, wpd = 0;
+  if (nl.rc) {  // the cell's own leg wiring (cell.conf series_r_wire <pull-up> <pull-down>, '-' for a leg it lacks)
+    std::string wl;
+    if (!conf.str("series_r_wire", wl, why)) return failed(name, why, clk.s());
+    auto ww = words(wl);
+    if (ww.size() != 2) return failed(name, spec.dir + "/cell.conf: series_r_wire wants <pull-up ohm> <pull-down ohm>", clk.s());
+    try {
+      wpu = ww[0] == "-" ? NAN : std::stod(ww[0]);
+      wpd = ww[1] == "-" ? NAN : std::stod(ww[1]);
+    } catch (...) { return failed(name, spec.dir + "/cell.conf: series_r_wire '" + wl + "' is not two numbers", clk.s()); }
+  }
   CheckResult r;
   r.name = name;
   r.pass = true;
   for (size_t k = 0; k < on.size(); ++k) {
     double re = meas_of(m, "s_e" + std::to_string(k)), rs = meas_of(m, "s_s" + std::to_string(k));
+    double wire = vv[on[k]].out[0] == 1 ? wpu : wpd;
+    if (std::isnan(wire)) return failed(name, spec.dir + "/cell.conf: series_r_wire gives no wiring for the state " + bits_str(spec, vv[on[k]].in), clk.s());
+    rs += wire;
     double dev = re / rs - 1;
     std::string st = bits_str(spec, vv[on[k]].in);
-    r.figure += (r.figure.empty() ? "" : "; ") + st + ": " + fmt("%.1f", re) + " vs CDL " + fmt("%.1f ohm", rs) + " (" + fmt("%+.2f %%", dev * 100) + ")";
+    r.figure += (r.figure.empty() ? "" : "; ") + st + ": " + fmt("%.1f", re) + " vs CDL " + (nl.rc ? "+ wiring " + fmt("%g", wire) + " " : "") +
+                fmt("%.1f ohm", rs) + " (" + fmt("%+.2f %%", dev * 100) + ")";
     if (!(std::fabs(dev) <= tol)) {
       r.pass = false;
       r.detail += st + ": output resistance " + fmt("%.1f ohm", re) + " against the CDL's " + fmt("%.1f ohm", rs) + ", off by more than " +
                   fmt("%g %%", tol * 100) + " (series resistor shorted or bypassed?); ";
     }
   }
-  r.figure += " at tt, PAD 0.1 VDD from its rail";
+  r.figure += std::string(" at tt, PAD 0.1 VDD from its rail") + (nl.rc ? ", R+C extraction" : "");
   r.seconds = clk.s();
   return r;
 }
@@ -1475,6 +1529,14 @@ static bool load_insts(const Env& env, const std::vector<LoadInst>& loads, const
 // segment on (slew_load's rise|fall) must lie in the window [slew_lo_slot_frac x T/G, slew_hi_t_frac x T]
 // (labs/predriver/lab.conf; T, G from driver/slew.conf); the turn-off edge only below the upper bound
 // (a fast turn-off is wanted: one switch lets go before the other turns on).
+// the full driver's slice count (driver/sizing.conf slices); 0 if unknown
+static int driver_slices(const Env& env) {
+  LabConf dsg = load_conf(env.root + "/driver/sizing.conf");
+  double v;
+  std::string why;
+  return dsg.err.empty() && dsg.num("slices", v, why) ? (int)v : 0;
+}
+
 static CheckResult slew_check(const CellSpec& spec, const Netlist& nl, const std::vector<Vec>& vv, const Env& env,
                               const std::string& dir) {
   Clock clk;
@@ -1528,10 +1590,17 @@ static CheckResult slew_check(const CellSpec& spec, const Netlist& nl, const std
   std::map<std::string, std::string> on_edge;
   for (auto& l : loads) on_edge[l.out] = l.edge;
   const Corner& c = kTT;
+  // the segments' output as in the link: one slice's share of the far-end termination (n x term_ohm to VDD/2),
+  // not an ideal source, so the switches' drain swing acts back on their gates as in the driver
+  LabConf szc = load_conf(env.root + "/driver/sizing/sizing.in");
+  double term = 0;
+  const int nsl = driver_slices(env);
+  if (!szc.err.empty() || !szc.num("term_ohm", term, why) || nsl < 1) return failed(name, szc.err.empty() ? why + " (or no slices in driver/sizing.conf)" : szc.err);
   std::ostringstream d;
   d << deck_head(c, nl, "slew " + spec.name);
   for (auto& i : inc) d << ".include " << i << "\n";
-  d << "Vvdd vdd 0 " << c.vdd << "\nVvss vss 0 0\nVpad pad 0 " << c.vdd / 2 << "\n" << dut << "\n" << ld.str();
+  d << "Vvdd vdd 0 " << c.vdd << "\nVvss vss 0 0\nVhalf half 0 " << c.vdd / 2 << "\nRpad pad half " << fmt("%g", term * nsl) << "\n" << dut << "\n"
+    << ld.str();
   for (size_t k = 0; k < spec.inputs.size(); ++k) {
     if (k == di) d << "Vin_" << spec.inputs[k] << " in_" << spec.inputs[k] << " 0 PWL(0 0 1n 0 1.05n " << c.vdd << " 3n " << c.vdd << " 3.05n 0)\n";
     else d << "Vin_" << spec.inputs[k] << " in_" << spec.inputs[k] << " 0 " << base[k] * c.vdd << "\n";
@@ -1658,8 +1727,9 @@ static CheckResult tiling(const CellSpec& spec, const std::string& gds, const En
   std::string tgds = fs::exists(near) ? near : absp(env.build + "/gds/" + tile + ".gds");
   if (!fs::exists(tgds)) return failed(name, "no " + tgds + " (generate " + tile + " first)");
   fs::create_directories(dir);
+  std::string rows = spec.fp_rows > 1 ? " rows=" + std::to_string(spec.fp_rows) + " row_h=" + fmt("%.3f", row_h_um(env)) : "";
   std::string out = capture(q(env.python) + " " + q(checks_dir(env) + "/tiling.py") + " gds=" + q(absp(gds)) + " name=" + q(spec.name) +
-                            " tile=" + q(tgds) + " tile_name=" + q(tile) + " count=" + q(n) + " pins=" + q(pins) + " 2>&1");
+                            " tile=" + q(tgds) + " tile_name=" + q(tile) + " count=" + q(n) + " pins=" + q(pins) + rows + " 2>&1");
   spit(dir + "/tiling.txt", out);
   CheckResult r;
   r.name = name;
@@ -1676,17 +1746,24 @@ static CheckResult tiling(const CellSpec& spec, const std::string& gds, const En
   return r;
 }
 
-// routes (kind array): matched output routes. The output net (tile_out in cell.conf) is traced from its
-// label through the metals and vias down to the device contacts (checks/routes.py); in every tile window
-// its wire length per metal and via count per via layer, and its very shapes, must equal tile 0's.
-static CheckResult routes(const CellSpec& spec, const std::string& gds, const Env& env, const std::string& dir) {
+// routes (kind array): matched output routes, measured to the PAD pin.
+//  1. shapes (checks/routes.py): the output net (tile_out in cell.conf) is traced from its label through the
+//     metals and vias down to the device contacts; in every tile window (rows mirrored as the floorplan) its
+//     wire length per metal, via count per via layer, and its very shapes must equal tile 0's.
+//  2. resistance (checks/bus_r.py, an array with a floorplan, on its R+C extraction): from every slice's
+//     output heads to the PAD pin; the bus part (from where the slice's own wiring meets the bus) must be
+//     at most bus_r_max and its spread over the slices (max - min) / mean at most bus_spread_max
+//     (driver/array.conf); the extraction's port node must lie on the PAD pin.
+static CheckResult routes(const CellSpec& spec, const std::string& gds, const std::string& flat, const Netlist* nl, double dx,
+                          const Env& env, const std::string& dir) {
   Clock clk;
   std::string name = "routes", why, n, net;
   LabConf conf = load_conf(spec.dir + "/cell.conf");
   if (!conf.str("tile_count", n, why) || !conf.str("tile_out", net, why)) return failed(name, why);
   fs::create_directories(dir);
+  std::string rows = spec.fp_rows > 1 ? " rows=" + std::to_string(spec.fp_rows) + " row_h=" + fmt("%.3f", row_h_um(env)) : "";
   std::string out = capture(q(env.python) + " " + q(checks_dir(env) + "/routes.py") + " gds=" + q(absp(gds)) + " name=" + q(spec.name) +
-                            " count=" + q(n) + " net=" + q(net) + " 2>&1");
+                            " count=" + q(n) + " net=" + q(net) + rows + " 2>&1");
   spit(dir + "/routes.txt", out);
   CheckResult r;
   r.name = name;
@@ -1699,6 +1776,39 @@ static CheckResult routes(const CellSpec& spec, const std::string& gds, const En
   }
   r.figure = n + " tiles, " + net + " path per tile " + (t0.empty() ? "?" : t0) + (r.pass ? ", all equal" : "");
   if (!r.pass && r.detail.empty()) r.detail = "routes.py: " + out.substr(0, 300);
+  if (spec.fp_rows > 0) {
+    LabConf lim = load_conf(env.root + "/driver/array.conf");
+    double rmax, smax;
+    if (!lim.err.empty() || !lim.num("bus_r_max", rmax, why) || !lim.num("bus_spread_max", smax, why))
+      return failed(name, lim.err.empty() ? why : lim.err, clk.s());
+    if (!nl || !nl->rc) return failed(name, "no R+C extraction of " + spec.name, clk.s());
+    std::string resext = fs::path(nl->path).parent_path().string() + "/" + spec.name + "_x.res.ext";
+    std::string bout = capture(q(env.python) + " " + q(checks_dir(env) + "/bus_r.py") + " spice=" + q(nl->path) + " resext=" + q(resext) +
+                               " gds=" + q(flat) + " net=" + q(net) + " dx=" + fmt("%.3f", dx) +
+                               " h=" + fmt("%.3f", row_h_um(env)) + " rows=" + std::to_string(spec.fp_rows) + " cols=" +
+                               std::to_string(spec.fp_cols) + " rmax=" + fmt("%g", rmax) + " smax=" + fmt("%g", smax) + " 2>&1");
+    spit(dir + "/bus_r.txt", bout);
+    double mx = NAN, mn = NAN, spread = NAN, mean = NAN;
+    std::string worst;
+    bool bok = bout.find("\nok 1") != std::string::npos;
+    for (auto& l : lines_of(bout)) {
+      auto w = words(l);
+      if (w.size() >= 13 && w[0] == "summary") {
+        mx = std::stod(w[2]); mn = std::stod(w[4]); mean = std::stod(w[6]); spread = std::stod(w[8]);
+        worst = "row " + w[10] + " column " + w[11];
+      }
+      if (!w.empty() && (w[0] == "bad" || w[0] == "error")) r.detail += l.substr(l.find(' ') + 1) + " (bus: " + dir + "/bus_r.txt); ";
+    }
+    r.figure += "; bus to the PAD pin " + fmt("%.3f", mn) + ".." + fmt("%.3f ohm", mx) + " (mean " + fmt("%.3f", mean) + ", spread " +
+                fmt("%.1f %%", spread * 100) + "; limits " + fmt("%g ohm", rmax) + ", " + fmt("%g %%", smax * 100) + ", every slice in " + dir +
+                "/bus_r.txt)";
+    if (!bok || std::isnan(mx)) {  // the limits are compared in bus_r.py (its "bad" lines, in r.detail above)
+      r.pass = false;
+      if (r.detail.find("(bus:") == std::string::npos) r.detail += "bus_r.py: " + bout.substr(0, 300) + "; ";
+    }
+    r.nums.push_back({"bus_r_max_ohm", mx});
+    r.nums.push_back({"bus_r_spread", spread});
+  }
   r.seconds = clk.s();
   return r;
 }
@@ -1815,9 +1925,11 @@ static bool zcode_measure(const CellSpec& spec, const Corner& c, const Netlist& 
   Vars common = array_bench_vars(c, nl, term, di_ma);
   zu.assign(n, 0);
   zd.assign(n, 0);
-  // the codes in kParts decks run side by side (each deck starts with the slices below its first code
-  // already on); one deck of every code took over ngspice's 300 s limit on a busy machine
-  const int kParts = 6;
+  // the codes in decks of two run side by side (each deck starts with the slices below its first code
+  // already on): one deck of every code took over ngspice's 300 s limit on a busy machine, and on the R+C
+  // array one code at ss took up to 45 s with the machine loaded 10 deep (measured, 2026-12-17), so a deck
+  // holds two codes
+  const int kParts = std::max(1, n / 2);
   std::vector<std::future<std::string>> parts;
   for (int p = 0; p < kParts; ++p) {
     int k0 = n * p / kParts, k1 = n * (p + 1) / kParts;  // codes k0+1 .. k1
@@ -1873,8 +1985,24 @@ static void grade_codes(CheckResult& r, const std::string& side, const std::func
   }
 }
 
-// zcode_<corner> (the full driver): every code 1..n measured on the extracted array; pass: on each side the
-// code nearest target_ohm (driver/sizing.conf) is within zcode_lsb (driver/array.conf) LSB of it.
+// One shared code for both sides (each slice has one enable: driver/sizing's best_shared): pass when that code
+// is within tol LSB of target_ohm on both sides, each side's LSB its own step around the target.
+static void grade_shared(CheckResult& r, const std::function<double(int)>& zu, const std::function<double(int)>& zd, int n,
+                         double target, double tol, const std::string& prefix = "") {
+  Shared s = best_shared(zu, zd, target, n);
+  r.figure += (r.figure.empty() ? "" : "; ") + prefix + "code " + std::to_string(s.k) + ": pu " + fmt("%.2f ohm", s.pu.z) + " (" +
+              fmt("%.2f LSB", s.pu.lsb > 0 ? s.pu.err / s.pu.lsb : 1e9) + "), pd " + fmt("%.2f ohm", s.pd.z) + " (" +
+              fmt("%.2f LSB", s.pd.lsb > 0 ? s.pd.err / s.pd.lsb : 1e9) + ")";
+  r.nums.push_back({prefix + "code", s.k});
+  if (!(s.err <= tol)) {
+    r.pass = false;
+    r.detail += prefix + "one code for both sides: the best, " + std::to_string(s.k) + ", leaves pu " + fmt("%.2f ohm", s.pu.z) + " and pd " +
+                fmt("%.2f ohm", s.pd.z) + ", " + fmt("%.2f LSB", s.err) + " from " + fmt("%g ohm", target) + " (limit " + fmt("%g", tol) + " LSB); ";
+  }
+}
+
+// zcode_<corner> (the full driver): every code 1..n measured on the extracted array; pass: one code shared by
+// both sides is within zcode_lsb (driver/array.conf) LSB of target_ohm (driver/sizing.conf) on each side.
 static CheckResult zcode(const CellSpec& spec, const Corner& c, const Netlist& nl, const Env& env, const std::string& dir) {
   Clock clk;
   std::string name = "zcode_" + c.name, why;
@@ -1889,8 +2017,7 @@ static CheckResult zcode(const CellSpec& spec, const Corner& c, const Netlist& n
   CheckResult r;
   r.name = name;
   r.pass = true;
-  grade_codes(r, "pu", [&](int k) { return zu[k - 1]; }, n, target, tol);
-  grade_codes(r, "pd", [&](int k) { return zd[k - 1]; }, n, target, tol);
+  grade_shared(r, [&](int k) { return zu[k - 1]; }, [&](int k) { return zd[k - 1]; }, n, target, tol);
   r.figure += ", codes 1.." + std::to_string(n) + " (pu " + fmt("%.0f", zu[0]) + ".." + fmt("%.1f", zu[n - 1]) + ", pd " +
               fmt("%.0f", zd[0]) + ".." + fmt("%.1f", zd[n - 1]) + " ohm) in " + dir + "/zcode.tsv";
   r.seconds = clk.s();
@@ -1958,21 +2085,14 @@ static CheckResult impedance(const CellSpec& spec, const Netlist& nl, const Env&
     const std::string cn = corners[i]->name;
     if (!out[i].why.empty()) return failed(name, cn + ": " + out[i].why, clk.s());
     const auto& zu = out[i].zu; const auto& zd = out[i].zd;
-    grade_codes(r, "pu", [&](int k) { return zu[k - 1]; }, n, target, tol, cn + " ");
-    grade_codes(r, "pd", [&](int k) { return zd[k - 1]; }, n, target, tol, "");
+    grade_shared(r, [&](int k) { return zu[k - 1]; }, [&](int k) { return zd[k - 1]; }, n, target, tol, cn + " ");
   }
   r.figure = "as " + std::to_string(n) + " slices from " + std::to_string(m) + ": " + r.figure + " (every code in " + dir + "/<corner>/zcode.tsv)";
   r.seconds = clk.s();
   return r;
 }
 
-// the full driver's slice count (driver/sizing.conf slices) and an array part's (cell.conf tile_count); 0 if unknown
-static int driver_slices(const Env& env) {
-  LabConf dsg = load_conf(env.root + "/driver/sizing.conf");
-  double v;
-  std::string why;
-  return dsg.err.empty() && dsg.num("slices", v, why) ? (int)v : 0;
-}
+// an array part's slice count (cell.conf tile_count); 0 if unknown
 static int tile_count(const CellSpec& spec) {
   LabConf conf = load_conf(spec.dir + "/cell.conf");
   std::string v, why;
@@ -2194,6 +2314,110 @@ static CheckResult leak_standby(const CellSpec& spec, const Netlist& nl, const E
   return r;
 }
 
+// em_ir (the full driver, on its R+C extraction): electromigration of the output bus and driver supply
+// against the kit's current-density table, and IR drop on VDDX / VSSX (limits and corner: driver/em.conf).
+// Currents simulated here, per slice: DC = the array at code n with the data held at 1 and at 0, PAD into
+// term_ohm to VDD/2 (each supply's and the output's largest current of the two states / n); RMS = the
+// reference slice's R+C extraction (build/runs/gsl_slice/ext) toggling 1010 at the datasheet's highest tried
+// rate into its share of the load (n x term_ohm to VDD/2, pad_cap_ff / n). checks/em_ir.py holds them against
+// the layout (every cut and line of the three nets) and the extracted supply networks.
+static CheckResult em_ir(const CellSpec& spec, const Netlist& nl, const std::string& flat, double dx, const Env& env,
+                         const std::string& dir, int n) {
+  Clock clk;
+  std::string name = "em_ir", why, cs, ratess;
+  LabConf em = load_conf(env.root + "/driver/em.conf"), sz = load_conf(env.root + "/driver/sizing/sizing.in"),
+          ds = load_conf(env.root + "/driver/datasheet/datasheet.conf");
+  for (auto* L : {&em, &sz, &ds})
+    if (!L->err.empty()) return failed(name, L->err);
+  double term, lead, bits, cpad, trps;
+  Corner c;
+  if (!em.str("em_corner", cs, why) || !parse_corner(cs, c, why) || !em.num("em_lead_bits", lead, why) || !em.num("em_rms_bits", bits, why) ||
+      !sz.num("term_ohm", term, why) || !ds.str("rates_gbps", ratess, why) || !ds.num("pad_cap_ff", cpad, why) ||
+      !ds.num("input_tr_ps", trps, why))
+    return failed(name, why);
+  c.name = "em";
+  double rate = 0;
+  for (auto& w : words(ratess)) rate = std::max(rate, std::stod(w));
+  fs::create_directories(dir);
+  // 1. DC: the array, both data states
+  Dut arr = netlist_dut(nl);
+  std::ostringstream d1, p1;
+  for (std::string S : {"u", "d"}) {
+    std::map<std::string, std::string> node{{spec.vdd, "hi"}, {spec.vss, "0"}, {spec.drv_vdd, "x" + S}, {spec.drv_vss, "s" + S}, {"PAD", "p" + S}};
+    for (int k = 0; k < n; ++k) {
+      node["D" + std::to_string(k)] = S == "u" ? "hi" : "0";
+      node["EN" + std::to_string(k)] = "hi";
+    }
+    std::string line;
+    if (!inst("X" + S, arr, node, line, why)) return failed(name, why, clk.s());
+    d1 << line << "\nVx" << S << " x" << S << " 0 {vsup}\nVs" << S << " s" << S << " 0 0\nVp" << S << " p" << S << " t" << S
+       << " 0\nRt" << S << " t" << S << " half " << fmt("%g", term) << "\n";
+    for (std::string src : {"vx", "vs", "vp"}) p1 << "let s_" << src << S << " = abs(i(" << src << S << "))\nprint s_" << src << S << "\n";
+  }
+  std::string deck1 = lab_head(c, "em_ir dc " + spec.name, {nl.path}) + "Ehalf half 0 hi 0 0.5\n" + d1.str() + ".control\nop\n" + p1.str() +
+                      ".endc\n.end\n";
+  std::map<std::string, double> m1, m2;
+  fs::create_directories(dir + "/dc");
+  fs::create_directories(dir + "/rms");
+  if (!ngspice(env, dir + "/dc", deck1, m1, why, true)) return failed(name, "dc: " + why, clk.s());
+  auto per = [&](const char* a, const char* b) { return std::max(meas_of(m1, a), meas_of(m1, b)) / n * 1e3; };  // mA per slice
+  double dcx = per("s_vxu", "s_vxd"), dcs = per("s_vsu", "s_vsd"), dcp = per("s_vpu", "s_vpd");
+  // 2. RMS: one slice toggling at the highest rate into its share of the load
+  Netlist sl;
+  if (!parse_netlist(env.build + "/runs/gsl_slice/ext/cell.spice", sl, why)) return failed(name, "the reference slice's extraction: " + why, clk.s());
+  double ui = 1e3 / rate, tr = trps;  // ps
+  std::map<std::string, std::string> node{{"VDD", "hi"}, {"VSS", "0"}, {"VDDX", "x"}, {"VSSX", "s"}, {"PAD", "p"}, {"D", "din"}, {"EN", "hi"}};
+  std::string line;
+  if (!inst("Xs", netlist_dut(sl), node, line, why)) return failed(name, why, clk.s());
+  std::ostringstream d2;
+  d2 << "Ehalf half 0 hi 0 0.5\n" << line << "\nVx x 0 {vsup}\nVs s 0 0\nVp p t 0\nRt t half " << fmt("%g", term * n) << "\nCp p 0 "
+     << fmt("%g", cpad / n) << "f\nVd din 0 PULSE(0 {vsup} " << fmt("%g", ui) << "p " << fmt("%g", tr) << "p " << fmt("%g", tr) << "p "
+     << fmt("%g", ui - tr) << "p " << fmt("%g", 2 * ui) << "p)\n.control\ntran " << fmt("%g", ui / 50) << "p " << fmt("%g", (lead + bits + 1) * ui)
+     << "p\n";
+  for (std::string src : {"vx", "vs", "vp"})
+    d2 << "meas tran s_r" << src << " RMS i(" << src << ") from=" << fmt("%g", (lead + 1) * ui) << "p to=" << fmt("%g", (lead + 1 + bits) * ui)
+       << "p\nprint s_r" << src << "\n";
+  d2 << ".endc\n.end\n";
+  if (!ngspice(env, dir + "/rms", lab_head(c, "em_ir rms gsl_slice", {sl.path}) + d2.str(), m2, why, true))
+    return failed(name, "rms: " + why, clk.s());
+  double rx = meas_of(m2, "s_rvx") * 1e3, rs = meas_of(m2, "s_rvs") * 1e3, rp = meas_of(m2, "s_rvp") * 1e3;
+  std::string resext = fs::path(nl.path).parent_path().string() + "/" + spec.name + "_x.res.ext";
+  std::string cmd = q(env.python) + " " + q(checks_dir(env) + "/em_ir.py") + " gds=" + q(flat) + " spice=" + q(nl.path) + " resext=" +
+                            q(resext) + " dx=" + fmt("%.3f", dx) + " h=" + fmt("%.3f", row_h_um(env)) + " rows=" + std::to_string(spec.fp_rows) +
+                            " cols=" + std::to_string(spec.fp_cols) + " limits=" + q(env.root + "/driver/em.conf") + " tech=" +
+                            q(env.kit + "/libs.tech/magic/ihp-sg13g2-extract.tech") + " vdd=" + fmt("%g", c.vdd) + " dc=PAD:" + fmt("%.5f", dcp) +
+                            ",VDDX:" + fmt("%.5f", dcx) + ",VSSX:" + fmt("%.5f", dcs) + " rms=PAD:" + fmt("%.5f", rp) + ",VDDX:" + fmt("%.5f", rx) +
+                            ",VSSX:" + fmt("%.5f", rs);
+  spit(dir + "/cmd.txt", cmd + "\n");  // the run as made (a test repeats it with the currents moved)
+  std::string out = capture(cmd + " 2>&1");
+  spit(dir + "/em_ir.txt", out);
+  CheckResult r;
+  r.name = name;
+  r.pass = out.find("\nok 1") != std::string::npos;
+  std::string ir, emw;
+  for (auto& l : lines_of(out)) {
+    auto w = words(l);
+    if (w.size() >= 4 && w[0] == "ir") {
+      ir += (ir.empty() ? "" : ", ") + w[1] + " " + w[2] + " mV";
+      r.nums.push_back({"ir_" + w[1] + "_mv", std::stod(w[2])});
+    }
+    if (w.size() >= 3 && w[0].rfind("em_worst_", 0) == 0) {
+      emw += (emw.empty() ? "" : "; ") + w[0].substr(9) + " " + fmt("%.0f %%", std::stod(w[1]) * 100) + " of the limit (" + l.substr(l.find(w[2])) + ")";
+      r.nums.push_back({w[0], std::stod(w[1])});
+    }
+    if (!w.empty() && (w[0] == "bad" || w[0] == "error")) r.detail += l.substr(l.find(' ') + 1) + "; ";
+  }
+  if (!r.pass && r.detail.empty()) r.detail = "em_ir.py: " + out.substr(0, 300);
+  r.figure = "per slice DC " + fmt("%.3f", dcx) + "/" + fmt("%.3f", dcs) + "/" + fmt("%.3f mA", dcp) + ", RMS at " + fmt("%g Gb/s ", rate) +
+             fmt("%.3f", rx) + "/" + fmt("%.3f", rs) + "/" + fmt("%.3f mA", rp) + " (VDDX/VSSX/PAD, " + c.mos + " " + c.res + " " + fmt("%.2f V ", c.vdd) +
+             fmt("%g C", c.temp) + "); EM worst " + emw + "; IR drop " + ir + " (limit " +
+             (em.kv.count("ir_max_frac") ? fmt("%.1f mV", std::stod(em.kv.at("ir_max_frac")) * c.vdd * 1e3) : std::string("?")) + "); " + dir + "/em_ir.txt";
+  r.nums.push_back({"dc_vddx_ma", dcx});
+  r.nums.push_back({"rms_vddx_ma", rx});
+  r.seconds = clk.s();
+  return r;
+}
+
 // ---------------------------------------------------------------- per-cell driver
 
 static CheckResult kit_xor(const CellSpec& spec, const Env& env, const std::string& gds, const std::string& dir);
@@ -2239,6 +2463,7 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
   else if (spec.kind == "fill") names.push_back("fill_nodev");
   else names.push_back("kind");
   if (is_driver_array(spec)) names.insert(names.end(), {"zcode_tt", "zcode_ss", "leak_standby"});
+  if (is_driver_array(spec) && spec.fp_rows > 0) names.push_back("em_ir");
   if (flat.empty()) {
     for (auto& n : names) res.push_back(failed(n, err, c0.s()));
     return res;
@@ -2249,16 +2474,17 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
   if (spec.kind == "array") {
     // an array of tiles graded as one cell: the tiles' devices are checked in the tile itself, so
     // here DRC, LVS against the array's CDL (which includes the tile's) and the tiling
+    // every driver figure comes from the extraction with wiring resistance (R+C)
+    Netlist nl;
+    std::string eerr;
+    Clock ce;
+    bool ext_ok = extract(flat, spec.name, env, rundir + "/ext", nl, eerr, true);
+    double text = ce.s();
     res.push_back(lvs_check(flat, spec.name, spec.cdl(), env, rundir + "/lvs"));
     res.push_back(tiling(spec, gds, env, rundir + "/tiling"));
-    res.push_back(routes(spec, gds, env, rundir + "/routes"));
+    res.push_back(ext_ok || spec.fp_rows == 0 ? routes(spec, gds, flat, ext_ok ? &nl : nullptr, dx, env, rundir + "/routes") : failed("routes", eerr));
     if (is_driver_array(spec)) {
       // the full driver: output impedance per code on the extracted array, both corners in parallel
-      Netlist nl;
-      std::string eerr;
-      Clock ce;
-      bool ext_ok = extract(flat, spec.name, env, rundir + "/ext", nl, eerr);
-      double text = ce.s();
       std::vector<std::future<CheckResult>> zs;
       for (const Corner* c : {&kTT, &kSS})
         zs.push_back(std::async(std::launch::async, [&, c] {
@@ -2267,15 +2493,15 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
       zs.push_back(std::async(std::launch::async, [&] {
         return ext_ok ? leak_standby(spec, nl, env, rundir + "/leak_standby", driver_slices(env), driver_slices(env)) : failed("leak_standby", eerr);
       }));
+      if (spec.fp_rows > 0)
+        zs.push_back(std::async(std::launch::async, [&] {
+          return ext_ok ? em_ir(spec, nl, flat, dx, env, rundir + "/em_ir", driver_slices(env)) : failed("em_ir", eerr);
+        }));
       for (auto& f : zs) res.push_back(f.get());
-      res[res.size() - 3].seconds += text;  // extraction counted with zcode_tt
+      res[res.size() - zs.size()].seconds += text;  // extraction counted with zcode_tt
     }
     else {
       // a part of the driver (the tiled-driver lab's 8 slices): impedance per code, extrapolated to n slices
-      Netlist nl;
-      std::string eerr;
-      Clock ce;
-      bool ext_ok = extract(flat, spec.name, env, rundir + "/ext", nl, eerr);
       auto lb = std::async(std::launch::async, [&] { return lef_block(spec, gds, env, rundir + "/lef_block"); });
       auto lk = std::async(std::launch::async, [&] {
         return ext_ok ? leak_standby(spec, nl, env, rundir + "/leak_standby", tile_count(spec), driver_slices(env)) : failed("leak_standby", eerr);
@@ -2295,7 +2521,8 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
   Clock ce;
   Netlist nl;
   std::string eerr;
-  bool ext_ok = extract(flat, spec.name, env, rundir + "/ext", nl, eerr);
+  // a driver segment or slice: with its wiring resistance (the driver's figures come from R+C)
+  bool ext_ok = extract(flat, spec.name, env, rundir + "/ext", nl, eerr, spec.kind == "segment");
   double text = ce.s();
   if (deviceless) {
     add(ext_ok ? lvs_deviceless(spec, nl, rundir + "/ext") : failed("lvs", eerr));

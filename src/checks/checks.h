@@ -95,6 +95,8 @@ struct Netlist {
   std::string path, subckt;
   std::vector<std::string> ports;
   int devices = 0;
+  int wires = 0;     // wiring resistors (an R+C extraction)
+  bool rc = false;   // extracted with the wiring resistance (Magic extresist)
   std::map<std::string, int> fingers;  // "sg13_lv_nmos w=740 l=130" (nm) -> count; Magic writes one device per finger
 };
 // Reads an extracted netlist: one subckt, its ports, device and finger counts.

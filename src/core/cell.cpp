@@ -68,6 +68,11 @@ CellSpec load_cell(const std::string& root, const std::string& name) {
     else if (k == "m2_bridges") c.m2_bridges = (v == "yes");
     else if (k == "drv_vss") c.drv_vss = v;
     else if (k == "clock") c.clock = v;
+    else if (k == "floorplan") {
+      std::istringstream ws(v);
+      if (!(ws >> c.fp_rows >> c.fp_cols) || c.fp_rows < 1 || c.fp_cols < 1)
+        throw std::runtime_error(c.dir + "/cell.conf: 'floorplan' wants <rows> <cols>");
+    }
     else if (k == "why_composed") c.why_composed += (c.why_composed.empty() ? "" : " ") + v;
   }
   std::ifstream cdl(c.cdl());

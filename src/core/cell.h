@@ -33,6 +33,9 @@ struct CellSpec {
   std::vector<std::vector<std::string>> joins, ports;  // "net part.pin part.pin ..." / "port part.pin"
   std::set<std::string> buses;     // joins whose Metal3 track spans the cell (cell.conf "bus")
   std::string why_composed;        // cell.conf why_composed: why no flat placement (added to the gap note)
+  // an array drawn by klayout/gen_array.py (cell.conf "floorplan <rows> <cols>"): rows x cols copies of its
+  // one part, odd rows mirrored, with the output bus and driver supply on thick metal (issue 14)
+  int fp_rows = 0, fp_cols = 0;
   bool m2_bridges = false;        // cell.conf m2_bridges yes: the placer may use the template's Metal2 bridges
   unsigned long long place_rlimit = 0;  // cell.conf place_rlimit: z3 resource limit per width query, for large cells (0 = default)
   std::vector<Mos> devices;

@@ -27,6 +27,11 @@ std::string expand(const std::string& tmpl, const Vars& common, const std::map<s
 // Best code at one corner from Z(k), k = 1..kmax: the two codes around the target; LSB = their step.
 struct Best { int k = 0; double z = 0, err = 0, lsb = 0; };
 Best best_code(const std::function<double(int)>& zk, double target, int kmax);
+// One code k for both sides (each slice has one enable), minimising max(|Zpu(k) - target| / LSBpu, |Zpd(k) - target| / LSBpd);
+// pu / pd: each side's figures at that code (err in ohm, its own LSB); single_pu / single_pd: each side's own best code.
+struct Shared { int k = 0; double err = 0; Best pu, pd; int single_pu = 0, single_pd = 0; };
+Shared best_shared(const std::function<double(int)>& zpu, const std::function<double(int)>& zpd, double target, int kmax,
+                   bool mono = false);
 // ngspice -b on deck in dir (the kit's .spiceinit, one thread); throws on failure
 void run_ngspice(const Env& env, const std::string& dir, const std::string& deck);
 // a wrdata file (wr_singlescale, wr_vecnames): column name -> values

@@ -6,8 +6,34 @@
 
 namespace gsl {
 
+// An array with a floorplan (cell.conf "floorplan R C"): its geometry is the tile's own layout, instanced R x C
+// times by klayout/gen_array.py, which also draws the bus; here only its outline and the record of it.
+static Placement floorplan_cell(const CellSpec& c, const Placement& tile, const Template& t) {
+  Placement out;
+  out.cell = c.name;
+  out.kind = c.kind;
+  out.fp_rows = c.fp_rows;
+  out.fp_cols = c.fp_cols;
+  out.fp_tile = c.parts[0];
+  out.width = tile.width * c.fp_cols;
+  out.height = t.nm("row_height") * c.fp_rows;
+  out.sites = (int)(out.width / t.nm("site_width"));
+  out.lower_bound = out.sites;
+  out.gap_note = std::to_string(c.fp_rows) + " x " + std::to_string(c.fp_cols) + " " + c.parts[0] +
+                 " (floorplan: rows mirrored in pairs, bus on thick metal)" + (c.why_composed.empty() ? "" : "; " + c.why_composed);
+  return out;
+}
+
 Placement compose_cell(const CellSpec& c, const std::function<Placement(const std::string&)>& part, const Template& t,
                        const KitRules& r) {
+  if (c.fp_rows > 0) {
+    for (auto& p : c.parts)
+      if (p != c.parts[0]) throw std::runtime_error(c.name + ": a floorplan array has one part, repeated");
+    if ((int)c.parts.size() != c.fp_rows * c.fp_cols)
+      throw std::runtime_error(c.name + ": floorplan " + std::to_string(c.fp_rows) + " x " + std::to_string(c.fp_cols) + " but " +
+                               std::to_string(c.parts.size()) + " parts");
+    return floorplan_cell(c, part(c.parts[0]), t);
+  }
   Placement out;
   out.cell = c.name;
   out.kind = c.kind;

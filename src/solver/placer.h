@@ -41,6 +41,9 @@ struct Placement {
   std::vector<Rect> rects;  // drawn shapes (layer names of the kit)
   std::vector<PinShape> pins;
   std::vector<std::pair<long, long>> psd_cuts;  // x ranges without the pSD band (around poly resistors)
+  // an array drawn by klayout/gen_array.py from its tile's own layout (rows x cols, no rects here)
+  int fp_rows = 0, fp_cols = 0;
+  std::string fp_tile;
 };
 
 struct PlaceOptions {

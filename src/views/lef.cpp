@@ -27,6 +27,9 @@ std::string lef_text(const Template& t, const std::vector<CellSpec>& cells, cons
   for (size_t i = 0; i < cells.size(); ++i) {
     const CellSpec& c = cells[i];
     const Placement& p = ps[i];
+    // an array with a floorplan is a block of several rows, not a row cell: the full driver has its own
+    // lef/gsl_drv.lef (from its layout); the lab's 8-slice part is graded, not placed
+    if (p.fp_rows > 0) continue;
     std::string cls = c.kind == "tap" ? "CORE WELLTAP" : c.kind == "fill" ? "CORE SPACER" : c.kind == "tie" ? "CORE TIEHIGH" : "CORE";
     if (c.kind == "tie") cls = c.name.find("lo") != std::string::npos ? "CORE TIELOW" : "CORE TIEHIGH";
     o << "MACRO " << c.name << "\n  CLASS " << cls << " ;\n  ORIGIN 0 0 ;\n  FOREIGN " << c.name << " 0 0 ;\n  SIZE "

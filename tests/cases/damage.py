@@ -19,6 +19,14 @@
 #                                (-rd mirror=1: mirrored in x, back onto its prBoundary)
 #   grow_boundary arg=UM         only the prBoundary (189/4) of the top cell made UM wider to the right
 #   offgrid                      one box of the top cell moved by one database unit (1 nm): off the 5 nm grid
+#   thin_tree   arg=W_UM         the driver array's output tree (every TopMetal2 shape of the top cell below y = 0,
+#                                but the pin tab) narrowed to W_UM: a bar (wider than tall) to its bottom W_UM, a stub
+#                                (taller than wide) to W_UM about its centre line; the tree stays connected
+#   narrow_in   arg=LAYER:W_UM:X0,Y0,X1,Y1  every top-level box of LAYER inside the box (um), taller than wide,
+#                                narrowed to W_UM about its centre line (a vertical strap made thinner); prints "narrowed N"
+#   erase_in    arg=LAYER:X0,Y0,X1,Y1  every top-level shape of LAYER (kit layer name, datatype 0) inside the box
+#                                (um) is erased; prints "erased N" (e.g. one slice's Via4 cuts: its output path
+#                                to the pad then runs through its neighbour's)
 import pya
 ly = pya.Layout()
 ly.read(src)  # noqa: F821
@@ -78,11 +86,15 @@ elif m == "short_res":
     # the head contacts of each rppd/rsil PCell instance; the strip joins their centres
     cont = ly.find_layer(6, 0)
     heads = []
-    for inst in top.each_inst():
-        c = inst.cell
+    # every rppd/rsil PCell at any depth (an array instances its slices), with its placement in the top cell
+    it = pya.RecursiveInstanceIterator(ly, top)
+    while not it.at_end():
+        c = it.inst_cell()
+        tr = it.dtrans() * it.inst_dtrans()
+        it.next()
         if c.basic_name() not in ("rppd", "rsil") and not c.name.startswith(("rppd", "rsil")):
             continue
-        pts = [s.dbbox().transformed(inst.dcplx_trans).center() for s in c.shapes(cont).each()]
+        pts = [s.dbbox().transformed(tr).center() for s in c.shapes(cont).each()]
         if len(pts) == 2:
             heads.append(sorted(pts, key=lambda p: (p.x, p.y)))
     heads.sort(key=lambda h: (h[0].x, h[0].y))
@@ -115,6 +127,13 @@ elif m == "short_mos":
 elif m == "widen":
     x = float(a)
     d = 0.48
+    if any(True for _ in top.each_inst()) and any(i.cell.basic_name() == i.cell.name for i in top.each_inst()):
+        # an array of instanced tiles: flattened down to the PCells, so the site opens inside the tile
+        for inst in list(top.each_inst()):
+            if inst.cell.basic_name() == inst.cell.name and not inst.cell.is_pcell_variant():
+                inst.flatten(1)
+        for c in [c for c in ly.top_cells() if c.cell_index() != top.cell_index()]:
+            ly.delete_cell_rec(c.cell_index())
     for li in ly.layer_indexes():
         for sh in list(top.shapes(li).each()):
             if sh.is_text():
@@ -152,6 +171,52 @@ elif m == "offgrid":
             break
     if not moved:
         raise SystemExit("offgrid: no box in the top cell")
+elif m == "thin_tree":
+    w = float(a)
+    li = ly.find_layer(134, 0)
+    n = 0
+    tab_pin = [s.dbbox() for s in top.shapes(ly.find_layer(134, 2)).each()] if ly.find_layer(134, 2) is not None else []
+    for s in list(top.shapes(li).each()):
+        b = s.dbbox()
+        if b.top > 1e-6 or any(b == p for p in tab_pin):
+            continue
+        if b.width() >= b.height():
+            s.dbox = pya.DBox(b.left, b.bottom, b.right, b.bottom + w)
+        else:
+            cx = b.center().x
+            s.dbox = pya.DBox(cx - w / 2, b.bottom, cx + w / 2, b.top)
+        n += 1
+    print("thinned %d" % n)
+    if not n:
+        raise SystemExit("thin_tree: no TopMetal2 tree below y = 0")
+elif m == "narrow_in":
+    layers = {"Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126, "TopMetal2": 134}
+    name, w, box = a.split(":")
+    w = float(w)
+    win = pya.DBox(*[float(v) for v in box.split(",")])
+    li = ly.find_layer(layers[name], 0)
+    n = 0
+    for s in list(top.shapes(li).each()) if li is not None else []:
+        b = s.dbbox()
+        if s.is_box() and win.contains(b.p1) and win.contains(b.p2) and b.height() > b.width():
+            cx = b.center().x
+            s.dbox = pya.DBox(cx - w / 2, b.bottom, cx + w / 2, b.top)
+            n += 1
+    print("narrowed %d" % n)
+    if not n:
+        raise SystemExit("narrow_in: no %s strap inside %s" % (name, win))
+elif m == "erase_in":
+    layers = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67,
+              "TopVia1": 125, "TopMetal1": 126, "TopVia2": 133, "TopMetal2": 134}
+    name, box = a.split(":")
+    win = pya.DBox(*[float(v) for v in box.split(",")])
+    li = ly.find_layer(layers[name], 0)
+    gone = [s for s in top.shapes(li).each() if win.contains(s.dbbox().p1) and win.contains(s.dbbox().p2)] if li is not None else []
+    for s in gone:
+        top.shapes(li).erase(s)
+    print("erased %d" % len(gone))
+    if not gone:
+        raise SystemExit("erase_in: no %s shape inside %s" % (name, win))
 else:
     raise SystemExit("unknown mode " + m)
 ly.write(dst)  # noqa: F821

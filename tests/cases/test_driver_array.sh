@@ -1,7 +1,8 @@
 # The full driver array: driver/array.py (run by `make`) regenerates the committed cell from
 # driver/sizing.conf, and `make`'s check of it ran and passed DRC, LVS, tiling, matched output routes
-# (routes), the standby leakage (leak_standby) and the output impedance per code on the extracted array at tt and ss (zcode_tt, zcode_ss:
-# some code within zcode_lsb LSB of the target, driver/array.conf), read from its report.
+# measured to the PAD pin (routes), the standby leakage (leak_standby), the output impedance per code on the
+# R+C extracted array at tt and ss (zcode_tt, zcode_ss: one code for both sides within zcode_lsb LSB of the
+# target, driver/array.conf) and electromigration / IR drop (em_ir, driver/em.conf), read from its report.
 set -e
 n=$(awk '$1=="slices"{print $2}' driver/sizing.conf)
 cell=gsl_drv$n
@@ -15,7 +16,7 @@ cell = sys.argv[1]
 r = json.load(open("build/reports/%s.json" % cell))
 got = {c["name"]: c for c in r["checks"]}
 bad = 0
-for k in ("drc", "lvs", "tiling", "routes", "zcode_tt", "zcode_ss", "leak_standby"):
+for k in ("drc", "lvs", "tiling", "routes", "zcode_tt", "zcode_ss", "leak_standby", "em_ir"):
     c = got.get(k)
     print("%-9s %s  %s %s" % (k, "PASS" if c and c["pass"] else "FAIL", c["figure"] if c else "(missing)", c["detail"] if c else ""))
     bad += not (c and c["pass"])

@@ -1,5 +1,6 @@
-# The 8-slice array with one slice one site too wide (an empty site inserted by script between the
-# tap and the predriver of slice 3) must fail, with the tiling check named.
+# The 8-slice array (2 rows of 4) with one column one site too wide (an empty site inserted by script,
+# the array flattened, between the tap and the predriver of the slices in column 3: slices 3 and 7) must
+# fail, with the tiling check named.
 set -e; source tests/cases/lib.sh; T=$1
 # the slice width and the tap width, read from the generated slice (not assumed)
 x=$(${PYTHON_EXE:-/opt/eda/bin/python3} - <<'PY'
@@ -7,7 +8,7 @@ import klayout.db as pya
 def width(path):
     ly = pya.Layout(); ly.read(path); c = ly.top_cell()
     return c.dbbox_per_layer(ly.find_layer(189, 4)).width()
-print("%.3f" % (3 * width("build/gds/gsl_slice.gds") + width("build/gds/gsl_tap.gds")))
+print("%.3f" % (3 * width("build/gds/gsl_slice.gds") + width("build/gds/gsl_tap.gds")))  # the slice's own tap leads it
 PY
 )
 echo "widen at x = $x um"

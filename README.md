@@ -105,12 +105,25 @@ Cells of kind `clocked` (cell.conf `clock` names the clock pin) are simulated wi
 sequence sampled before every clock edge against the Verilog model, plus a `glitch` check; their
 Liberty entries are sequential (a `latch` group, below) and both are in `gsl_block`. Cells are tapless; place
 `gsl_tap` at most every 38.40 µm.
-Driver (issue 5): pull-up / pull-down segments `gsl_segpu`, `gsl_segpd` (switch on the driver supply
+Driver (issues 5 and 14): pull-up / pull-down segments `gsl_segpu`, `gsl_segpd` (switch on the driver supply
 VDDX / VSSX, which enters on Metal3 stripes, in series with a kit `rppd` placed by the solver; sizes from
 `driver/sizing.conf`), the predriver `gsl_pdrv`, the slice `gsl_slice` (tap + predriver + both
-segments, composed by `cell.conf` `parts`, joined on Metal3) and the 8-slice array `gsl_drv8`
-(checked as one cell: DRC, LVS, `tiling`, matched output routes `routes`), and the full driver `gsl_drv<n>` with n from `driver/sizing.conf` (written by `driver/array.py`, which `make` runs after the sizing), also checked for its output impedance per thermometer code on the extracted array at tt and ss (`zcode_tt`, `zcode_ss`, limit in `driver/array.conf`), for its standby leakage against the kit (`leak_hot`, below) and delivered as the block `lef/gsl_drv.lef`. Segments and slice are also checked for Z and for their
-series resistance (`series_r`, extracted against the hand CDL). Slew control (the lecture's segmented-driver slew control; design in
+segments, composed by `cell.conf` `parts`, joined on Metal3), the tiled-driver lab's 8-slice array `gsl_drv8`
+(2 rows of 4) and the full driver `gsl_drv<n>` (n/4 rows of 4, n from `driver/sizing.conf`, written by
+`driver/array.py`, which `make` runs after the sizing). Both arrays are drawn by `klayout/gen_array.py` with the
+output bus and driver supply on thick metal up to a TopMetal2 strip per column, fed by a binary TopMetal2 tree
+from the **PAD pin: the tree's root tab below the middle of the array, where a pad connects; every driver figure
+is measured from it** ([docs/driver-floorplan.md](docs/driver-floorplan.md)). Every driver cell and array is
+extracted by Magic **with its wiring resistance** (`extresist`, the kit rppd model with `postsim=1`, each port
+moved to its pin), and every driver figure comes from that R+C netlist: the segments' and slice's Z and
+`series_r` (against the hand CDL plus the cell's measured leg wiring, `series_r_wire`), the arrays' `tiling`,
+`routes` (per-tile shapes, and each slice's bus resistance to the PAD pin: at most `bus_r_max`, spread at most
+`bus_spread_max`, `driver/array.conf`), the full driver's output impedance per thermometer code at tt and ss with
+**one code for pull-up and pull-down** (`zcode_tt`, `zcode_ss`), its standby leakage (`leak_standby`, below),
+electromigration and IR drop against the kit's current-density table (`em_ir`, `driver/em.conf`), and the
+datasheet. The full driver is also the block `lef/gsl_drv.lef` (PAD on TopMetal2, VDDX/VSSX on TopMetal1).
+Measured by `make` (2026-12-17, reports in `build/reports/gsl_drv@N@.json`): @FIGS@
+Slew control (the lecture's segmented-driver slew control; design in
 `driver/slew.conf`: T = 0.6 UI at 5 Gb/s = 120 ps, G = 2 slew groups): the predriver is checked for
 its transition into the segments' gates (`slew`, window in `labs/predriver/lab.conf`), and the delay
 cell `gsl_dly_1`, which delays the second group's data, for a delay of T/G within 10 % (`spacing`,
@@ -273,11 +286,12 @@ array`, named with that reason): a new row cell joins the block with one instanc
 strapped by `block/segments.tcl` without further edits). Every logic cell is placed with one free
 site on either side (`block/pad.tcl`): abutted, two cells with Metal2 pins on their edge tracks
 left the detailed router a Metal2 spacing violation.
-Arrays are not row cells: `gsl_drv8` and `gsl_drv<n>` are tiled `gsl_slice`s (no Liberty entry of
-their own; `gsl_slice` is in the block). `gsl_drv<n>` is a macro: a user adds `lef/gsl_drv.lef` (CLASS
-BLOCK) to `ADDITIONAL_LEFS`, places it with `MACRO_PLACEMENT_TCL` (`place_macro`), and wires its
-Metal3 VDDX/VSSX stripes and PAD bus as `block/segments.tcl` does (a Metal4 strap per supply); it is
-timed as a black box.
+Arrays are not row cells: `gsl_drv8` and `gsl_drv<n>` are tiled `gsl_slice`s in mirrored row pairs (no Liberty
+entry of their own; `gsl_slice` is in the block, and neither array is in `lef/gaslice.lef`). `gsl_drv<n>` is a
+macro: a user adds `lef/gsl_drv.lef` (CLASS BLOCK) to `ADDITIONAL_LEFS`, places it with `MACRO_PLACEMENT_TCL`
+(`place_macro`), connects the pad to its PAD tab (TopMetal2, bottom middle) and VDDX/VSSX to the ends of its
+TopMetal1 supply straps (top and bottom edges); it is timed as a black box. The data and enable pins of its
+inner rows are not yet brought to the block's edge (docs/driver-floorplan.md).
 
 No kit cell is used: the platform's kit cells are `DONT_USE`, the netlist is kept as written (the
 test compares the routed netlist with `gsl_block.v`), and taps and fillers are ours. The LVS layout
