@@ -9,8 +9,9 @@
 # terminals on the net (the switches' sources); the drop at every terminal, worst against ir_max_frac x vdd.
 #
 # Electromigration, from the layout (every net traced from its labels through Metal1..TopMetal2 and vias):
-#  - in every slice window, each via layer's cuts of the net, in clusters (cuts closer than 1 um), each cluster
-#    must carry the slice's current: cuts x icut;
+#  - in every slice window, each via layer's cuts of the net, in clusters (cuts closer than 1 um): on the output
+#    (PAD) each cluster is a leg's series path and must carry the slice's current alone, on a supply the clusters
+#    feed the switch fingers side by side and share it by their cut counts; a cluster carries cuts x icut;
 #  - in every slice window, each metal polygon of the net crossed by the window's vertical middle line (a
 #    horizontal conductor: the slice's own) must carry the slice's current; crossed by the horizontal middle
 #    line, a polygon within the row carries the slice's current, a polygon taller than a row (a column strap)
@@ -51,9 +52,8 @@ for line in open(A["tech"]):
     m = re.match(r"\s*resist\s+\((allm\d)\)/\S+\s+([\d.]+)", line)
     if m and style and MAG[m.group(1)] not in rsh:
         rsh[MAG[m.group(1)]] = float(m.group(2)) / 1000.0
-METALS = [("Metal1", 8), ("Metal2", 10), ("Metal3", 30), ("Metal4", 50), ("Metal5", 67), ("TopMetal1", 126), ("TopMetal2", 134)]
-VIAS = [("Via1", 19, "Metal1", "Metal2"), ("Via2", 29, "Metal2", "Metal3"), ("Via3", 49, "Metal3", "Metal4"),
-        ("Via4", 66, "Metal4", "Metal5"), ("TopVia1", 125, "Metal5", "TopMetal1"), ("TopVia2", 133, "TopMetal1", "TopMetal2")]
+sys.path.insert(0, __import__("os").path.dirname(__import__("os").path.abspath(__file__)))
+from net_trace import METALS, VIAS, layers, trace  # noqa: E402
 for m, _ in METALS:
     if m not in rsh:
         print("error no sheet resistance of %s in %s" % (m, A["tech"]))
@@ -66,39 +66,9 @@ top = ly.top_cell()
 dbu = ly.dbu
 
 
-def region(l):
-    li = ly.find_layer(l, 0)
-    r = pya.Region() if li is None else pya.Region(top.begin_shapes_rec(li))
-    r.merge()
-    return r
-
-
-lay = {m: region(l) for m, l in METALS}
-lay.update({v: region(l) for v, l, _, _ in VIAS})
+lay = layers(ly, top)
 W = (pya.Region(top.begin_shapes_rec(ly.layer(189, 4))).bbox().width() * dbu - 2 * dx) / cols
 bad, fig = [], []
-
-
-def trace(net):
-    seed = {m: pya.Region() for m, _ in METALS}
-    for m, l in METALS:
-        li = ly.find_layer(l, 25)
-        if li is None:
-            continue
-        for sh in top.shapes(li).each():
-            if sh.is_text() and sh.text.string == net:
-                p = sh.text.trans.disp
-                seed[m] += lay[m].interacting(pya.Region(pya.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1)))
-    nr = dict(seed)
-    nr.update({v: pya.Region() for v, _, _, _ in VIAS})
-    while True:
-        before = sum(r.count() for r in nr.values())
-        for v, _, lo, hi in VIAS:
-            nr[v] = (lay[v].interacting(nr[lo]) + lay[v].interacting(nr[hi])).merged()
-            for m in (lo, hi):
-                nr[m] = (nr[m] + lay[m].interacting(nr[v])).merged()
-        if sum(r.count() for r in nr.values()) == before:
-            return nr
 
 
 def capacity(layer, w):
@@ -133,8 +103,8 @@ def um(v):
 
 
 for net in ("PAD", "VDDX", "VSSX"):
-    nr = trace(net)
-    if all(nr[m].is_empty() for m, _ in METALS):
+    nr = trace(ly, top, lay, net)
+    if nr is None:
         bad.append("EM %s: no shape traced from its label" % net)
         continue
     i_dc, i_rms = cur["dc"][net], cur["rms"][net]
@@ -148,10 +118,14 @@ for net in ("PAD", "VDDX", "VSSX"):
                 cuts = nr[v] & win
                 if cuts.is_empty():
                     continue
+                total = cuts.count()
                 for cl in cuts.sized(500).merged().each():  # clusters: cuts within 1 um
                     n = (cuts & pya.Region(cl)).count()
                     b = cl.bbox()
-                    judge("%s %d cut(s)" % (net, n), v, n * lim[v]["icut"][0], i_dc, i_rms,
+                    # the output's clusters are the legs' series paths (one leg carries the slice's current): each
+                    # takes all of it; a supply's clusters feed the switch fingers side by side: they share it by cuts
+                    share = 1.0 if net == "PAD" else n / total
+                    judge("%s %d of %d cut(s)" % (net, n, total), v, n * lim[v]["icut"][0], i_dc * share, i_rms * share,
                           "%s (%.2f, %.2f) um" % (where, um(b.center().x), um(b.center().y)))
             xm, ym = int(round((x0 + x1) / 2 / dbu)), int(round((y0 + y1) / 2 / dbu))
             for m, _ in METALS:
@@ -241,8 +215,10 @@ for net in ("VDDX", "VSSX"):
             net, drop[wt] * 1e3, x, y, int(math.floor(y / H)), int(math.floor((x - dx) / W)), irmax * 1e3, float(conf["ir_max_frac"][0])))
 for f in fig:
     print(f)
-for b in bad[:40]:
+# IR findings first (two at most), then the first EM findings: a long EM list must not hide an IR one
+ordered = [b for b in bad if b.startswith("IR")] + [b for b in bad if not b.startswith("IR")]
+for b in ordered[:40]:
     print("bad " + b)
-if len(bad) > 40:
-    print("bad ... and %d more" % (len(bad) - 40))
+if len(ordered) > 40:
+    print("bad ... and %d more" % (len(ordered) - 40))
 print("ok %d" % (0 if bad else 1))

@@ -17,9 +17,9 @@ for _a in sys.argv[1:]:
     if "=" in _a:
         globals()[_a.split("=", 1)[0]] = _a.split("=", 1)[1]
 
-METALS = [("Metal1", 8), ("Metal2", 10), ("Metal3", 30), ("Metal4", 50), ("Metal5", 67), ("TopMetal1", 126), ("TopMetal2", 134)]
-VIAS = [("Via1", 19, "Metal1", "Metal2"), ("Via2", 29, "Metal2", "Metal3"), ("Via3", 49, "Metal3", "Metal4"),
-        ("Via4", 66, "Metal4", "Metal5"), ("TopVia1", 125, "Metal5", "TopMetal1"), ("TopVia2", 133, "TopMetal1", "TopMetal2")]
+import os
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from net_trace import METALS, VIAS, layers, trace  # noqa: E402
 nrows = int(globals().get("rows", "1"))
 row_h = float(globals().get("row_h", "0") or 0)
 
@@ -34,15 +34,7 @@ dbu = ly.dbu
 n = int(count)  # noqa: F821
 
 
-def region(layer):
-    li = ly.find_layer(layer, 0)
-    r = pya.Region() if li is None else pya.Region(top.begin_shapes_rec(li))
-    r.merge()
-    return r
-
-
-lay = {m: region(l) for m, l in METALS}
-lay.update({v: region(l) for v, l, _, _ in VIAS})
+lay = layers(ly, top)
 bound = top.dbbox()
 x_org = 0
 li_b = ly.find_layer(189, 4)
@@ -53,38 +45,12 @@ if li_b is not None:
 P = (bound_w := (bb.width() if li_b is not None and not bb.empty() else top.bbox().width())) // (n // nrows)
 Hn = int(round(row_h / dbu))
 print("pitch_um %.3f" % (P * dbu))
-# seed: the output label on its metal
-seed = {m: pya.Region() for m, _ in METALS}
-for li in ly.layer_indexes():
-    info = ly.get_info(li)
-    if info.datatype != 25:
-        continue
-    mname = {l: m for m, l in METALS}.get(info.layer)
-    if mname is None:
-        continue
-    it = top.begin_shapes_rec(li)
-    while not it.at_end():
-        s = it.shape()
-        if s.is_text() and s.text.string == net:  # noqa: F821
-            p = it.trans() * s.text.trans.disp
-            seed[mname] += lay[mname].interacting(pya.Region(pya.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1)))
-        it.next()
-if all(r.is_empty() for r in seed.values()):
+# the output net from its label (Cont ends the trace: device terminals are not followed)
+netr = trace(ly, top, lay, net)  # noqa: F821
+if netr is None:
     print("error no %s label on a metal" % net)  # noqa: F821
     print("ok 0")
     sys.exit(0)
-# flood fill over the metals and vias (Cont ends the trace: device terminals are not followed)
-netr = dict(seed)
-netr.update({v: pya.Region() for v, _, _, _ in VIAS})
-while True:
-    before = sum(r.count() for r in netr.values())
-    for v, _, lo, hi in VIAS:
-        netr[v] = lay[v].interacting(netr[lo]) + lay[v].interacting(netr[hi])
-        netr[v].merge()
-        for m in (lo, hi):
-            netr[m] = (netr[m] + lay[m].interacting(netr[v])).merged()
-    if sum(r.count() for r in netr.values()) == before:
-        break
 
 
 def tile(k):

@@ -73,21 +73,25 @@ RefReport load_ref(const Env& env, const std::string& cell) {
   return R;
 }
 
-CheckResult pitch_check(const InputProblem& b, const Template& t) {
+// rows > 1: an array of that many rows (cell.conf floorplan), its boundary also holding the output tree below
+// the rows: at least rows x the row height
+CheckResult pitch_check(const InputProblem& b, const Template& t, int rows = 1) {
   CheckResult r;
   r.name = "pitch";
-  double sw = t.num("site_width"), rh = t.num("row_height"), g = t.num("grid");
+  double sw = t.num("site_width"), rh = t.num("row_height") * rows, g = t.num("grid");
   if (!b.has_boundary) {
     r.figure = "no prBoundary";
     r.detail = "no prBoundary box on 189/4: a placer cannot step the cell";
     return r;
   }
   double sites = b.width_um / sw;
-  bool whole = std::fabs(sites - std::round(sites)) * sw < g / 2, tall = std::fabs(b.height_um - rh) < g / 2;
+  bool whole = std::fabs(sites - std::round(sites)) * sw < g / 2,
+       tall = rows > 1 ? b.height_um > rh - g / 2 : std::fabs(b.height_um - rh) < g / 2;
   r.pass = whole && tall;
   r.figure = fmt("%.2f", b.width_um) + " x " + fmt("%.2f um", b.height_um) + (whole ? " = " + fmt("%.0f sites", sites) : "");
   if (!whole) r.detail = "width " + fmt("%.3f um", b.width_um) + " is not a multiple of the site width " + fmt("%.2f um", sw) + "; ";
-  if (!tall) r.detail += "height " + fmt("%.3f um", b.height_um) + " is not the row height " + fmt("%.2f um", rh);
+  if (!tall) r.detail += "height " + fmt("%.3f um", b.height_um) + (rows > 1 ? " is less than " : " is not ") + std::to_string(rows) +
+                         " row height(s), " + fmt("%.2f um", rh);
   return r;
 }
 
@@ -121,12 +125,12 @@ struct LabRow {
 };
 
 LabRow grade(const Lab& L, const std::string& cell, const Template& t, const std::vector<CheckResult>& rs,
-             const InputProblem& b, const RefReport& ref) {
+             const InputProblem& b, const RefReport& ref, int rows = 1) {
   LabRow row;
   row.cell = cell;
   for (auto& c : L.checks) {
     CheckResult r;
-    if (c == "pitch") r = pitch_check(b, t);
+    if (c == "pitch") r = pitch_check(b, t, rows);
     else if (c == "width") r = width_check(b, ref, L, t);
     else if (!is_implemented_check(c)) {
       r.name = c;
@@ -276,7 +280,7 @@ LabRow grade_gds(const Env& env, const Template& t, const Lab& L, const std::str
     progress(a);
     rs.push_back(a);
   }
-  LabRow row = grade(L, cell, t, rs, ip, ref);
+  LabRow row = grade(L, cell, t, rs, ip, ref, std::max(1, spec.fp_rows));
   print_row(L, row);
   if (!png.empty()) render_png(env, t, gds, cell, row, rundir, png);
   return row;

@@ -159,6 +159,7 @@ Eye eye_of(const Wave& w, const std::vector<double>& y, const std::vector<int>& 
 
 struct RateResult {
   double gbps = 0;
+  std::string failed;  // ngspice stopped on this run (its error): no eye; allowed only above a closed rate
   Eye se, diff;
   double iddx = 0, idd = 0;  // average supply current of the pair (p + n) over the measured bits, A
 };
@@ -280,6 +281,16 @@ int cmd_datasheet(const Env& env, int jobs) {
     const int n = (int)dsg.num("slices");
     const double target = dsg.num("target_ohm"), term = sin.num("term_ohm");
     const std::string arr = "gsl_drv" + std::to_string(n);
+    // the array's shared output path, which the m = k model lacks: the mean bus resistance from a slice to the
+    // PAD pin on the array's R+C extraction (its routes check, build/runs/<array>/routes/bus_r.txt), in series
+    // with the model's output in every bench
+    double rbus = NAN;
+    std::istringstream bin(read_file(env.build + "/runs/" + arr + "/routes/bus_r.txt"));
+    for (std::string l; std::getline(bin, l);) {
+      auto w = split_words(l);
+      if (w.size() >= 7 && w[0] == "summary" && w[5] == "mean") rbus = std::stod(w[6]);
+    }
+    if (std::isnan(rbus)) throw std::runtime_error("no bus resistance in " + env.build + "/runs/" + arr + "/routes/bus_r.txt (the routes check of " + arr + ")");
     if ((int)slew.num("slew_groups") != 2)
       throw std::runtime_error(slew.path + ": the datasheet's front end is built for slew_groups 2 (one gsl_dly_1 between two groups)");
     std::vector<DsCorner> corners;
@@ -367,7 +378,7 @@ int cmd_datasheet(const Env& env, int jobs) {
       R.fe.rates.resize(rates.size());
       R.ideal.rates.resize(rates.size());
       const DsCorner& c = R.c;
-      Vars common{{"CORNER", c.name}, {"MOS", c.mos}, {"RES", c.res}, {"T", fmt("%g", c.temp)}, {"V", fmt("%.3f", c.vdd)},
+      Vars common{{"CORNER", c.name}, {"MOS", c.mos}, {"RES", c.res}, {"T", fmt("%g", c.temp)}, {"V", fmt("%.3f", c.vdd)}, {"RBUS", fmt("%.6g", rbus)},
                   {"RT", fmt("%g", term)}, {"CPAD", fmt("%g", cpad)}, {"Z0", fmt("%g", z0)}, {"TD", fmt("%g", td)}};
       // DC: the m=k slice against the extracted array at code k
       task_name.push_back(c.name + "_dc");
@@ -376,7 +387,7 @@ int cmd_datasheet(const Env& env, int jobs) {
         std::map<std::string, std::vector<Vars>> blocks;
         for (std::string L : {"h", "l"}) {
           std::map<std::string, std::string> node{{"VDD", "vpm" + L}, {"VSS", "0"}, {"VDDX", "vxm" + L}, {"VSSX", "0"},
-                                                  {"PAD", "m" + L}, {"D", L == "h" ? "vdd" : "0"}, {"EN", "vdd"}};
+                                                  {"PAD", "ms" + L}, {"D", L == "h" ? "vdd" : "0"}, {"EN", "vdd"}};
           std::string ml = model_lines("Xm" + L, slice, node, R.code, n);
           node["VDD"] = node["VDDX"] = "vdd";
           node["PAD"] = "a" + L;
@@ -423,7 +434,7 @@ int cmd_datasheet(const Env& env, int jobs) {
             std::map<std::string, std::vector<Vars>> blocks;
             for (std::string L : {"p", "n"}) {
               std::map<std::string, std::string> node{{"VDD", "vp" + L}, {"VSS", "0"},       {"VDDX", "vx" + L},
-                                                      {"VSSX", "0"},     {"PAD", "pad" + L}, {"D", "d" + L}, {"EN", "en"}};
+                                                      {"VSSX", "0"},     {"PAD", "pads" + L}, {"D", "d" + L}, {"EN", "en"}};
               blocks["leg"].push_back({{"L", L}, {"XLINE", f ? model_lines("X" + L, slice, node, R.code, n)
                                                              : front_end_lines("X" + L, slice, buf, dly, node, R.code, n)}});
             }
@@ -437,7 +448,16 @@ int cmd_datasheet(const Env& env, int jobs) {
             v["STOP"] = fmt("%.6g", stop);
             v["FILE"] = "eye.dat";
             v["PROBES"] = f ? "" : " v(xp_g0) v(xp_g1)";
-            run_ngspice(env, run_dir(c, ri, f), expand(eye_tmpl, v, blocks));
+            // the eye runs are long transients: the slowest (tt, the lowest rate, behind the front end) took 169 s
+            // with another make running and passed 300 s with the machine loaded 27 deep (2026-12-17), so their
+            // runaway guard is 1800 s
+            // a run that ngspice cannot finish is recorded, not fatal here: the analysis below accepts it only
+            // at a rate above one whose eye is already closed, where it cannot change the maximum toggle rate
+            try {
+              run_ngspice(env, run_dir(c, ri, f), expand(eye_tmpl, v, blocks), 1800);
+            } catch (const std::exception& e) {
+              write_file(run_dir(c, ri, f) + "/FAILED", e.what());
+            }
           });
         }
     }
@@ -470,6 +490,15 @@ int cmd_datasheet(const Env& env, int jobs) {
           const double ui = 1e-9 / rates[ri];
           auto tin = [&](int i) { return i * ui + trin / 2; };  // the source's 50 % of bit i's leading edge
           std::string dir = run_dir(c, ri, f);
+          RateResult& rr0 = S.rates[ri];
+          if (exists(dir + "/FAILED")) {
+            rr0.gbps = rates[ri];
+            std::string log = read_file(dir + "/ngspice.log");
+            auto k = log.find("Timestep too small");
+            rr0.failed = k != std::string::npos ? "ngspice: timestep too small" : "ngspice failed";
+            if (ri == 0) throw std::runtime_error(read_file(dir + "/FAILED"));
+            continue;
+          }
           Wave w = load_wave(dir + "/eye.dat");
           auto& fp = w.col("v(farp)");
           auto& fn = w.col("v(farn)");
@@ -543,8 +572,11 @@ int cmd_datasheet(const Env& env, int jobs) {
         }
         bool ok_se = true, ok_d = true;
         for (auto& rr : S.rates) {
-          ok_se = ok_se && rr.se.open;
-          ok_d = ok_d && rr.diff.open;
+          if (!rr.failed.empty() && (ok_se || ok_d))  // every lower rate open: this run would decide the figure
+            throw std::runtime_error(run_dir(R.c, &rr - &S.rates[0], f) + ": " + rr.failed + " at " + fmt("%g Gb/s", rr.gbps) +
+                                     ", where every lower rate's eye is open (the maximum toggle rate needs this run)");
+          ok_se = ok_se && rr.failed.empty() && rr.se.open;
+          ok_d = ok_d && rr.failed.empty() && rr.diff.open;
           if (ok_se) S.max_se = rr.gbps;
           if (ok_d) S.max_diff = rr.gbps;
         }
@@ -698,6 +730,10 @@ int cmd_datasheet(const Env& env, int jobs) {
       for (auto& R : res) {
         double sw = R.vh - R.vl;
         for (auto& rr : (ideal ? R.ideal : R.fe).rates)
+          if (!rr.failed.empty())
+            md << "| " << R.c.name << " | " << fmt("%g", rr.gbps) << " | not simulated (" << rr.failed
+               << "; a lower rate's eye is already closed) | | | | | | | | |\n";
+          else
           md << "| " << R.c.name << " | " << fmt("%g", rr.gbps) << " | " << eh(rr.se.height) << " | " << eh_pct(rr.se.height, sw) << " | "
              << pct(rr.se.width) << " | " << eh(rr.diff.height) << " | " << eh_pct(rr.diff.height, 2 * sw) << " | " << pct(rr.diff.width)
              << " | " << (rr.se.open ? "yes" : "no") << " / " << (rr.diff.open ? "yes" : "no") << " | " << ma(rr.iddx) << " | "

@@ -193,14 +193,15 @@ elif m == "narrow_in":
     layers = {"Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126, "TopMetal2": 134}
     name, w, box = a.split(":")
     w = float(w)
-    win = pya.DBox(*[float(v) for v in box.split(",")])
+    win = pya.DBox(*[float(v) for v in box.split(",")]).enlarged(ly.dbu, ly.dbu)  # edges on the window count as inside
     li = ly.find_layer(layers[name], 0)
     n = 0
     for s in list(top.shapes(li).each()) if li is not None else []:
         b = s.dbbox()
         if s.is_box() and win.contains(b.p1) and win.contains(b.p2) and b.height() > b.width():
-            cx = b.center().x
-            s.dbox = pya.DBox(cx - w / 2, b.bottom, cx + w / 2, b.top)
+            g = 0.005  # the kit's grid: both new edges on it
+            x0 = round((b.center().x - w / 2) / g) * g
+            s.dbox = pya.DBox(x0, b.bottom, x0 + round(w / g) * g, b.top)
             n += 1
     print("narrowed %d" % n)
     if not n:
@@ -209,7 +210,7 @@ elif m == "erase_in":
     layers = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67,
               "TopVia1": 125, "TopMetal1": 126, "TopVia2": 133, "TopMetal2": 134}
     name, box = a.split(":")
-    win = pya.DBox(*[float(v) for v in box.split(",")])
+    win = pya.DBox(*[float(v) for v in box.split(",")]).enlarged(ly.dbu, ly.dbu)  # edges on the window count as inside
     li = ly.find_layer(layers[name], 0)
     gone = [s for s in top.shapes(li).each() if win.contains(s.dbbox().p1) and win.contains(s.dbbox().p2)] if li is not None else []
     for s in gone:

@@ -22,14 +22,16 @@
 #   - the m = code model equals the extracted array at DC within 1 mV;
 #   - an independent simulation (this script's own deck, written here, not from driver/datasheet/: one leg,
 #     the front end of driver/slew.conf built here from the extracted gsl_buf_4, gsl_dly_1 and gsl_slice with
-#     ports by name, a short hand pattern with isolated bits and runs at the lowest rate, 1 ps steps, crossings
+#     ports by name, a short hand pattern with isolated bits and runs at the lowest rate, crossings
 #     measured here in Python) at every corner, at the datasheet's code, gives settled far-end levels within
 #     3 mV of the datasheet's static levels (a 1 on the data input must give the high level: the sense), and
 #     delays (source 50 % to far end 50 %, line delay removed), 20-80 % rise / fall times and the front end's
 #     figures (source to group 0's D pins at 50 %, group 1 after group 0, 10-90 % edges at both groups' D pins)
-#     within 3 % + 1 ps of the datasheet's rise and fall figures; group 1 must switch after group 0. A factor of 2 fails that everywhere; a swapped rise and fall (or a
-#     delay without the front end) fails where the two differ by more than twice the tolerance, which the
-#     script prints for each pair ("swap caught").
+#     within 2 % + 1 ps of the datasheet's rise and fall figures; group 1 must switch after group 0. A factor
+#     of 2 fails that everywhere, and so does a delay without the front end (it adds several hundred ps); a
+#     swapped rise and fall fails where the two differ by more than twice the tolerance, which the script
+#     prints for each pair ("swapped rise / fall would fail"). The deck runs with 10 ps steps and rshunt 1e9,
+#     as the datasheet's.
 set -e
 T=${1:-build/tests/test_driver_datasheet}
 mkdir -p "$T"
@@ -101,7 +103,7 @@ def shared_code(tsv):
     best = min(ks, key=lambda k: (err[k], k))
     return best, zu[best], zd[best]
 
-ut = 1e12 / rates[0]  # lowest rate's UI, ps
+ut = 1e3 / rates[0]  # lowest rate's UI, ps
 doc = {}
 for c in corners:
     code = int(row("trim code")[c])
@@ -220,12 +222,17 @@ def spot(c):
              inst("Xbuf1", "gsl_buf_4", dict(rails, A="dly", X="grp1"))]
     size, on = [(n + 1) // 2, n // 2], [(code + 1) // 2, code // 2]
     for g in (0, 1):
-        base = dict(rails, VDDX="vdd", VSSX="0", PAD="pad", D="grp%d" % g)
+        base = dict(rails, VDDX="vdd", VSSX="0", PAD="pads", D="grp%d" % g)
         if on[g]: deck.append(inst("Xon%d" % g, "gsl_slice", dict(base, EN="vdd"), on[g]))
         if size[g] > on[g]: deck.append(inst("Xoff%d" % g, "gsl_slice", dict(base, EN="0"), size[g] - on[g]))
+    # the array's shared output path: its mean bus resistance to the PAD pin, read here from the routes check's own output
+    rbus = [float(l.split()[6]) for l in open("build/runs/gsl_drv%d/routes/bus_r.txt" % n) if l.startswith("summary")][0]
+    deck += ["Rbus pads pad %.6g" % rbus]
     deck += ["Cpad pad 0 %sf" % ds["pad_cap_ff"][0][0], "Tline pad 0 far 0 Z0=%s TD=%g" % (ds["line_z0_ohm"][0][0], TD),
              "Rterm far mid %g" % term, ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-             "tran 1p %g 0 1p" % (len(PATTERN) * ui + TD), "wrdata spot.dat v(din) v(far) v(grp0) v(grp1)", ".endc", ".end"]
+             # 10 ps steps, the datasheet's own: finer ones (1, 1.5, 2, 5 ps) stopped ngspice on this deck with
+             # "timestep too small" at a source corner or the stop time (tt or ss, 2026-12-17)
+             "tran 10p %g 0 10p" % (len(PATTERN) * ui + 0.5e-9), "wrdata spot.dat v(din) v(far) v(grp0) v(grp1)", ".endc", ".end"]
     d = os.path.join(out, "spot_" + c)
     os.makedirs(d, exist_ok=True)
     open(os.path.join(d, "spot.cir"), "w").write("\n".join(deck) + "\n")
@@ -270,7 +277,7 @@ def spot(c):
     rf = lambda x: [mean(x[1]) * 1e12, mean(x[0]) * 1e12]
     return c, hi, lo, rf(dl), rf(ed), {k: rf(x) for k, x in fe.items()}
 
-REL, ABS = 0.03, 1.0
+REL, ABS = 0.02, 1.0
 def near(got, want): return abs(got - want) <= REL * abs(want) + ABS
 with cf.ThreadPoolExecutor(max_workers=len(corners)) as ex:
     results = list(ex.map(spot, corners))
@@ -284,7 +291,7 @@ for c, hi, lo, delay, edge, fe in results:
                            ("front end: group 1 edge", fe["e1"], D["e1"])):
         for j, e in enumerate(("rise", "fall")):
             swapped = not near(sim[1 - j], dsv[j])
-            check(near(sim[j], dsv[j]), "%s: %s %s: independent %.1f ps = datasheet %g ps within %g %% + %g ps (swap caught: %s)"
+            check(near(sim[j], dsv[j]), "%s: %s %s: independent %.1f ps = datasheet %g ps within %g %% + %g ps (swapped rise / fall would fail: %s)"
                   % (c, what, e, sim[j], dsv[j], REL * 100, ABS, "yes" if swapped else "no"))
 sys.exit(1 if bad else 0)
 PY

@@ -86,7 +86,9 @@ of the largest current (`em_corner`: mos_ff, res_bcs, 1.32 V, -40 C): DC with ev
 at 1 and at 0 into the link's termination, per slice = the array's / n; RMS from the reference slice toggling
 at the datasheet's highest tried rate into its share of the load. It then holds every element of the three nets,
 traced from their labels in the layout, to the limit: each via cluster in each slice window against the
-slice's current, each line within a slice against the slice's current, each strap taller than a row against the
+slice's current (on the output, whose clusters are the legs' series paths, each alone; on a supply, whose
+clusters feed the switch fingers side by side, shared by their cut counts), each line within a slice against
+the slice's current, each strap taller than a row against the
 current of its column's slices shared with the same net's other straps there by conductance (width / sheet
 resistance from the kit's Magic extraction tech), and the tree below the rows against the whole array's. IR drop:
 the supply nets' extracted networks with the pin grounded and each slice's DC current injected at its switch

@@ -8,7 +8,7 @@ array is extracted and simulated at three corners).
 
 ## Why this lab
 
-This is where the thread ends: eight identical slices abutted on one pitch form the transmitter.
+This is where the thread ends: eight identical slices on one pitch form the transmitter.
 It meets 50 ohm only if every slice is the same: same pitch, outputs and enables on the same Metal2
 tracks, output routes of equal length and via count (so that every segment switches alike), and a
 trim code that brings the parallel impedance within one LSB of 50 ohm at every corner.
@@ -21,8 +21,10 @@ carried, with the output, to thick metal; deliver the array also as a LEF block.
 
 ## Checks (from `lab.conf`)
 
-- `pitch`, `width`, `abut`: the slice a whole number of sites and no wider than the reference: one site
-  too wide makes the array eight sites wider.
+- `pitch`, `width`: the array a whole number of sites wide, at least its rows high, and no wider than the
+  reference: one site too wide in a slice makes the array four sites wider. (No row-cell `abut`: the
+  array's rows are mirrored pairs, so its own `drc` abuts every slice with itself side by side and
+  across VDD and VSS.)
 - `drc`, `lvs`: the whole array against an 8-slice CDL.
 - `tiling`, `routes`: pitch = slice width exactly, pins on the same tracks in every slice (rows mirrored),
   and every slice's output path (traced from the PAD label through the metals and vias to the series
@@ -79,7 +81,6 @@ Numbers below are read by `build/gaslice lab tiled_driver` from `tech/gaslice.tm
 |---|---|
 | `pitch` | prBoundary (189/4) present, width a whole number of sites, height one row: the cell tiles on the row |
 | `width` | width in sites, at most the reference's plus `width_slack_sites` |
-| `abut` | two copies side by side between taps, plus that row mirrored about VDD: the kit DRC on the array, 0 errors |
 | `drc` | the kit's KLayout DRC (`run_drc.py --no_density`) on the layout tap, cell, tap side by side: 0 errors |
 | `lvs` | the kit's KLayout LVS against the cell's hand CDL (pin labels included), plus the finger count of every device |
 | `tiling` | eight slices abutted: DRC 0, LVS against the 8-slice CDL, pitch = slice width, pins on the same tracks |
