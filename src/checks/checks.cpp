@@ -2271,7 +2271,9 @@ static CheckResult leak_standby(const CellSpec& spec, const Netlist& nl, const E
         double zu = meas_of(meas, "s_z" + ku) / k, zd = meas_of(meas, "s_z" + kd) / k, z = (zu + zd) / 2;
         drive << k << " x " << refcells[j] << "\t" << fmt("%.2f", zu) << "\t" << fmt("%.2f", zd) << "\t" << fmt("%.2f", z) << "\t"
               << fmt("%.2f", ls(ku, true, k)) << "\t" << fmt("%.2f", ls(kd, false, k)) << "\n";
-        if (std::fabs(z - zo) < best) { best = std::fabs(z - zo); m = k; jr = j; zk = z; }
+        // a tie (within 1e-4 of ours: the kit's larger buffers are the smaller ones in parallel, and their
+        // measured impedances then differ only in the simulator's last digits) keeps the larger cell, listed first
+        if (std::fabs(z - zo) < best - 1e-4 * zo) { best = std::fabs(z - zo); m = k; jr = j; zk = z; }
       }
     if (std::isnan(zo) || m == 0) {
       lfut.wait();
