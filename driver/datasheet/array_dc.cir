@@ -2,7 +2,6 @@
 * src/driver/datasheet.cpp). Xm<L>: the extracted slice with m=k (the model of the eye bench, on its own
 * supplies: the static levels and supply currents of the datasheet); Xa<L>: the extracted array with slices
 * 0..k-1 enabled. Data held high (h) or low (l); each output into @RT@ ohm to VDD/2 (at DC the line is a wire).
-* Rbus: the array's shared output path (its mean bus resistance to the PAD pin, R+C), which the m = k model lacks.
 .lib cornerMOSlv.lib @MOS@
 .lib cornerRES.lib @RES@
 .include @SLICE@
@@ -16,7 +15,6 @@ Eh half 0 vdd 0 0.5
 Vxm@L@ vxm@L@ 0 @V@
 Vpm@L@ vpm@L@ 0 @V@
 @MLINE@
-Rbm@L@ ms@L@ m@L@ @RBUS@
 Rm@L@ m@L@ half @RT@
 @ALINE@
 Ra@L@ a@L@ half @RT@

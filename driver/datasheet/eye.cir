@@ -10,7 +10,6 @@
 * (PRBS), n with its complement (the differential pair p - n); the front end of a leg is on its VDD.
 * Each leg: PAD, pad capacitance @CPAD@, ideal lossless line Z0 @Z0@ ohm / @TD@, far end @RT@ ohm to VDD/2.
 * Static levels: array_dc.cir. PROBES: with the front end, leg p's two group data nets (the slices' D pins).
-* Rbus: the array's shared output path (its mean bus resistance to the PAD pin, R+C), which the m = k model lacks.
 .lib cornerMOSlv.lib @MOS@
 .lib cornerRES.lib @RES@
 @INCLUDES@
@@ -21,9 +20,6 @@
 * ("timestep too small", tt 6 Gb/s) at 1e12; 1 GOhm on a node of a few fF is a time constant of microseconds
 * against runs of at most 150 ns, and about 1 nA per node against the milliamperes measured.
 .option rshunt=1e9
-* Gear integration: with the bus resistance in series (Rbus) the trapezoidal rule stopped ss 8 Gb/s ("timestep too
-* small" at 11.1 ns on the supply source's branch, 2026-12-17); Gear damps that ringing of the integrator itself.
-.option method=gear
 Vdd vdd 0 @V@
 Eh half 0 vdd 0 0.5
 Ven en 0 @V@
@@ -33,7 +29,6 @@ Vdatan dn 0 PWL(@PWLN@)
 Vx@L@ vx@L@ 0 @V@
 Vp@L@ vp@L@ 0 @V@
 @XLINE@
-Rbus@L@ pads@L@ pad@L@ @RBUS@
 Cpad@L@ pad@L@ 0 @CPAD@
 T@L@ pad@L@ 0 far@L@ 0 Z0=@Z0@ TD=@TD@
 Rt@L@ far@L@ half @RT@

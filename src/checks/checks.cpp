@@ -406,6 +406,26 @@ static bool extract(const std::string& flat, const std::string& top, const Env& 
   return parse_netlist(nl.path, nl, err);
 }
 
+bool extract_unit_cell(const Env& env, const std::string& tile, const std::string& dir_in, Netlist& nl, std::string& err) {
+  std::string dir = absp(dir_in);
+  fs::create_directories(dir + "/tmp");
+  std::string gds = dir + "/gsl_unit.gds";
+  int rc = sh("TMPDIR=" + q(dir + "/tmp") + " KLAYOUT_PATH=" + q(klayout_path(env)) + " klayout -zz -r " + q(env.root + "/klayout/gen_array.py") +
+                  " -rd name=gsl_unit -rd slice=" + q(env.build + "/gds/" + tile + ".gds") + " -rd place=" + q(env.build + "/place/" + tile + ".json") +
+                  " -rd rows=1 -rd cols=1 -rd rules=" + q(env.rules_json()) + " -rd out=" + q(gds),
+              dir, dir + "/gen.log");
+  if (rc != 0 || !fs::exists(gds) || slurp(dir + "/gen.log").find("ERROR") != std::string::npos) {
+    err = "drawing the unit cell failed; see " + dir + "/gen.log";
+    return false;
+  }
+  CellSpec spec;
+  spec.name = "gsl_unit";
+  spec.kind = "array";
+  std::string flat = build_flat(spec, env, gds, dir + "/flat", err);
+  if (flat.empty()) return false;
+  return extract(flat, "gsl_unit", env, dir + "/ext", nl, err, true);
+}
+
 // Reads an extracted netlist written by extract(): one subckt, its ports, device and finger counts.
 bool parse_netlist(const std::string& path, Netlist& nl, std::string& err) {
   nl.path = path;
@@ -1940,7 +1960,9 @@ static bool zcode_measure(const CellSpec& spec, const Corner& c, const Netlist& 
       for (int k = k0; k < k1; ++k) b["code"].push_back({{"J", std::to_string(k)}, {"FILE", "k" + std::to_string(k + 1) + ".dat"}});
       std::string pd = dir + "/part" + std::to_string(p);
       try {
-        run_ngspice(env, pd, expand(slurp(env.root + "/driver/sizing/array_z.cir"), common, b));
+        // the runaway guard of a part (not a limit on any figure): on the R+C array a part of two codes at ss passed
+        // 300 s in a clean-clone CI with a datasheet run beside it (2026-12-17)
+        run_ngspice(env, pd, expand(slurp(env.root + "/driver/sizing/array_z.cir"), common, b), 1800);
         for (int k = k0 + 1; k <= k1; ++k) {
           auto w = read_wrdata(pd + "/k" + std::to_string(k) + ".dat");
           auto slope = [&](const char* v, const char* i) {
@@ -2058,7 +2080,7 @@ static CheckResult impedance(const CellSpec& spec, const Netlist& nl, const Env&
       std::string d = dir + "/" + c.name;
       Vars common = array_bench_vars(c, nl, term, di_ma);
       try {
-        run_ngspice(env, d, expand(slurp(env.root + "/driver/sizing/array_zpart.cir"), common, blocks));
+        run_ngspice(env, d, expand(slurp(env.root + "/driver/sizing/array_zpart.cir"), common, blocks), 1800);  // guard as zcode's
         std::ostringstream tsv;
         tsv << "# " << spec.name << " extracted (" << m << " slices) as the driver of " << n << " slices, corner " << c.name
             << ": output impedance per code, ohm\ncode\tpull_up\tpull_down\n";

@@ -102,6 +102,12 @@ struct Netlist {
 // Reads an extracted netlist: one subckt, its ports, device and finger counts.
 bool parse_netlist(const std::string& path, Netlist& nl, std::string& err);
 
+// The driver array's unit cell for the datasheet's model: one slice with the array's own output and supply
+// structure above it (klayout/gen_array.py at 1 row x 1 column: the landing, the via stacks, the straps, a
+// TopMetal2 strip and its tab), drawn, flattened between taps and extracted with R+C into dir (the same
+// extraction as the arrays'); its netlist in nl. Ports: D0, EN0, PAD, VDDX, VSSX, VDD, VSS.
+bool extract_unit_cell(const Env& env, const std::string& tile, const std::string& dir, Netlist& nl, std::string& err);
+
 // One input combination of a cell and what its Verilog model gives (0/1, -1 = x/z).
 struct Vec {
   std::vector<int> in, out;  // 0/1, -1 = x/z

@@ -219,6 +219,8 @@ std::string inst_line(const std::string& name, const Netlist& nl, const std::map
   std::string line = name;
   for (auto& p : nl.ports) {
     auto it = node.find(p);
+    // the model's unit cell names its one slice's pins D0 / EN0 (klayout/gen_array.py): the slice's D / EN
+    if (it == node.end() && (p == "D0" || p == "EN0")) it = node.find(p.substr(0, p.size() - 1));
     if (it == node.end()) throw std::runtime_error(nl.path + ": port " + p + " has no connection in the datasheet bench");
     line += " " + it->second;
   }
@@ -281,16 +283,6 @@ int cmd_datasheet(const Env& env, int jobs) {
     const int n = (int)dsg.num("slices");
     const double target = dsg.num("target_ohm"), term = sin.num("term_ohm");
     const std::string arr = "gsl_drv" + std::to_string(n);
-    // the array's shared output path, which the m = k model lacks: the mean bus resistance from a slice to the
-    // PAD pin on the array's R+C extraction (its routes check, build/runs/<array>/routes/bus_r.txt), in series
-    // with the model's output in every bench
-    double rbus = NAN;
-    std::istringstream bin(read_file(env.build + "/runs/" + arr + "/routes/bus_r.txt"));
-    for (std::string l; std::getline(bin, l);) {
-      auto w = split_words(l);
-      if (w.size() >= 7 && w[0] == "summary" && w[5] == "mean") rbus = std::stod(w[6]);
-    }
-    if (std::isnan(rbus)) throw std::runtime_error("no bus resistance in " + env.build + "/runs/" + arr + "/routes/bus_r.txt (the routes check of " + arr + ")");
     if ((int)slew.num("slew_groups") != 2)
       throw std::runtime_error(slew.path + ": the datasheet's front end is built for slew_groups 2 (one gsl_dly_1 between two groups)");
     std::vector<DsCorner> corners;
@@ -313,8 +305,7 @@ int cmd_datasheet(const Env& env, int jobs) {
 
     Netlist slice, array, buf, dly;
     std::string err;
-    if (!parse_netlist(env.build + "/runs/gsl_slice/ext/cell.spice", slice, err) ||
-        !parse_netlist(env.build + "/runs/" + arr + "/ext/cell.spice", array, err) ||
+    if (!parse_netlist(env.build + "/runs/" + arr + "/ext/cell.spice", array, err) ||
         !parse_netlist(env.build + "/runs/gsl_buf_4/ext/cell.spice", buf, err) ||
         !parse_netlist(env.build + "/runs/gsl_dly_1/ext/cell.spice", dly, err))
       throw std::runtime_error(err + " (run `build/gaslice all` first)");
@@ -362,6 +353,12 @@ int cmd_datasheet(const Env& env, int jobs) {
     std::string top = env.build + "/runs/datasheet";
     run("rm -rf " + shell_quote(top));
     mkdirs(top);
+    // the model's slice: the array's unit cell (one slice with the array's own landing, via stacks and straps
+    // over it, and its TopMetal2 strip and tab), R+C extracted. The lone gsl_slice lacks the landing the array
+    // draws over its output track, so its pull-down leg crossed that track to the slice's pin: at DC its model
+    // stood 1.5-1.8 mV off the R+C array (2026-12-17), over the 1 mV the model is held to
+    if (!extract_unit_cell(env, "gsl_slice", top + "/unit", slice, err))
+      throw std::runtime_error("the model's unit cell: " + err);
     std::string eye_tmpl = read_file(env.root + "/driver/datasheet/eye.cir"),
                 dc_tmpl = read_file(env.root + "/driver/datasheet/array_dc.cir");
     // the two driver models of the eye runs: behind the front end (the datasheet) and behind an ideal source
@@ -378,7 +375,7 @@ int cmd_datasheet(const Env& env, int jobs) {
       R.fe.rates.resize(rates.size());
       R.ideal.rates.resize(rates.size());
       const DsCorner& c = R.c;
-      Vars common{{"CORNER", c.name}, {"MOS", c.mos}, {"RES", c.res}, {"T", fmt("%g", c.temp)}, {"V", fmt("%.3f", c.vdd)}, {"RBUS", fmt("%.6g", rbus)},
+      Vars common{{"CORNER", c.name}, {"MOS", c.mos}, {"RES", c.res}, {"T", fmt("%g", c.temp)}, {"V", fmt("%.3f", c.vdd)},
                   {"RT", fmt("%g", term)}, {"CPAD", fmt("%g", cpad)}, {"Z0", fmt("%g", z0)}, {"TD", fmt("%g", td)}};
       // DC: the m=k slice against the extracted array at code k
       task_name.push_back(c.name + "_dc");
@@ -387,7 +384,7 @@ int cmd_datasheet(const Env& env, int jobs) {
         std::map<std::string, std::vector<Vars>> blocks;
         for (std::string L : {"h", "l"}) {
           std::map<std::string, std::string> node{{"VDD", "vpm" + L}, {"VSS", "0"}, {"VDDX", "vxm" + L}, {"VSSX", "0"},
-                                                  {"PAD", "ms" + L}, {"D", L == "h" ? "vdd" : "0"}, {"EN", "vdd"}};
+                                                  {"PAD", "m" + L}, {"D", L == "h" ? "vdd" : "0"}, {"EN", "vdd"}};
           std::string ml = model_lines("Xm" + L, slice, node, R.code, n);
           node["VDD"] = node["VDDX"] = "vdd";
           node["PAD"] = "a" + L;
@@ -434,7 +431,7 @@ int cmd_datasheet(const Env& env, int jobs) {
             std::map<std::string, std::vector<Vars>> blocks;
             for (std::string L : {"p", "n"}) {
               std::map<std::string, std::string> node{{"VDD", "vp" + L}, {"VSS", "0"},       {"VDDX", "vx" + L},
-                                                      {"VSSX", "0"},     {"PAD", "pads" + L}, {"D", "d" + L}, {"EN", "en"}};
+                                                      {"VSSX", "0"},     {"PAD", "pad" + L}, {"D", "d" + L}, {"EN", "en"}};
               blocks["leg"].push_back({{"L", L}, {"XLINE", f ? model_lines("X" + L, slice, node, R.code, n)
                                                              : front_end_lines("X" + L, slice, buf, dly, node, R.code, n)}});
             }

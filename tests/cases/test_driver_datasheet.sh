@@ -190,7 +190,9 @@ check("Moonshot" in md, "moonshot line present")
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 out = os.path.abspath(os.environ["OUT"])
 def subckt(cell):
-    path = os.path.abspath("build/runs/%s/ext/cell.spice" % cell)
+    # the model's slice is the array's unit cell (one slice with the array's own structure over it), which the
+    # datasheet stage extracts into build/runs/datasheet/unit; the front-end cells are the checks' extractions
+    path = os.path.abspath("build/runs/datasheet/unit/ext/cell.spice" if cell == "gsl_slice" else "build/runs/%s/ext/cell.spice" % cell)
     for l in open(path).read().replace("\n+", " ").splitlines():
         w = l.split()
         if w and w[0].lower() == ".subckt": return path, w[1], w[2:]
@@ -198,7 +200,8 @@ def subckt(cell):
 cells = {x: subckt(x) for x in ("gsl_slice", "gsl_buf_4", "gsl_dly_1")}
 def inst(name, cell, conn, m=None):
     path, sub, ports = cells[cell]
-    return "%s %s %s%s" % (name, " ".join(conn[p] for p in ports), sub, "" if m is None else " m=%d" % m)
+    # the unit cell names its slice's pins D0 / EN0
+    return "%s %s %s%s" % (name, " ".join(conn[p] if p in conn else conn[p.rstrip("0")] for p in ports), sub, "" if m is None else " m=%d" % m)
 assert int(sl["slew_groups"][0][0]) == 2, "this bench builds two slew groups"
 PATTERN = [0, 0, 0, 1, 1, 1, 0, 0, 0, 1, 0, 1, 1, 0, 1, 0, 0, 1, 1, 1, 1, 0, 0, 0]  # isolated bits and runs
 TR = float(ds["input_tr_ps"][0][0]) * 1e-12  # 10-90 %
@@ -222,12 +225,9 @@ def spot(c):
              inst("Xbuf1", "gsl_buf_4", dict(rails, A="dly", X="grp1"))]
     size, on = [(n + 1) // 2, n // 2], [(code + 1) // 2, code // 2]
     for g in (0, 1):
-        base = dict(rails, VDDX="vdd", VSSX="0", PAD="pads", D="grp%d" % g)
+        base = dict(rails, VDDX="vdd", VSSX="0", PAD="pad", D="grp%d" % g)
         if on[g]: deck.append(inst("Xon%d" % g, "gsl_slice", dict(base, EN="vdd"), on[g]))
         if size[g] > on[g]: deck.append(inst("Xoff%d" % g, "gsl_slice", dict(base, EN="0"), size[g] - on[g]))
-    # the array's shared output path: its mean bus resistance to the PAD pin, read here from the routes check's own output
-    rbus = [float(l.split()[6]) for l in open("build/runs/gsl_drv%d/routes/bus_r.txt" % n) if l.startswith("summary")][0]
-    deck += ["Rbus pads pad %.6g" % rbus]
     deck += ["Cpad pad 0 %sf" % ds["pad_cap_ff"][0][0], "Tline pad 0 far 0 Z0=%s TD=%g" % (ds["line_z0_ohm"][0][0], TD),
              "Rterm far mid %g" % term, ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
              # 10 ps steps, the datasheet's own: finer ones (1, 1.5, 2, 5 ps) stopped ngspice on this deck with
