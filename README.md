@@ -28,10 +28,13 @@ test_lab_placer_constraint_dropped 576 s). make took 767 s (Liberty 222 s on 8 c
 without test_liberty_spot_covered, took 1478 s (39 tests, 656 s). The run before the side-state merging
 (fb5adc5, on a machine shared with another full `make`, load average 11-17) took 2819 s, of which Liberty
 648 s; a machine shared with several other builds can still push a run towards the 60-minute budget.
-Issue 14 (this main, 2026-12-17): `.ci/run` on a clean clone is **not green**. `test_driver_datasheet` fails its
-gate "the m = k model equals the R+C array at DC within 1 mV" (tt 0.5 / 1.8 mV, ss 0.2 / 1.5 mV high / low). The
-datasheet's eye model is one extracted slice in multiplicity m, and the array draws a Metal3 landing over each
-slice's output track that the lone slice lacks. See the issue note and docs/driver-floorplan.md.
+Issue 14 (this main, 2026-12-17): `make` is **not green**. `gsl_drv8`'s `leak_standby` fails at 2.23x against
+3 x sg13g2_ebufn_8: 404.51 nA against 181.68 nA with D = 0 and PAD at VDD/2, limit 2x.
+- The drive match ties three kit groups at 172.49 Ω: 3 x ebufn_8, 6 x ebufn_4 and 12 x ebufn_2, all within 1e-4.
+- Until this session the check picked 12 x ebufn_2 on the simulator's last digits, against its own rule ("on a
+  tie the larger cell"); `test_driver_leak_standby` caught that once the rule was enforced.
+- The resized switches (12 PMOS and 5 NMOS fingers, issue 14) leak more than the kit's largest buffer at equal
+  drive. See the issue note.
 See [docs/ci.md](docs/ci.md) for the CI checks (kit XOR, LEF against GDS, the damage tests).
 
 Determinism: the placer never looks at a clock. Every z3 query runs under z3's resource limit
