@@ -29,5 +29,6 @@ for t in tests/cases/test_*.sh; do
   printf '%-40s %s  %3d s\n' "$nm" "$r" "$secs"
   [ "$r" = FAIL ] && { fails=$((fails+1)); tail -15 "$T/$nm.log" | sed 's/^/    /'; }
 done
-echo "$((n-fails))/$n tests passed ($JOBS at a time, $(( $(date +%s) - s0 )) s wall)"
+echo "($JOBS at a time, $(( $(date +%s) - s0 )) s wall)"
+echo "$((n-fails)) passed, $fails failed"
 [ $fails -eq 0 ]

@@ -381,8 +381,8 @@ static bool extract(const std::string& flat, const std::string& top, const Env& 
                 "}\nset gsl_out {cell.spice}\nset gsl_rc " + (rc ? "1" : "0") + "\nsource {" + checks_dir(env) + "/extract.tcl}\n");
   std::string rcfile = env.kit + "/libs.tech/magic/ihp-sg13g2.magicrc";
   fs::remove(dir + "/cell.spice");
-  // a broken layout can make Magic's extractor loop; 300 s is far above any cell here (0.3 s)
-  int mrc = sh("timeout 300 magic -dnull -noconsole -rcfile " + q(rcfile) + " " + q(tcl) + " </dev/null", dir, dir + "/magic.log");
+  // no wall-clock limit: a check never fails because the machine is slow
+  int mrc = sh("magic -dnull -noconsole -rcfile " + q(rcfile) + " " + q(tcl) + " </dev/null", dir, dir + "/magic.log");
   nl.path = dir + "/cell.spice";
   if (slurp(nl.path).empty()) {
     err = "Magic extraction wrote no netlist (rc " + std::to_string(mrc) + "); see " + dir + "/magic.log";
@@ -577,7 +577,7 @@ bool ngspice(const Env& env, const std::string& dir, const std::string& deck,
   else
     fs::copy_file(env.kit + "/libs.tech/ngspice/.spiceinit", dir + "/.spiceinit", fs::copy_options::overwrite_existing);
   std::string pdk_root = fs::path(env.kit).parent_path().string();
-  int rc = sh("PDK=ihp-sg13g2 PDK_ROOT=" + q(pdk_root) + " timeout 300 ngspice -b deck.cir", dir, dir + "/ngspice.log");
+  int rc = sh("PDK=ihp-sg13g2 PDK_ROOT=" + q(pdk_root) + " ngspice -b deck.cir", dir, dir + "/ngspice.log");
   std::string log = slurp(dir + "/ngspice.log");
   for (auto& l : lines_of(log)) {
     auto w = words(l);
@@ -1946,9 +1946,8 @@ static bool zcode_measure(const CellSpec& spec, const Corner& c, const Netlist& 
   zu.assign(n, 0);
   zd.assign(n, 0);
   // the codes in decks of two run side by side (each deck starts with the slices below its first code
-  // already on): one deck of every code took over ngspice's 300 s limit on a busy machine, and on the R+C
-  // array one code at ss took up to 45 s with the machine loaded 10 deep (measured, 2026-12-17), so a deck
-  // holds two codes
+  // already on), so the codes of the R+C array (up to 45 s each at ss on a loaded machine, 2026-12-17)
+  // spread over the cores
   const int kParts = std::max(1, n / 2);
   std::vector<std::future<std::string>> parts;
   for (int p = 0; p < kParts; ++p) {
@@ -1960,9 +1959,7 @@ static bool zcode_measure(const CellSpec& spec, const Corner& c, const Netlist& 
       for (int k = k0; k < k1; ++k) b["code"].push_back({{"J", std::to_string(k)}, {"FILE", "k" + std::to_string(k + 1) + ".dat"}});
       std::string pd = dir + "/part" + std::to_string(p);
       try {
-        // the runaway guard of a part (not a limit on any figure): on the R+C array a part of two codes at ss passed
-        // 300 s in a clean-clone CI with a datasheet run beside it (2026-12-17)
-        run_ngspice(env, pd, expand(slurp(env.root + "/driver/sizing/array_z.cir"), common, b), 1800);
+        run_ngspice(env, pd, expand(slurp(env.root + "/driver/sizing/array_z.cir"), common, b));
         for (int k = k0 + 1; k <= k1; ++k) {
           auto w = read_wrdata(pd + "/k" + std::to_string(k) + ".dat");
           auto slope = [&](const char* v, const char* i) {
@@ -1991,20 +1988,6 @@ static bool zcode_measure(const CellSpec& spec, const Corner& c, const Netlist& 
   for (int k = 1; k <= n; ++k) tsv << k << "\t" << fmt("%.3f", zu[k - 1]) << "\t" << fmt("%.3f", zd[k - 1]) << "\n";
   spit(dir + "/zcode.tsv", tsv.str());
   return true;
-}
-
-// Grades Z(code), code 1..n, against target_ohm within tol LSB (the two codes around the target; LSB = their step)
-static void grade_codes(CheckResult& r, const std::string& side, const std::function<double(int)>& z, int n, double target, double tol,
-                        const std::string& prefix = "") {
-  Best b = best_code(z, target, n);
-  std::string f = prefix + side + " code " + std::to_string(b.k) + " " + fmt("%.2f ohm", b.z) + " (LSB " + fmt("%.2f", b.lsb) + ", " +
-                  fmt("%.2f LSB", b.lsb > 0 ? b.err / b.lsb : 1e9) + " off)";
-  r.figure += (r.figure.empty() ? "" : "; ") + f;
-  if (!(b.err <= tol * b.lsb)) {
-    r.pass = false;
-    r.detail += prefix + side + ": nearest code " + std::to_string(b.k) + " gives " + fmt("%.2f ohm", b.z) + ", more than " + fmt("%g", tol) +
-                " LSB (" + fmt("%.2f ohm", b.lsb) + ") from " + fmt("%g ohm", target) + "; ";
-  }
 }
 
 // One shared code for both sides (each slice has one enable: driver/sizing's best_shared): pass when that code
@@ -2080,7 +2063,7 @@ static CheckResult impedance(const CellSpec& spec, const Netlist& nl, const Env&
       std::string d = dir + "/" + c.name;
       Vars common = array_bench_vars(c, nl, term, di_ma);
       try {
-        run_ngspice(env, d, expand(slurp(env.root + "/driver/sizing/array_zpart.cir"), common, blocks), 1800);  // guard as zcode's
+        run_ngspice(env, d, expand(slurp(env.root + "/driver/sizing/array_zpart.cir"), common, blocks));
         std::ostringstream tsv;
         tsv << "# " << spec.name << " extracted (" << m << " slices) as the driver of " << n << " slices, corner " << c.name
             << ": output impedance per code, ohm\ncode\tpull_up\tpull_down\n";

@@ -445,13 +445,10 @@ int cmd_datasheet(const Env& env, int jobs) {
             v["STOP"] = fmt("%.6g", stop);
             v["FILE"] = "eye.dat";
             v["PROBES"] = f ? "" : " v(xp_g0) v(xp_g1)";
-            // the eye runs are long transients: the slowest (tt, the lowest rate, behind the front end) took 169 s
-            // with another make running and passed 300 s with the machine loaded 27 deep (2026-12-17), so their
-            // runaway guard is 1800 s
             // a run that ngspice cannot finish is recorded, not fatal here: the analysis below accepts it only
             // at a rate above one whose eye is already closed, where it cannot change the maximum toggle rate
             try {
-              run_ngspice(env, run_dir(c, ri, f), expand(eye_tmpl, v, blocks), 1800);
+              run_ngspice(env, run_dir(c, ri, f), expand(eye_tmpl, v, blocks));
             } catch (const std::exception& e) {
               write_file(run_dir(c, ri, f) + "/FAILED", e.what());
             }

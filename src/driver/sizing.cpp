@@ -97,14 +97,14 @@ std::string expand(const std::string& tmpl, const Vars& common, const std::map<s
 // ------------------------------------------------------------------ ngspice
 
 // Runs ngspice -b on deck in dir (the kit's .spiceinit, one thread per process: the decks run nproc at a time).
-void run_ngspice(const Env& env, const std::string& dir, const std::string& deck, int guard_s) {
+void run_ngspice(const Env& env, const std::string& dir, const std::string& deck) {
   run("rm -rf " + shell_quote(dir));
   mkdirs(dir);
   write_file(dir + "/deck.cir", deck);
   write_file(dir + "/.spiceinit", "set num_threads=1\n" + read_file(env.kit + "/libs.tech/ngspice/.spiceinit"));
   std::string pdk_root = env.kit.substr(0, env.kit.rfind('/'));
   int rc = run("cd " + shell_quote(dir) + " && PDK=ihp-sg13g2 PDK_ROOT=" + shell_quote(pdk_root) +
-                   " timeout " + std::to_string(guard_s) + " ngspice -b deck.cir",
+                   " ngspice -b deck.cir",
                dir + "/ngspice.log");
   if (rc != 0) throw std::runtime_error("ngspice failed (rc " + std::to_string(rc) + "), see " + dir + "/ngspice.log");
 }

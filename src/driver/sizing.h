@@ -33,8 +33,8 @@ struct Shared { int k = 0; double err = 0; Best pu, pd; int single_pu = 0, singl
 Shared best_shared(const std::function<double(int)>& zpu, const std::function<double(int)>& zpd, double target, int kmax,
                    bool mono = false);
 // ngspice -b on deck in dir (the kit's .spiceinit, one thread); throws on failure
-// guard_s: a runaway guard in seconds (a hung run is stopped), not a limit on any figure
-void run_ngspice(const Env& env, const std::string& dir, const std::string& deck, int guard_s = 300);
+// no wall-clock limit: a run is never stopped because the machine is slow
+void run_ngspice(const Env& env, const std::string& dir, const std::string& deck);
 // a wrdata file (wr_singlescale, wr_vecnames): column name -> values
 std::map<std::string, std::vector<double>> read_wrdata(const std::string& path);
 }  // namespace gsl
