@@ -47,35 +47,21 @@ for li in ly.layer_indexes():
                     pinbox = pb.bbox().to_dtype(ly.dbu)
 
 
-def netname(node):
-    return node.split(".")[0] if "." in node else node
-
+sys.path.insert(0, __import__("os").path.dirname(__import__("os").path.abspath(__file__)))
+from rc_network import conductance, net_edges, places  # noqa: E402
 
 # resistors of the net, from the simulated netlist
-edges = []
-for line in open(args["spice"]):
-    w = line.split()
-    if len(w) >= 4 and w[0][0] in "Rr" and netname(w[1]) == net and netname(w[2]) == net:
-        edges.append((w[1], w[2], float(w[3])))
+edges = net_edges(args["spice"]).get(net, [])
 if not edges:
     print("error no extracted resistor on net %s (was the netlist extracted with resistance?)" % net)
     print("ok 0")
     sys.exit(0)
-nodes = sorted({a for a, _, _ in edges} | {b for _, b, _ in edges})
+nodes, ix, G = conductance(edges)
 if net not in nodes:
     print("error the port node %s is not in the network" % net)
     print("ok 0")
     sys.exit(0)
-ix = {n: i for i, n in enumerate(nodes)}
 N = len(nodes)
-G = np.zeros((N, N))
-adj = {n: [] for n in nodes}
-for a, b, r in edges:
-    if r <= 0:
-        continue
-    i, j = ix[a], ix[b]
-    G[i, i] += 1 / r; G[j, j] += 1 / r; G[i, j] -= 1 / r; G[j, i] -= 1 / r
-    adj[a].append(b); adj[b].append(a)
 # ground the port: voltages at every node for a unit current injected at each node (columns of the inverse)
 p = ix[net]
 keep = [i for i in range(N) if i != p]
@@ -88,14 +74,7 @@ def reff(n):  # resistance from node n to the port
 
 
 # terminal places from the .res.ext
-scale = 0.005
-place = {}
-for line in open(args["resext"]):
-    w = line.split()
-    if w and w[0] == "scale" and len(w) >= 4:
-        scale = float(w[3]) * float(w[2]) / 100.0  # centimicrons per unit -> um
-    if w and w[0] == "rnode" and len(w) >= 6:
-        place[w[1].strip('"')] = (float(w[4]) * scale, float(w[5]) * scale)
+place = places(open(args["resext"]).read())
 terms = [n for n in nodes if re.fullmatch(re.escape(net) + r"\.t\d+", n)]
 port_at = place.get(net)
 if pinbox is None:

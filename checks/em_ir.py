@@ -54,6 +54,7 @@ for line in open(A["tech"]):
         rsh[MAG[m.group(1)]] = float(m.group(2)) / 1000.0
 sys.path.insert(0, __import__("os").path.dirname(__import__("os").path.abspath(__file__)))
 from net_trace import METALS, VIAS, layers, trace  # noqa: E402
+from rc_network import conductance, net_edges, places  # noqa: E402
 for m, _ in METALS:
     if m not in rsh:
         print("error no sheet resistance of %s in %s" % (m, A["tech"]))
@@ -167,33 +168,14 @@ for k in ("dc", "rms"):
     fig.append("em_worst_%s %.4f %s" % (k, worst[k][0], worst[k][1]))
 
 # ---- IR drop on the extracted networks of the driver supply
-place, scale = {}, 0.005
-for line in open(A["resext"]):
-    w = line.split()
-    if w and w[0] == "scale" and len(w) >= 4:
-        scale = float(w[3]) * float(w[2]) / 100.0
-    if w and w[0] == "rnode" and len(w) >= 6:
-        place[w[1].strip('"')] = (float(w[4]) * scale, float(w[5]) * scale)
-edges = {}
-for line in open(A["spice"]):
-    w = line.split()
-    if len(w) >= 4 and w[0][0] in "Rr":
-        a, b = w[1].split(".")[0], w[2].split(".")[0]
-        if a == b:
-            edges.setdefault(a, []).append((w[1], w[2], float(w[3])))
+place = places(open(A["resext"]).read())
+edges = net_edges(A["spice"])
 irmax = float(conf["ir_max_frac"][0]) * vdd
 for net in ("VDDX", "VSSX"):
-    E = edges.get(net, [])
-    nodes = sorted({a for a, _, _ in E} | {b for _, b, _ in E})
+    nodes, ix, G = conductance(edges.get(net, []))
     if net not in nodes:
         bad.append("IR %s: no extracted network with its port node" % net)
         continue
-    ix = {n: i for i, n in enumerate(nodes)}
-    G = np.zeros((len(nodes), len(nodes)))
-    for a, b, r in E:
-        if r > 0:
-            i, j = ix[a], ix[b]
-            G[i, i] += 1 / r; G[j, j] += 1 / r; G[i, j] -= 1 / r; G[j, i] -= 1 / r
     terms = [n for n in nodes if re.fullmatch(re.escape(net) + r"\.t\d+", n)]
     per = {}
     for t in terms:

@@ -28,15 +28,11 @@ for li in ly.layer_indexes():
             p = sh.text.trans.disp
             labels.setdefault(sh.text.string, []).append((p.y * ly.dbu, p.x * ly.dbu))
 
-scale = 0.005
-place = {}
+sys.path.insert(0, __import__("os").path.dirname(__import__("os").path.abspath(__file__)))
+from rc_network import places  # noqa: E402
+
 res = open(args["resext"]).read()
-for line in res.splitlines():
-    w = line.split()
-    if w and w[0] == "scale" and len(w) >= 4:
-        scale = float(w[3]) * float(w[2]) / 100.0
-    if w and w[0] == "rnode" and len(w) >= 6:
-        place[w[1].strip('"')] = (float(w[4]) * scale, float(w[5]) * scale)
+place = places(res)
 
 sp = open(args["spice"]).read()
 ports = []

@@ -85,11 +85,6 @@ def place(top, src, x_um, y_um=0.0, mirror=False, cache={}):
     top.insert(pya.DCellInstArray(nc.cell_index(), t))
     return src.box.width()
 
-def _copy(src):
-    nc = ly.create_cell(src.cell.name + "_src")
-    nc.copy_tree(src.cell)
-    return nc
-
 def finish(ly, top, out):
     top.flatten(-1, True)
     for c in [c.cell_index() for c in ly.each_cell()]:
@@ -126,12 +121,8 @@ if mode == "tapped":
     x = taps(0.0)
     if str(globals().get("taps_only", "0")) != "1":
         cell = Src(var("cell"), name)
-        if nrows > 1:
-            top.insert(pya.DCellInstArray(place.__defaults__[2].setdefault(id(cell), _copy(cell)).cell_index(),
-                                          pya.DTrans(pya.DVector(x - cell.box.left, 0.0))))
-            x += cell.box.width()
-        else:
-            x += place(top, cell, x)
+        # an array keeps its own y = 0 (its boundary may reach below the rows); a row cell sits on its boundary
+        x += place(top, cell, x, cell.box.bottom if nrows > 1 else 0.0)
     x += taps(x)
     top.name = name
     finish(ly, top, out)

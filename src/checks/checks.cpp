@@ -1833,6 +1833,15 @@ static CheckResult routes(const CellSpec& spec, const std::string& gds, const st
   return r;
 }
 
+std::string block_lef_from_layout(const CellSpec& spec, const Env& env, const std::string& gds, const std::string& out_pin,
+                                  const std::string& out_lef) {
+  std::string pins;
+  for (auto& p : spec.pins) pins += (pins.empty() ? "" : ",") + p;
+  return capture(q(env.python) + " " + q(checks_dir(env) + "/lef_block.py") + " gds=" + q(absp(gds)) + " name=" + q(spec.name) +
+                 " pins=" + q(pins) + " drv=" + q(spec.drv_vdd + "," + spec.drv_vss) + " core=" + q(spec.vdd + "," + spec.vss) +
+                 " out=" + q(out_pin) + " out_lef=" + q(out_lef) + " 2>&1");
+}
+
 // lef_block (an array that is a part of the driver: the tiled-driver lab): the array as a block LEF written
 // from the layout alone (checks/lef_block.py: SIZE = prBoundary, pins = the drawn metal under each pin label,
 // other Metal1..Metal3 an obstruction), its pin layers judged (driver supply on Metal3+, core supply on
@@ -1844,12 +1853,8 @@ static CheckResult lef_block(const CellSpec& spec, const std::string& gds, const
   LabConf conf = load_conf(spec.dir + "/cell.conf");
   if (!conf.str("tile_out", outp, why)) return failed(name, why);
   fs::create_directories(dir);
-  std::string pins;
-  for (auto& p : spec.pins) pins += (pins.empty() ? "" : ",") + p;
   std::string lef = absp(dir) + "/" + spec.name + ".lef";
-  std::string out = capture(q(env.python) + " " + q(checks_dir(env) + "/lef_block.py") + " gds=" + q(absp(gds)) + " name=" + q(spec.name) +
-                            " pins=" + q(pins) + " drv=" + q(spec.drv_vdd + "," + spec.drv_vss) + " core=" + q(spec.vdd + "," + spec.vss) +
-                            " out=" + q(outp) + " out_lef=" + q(lef) + " 2>&1");
+  std::string out = block_lef_from_layout(spec, env, gds, outp, lef);
   spit(dir + "/lef_block.txt", out);
   CheckResult r;
   r.name = name;

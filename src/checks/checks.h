@@ -76,6 +76,12 @@ std::vector<CheckResult> run_cell_checks(const CellSpec&, const Template&, const
 CheckResult run_abutment_check(const std::vector<CellSpec>&, const Template&, const Env&,
                                const std::string& gds_dir, const std::string& rundir);
 
+// A block LEF of a layout alone (checks/lef_block.py: SIZE = prBoundary, each pin the metal under its labels,
+// every other metal an obstruction) written to out_lef, with the pin layers judged (output pin out_pin); returns
+// the script's report ("bad ..." lines, "ok 1" when none).
+std::string block_lef_from_layout(const CellSpec&, const Env&, const std::string& gds, const std::string& out_pin,
+                                  const std::string& out_lef);
+
 // lef_gds (checks/lef_gds.py): every MACRO of the LEF against <gds_dir>/<macro>.gds: SIZE = prBoundary,
 // every PIN rect on its layer's drawn metal and holding that pin's label, every OBS rect on drawn
 // metal, and all drawn Metal1/Metal2 covered by the LEF's rects. pass = no finding.

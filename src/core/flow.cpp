@@ -217,18 +217,14 @@ int cmd_all(const Env& env, const Template& t, const KitRules& rules, int jobs) 
       if (!is_driver_array(c)) continue;
       if (c.fp_rows == 0) { write_file(env.root + "/lef/gsl_drv.lef", lef_block_text(t, c, placed[c.name])); continue; }
       // a floorplan array: from its layout (checks/lef_block.py), pins on the layers the floorplan chose
-      std::string pins;
-      for (auto& p : c.pins) pins += (pins.empty() ? "" : ",") + p;
       std::string tmp = env.build + "/runs/lef_block_" + c.name + ".lef";
-      run(shell_quote(env.python) + " " + shell_quote(env.root + "/checks/lef_block.py") + " gds=" + shell_quote(gdsdir + "/" + c.name + ".gds") +
-              " name=" + c.name + " pins=" + pins + " drv=" + c.drv_vdd + "," + c.drv_vss + " core=" + c.vdd + "," + c.vss +
-              " out=" + (c.outputs.empty() ? std::string("PAD") : c.outputs[0]) + " out_lef=" + shell_quote(tmp),
-          env.build + "/runs/lef_block_" + c.name + ".log");
+      write_file(env.build + "/runs/lef_block_" + c.name + ".log",
+                 block_lef_from_layout(c, env, gdsdir + "/" + c.name + ".gds", c.outputs.empty() ? "PAD" : c.outputs[0], tmp));
       std::string lef = read_file(tmp);
       if (lef.empty()) { std::fprintf(stderr, "%s: checks/lef_block.py wrote no LEF\n", c.name.c_str()); return 1; }
       write_file(env.root + "/lef/gsl_drv.lef", "# gaslice driver block LEF, written by build/gaslice all from the layout of " + c.name +
-                                                      " (checks/lef_block.py): the output pin PAD on TopMetal2 (the tab below the\n"
-                                                      "# output plate), VDDX/VSSX on the TopMetal1 straps' ends, data and enables on Metal2, the core supply on\n"
+                                                      " (checks/lef_block.py): the output pin PAD on TopMetal2 (the root tab of the\n"
+                                                      "# output tree), VDDX/VSSX on the TopMetal1 straps' ends, data and enables on Metal2, the core supply on\n"
                                                       "# the Metal1 rails; every other drawn metal an obstruction.\n" + lef);
     }
   }
