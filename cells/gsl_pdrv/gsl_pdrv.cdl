@@ -1,21 +1,33 @@
 * gsl_pdrv: predriver of one driver slice. PU_B = NAND(D, EN) for the pull-up switch (low = on),
 * PD = NOR(D, EN_B) for the pull-down switch (high = on), EN_B from an inverter: with EN = 0 both
-* switches are off. Unit fingers (N 0.74 / P 1.12 um) on the switch gates. The NOR's enable PMOS is
-* two stacked devices (MP4, MP5): disabled (EN_B = 1) with D = 0 it is the one off device between VDD
-* and PD, and the stack leaks about 3x less (standby leakage, leak_standby in driver/array.conf). The stack
-* is two fingers wide (else PD rose too slowly at ss for the Liberty's largest load), and the NAND's
-* MP1 is two fingers wide for the segment's longer-L (0.26 um) pull-up gate (`slew`), MN1/MN2 three (the
-* 12-finger pull-up of issue 14: with two, PU_B fell in 124.8 ps, over the slew window's 120 ps). Hand-written.
+* switches are off. Sized for the standby leakage of the disabled slice (leak_standby in
+* driver/array.conf: at the hot corner, against the kit's tri-state buffers of equal drive), where the
+* enable devices are the ones that are off:
+* - EN is the trim code, static, so the enable inverter's NMOS is two stacked minimum devices (MN0, MN5);
+* - the NAND's enable NMOS MN2 is alone off with D = 1, so it is two fingers and the data NMOS MN1 five
+*   (PU_B still falls within the slew window for the segment's 12-finger L = 0.26 um pull-up gate);
+* - the NOR's PMOS are two parallel chains of four single fingers, the data PMOS (MP3a/b) and three
+*   stacked enable PMOS (MP4-6a/b; at 125 C a stack of two at this L cuts the leakage little): as strong
+*   as a two-finger MP3 under a three-deep two-finger stack, without the stack's inner nets to wire
+*   (each chain is one run of diffusion), so PD still rises within the slew window.
+* One gate length for the cell (the placer draws one L per cell), hence stacks and not a longer L.
+* Hand-written.
 .SUBCKT gsl_pdrv D EN PU_B PD VDD VSS
-MN0 EN_B EN VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
+MN0 EN_B EN x0 VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
+MN5 x0 EN VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
 MP0 EN_B EN VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1 m=1
-MN1 PU_B D x1 VSS sg13_lv_nmos w=2.22u l=0.13u ng=3 m=1
-MN2 x1 EN VSS VSS sg13_lv_nmos w=2.22u l=0.13u ng=3 m=1
+MN1 PU_B D x1 VSS sg13_lv_nmos w=3.7u l=0.13u ng=5 m=1
+MN2 x1 EN VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=2 m=1
 MP1 PU_B D VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1
 MP2 PU_B EN VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 MN3 PD D VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 MN4 PD EN_B VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MP3 PD D x2 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
-MP4 x2 EN_B x3 VDD sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1
-MP5 x3 EN_B VDD VDD sg13_lv_pmos w=2.24u l=0.13u ng=2 m=1
+MP3a PD D x2a VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP4a x2a EN_B x3a VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP5a x3a EN_B x4a VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP6a x4a EN_B VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP3b PD D x2b VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP4b x2b EN_B x3b VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP5b x3b EN_B x4b VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MP6b x4b EN_B VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 .ENDS

@@ -1,9 +1,10 @@
 * gaslice driver datasheet: eye bench, corner @CORNER@, @RATE@ Gb/s, @FRONT@ (expanded by src/driver/datasheet.cpp).
 * The driver at trim code k: the EXTRACTED slice (build/runs/gsl_slice/ext/cell.spice) instantiated with
 * multiplicity m (the enabled slices of a group in parallel) beside the disabled slices (EN low) on the same pad.
-* Front end "slew groups" (driver/slew.conf, G = 2, slices interleaved even / odd): the ideal data source drives
-* the extracted gsl_buf_4 of group 0 and the extracted gsl_dly_1, whose output drives the gsl_buf_4 of group 1;
-* each buffer drives the D pins of every slice of its group (m = ceil(k/2) / floor(k/2) enabled, the rest of
+* Front end "slew groups" (driver/slew.conf, G = 2, slices interleaved even / odd): per group a two-level tree of
+* the extracted gsl_buf_4 (a root driving fanout_leaves leaves, the leaves one instance with m=, outputs joined);
+* the ideal data source drives group 0's root and the extracted gsl_dly_1, whose output drives group 1's root;
+* the leaves drive the D pins of every slice of their group (m = ceil(k/2) / floor(k/2) enabled, the rest of
 * the group disabled). Front end "ideal": the source straight into the enabled slices' D, the disabled ones
 * with D low (the bench of the datasheet before the front end; kept as the reference).
 * Two legs, each on its own supplies so that their currents are measured apart: p driven with the data

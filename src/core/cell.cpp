@@ -64,6 +64,10 @@ CellSpec load_cell(const std::string& root, const std::string& name) {
       if (k == "bus") c.buses.insert(w[0]);
       (k == "port" ? c.ports : c.joins).push_back(w);
     }
+    else if (k == "abut") {
+      c.abut.push_back(split(v, ','));
+      if (c.abut.back().size() < 2) throw std::runtime_error(c.dir + "/cell.conf: 'abut' wants two or more device names");
+    }
     else if (k == "place_rlimit") c.place_rlimit = std::stoull(v);
     else if (k == "m2_bridges") c.m2_bridges = (v == "yes");
     else if (k == "drv_vss") c.drv_vss = v;

@@ -37,6 +37,10 @@ struct CellSpec {
   // one part, odd rows mirrored, with the output bus and driver supply on thick metal (issue 14)
   int fp_rows = 0, fp_cols = 0;
   bool m2_bridges = false;        // cell.conf m2_bridges yes: the placer may use the template's Metal2 bridges
+  // cell.conf abut <dev>,<dev>,...: single-finger devices the placer puts side by side in this order on one
+  // diffusion (a series chain whose inner nets then need no wiring). A hint: it narrows the search, so a
+  // width refuted under it is not proven too narrow for the cell (the width stays a gap)
+  std::vector<std::vector<std::string>> abut;
   unsigned long long place_rlimit = 0;  // cell.conf place_rlimit: z3 resource limit per width query, for large cells (0 = default)
   std::vector<Mos> devices;
   std::vector<Res> resistors;

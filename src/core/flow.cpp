@@ -123,8 +123,10 @@ static std::string not_met_list(const Env& env, const std::vector<CellSpec>& cel
     const Placement& p = placed[c.name];
     if (!c.parts.empty() || p.proven || c.kind == "tap" || c.kind == "fill") continue;
     rows << "| " << c.name << " width | proven minimal: the placement at one site fewer refuted (UNSAT) | " << p.sites
-         << " sites found, lower bound " << p.lower_bound << " | the narrower width was left undecided at the z3 step limit "
-         << "(`build/reports/summary.md` names each query's steps) |\n";
+         << " sites found, lower bound " << p.lower_bound << " | "
+         << (c.abut.empty() ? "the narrower width was left undecided at the z3 step limit (`build/reports/summary.md` names each query's steps)"
+                            : "placed under the abutment hint of its cell.conf (`abut`), which no proof without the hint backs")
+         << " |\n";
   }
   for (auto& l : split_lines(read_file(env.root + "/driver/sizing.conf")))
     if (l.find("goal") != std::string::npos && l.find("NOT met") != std::string::npos)

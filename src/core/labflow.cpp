@@ -450,7 +450,7 @@ void write_lab_reports(const Env& env, const Template& t, const KitRules& rules,
         std::vector<CheckResult> rs = it->second;
         rs.push_back(abut);  // the library's abutment array (every cell, both row orientations)
         rs.back().name = "abut";
-        LabRow row = grade(L, c, t, rs, b, self);
+        LabRow row = grade(L, c, t, rs, b, self, std::max(1, load_cell(env.root, c).fp_rows));  // as the lab's own check does
         md << "| " << c << " | " << row.passed << "/" << row.checks.size() << " |";
         for (auto& ck : L.checks) {
           auto r = std::find_if(row.checks.begin(), row.checks.end(), [&](const CheckResult& x) { return x.name == ck; });

@@ -239,18 +239,23 @@ std::string model_lines(const std::string& name, const Netlist& slice, std::map<
 }
 
 // the driver at code k of n behind its slew-control front end (driver/slew.conf, G = 2 groups, slices interleaved:
-// even slices group 0, odd slices group 1): the source on node["D"] drives a gsl_buf_4 (group 0's data) and a
-// gsl_dly_1 whose output drives a second gsl_buf_4 (group 1's data); each buffer drives the D pins of every
-// slice of its group: the enabled ones (thermometer code k enables slices 0..k-1: ceil(k/2) even, floor(k/2)
-// odd) and the disabled ones (EN low; their D pins load the buffer all the same). The front end is on the
-// slices' VDD. Internal nodes are named after the instance (name + "_g0" ...).
+// even slices group 0, odd slices group 1). Each group's data is a two-level gsl_buf_4 tree: a root buffer drives
+// `leaves` leaf buffers, and the leaves share the group's D pins equally. The source on node["D"] drives group 0's
+// root and a gsl_dly_1 whose output drives group 1's root. The leaves of a group are one instance of multiplicity
+// `leaves` with inputs and outputs joined: exact for equal leaves on equal shares (the wiring between them is not
+// drawn). Each group's D net holds every slice of the group: the enabled ones (thermometer code k enables slices
+// 0..k-1: ceil(k/2) even, floor(k/2) odd) and the disabled ones (EN low; their D pins load the leaves all the
+// same). The front end is on the slices' VDD. Internal nodes are named after the instance (name + "_g0" ...).
 std::string front_end_lines(const std::string& name, const Netlist& slice, const Netlist& buf, const Netlist& dly,
-                            std::map<std::string, std::string> node, int k, int n) {
+                            std::map<std::string, std::string> node, int k, int n, int leaves) {
   const std::string in = node.at("D"), g0 = name + "_g0", g1 = name + "_g1", dl = name + "_dly";
-  auto cell = [&](const std::string& inst, const Netlist& nl, const std::string& a, const std::string& x) {
-    return inst_line(inst, nl, {{"VSS", node.at("VSS")}, {"VDD", node.at("VDD")}, {"A", a}, {"X", x}}, "");
+  auto cell = [&](const std::string& inst, const Netlist& nl, const std::string& a, const std::string& x, int m) {
+    return inst_line(inst, nl, {{"VSS", node.at("VSS")}, {"VDD", node.at("VDD")}, {"A", a}, {"X", x}},
+                     m > 1 ? " m=" + std::to_string(m) : "");
   };
-  std::string s = cell(name + "b0", buf, in, g0) + "\n" + cell(name + "d", dly, in, dl) + "\n" + cell(name + "b1", buf, dl, g1);
+  std::string s = cell(name + "b0", buf, in, g0 + "r", 1) + "\n" + cell(name + "b0l", buf, g0 + "r", g0, leaves) + "\n" +
+                  cell(name + "d", dly, in, dl, 1) + "\n" + cell(name + "b1", buf, dl, g1 + "r", 1) + "\n" +
+                  cell(name + "b1l", buf, g1 + "r", g1, leaves);
   const int size[2] = {(n + 1) / 2, n / 2}, on[2] = {(k + 1) / 2, k / 2};
   const std::string data[2] = {g0, g1};
   for (int g = 0; g < 2; ++g) {
@@ -285,6 +290,10 @@ int cmd_datasheet(const Env& env, int jobs) {
     const std::string arr = "gsl_drv" + std::to_string(n);
     if ((int)slew.num("slew_groups") != 2)
       throw std::runtime_error(slew.path + ": the datasheet's front end is built for slew_groups 2 (one gsl_dly_1 between two groups)");
+    const int leaves = (int)slew.num("fanout_leaves");
+    if (leaves < 1 || (n / 2) % leaves != 0)
+      throw std::runtime_error(slew.path + ": fanout_leaves " + slew.str("fanout_leaves") + " must divide each group's " +
+                               std::to_string(n / 2) + " slices (equal shares)");
     std::vector<DsCorner> corners;
     for (auto it = ds.kv.lower_bound("corner"); it != ds.kv.upper_bound("corner"); ++it) {
       auto& w = it->second;
@@ -433,7 +442,7 @@ int cmd_datasheet(const Env& env, int jobs) {
               std::map<std::string, std::string> node{{"VDD", "vp" + L}, {"VSS", "0"},       {"VDDX", "vx" + L},
                                                       {"VSSX", "0"},     {"PAD", "pad" + L}, {"D", "d" + L}, {"EN", "en"}};
               blocks["leg"].push_back({{"L", L}, {"XLINE", f ? model_lines("X" + L, slice, node, R.code, n)
-                                                             : front_end_lines("X" + L, slice, buf, dly, node, R.code, n)}});
+                                                             : front_end_lines("X" + L, slice, buf, dly, node, R.code, n, leaves)}});
             }
             Vars v = common;
             v["INCLUDES"] = ".include " + slice.path + (f ? "" : "\n.include " + buf.path + "\n.include " + dly.path);
@@ -599,12 +608,13 @@ int cmd_datasheet(const Env& env, int jobs) {
        << "/zcode_<corner>/zcode.tsv`), each side's LSB its own step between the two codes around " << fmt("%g", target)
        << " ohm (`best_shared` of `src/driver/sizing.h`, as in the sizing and the `zcode` check).\n"
        << "- **Front end** (the designed slew control, `driver/slew.conf`: " << slew.str("slew_groups")
-       << " slew groups, slices interleaved, even slices group 0, odd slices group 1), per leg: the data source drives "
-          "an extracted `gsl_buf_4` (group 0's data) and an extracted `gsl_dly_1`, whose output drives a second extracted "
-          "`gsl_buf_4` (group 1's data, one `gsl_dly_1` later); each buffer drives the D pins of all " << n0 << " / "
-       << n1 << " slices of its group: ceil(code/2) / floor(code/2) enabled, the rest disabled (EN low, their D pins "
-          "load the buffer all the same). The front end runs on the slices' VDD (its current is in IDD). Left out: "
-          "the wiring from each buffer to its group's D pins across the array (not drawn yet).\n"
+       << " slew groups, slices interleaved, even slices group 0, odd slices group 1), per leg: each group's data is a "
+          "two-level tree of extracted `gsl_buf_4`: a root buffer drives " << leaves << " leaf buffers, each leaf the D "
+          "pins of an equal share of its group. The data source drives group 0's root and an extracted `gsl_dly_1`, whose "
+          "output drives group 1's root (group 1's data one `gsl_dly_1` later). The groups hold " << n0 << " / " << n1
+       << " slices: ceil(code/2) / floor(code/2) enabled, the rest disabled (EN low, their D pins load the leaves all "
+          "the same). The front end runs on the slices' VDD (its current is in IDD). Left out: the wiring from the "
+          "roots to the leaves and from the leaves to their D pins across the array (not drawn yet).\n"
        << "- Slices: the extracted `gsl_slice` (" << (slice.wires > 0 ? "R+C: wiring resistance and capacitance" : "C only")
        << ") with multiplicity m (the enabled slices of a group in parallel, and the disabled ones), all on one pad. "
           "Left out: coupling between neighbouring slices of the array. Checked against the extracted `" << arr

@@ -5,8 +5,8 @@
 // array's own impedance per code (build/runs/gsl_drv<n>/zcode_<corner>/zcode.tsv, written by the zcode
 // checks): one code for pull-up and pull-down (each slice has one enable), best_shared of driver/sizing.h. The
 // driver at that code is the extracted slice (build/runs/gsl_slice/ext/cell.spice) behind its slew-control front
-// end (driver/slew.conf: the extracted gsl_buf_4 of group 0 and gsl_dly_1 + gsl_buf_4 of group 1, each buffer on
-// the D pins of its group's slices, instanced with m=), driving a stated pad capacitance, an ideal 50 ohm line and
+// end (driver/slew.conf: per group a two-level tree of extracted gsl_buf_4, a root and fanout_leaves leaves on the
+// D pins of its group's slices, group 1's root behind gsl_dly_1; leaves and slices instanced with m=), driving a stated pad capacitance, an ideal 50 ohm line and
 // the far-end termination to VDD/2, with a PRBS pattern from an ideal source; and, as the reference, the same
 // slices with the source straight into D. One ngspice run per (corner, bit rate, front end), all in parallel
 // (bench driver/datasheet/eye.cir). The eye is measured in C++ from the waveform. A DC bench

@@ -200,30 +200,29 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
 
   // ---- placement. Two fingers of one row either share a diffusion (gate pitch, Cnt.f, equal nets
   // on the touching sides) or keep Act.b between their Activ (break pitch).
-  auto right_net = [&](int i) { return std::make_pair(F[i].a, F[i].b); };  // (left, right) unflipped
-  (void)right_net;
+  // (net on a side unflipped, flipped)
+  auto side = [&](int q, bool right) { return std::make_pair(right ? F[q].b : F[q].a, right ? F[q].a : F[q].b); };
+  // fingers k1 (its side r1) and k2 (its side r2) touch on one diffusion: equal nets there
+  auto eqcond = [&](int k1, bool r1, int k2, bool r2) {
+    auto s1 = side(k1, r1), s2 = side(k2, r2);
+    z3::expr c = ctx.bool_val(false);
+    // Gat.d / Cnt.b: PCells of unequal width cannot share a diffusion (the narrower finger's
+    // gate end-cap would face the wider finger's Activ, and their contacts would overlap)
+    if (F[k1].w != F[k2].w) return c;
+    for (int f1 = 0; f1 < 2; ++f1)
+      for (int f2 = 0; f2 < 2; ++f2) {
+        const std::string& n1 = f1 ? s1.second : s1.first;
+        const std::string& n2 = f2 ? s2.second : s2.first;
+        if (n1 == n2) c = c || ((f1 ? flip[k1] : !flip[k1]) && (f2 ? flip[k2] : !flip[k2]));
+      }
+    return c;
+  };
   for (int i = 0; i < FF; ++i) {
     add("order", k[i] >= 0 && k[i] < 2 * FF);
     add("Act.b", x[i] - (int)(G.devw / 2) >= (int)G.act_edge && x[i] + (int)(G.devw / 2) + (int)G.act_edge <= W);
     for (int j = i + 1; j < FF; ++j) {
       z3::expr d = k[j] - k[i];
       if (nrow(i) == nrow(j)) {
-        // (net on a side unflipped, flipped)
-        auto side = [&](int q, bool right) { return std::make_pair(right ? F[q].b : F[q].a, right ? F[q].a : F[q].b); };
-        auto eqcond = [&](int k1, bool r1, int k2, bool r2) {
-          auto s1 = side(k1, r1), s2 = side(k2, r2);
-          z3::expr c = ctx.bool_val(false);
-          // Gat.d / Cnt.b: PCells of unequal width cannot share a diffusion (the narrower finger's
-          // gate end-cap would face the wider finger's Activ, and their contacts would overlap)
-          if (F[k1].w != F[k2].w) return c;
-          for (int f1 = 0; f1 < 2; ++f1)
-            for (int f2 = 0; f2 < 2; ++f2) {
-              const std::string& n1 = f1 ? s1.second : s1.first;
-              const std::string& n2 = f2 ? s2.second : s2.first;
-              if (n1 == n2) c = c || ((f1 ? flip[k1] : !flip[k1]) && (f2 ? flip[k2] : !flip[k2]));
-            }
-          return c;
-        };
         // adjacent columns share the diffusion between them (Cnt.f pitch): equal nets there;
         // otherwise Act.b needs the break (two pitches)
         int brk_cols = (int)ceil_div(G.brk, G.pitch);
@@ -236,6 +235,26 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
         int gi = nid(F[i].g), gj = nid(F[j].g);
         if (F[i].g != F[j].g) add("Gat.b", z3::implies(d == 0, !trk[gi] && trk[gj]));
       }
+    }
+  }
+
+  // cell.conf abut: each listed single-finger device shares a diffusion with the next one, the chain running
+  // either way (so the mirror image of a placement stays a placement: the symmetry cut below holds)
+  for (auto& chain : cell.abut) {
+    int prev = -1;
+    for (size_t c = 0; c < chain.size(); ++c) {
+      int found = -1, count = 0;
+      for (int i = 0; i < FF; ++i)
+        if (F[i].dev == chain[c]) { found = i; ++count; }
+      if (count != 1)
+        throw std::runtime_error(cell.name + ": cell.conf abut names " + chain[c] +
+                                 (count ? ", a device of more than one finger" : ", no device of the CDL"));
+      if (c == 0) { prev = found; continue; }
+      if (nrow(prev) != nrow(found))
+        throw std::runtime_error(cell.name + ": cell.conf abut joins " + chain[c - 1] + " and " + chain[c] + " of different rows");
+      add("abut", (k[found] - k[prev] == 1 && eqcond(prev, true, found, false)) ||
+                      (k[prev] - k[found] == 1 && eqcond(found, true, prev, false)));
+      prev = found;
     }
   }
 
@@ -266,6 +285,20 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
   ResModel RM = res_model(ctx, cell, t, r, gvar, nid, terms);  // poly resistors: their heads are terminals too
   std::vector<bool> is_port(NN, false);
   for (auto& p : cell.pins) if (nid(p) >= 0 && !cell.is_drv_supply(p)) is_port[nid(p)] = true;  // driver supply: Metal3 pin
+  // A net that is only the diffusion between two fingers of one row (no gate, not a port: the inner node
+  // of a series chain) needs no wiring when the two fingers share that diffusion: its two terminals are
+  // then one strip, joined by the diffusion itself. Only where the PCell's own Metal1 on that strip (the
+  // device width by the contact width, at least) makes M1.d area: a narrower strip needs its track stub.
+  const double m1d_area = opt.drop.count("M1.d") ? 0.0 : r.um("M1.d");
+  auto strip_area_ok = [&](int f) { return F[f].w * 1e-3 * r.um("Cnt.a") >= m1d_area; };
+  for (int n = 0; n < NN; ++n) {
+    auto& tv = terms[n];
+    if (!gf[n].empty() || is_port[n] || tv.size() != 2 || tv[0].finger < 0 || tv[1].finger < 0 || tv[0].n != tv[1].n) continue;
+    if (!strip_area_ok(tv[0].finger) || !strip_area_ok(tv[1].finger)) continue;
+    z3::expr apart = tv[0].x != tv[1].x;
+    tv[0].on = apart;
+    tv[1].on = apart;
+  }
   int sh = (int)G.strip_half, gl2 = (int)(G.gl / 2);
   long m2b = r.nm("M2.b"), m2d_len = ceil_div(long(std::llround(r.um("M2.d") * 1e6)), t.nm("m2_strap_w"));
   m2d_len = ceil_div(m2d_len, 5) * 5;
@@ -505,10 +538,12 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
     sv.pop();
   }
   if (best < 0) throw std::runtime_error(cell.name + ": no placement found up to 64 sites within the resource limit");
-  out.proven = lb == best;
-  if (!out.proven)
+  out.proven = lb == best && cell.abut.empty();
+  if (!cell.abut.empty())  // a width refuted under the hint may still fit the cell without it
+    out.gap_note = "placed under the abutment hint of cell.conf (abut): a narrower width is refuted only under it";
+  else if (!out.proven)
     out.gap_note = "width " + std::to_string(undecided) + " not decided within rlimit " + std::to_string(width_rlimit);
-  out.lower_bound = lb;
+  out.lower_bound = cell.abut.empty() ? lb : lo;
   // ---- secondary, at the optimal width: Metal1 + Metal2 + GatPoly length plus the distance of each
   // gate contact from its gate (short, low-resistance poly). Anytime descent under a total resource
   // budget: each step asks for a strictly better cost; UNSAT proves the cost optimal.

@@ -8,10 +8,10 @@ Benches (one ngspice run per cell and corner, identical for every circuit): dela
 
 | ours | kit | area µm² ours / kit | delay ps rise/fall: ours · sch · kit · lib | C_in fF: ours · sch · kit · lib | leak enabled pW: ours · kit · lib | leak Z pW: ours · kit · lib |
 |---|---|---|---|---|---|---|
-| gsl_einvn_1 | sg13g2_einvn_2 | 10.89 / 16.33 | 108/84 · 96/76 · 63/52 · 49/35 | 5.12 · 3.74 · 6.70 · 4.08 | 114 · 206 · 240 | 60 · 80 · - |
+| gsl_einvn_1 | sg13g2_einvn_2 | 10.89 / 16.33 | 105/83 · 96/76 · 63/52 · 49/35 | 5.00 · 3.74 · 6.70 · 4.08 | 114 · 206 · 240 | 60 · 80 · - |
 | gsl_einvn_2 | sg13g2_einvn_2 | 14.52 / 16.33 | 69/57 · 63/52 · 63/52 · 49/35 | 8.58 · 6.70 · 6.70 · 4.08 | 206 · 206 · 240 | 80 · 80 · - |
 | gsl_einvn_4 | sg13g2_einvn_4 | 21.77 / 23.59 | 53/45 · 47/41 · 47/41 · 32/23 | 16.50 · 12.58 · 12.58 · 7.96 | 412 · 411 · 477 | 147 · 147 · - |
-| gsl_ebufn_1 | sg13g2_ebufn_2 | 14.52 / 18.14 | 145/131 · 130/116 · 99/96 · 92/84 | 2.87 · 2.12 · 3.28 · 2.62 | 154 · 288 · 310 | 100 · 166 · 163 |
+| gsl_ebufn_1 | sg13g2_ebufn_2 | 12.70 / 18.14 | 153/141 · 130/116 · 99/96 · 92/84 | 2.92 · 2.12 · 3.28 · 2.62 | 154 · 288 · 310 | 100 · 166 · 163 |
 | gsl_ebufn_2 | sg13g2_ebufn_2 | 18.14 / 18.14 | 130/133 · 110/111 · 99/96 · 92/84 | 3.02 · 2.13 · 3.28 · 2.62 | 259 · 288 · 310 | 132 · 166 · 163 |
 | gsl_ebufn_4 | sg13g2_ebufn_4 | 25.40 / 27.22 | 115/124 · 94/101 · 94/101 · 92/95 | 5.17 · 3.74 · 3.74 · 2.96 | 510 · 511 · 540 | 243 · 243 · 213 |
 | gsl_mux2_1 | sg13g2_mux2_1 | 18.14 / 18.14 | 136/140 · 113/113 · 118/141 · 120/140 | 8.16 · 6.23 · 3.52 · 2.78 | 130 · 219 · 246 | - · - · - |
@@ -28,10 +28,10 @@ Benches (one ngspice run per cell and corner, identical for every circuit): dela
 
 | ours | kit | area µm² ours / kit | delay ps rise/fall: ours · sch · kit · lib | C_in fF: ours · sch · kit · lib | leak enabled pW: ours · kit · lib | leak Z pW: ours · kit · lib |
 |---|---|---|---|---|---|---|
-| gsl_einvn_1 | sg13g2_einvn_2 | 10.89 / 16.33 | 161/127 · 142/114 · 90/74 · 74/50 | 4.93 · 3.55 · 6.33 · 4.01 | 374 · 686 · 698 | 520 · 772 · - |
+| gsl_einvn_1 | sg13g2_einvn_2 | 10.89 / 16.33 | 157/125 · 142/114 · 90/74 · 74/50 | 4.81 · 3.55 · 6.33 · 4.01 | 374 · 686 · 698 | 520 · 772 · - |
 | gsl_einvn_2 | sg13g2_einvn_2 | 14.52 / 16.33 | 99/81 · 90/74 · 90/74 · 74/50 | 8.20 · 6.33 · 6.33 · 4.01 | 686 · 686 · 698 | 772 · 772 · - |
 | gsl_einvn_4 | sg13g2_einvn_4 | 21.77 / 23.59 | 74/62 · 64/55 · 64/55 · 49/31 | 15.77 · 11.87 · 11.87 · 7.80 | 1382 · 1381 · 1402 | 1481 · 1481 · - |
-| gsl_ebufn_1 | sg13g2_ebufn_2 | 14.52 / 18.14 | 219/198 · 195/174 · 144/139 · 137/121 | 2.77 · 2.02 · 3.12 · 2.44 | 541 · 1004 · 1015 | 687 · 1197 · 849 |
+| gsl_ebufn_1 | sg13g2_ebufn_2 | 12.70 / 18.14 | 233/214 · 195/174 · 144/139 · 137/121 | 2.81 · 2.02 · 3.12 · 2.44 | 541 · 1004 · 1015 | 687 · 1197 · 849 |
 | gsl_ebufn_2 | sg13g2_ebufn_2 | 18.14 / 18.14 | 197/197 · 163/162 · 144/139 · 137/121 | 2.91 · 2.02 · 3.12 · 2.44 | 855 · 1004 · 1015 | 942 · 1197 · 849 |
 | gsl_ebufn_4 | sg13g2_ebufn_4 | 25.40 / 27.22 | 172/183 · 137/145 · 137/145 · 135/135 | 4.98 · 3.55 · 3.55 · 2.77 | 1693 · 1692 · 1709 | 1794 · 1793 · 1089 |
 | gsl_mux2_1 | sg13g2_mux2_1 | 18.14 / 18.14 | 208/214 · 169/171 · 180/217 · 180/211 | 8.06 · 6.18 · 3.34 · 2.59 | 816 · 1044 · 1057 | - · - · - |
@@ -71,4 +71,4 @@ The configured hot corner is the candidate with the highest kit leakage in this 
 
 ## Where ours is bigger or slower, and why
 
-Ours is larger for mux4_1 1.24x, buf_1 1.25x and buf_2 1.20x with 0.67-1.00x the kit's transistor width, so the extra area is layout (our template's row and the placer's rules), not the netlist. At tt einvn_2, einvn_4, ebufn_4, mux2_1, mux2_2, inv_1, inv_2, inv_4, buf_1 and buf_2 are more than 5 % slower than the kit's spice netlist while their hand netlist is not: the gap (3-31 ps) is the layout's wiring capacitance, which the kit's spice netlist does not carry. Slower already as a netlist (mean of rise and fall at tt, parts in ps, our total transistor width against the kit's): einvn_1 96 vs 58 ps (netlist +28, layout +10, 0.56x the width), ebufn_1 138 vs 97 ps (netlist +26, layout +15, 0.54x the width), ebufn_2 131 vs 97 ps (netlist +13, layout +21, 0.89x the width) and buf_4 107 vs 79 ps (netlist +8, layout +19, 0.94x the width). The data input loads more than 1.2x the kit's by circuit for mux2_1 8.2 vs 3.5 (6.2 before layout), mux2_2 9.1 vs 3.5 (6.2 before layout) and mux4_1 15.8 vs 3.1 (10.4 before layout) fF, and by layout capacitance for einvn_2 8.6 vs 6.7 (6.7 before layout), einvn_4 16.5 vs 12.6 (12.6 before layout), ebufn_4 5.2 vs 3.7 (3.7 before layout), inv_1 4.9 vs 3.7 (3.7 before layout), inv_2 8.8 vs 6.7 (6.7 before layout), inv_4 16.3 vs 12.6 (12.6 before layout) and buf_1 3.6 vs 2.8 (2.8 before layout) fF.
+Ours is larger for mux4_1 1.24x, buf_1 1.25x and buf_2 1.20x with 0.67-1.00x the kit's transistor width, so the extra area is layout (our template's row and the placer's rules), not the netlist. At tt einvn_2, einvn_4, ebufn_4, mux2_1, mux2_2, inv_1, inv_2, inv_4, buf_1 and buf_2 are more than 5 % slower than the kit's spice netlist while their hand netlist is not: the gap (3-31 ps) is the layout's wiring capacitance, which the kit's spice netlist does not carry. Slower already as a netlist (mean of rise and fall at tt, parts in ps, our total transistor width against the kit's): einvn_1 94 vs 58 ps (netlist +28, layout +8, 0.56x the width), ebufn_1 147 vs 97 ps (netlist +26, layout +24, 0.54x the width), ebufn_2 131 vs 97 ps (netlist +13, layout +21, 0.89x the width) and buf_4 107 vs 79 ps (netlist +8, layout +19, 0.94x the width). The data input loads more than 1.2x the kit's by circuit for mux2_1 8.2 vs 3.5 (6.2 before layout), mux2_2 9.1 vs 3.5 (6.2 before layout) and mux4_1 15.8 vs 3.1 (10.4 before layout) fF, and by layout capacitance for einvn_2 8.6 vs 6.7 (6.7 before layout), einvn_4 16.5 vs 12.6 (12.6 before layout), ebufn_4 5.2 vs 3.7 (3.7 before layout), inv_1 4.9 vs 3.7 (3.7 before layout), inv_2 8.8 vs 6.7 (6.7 before layout), inv_4 16.3 vs 12.6 (12.6 before layout) and buf_1 3.6 vs 2.8 (2.8 before layout) fF.

@@ -7,6 +7,6 @@ while it holds a row. Each row: the goal, the figure measured by this run, and w
 |---|---|---|---|
 | gsl_ebufn_4 width | proven minimal: the placement at one site fewer refuted (UNSAT) | 14 sites found, lower bound 13 | the narrower width was left undecided at the z3 step limit (`build/reports/summary.md` names each query's steps) |
 | gsl_segpu width | proven minimal: the placement at one site fewer refuted (UNSAT) | 31 sites found, lower bound 25 | the narrower width was left undecided at the z3 step limit (`build/reports/summary.md` names each query's steps) |
-| gsl_pdrv width | proven minimal: the placement at one site fewer refuted (UNSAT) | 18 sites found, lower bound 14 | the narrower width was left undecided at the z3 step limit (`build/reports/summary.md` names each query's steps) |
+| gsl_pdrv width | proven minimal: the placement at one site fewer refuted (UNSAT) | 21 sites found, lower bound 14 | placed under the abutment hint of its cell.conf (`abut`), which no proof without the hint backs |
 | driver trim, one code per slice | some code within 1/2 LSB of 50 ohm at every one of the sizing's corners (driver/sizing/sizing.in tol_lsb) | goal (within 0.5 LSB) NOT met at 57 corners; worst 0.86 LSB at mos_fs res_wcs 125 C 1.08 V | the pull-up and pull-down legs drift apart over the MOS corners (sf/fs), and one code serves both (docs/driver-sizing.md) |
-| driver datasheet | as the datasheet states | Moonshot (issue 5: >= 5 Gb/s at tt, >= 3 Gb/s at ss into 50 ohm plus 200 fF), single-ended criterion, with the front end: tt 2 Gb/s **not met**; ss 1 Gb/s **not met**; | docs/driver-datasheet.md |
+| driver datasheet | as the datasheet states | Moonshot (issue 5: >= 5 Gb/s at tt, >= 3 Gb/s at ss into 50 ohm plus 200 fF), single-ended criterion, with the front end: tt 3 Gb/s **not met**; ss 2 Gb/s **not met**; | docs/driver-datasheet.md |
