@@ -5,8 +5,15 @@
 # cell's own frame. Each violation is drawn as a box on layer 1000/0 ("violation", red) with the
 # rule name as text beside it; the notes (failing checks) are written above the cell.
 # Layer colours from the kit's sg13g2.lyp. Writes only out.
-import glob, os
+import glob, os, sys
 import pya
+
+
+def die(msg):
+    """Stop with the message on stderr and exit code 1 (KLayout's -r exits 0 on SystemExit with a string)."""
+    sys.stderr.write(str(msg) + "\n")
+    sys.exit(1)
+
 
 gds = globals()["gds"]
 cell = globals()["cell"]
@@ -19,7 +26,7 @@ ly = pya.Layout()
 ly.read(gds)
 top = ly.cell(cell)
 if top is None:
-    raise SystemExit("no cell " + cell)
+    die("no cell " + cell)
 for c in [c.cell_index() for c in ly.each_cell()]:
     if c != top.cell_index() and c not in top.called_cells():
         ly.delete_cell(c)

@@ -3,8 +3,16 @@
 #        -rd placement=build/place/<cell>.json -rd out=build/gds/<cell>.gds
 import json, os, sys
 import pya
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import template as T
+
+
+def die(msg):
+    """Stop with the message on stderr and exit code 1 (KLayout's -r exits 0 on SystemExit with a string)."""
+    sys.stderr.write(str(msg) + "\n")
+    sys.exit(1)
+
 
 tp = T.load()
 pl = json.load(open(placement))  # noqa: F821 (set by -rd)
@@ -44,7 +52,7 @@ for p in pl["pcells"]:
         params = {"model": p["model"], "w": "%gu" % p["w"], "l": "%gu" % p["l"], "ng": "1", "m": "1"}
     pc = ly.create_cell(p["pcell"], "SG13_dev", params)
     if pc is None:
-        raise SystemExit("SG13_dev PCell %s not found: set KLAYOUT_PATH to the kit's klayout folder" % p["pcell"])
+        die("SG13_dev PCell %s not found: set KLAYOUT_PATH to the kit's klayout folder" % p["pcell"])
     tr = pya.DTrans(pya.DVector(p["x"], p["y"])) * pya.DTrans(int(p.get("rot", 0)) // 90, False, 0.0, 0.0)
     top.insert(pya.DCellInstArray(pc.cell_index(), tr))
 

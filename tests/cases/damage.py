@@ -28,6 +28,29 @@
 #                                (um) is erased; prints "erased N" (e.g. one slice's Via4 cuts: its output path
 #                                to the pad then runs through its neighbour's)
 import pya
+import sys
+
+
+def die(msg):
+    """Stop with the message on stderr and exit code 1 (KLayout's -r exits 0 on SystemExit with a string)."""
+    sys.stderr.write(str(msg) + "\n")
+    sys.exit(1)
+
+
+def flatten_tiles():
+    """An array of instanced tiles (gsl_slice in gsl_drv<n>): flattened down to the PCells, so that a damage
+    reaches inside one tile (the first tile from the left then holds the first finger)."""
+    def tiles():
+        return [i for i in top.each_inst() if i.cell.name.startswith("gsl_")]
+    if not tiles():
+        return
+    while tiles():  # a tile may hold tiles of its own: one level at a time, down to the devices
+        for inst in tiles():
+            inst.flatten(1)
+    for c in [c for c in ly.top_cells() if c.cell_index() != top.cell_index()]:
+        ly.prune_cell(c.cell_index(), -1)  # the tile and what only it used (the devices stay, top uses them)
+
+
 ly = pya.Layout()
 ly.read(src)  # noqa: F821
 top = ly.top_cell()
@@ -64,7 +87,7 @@ elif m == "erase_net":
             n += 1
     print("erased %d" % n)
     if n == 0:
-        raise SystemExit("no %s shape of %s found" % (lname, net))
+        die("no %s shape of %s found" % (lname, net))
 elif m == "kit_cell":
     import os
     kit = pya.Layout()
@@ -99,11 +122,12 @@ elif m == "short_res":
             heads.append(sorted(pts, key=lambda p: (p.x, p.y)))
     heads.sort(key=lambda h: (h[0].x, h[0].y))
     if not heads:
-        raise SystemExit("short_res: no poly resistor PCell in " + src)  # noqa: F821
+        die("short_res: no poly resistor PCell in " + src)  # noqa: F821
     p0, p1 = heads[int(a or 0)]
     hw = 0.08
     top.shapes(ly.layer(8, 0)).insert(pya.DBox(min(p0.x, p1.x) - hw, min(p0.y, p1.y) - hw, max(p0.x, p1.x) + hw, max(p0.y, p1.y) + hw))
 elif m == "short_mos":
+    flatten_tiles()
     cont, gat = ly.find_layer(6, 0), ly.find_layer(5, 0)
     want = round(float(a) / ly.dbu)
     fingers = []
@@ -120,20 +144,14 @@ elif m == "short_mos":
             ys = [p.y for p in pts]
             fingers.append((xs[0], xs[-1], min(ys), max(ys)))
     if not fingers:
-        raise SystemExit("short_mos: no MOS finger of L = %s um in %s" % (a, src))  # noqa: F821
+        die("short_mos: no MOS finger of L = %s um in %s" % (a, src))  # noqa: F821
     x0, x1, y0, y1 = sorted(fingers)[0]
     hw = 0.08
     top.shapes(ly.layer(8, 0)).insert(pya.DBox(x0 - hw, (y0 + y1) / 2 - hw, x1 + hw, (y0 + y1) / 2 + hw))
 elif m == "widen":
     x = float(a)
     d = 0.48
-    if any(True for _ in top.each_inst()) and any(i.cell.basic_name() == i.cell.name for i in top.each_inst()):
-        # an array of instanced tiles: flattened down to the PCells, so the site opens inside the tile
-        for inst in list(top.each_inst()):
-            if inst.cell.basic_name() == inst.cell.name and not inst.cell.is_pcell_variant():
-                inst.flatten(1)
-        for c in [c for c in ly.top_cells() if c.cell_index() != top.cell_index()]:
-            ly.delete_cell_rec(c.cell_index())
+    flatten_tiles()  # the site opens inside the tile
     for li in ly.layer_indexes():
         for sh in list(top.shapes(li).each()):
             if sh.is_text():
@@ -145,7 +163,7 @@ elif m == "widen":
                 sh.transform(pya.DTrans(pya.DVector(d, 0)))
             elif b.right > x:
                 if not sh.is_box():
-                    raise SystemExit("widen: a non-box shape crosses x = %g" % x)
+                    die("widen: a non-box shape crosses x = %g" % x)
                 sh.dbox = pya.DBox(b.left, b.bottom, b.right + d, b.top)
     # PCell instances go with their origin (a PCell's own well/implant margin may reach over the
     # boundary between two parts)
@@ -156,7 +174,7 @@ elif m == "grow_boundary":
     bl = ly.find_layer(189, 4)
     boxes = [s for s in top.shapes(bl).each() if s.is_box()] if bl is not None else []
     if not boxes:
-        raise SystemExit("grow_boundary: no prBoundary box in the top cell")
+        die("grow_boundary: no prBoundary box in the top cell")
     b = boxes[0].dbox
     boxes[0].dbox = pya.DBox(b.left, b.bottom, b.right + float(a), b.top)
 elif m == "offgrid":
@@ -170,7 +188,7 @@ elif m == "offgrid":
         if moved:
             break
     if not moved:
-        raise SystemExit("offgrid: no box in the top cell")
+        die("offgrid: no box in the top cell")
 elif m == "thin_tree":
     w = float(a)
     li = ly.find_layer(134, 0)
@@ -188,7 +206,7 @@ elif m == "thin_tree":
         n += 1
     print("thinned %d" % n)
     if not n:
-        raise SystemExit("thin_tree: no TopMetal2 tree below y = 0")
+        die("thin_tree: no TopMetal2 tree below y = 0")
 elif m == "narrow_in":
     layers = {"Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126, "TopMetal2": 134}
     name, w, box = a.split(":")
@@ -205,7 +223,7 @@ elif m == "narrow_in":
             n += 1
     print("narrowed %d" % n)
     if not n:
-        raise SystemExit("narrow_in: no %s strap inside %s" % (name, win))
+        die("narrow_in: no %s strap inside %s" % (name, win))
 elif m == "erase_in":
     layers = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67,
               "TopVia1": 125, "TopMetal1": 126, "TopVia2": 133, "TopMetal2": 134}
@@ -217,7 +235,7 @@ elif m == "erase_in":
         top.shapes(li).erase(s)
     print("erased %d" % len(gone))
     if not gone:
-        raise SystemExit("erase_in: no %s shape inside %s" % (name, win))
+        die("erase_in: no %s shape inside %s" % (name, win))
 else:
-    raise SystemExit("unknown mode " + m)
+    die("unknown mode " + m)
 ly.write(dst)  # noqa: F821

@@ -220,9 +220,13 @@ def spot(c):
     deck += [".temp " + temp, ".option rshunt=1e9",  # 1e9: the disabled slices' toggling D pins (see driver/datasheet/eye.cir)
              "Vs vdd 0 %g" % v, "Vh mid 0 %g" % (v / 2), "Vin din 0 PWL(%s)" % " ".join(pwl)]
     rails = {"VDD": "vdd", "VSS": "0"}
-    deck += [inst("Xbuf0", "gsl_buf_4", dict(rails, A="din", X="grp0")),
+    # per group a root gsl_buf_4 on `leaves` leaf gsl_buf_4 (one instance of that multiplicity), group 1 behind gsl_dly_1
+    leaves = int(sl["fanout_leaves"][0][0])
+    deck += [inst("Xroot0", "gsl_buf_4", dict(rails, A="din", X="root0")),
+             inst("Xleaf0", "gsl_buf_4", dict(rails, A="root0", X="grp0"), leaves),
              inst("Xdly", "gsl_dly_1", dict(rails, A="din", X="dly")),
-             inst("Xbuf1", "gsl_buf_4", dict(rails, A="dly", X="grp1"))]
+             inst("Xroot1", "gsl_buf_4", dict(rails, A="dly", X="root1")),
+             inst("Xleaf1", "gsl_buf_4", dict(rails, A="root1", X="grp1"), leaves)]
     size, on = [(n + 1) // 2, n // 2], [(code + 1) // 2, code // 2]
     for g in (0, 1):
         base = dict(rails, VDDX="vdd", VSSX="0", PAD="pad", D="grp%d" % g)
