@@ -14,7 +14,7 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: all block tool test clean
 all: tool
-	build/gaslice all -j $(JOBS)
+	GSL_SLOTS=$(CURDIR)/build/slots:$(JOBS) build/gaslice all -j $(JOBS)
 	$(MAKE) --no-print-directory block
 
 # the ORFS block (block/): rebuilt when a source, a view or a cell layout changes

@@ -9,6 +9,10 @@ export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 export KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
 T=build/tests; rm -rf "$T"; mkdir -p "$T"
 JOBS=${JOBS:-$(nproc)}
+# one budget of tool processes for every gaslice the tests start (src/core/run.h ToolSlot): the tests run JOBS
+# at a time and a check may start a pool of its own (an array's zcode runs every code); without one budget
+# they ran over a hundred ngspice at once and the machine ran out of memory (2026-12-17, 24 GiB)
+export GSL_SLOTS=$PWD/$T/slots:$JOBS
 one() {  # one test: its log, its result line
   local t=$1 n; n=$(basename "$t" .sh)
   mkdir -p "$T/$n/tmp"

@@ -50,7 +50,8 @@ static int sh(const std::string& cmd, const std::string& cwd, const std::string&
 // Run and capture stdout (stderr to the log file if given).
 static std::string capture(const std::string& cmd, int* rc = nullptr) {
   std::string out;
-  FILE* p = popen(cmd.c_str(), "r");
+  ToolSlot slot;
+  FILE* p = popen(slot.wrap(cmd).c_str(), "r");
   if (!p) return out;
   char buf[4096];
   size_t n;
