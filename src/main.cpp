@@ -1,7 +1,7 @@
 // gaslice: exact placer, layout generator and lab checker for the IHP SG13G2 slice template.
 //   gaslice place <cell> [--drop RULE]          solve only: width, lower bound, proven/gap, time
 //   gaslice gen <cell> [--drop RULE] [--out F]  solve and write the layout (default build/gds/<cell>.gds)
-//   gaslice check <cell> <file.gds> [--json F]  grade a layout: exit 0 pass, 1 fail, 2 bad input
+//   gaslice check <cell> <file.gds> [--json F] [--only C,...]  grade a layout: exit 0 pass, 1 fail, 2 bad input
 //   gaslice check <lab> <submission> [--json F] [--png F]   grade a lab submission (labs/<lab>/)
 //   gaslice lab <lab> [--write]                 the lab sheet's generated section (template numbers, checks)
 //   gaslice size [-j N]                         size the driver from the kit models (driver/sizing.conf, docs/driver-sizing.md)
@@ -13,6 +13,8 @@
 #include <cstring>
 #include <iostream>
 #include <map>
+#include <set>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -75,7 +77,7 @@ int usage() {
   std::fprintf(stderr,
                "usage: gaslice place <cell> [--drop RULE]\n"
                "       gaslice gen <cell> [--drop RULE] [--out FILE.gds]\n"
-               "       gaslice check <cell> <file.gds> [--json FILE]\n"
+               "       gaslice check <cell> <file.gds> [--json FILE] [--only CHECK,...]\n"
                "       gaslice check <lab> <submission> [--json FILE] [--png FILE]\n"
                "       gaslice lab <lab> [--write]\n"
                "       gaslice size [-j N]\n"
@@ -95,6 +97,7 @@ int main(int argc, char** argv) {
   std::vector<std::string> pos;
   PlaceOptions opt;
   std::string out, json, png, corners;
+  std::set<std::string> only;
   bool write = false;
   int jobs = 0;
   for (int i = 2; i < argc; ++i) {
@@ -106,6 +109,11 @@ int main(int argc, char** argv) {
     else if (a == "--write") write = true;
     else if (a == "--corners" && i + 1 < argc) corners = argv[++i];
     else if (a == "-j" && i + 1 < argc) jobs = std::atoi(argv[++i]);
+    else if (a == "--only" && i + 1 < argc) {
+      std::stringstream ss(argv[++i]);
+      for (std::string w; std::getline(ss, w, ',');)
+        if (!w.empty()) only.insert(w);
+    }
     else pos.push_back(a);
   }
   try {
@@ -127,7 +135,7 @@ int main(int argc, char** argv) {
     }
     if (cmd == "check" && pos.size() == 2 && is_lab(c.env.root, pos[0]))
       return cmd_lab_check(c.env, c.tmpl, c.rules, pos[0], pos[1], json, png);
-    if (cmd == "check" && pos.size() == 2) return cmd_check(c.env, c.tmpl, pos[0], pos[1], json);
+    if (cmd == "check" && pos.size() == 2) return cmd_check(c.env, c.tmpl, pos[0], pos[1], json, only);
     if (cmd == "lab" && pos.size() == 1) return cmd_lab_sheet(c.env, c.tmpl, c.rules, pos[0], write);
     if (cmd == "size" && pos.empty()) return cmd_size(c.env, c.tmpl, jobs);
     if (cmd == "datasheet" && pos.empty()) return cmd_datasheet(c.env, jobs);

@@ -2445,7 +2445,8 @@ bool is_driver_array(const CellSpec& spec) {
 
 std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& tmpl, const Env& env,
                                          const std::string& gds, const std::string& rundir_in,
-                                         const std::function<void(const CheckResult&)>& progress) {
+                                         const std::function<void(const CheckResult&)>& progress,
+                                         const std::set<std::string>& only) {
   // the graded cell sits right of one tap cell in the flat test layout
   const double dx = tmpl.num("tap_sites") * tmpl.num("site_width");
   std::vector<CheckResult> res;
@@ -2481,8 +2482,11 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
     for (auto& n : names) res.push_back(failed(n, err, c0.s()));
     return res;
   }
+  auto want = [&](const std::string& n) { return only.empty() || only.count(n) > 0; };
   // DRC is the slow one (about 9 s of fixed start-up): run it beside the rest
-  auto drc = std::async(std::launch::async, [&] { return drc_check(flat, spec.name, env, rundir + "/drc", dx); });
+  auto drc = std::async(std::launch::async, [&] {
+    return want("drc") || spec.kind != "array" ? drc_check(flat, spec.name, env, rundir + "/drc", dx) : CheckResult();
+  });
   res.push_back(CheckResult());  // placeholder for drc
   if (spec.kind == "array") {
     // an array of tiles graded as one cell: the tiles' devices are checked in the tile itself, so
@@ -2493,39 +2497,38 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
     Clock ce;
     bool ext_ok = extract(flat, spec.name, env, rundir + "/ext", nl, eerr, true);
     double text = ce.s();
-    res.push_back(lvs_check(flat, spec.name, spec.cdl(), env, rundir + "/lvs"));
-    res.push_back(tiling(spec, gds, env, rundir + "/tiling"));
-    res.push_back(ext_ok || spec.fp_rows == 0 ? routes(spec, gds, flat, ext_ok ? &nl : nullptr, dx, env, rundir + "/routes") : failed("routes", eerr));
+    if (want("lvs")) res.push_back(lvs_check(flat, spec.name, spec.cdl(), env, rundir + "/lvs"));
+    if (want("tiling")) res.push_back(tiling(spec, gds, env, rundir + "/tiling"));
+    if (want("routes"))
+      res.push_back(ext_ok || spec.fp_rows == 0 ? routes(spec, gds, flat, ext_ok ? &nl : nullptr, dx, env, rundir + "/routes") : failed("routes", eerr));
+    // the array's figures from the R+C netlist, in parallel: (name, how)
+    std::vector<std::pair<std::string, std::function<CheckResult()>>> figs;
     if (is_driver_array(spec)) {
-      // the full driver: output impedance per code on the extracted array, both corners in parallel
-      std::vector<std::future<CheckResult>> zs;
+      // the full driver: output impedance per code on the extracted array at both corners, standby leakage, EM/IR
       for (const Corner* c : {&kTT, &kSS})
-        zs.push_back(std::async(std::launch::async, [&, c] {
-          return ext_ok ? zcode(spec, *c, nl, env, rundir + "/zcode_" + c->name) : failed("zcode_" + c->name, eerr);
-        }));
-      zs.push_back(std::async(std::launch::async, [&] {
-        return ext_ok ? leak_standby(spec, nl, env, rundir + "/leak_standby", driver_slices(env), driver_slices(env)) : failed("leak_standby", eerr);
-      }));
-      if (spec.fp_rows > 0)
-        zs.push_back(std::async(std::launch::async, [&] {
-          return ext_ok ? em_ir(spec, nl, flat, dx, env, rundir + "/em_ir", driver_slices(env)) : failed("em_ir", eerr);
-        }));
-      for (auto& f : zs) res.push_back(f.get());
-      res[res.size() - zs.size()].seconds += text;  // extraction counted with zcode_tt
-    }
-    else {
+        figs.push_back({"zcode_" + c->name, [&, c] { return zcode(spec, *c, nl, env, rundir + "/zcode_" + c->name); }});
+      figs.push_back({"leak_standby", [&] { return leak_standby(spec, nl, env, rundir + "/leak_standby", driver_slices(env), driver_slices(env)); }});
+      if (spec.fp_rows > 0) figs.push_back({"em_ir", [&] { return em_ir(spec, nl, flat, dx, env, rundir + "/em_ir", driver_slices(env)); }});
+    } else {
       // a part of the driver (the tiled-driver lab's 8 slices): impedance per code, extrapolated to n slices
-      auto lb = std::async(std::launch::async, [&] { return lef_block(spec, gds, env, rundir + "/lef_block"); });
-      auto lk = std::async(std::launch::async, [&] {
-        return ext_ok ? leak_standby(spec, nl, env, rundir + "/leak_standby", tile_count(spec), driver_slices(env)) : failed("leak_standby", eerr);
-      });
-      CheckResult z = ext_ok ? impedance(spec, nl, env, rundir + "/impedance") : failed("impedance", eerr);
-      z.seconds = ce.s();
-      res.push_back(z);
-      res.push_back(lb.get());
-      res.push_back(lk.get());
+      figs.push_back({"impedance", [&] { return impedance(spec, nl, env, rundir + "/impedance"); }});
+      figs.push_back({"lef_block", [&] { return lef_block(spec, gds, env, rundir + "/lef_block"); }});
+      figs.push_back({"leak_standby", [&] { return leak_standby(spec, nl, env, rundir + "/leak_standby", tile_count(spec), driver_slices(env)); }});
     }
-    res[0] = drc.get();
+    std::vector<std::future<CheckResult>> fs_;
+    for (auto& f : figs) {
+      if (!want(f.first)) continue;
+      bool needs_ext = f.first != "lef_block";
+      fs_.push_back(std::async(std::launch::async, [&, needs_ext] {
+        return ext_ok || !needs_ext ? f.second() : failed(f.first, eerr);
+      }));
+    }
+    for (size_t i = 0; i < fs_.size(); ++i) {
+      res.push_back(fs_[i].get());
+      if (i == 0) res.back().seconds += text;  // the extraction counted with the first figure
+    }
+    if (want("drc")) res[0] = drc.get();
+    else res.erase(res.begin());
     return res;
   }
   bool deviceless = spec.kind == "tap" || spec.kind == "fill";

@@ -8,6 +8,7 @@
 #pragma once
 #include <functional>
 #include <map>
+#include <set>
 #include <string>
 #include <utility>
 #include <vector>
@@ -65,9 +66,13 @@ bool is_driver_array(const CellSpec&);
 //   one is equal (the layout is a kit cell).
 // DRC runs in a thread in parallel with the rest (about 10 s wall in total).
 // progress (optional) is called once per finished check, in the order they finish.
+// only (optional, `check --only`): an array runs just these of its checks (the extraction they need
+// included); other kinds run all and the caller keeps these. A test that looks at one figure of the full
+// driver then pays for that one (each of its checks runs ngspice over the whole R+C array).
 std::vector<CheckResult> run_cell_checks(const CellSpec&, const Template&, const Env&,
                                          const std::string& gds, const std::string& rundir,
-                                         const std::function<void(const CheckResult&)>& progress = nullptr);
+                                         const std::function<void(const CheckResult&)>& progress = nullptr,
+                                         const std::set<std::string>& only = {});
 
 // All cells side by side between taps (a tap inserted whenever tap_max_pitch would be exceeded),
 // plus a second row in reverse order mirrored with pya.Trans M0 at y = 2*row_height, sharing the

@@ -66,7 +66,7 @@ void print_results(const std::string& cell, const std::vector<CheckResult>& rs) 
 }  // namespace
 
 int cmd_check(const Env& env, const Template& t, const std::string& name, const std::string& gds,
-              const std::string& json) {
+              const std::string& json, const std::set<std::string>& only) {
   CellSpec cell;
   try {
     cell = load_cell(env.root, name);
@@ -84,7 +84,14 @@ int cmd_check(const Env& env, const Template& t, const std::string& name, const 
   std::string rundir = env.build + "/runs/check_" + name + "_" + std::to_string(::getpid());
   mkdirs(rundir);
   std::printf("checking %s (%s), run folder %s\n", name.c_str(), gds.c_str(), rundir.c_str());
-  auto rs = without_skipped(run_cell_checks(cell, t, env, gds, rundir));
+  std::vector<CheckResult> rs;
+  for (auto& r : without_skipped(run_cell_checks(cell, t, env, gds, rundir, nullptr, only)))
+    if (only.empty() || only.count(r.name)) rs.push_back(r);
+  if (!only.empty()) {
+    std::string names;
+    for (auto& o : only) names += (names.empty() ? "" : ",") + o;
+    std::printf("  (--only %s: the cell's other checks not run)\n", names.c_str());
+  }
   print_results(name, rs);
   bool ok = !rs.empty();
   for (auto& r : rs) ok = ok && r.pass;

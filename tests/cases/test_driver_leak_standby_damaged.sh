@@ -5,4 +5,4 @@ set -e; source tests/cases/lib.sh; T=$1
 n=$(awk '$1=="slices"{print $2}' driver/sizing.conf)
 L=$(awk '$1=="pu_pmos_l"{print $2}' driver/sizing.conf)
 damage build/gds/gsl_drv$n.gds $T/drv_leaky.gds short_mos "$L"
-expect_caught gsl_drv$n $T/drv_leaky.gds "leak_standby"
+expect_caught gsl_drv$n $T/drv_leaky.gds "leak_standby" --only leak_standby

@@ -44,7 +44,7 @@ for f in 0.95 1.05; do
   w=$(python3 -c "print(round(round($w0 * $f / 0.005) * 0.005, 3))")
   damage build/gds/$cell.gds $T/narrow_$f.gds narrow_in "Metal5:$w:$x0,0,$x1,$top" > /dev/null
   klayout -zz -r tests/cases/damage.py -rd src=$T/narrow_$f.gds -rd dst=$T/narrow_$f.gds -rd mode=narrow_in -rd arg="TopMetal1:$w:$x0,0,$x1,$top" > /dev/null
-  build/gaslice check $cell $T/narrow_$f.gds > $T/check_$f.txt || true
+  build/gaslice check $cell $T/narrow_$f.gds --only em_ir > $T/check_$f.txt || true
   grep -E "^  em_ir" $T/check_$f.txt | cut -c1-400
   if [ $f = 0.95 ]; then grep -qE "^  em_ir +FAIL.*VDDX strap" $T/check_$f.txt; else grep -qE "^  em_ir +PASS" $T/check_$f.txt; fi
   echo "straps at $w um ($f x the limit): as expected"

@@ -3,4 +3,4 @@
 # gains Metal1 the other slices do not have.
 set -e; source tests/cases/lib.sh; T=$1
 damage build/gds/gsl_drv8.gds $T/drv8_short.gds short_res
-expect_caught gsl_drv8 $T/drv8_short.gds "routes"
+expect_caught gsl_drv8 $T/drv8_short.gds "routes" --only routes

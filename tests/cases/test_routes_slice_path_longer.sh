@@ -11,6 +11,6 @@ print("%g,%g,%g,%g" % (W, H, 2 * W, 2 * H))
 PY
 )
 damage build/gds/gsl_drv8.gds $T/drv8_long.gds erase_in "Via4:$win"
-out=$(build/gaslice check gsl_drv8 $T/drv8_long.gds) && { echo "$out"; exit 1; } || true
+out=$(build/gaslice check gsl_drv8 $T/drv8_long.gds --only routes) && { echo "$out"; exit 1; } || true
 echo "$out"
 echo "$out" | grep -E "^  routes +FAIL.*(Via4|bus resistance)"

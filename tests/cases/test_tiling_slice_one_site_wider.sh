@@ -13,5 +13,5 @@ PY
 )
 echo "widen at x = $x um"
 damage build/gds/gsl_drv8.gds $T/drv8_wide.gds widen "$x"
-expect_caught gsl_drv8 $T/drv8_wide.gds "tiling"
+expect_caught gsl_drv8 $T/drv8_wide.gds "tiling" --only tiling
 expect_caught tiled_driver $T/drv8_wide.gds "tiling"

@@ -4,7 +4,11 @@
 check the LEF against the GDS, grade every cell, abutment DRC, comparison with the kit), then
 `tests/run.sh`. It ends with a time table: make's stages (from `build/reports/summary.md`), each
 test, the totals. Cells are solved, drawn and checked `nproc` at a time; the tests run `nproc` at a
-time, each in its own `build/tests/<test>/` with its own `TMPDIR`.
+time, each in its own `build/tests/<test>/` with its own `TMPDIR`. Every tool process that a gaslice of
+the run starts (KLayout, Magic, ngspice, netgen, the checks' Python) holds one of `nproc` slots
+(`GSL_SLOTS`, set by the Makefile and `tests/run.sh`; `ToolSlot` in `src/core/run.h`), so the tests'
+pools and the checks' own pools (an array's `zcode` runs every code) share one budget: without it a
+test run started over a hundred ngspice at once and ran out of memory (2026-12-17, 24 GiB).
 
 ## Not a kit cell (item 7)
 
@@ -53,6 +57,14 @@ The Liberty damage test copies `lib/gaslice_tt_1p20V_25C.lib`, halves `gsl_inv_1
 table, runs the spot check on the copy and expects it to miss on gsl_inv_1 (measured: liberty
 0.1678 ns against ngspice 0.3356 ns, +100 %). With `GSL_SKIP_CHECKS=liberty_spot` the test fails,
 as it must (checked once by hand on 2026-12-16; `tests/verify_catchers.sh` covers it like the others).
+
+## One figure of an array: `--only`
+
+`build/gaslice check <cell> <file.gds> --only a,b` grades just the named checks. For an array (`gsl_drv8`,
+`gsl_drv<n>`) only those run (each of its figures is an ngspice run over the whole R+C array, and DRC is a
+kit run over the flat array); for other cells all run and the named ones are kept. The damage tests of the
+arrays that look at one figure use it (`routes`, `tiling`, `leak_standby`, `em_ir`); the references are
+graded on every check by `make`, and the lab check (`check tiled_driver`) has no `--only`.
 
 ## Removing the catching check makes the test fail (how it was verified)
 
