@@ -9,6 +9,20 @@
 # Run: magic -dnull -noconsole -rcfile $KIT/libs.tech/magic/ihp-sg13g2.magicrc <that script>
 # The input is already flat, but 'flatten' is applied anyway so that no subcircuit (and no negative
 # top-level coupling cap from hierarchical extraction) can appear in the netlist.
+# Magic writes "inf" for the coupling of two nets at zero spacing (shapes of two nets that touch across
+# a layer pair: a layout the kit DRC fails, e.g. a cell placed without M1.b), and ext2spice then never
+# ends (measured 2026-12-17: gsl_buf_1 placed without M1.b, ext2spice still running after 30 min). Such a
+# cap is written as 1 pF, so that the netlist comes out and the DRC check names the rule.
+proc gsl_finite_caps {dir} {
+  foreach f [glob -nocomplain -directory $dir *.ext] {
+    set fh [open $f r]; set t [read $fh]; close $fh
+    set n [regsub -all -line {^(cap "[^"]*" "[^"]*") inf$} $t {\1 1000000} t]
+    if {$n} {
+      set fh [open $f w]; puts -nonewline $fh $t; close $fh
+      puts "gsl: $n coupling cap(s) of two nets at zero spacing in [file tail $f] written as 1 pF"
+    }
+  }
+}
 gds read $gsl_gds
 load $gsl_top
 select top cell
@@ -22,6 +36,7 @@ if {[info exists gsl_rc] && $gsl_rc} {
   # sequence of ../shared/toolchain.md); tolerance 10 is Magic's usual setting
   extract do resistance
   extract all
+  gsl_finite_caps $gsl_dir
   ext2sim labels on
   ext2sim -p $gsl_dir
   extresist tolerance 10
@@ -36,6 +51,7 @@ if {[info exists gsl_rc] && $gsl_rc} {
   ext2spice extresist on
 } else {
   extract all
+  gsl_finite_caps $gsl_dir
   ext2spice lvs            ;# 'lvs' sets cthresh to infinity, so override it afterwards
   ext2spice cthresh 0
 }

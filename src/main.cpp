@@ -8,7 +8,7 @@
 //   gaslice datasheet [-j N]                    the driver datasheet docs/driver-datasheet.md from the netlists of `all`
 //   gaslice all [-j N]                          size the driver, build every cell, check every cell, write build/reports
 //   gaslice lefcheck [FILE.lef [GDS_DIR]]       the LEF against the GDS: exit 0 pass, 1 fail, 2 bad input
-//   gaslice liberty [-j N] [--out DIR] [--corners tt,ss]  re-characterise from the netlists of `all`
+//   gaslice liberty [-j N] [--out DIR] [--corners tt,ss] [--cells a,b]  re-characterise from the netlists of `all`
 #include <cstdio>
 #include <cstring>
 #include <iostream>
@@ -84,7 +84,7 @@ int usage() {
                "       gaslice datasheet [-j N]\n"
                "       gaslice lefcheck [FILE.lef [GDS_DIR]]\n"
                "       gaslice all [-j N]\n"
-               "       gaslice liberty [-j N] [--out DIR] [--corners tt,ss,ff]\n");
+               "       gaslice liberty [-j N] [--out DIR] [--corners tt,ss,ff] [--cells CELL,...]\n");
   return 2;
 }
 
@@ -97,7 +97,7 @@ int main(int argc, char** argv) {
   std::vector<std::string> pos;
   PlaceOptions opt;
   std::string out, json, png, corners;
-  std::set<std::string> only;
+  std::set<std::string> only, cells;
   bool write = false;
   int jobs = 0;
   for (int i = 2; i < argc; ++i) {
@@ -109,10 +109,10 @@ int main(int argc, char** argv) {
     else if (a == "--write") write = true;
     else if (a == "--corners" && i + 1 < argc) corners = argv[++i];
     else if (a == "-j" && i + 1 < argc) jobs = std::atoi(argv[++i]);
-    else if (a == "--only" && i + 1 < argc) {
+    else if ((a == "--only" || a == "--cells") && i + 1 < argc) {
       std::stringstream ss(argv[++i]);
       for (std::string w; std::getline(ss, w, ',');)
-        if (!w.empty()) only.insert(w);
+        if (!w.empty()) (a == "--only" ? only : cells).insert(w);
     }
     else pos.push_back(a);
   }
@@ -142,7 +142,7 @@ int main(int argc, char** argv) {
     if (cmd == "lefcheck" && pos.size() <= 2)
       return cmd_lefcheck(c.env, pos.empty() ? c.env.root + "/lef/gaslice.lef" : pos[0], pos.size() < 2 ? c.env.build + "/gds" : pos[1]);
     if (cmd == "all") return cmd_all(c.env, c.tmpl, c.rules, jobs);
-    if (cmd == "liberty" && pos.empty()) return cmd_liberty(c.env, jobs, out, corners);
+    if (cmd == "liberty" && pos.empty()) return cmd_liberty(c.env, jobs, out, corners, cells);
     return usage();
   } catch (const std::exception& e) {
     std::fprintf(stderr, "gaslice: %s\n", e.what());

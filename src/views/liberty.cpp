@@ -1419,13 +1419,14 @@ std::string verilog_library(const std::vector<CellSpec>& cells) {
   return o;
 }
 
-int cmd_liberty(const Env& env, int jobs, const std::string& outdir_in, const std::string& corners) {
+int cmd_liberty(const Env& env, int jobs, const std::string& outdir_in, const std::string& corners,
+                const std::set<std::string>& only_cells) {
   if (jobs <= 0) jobs = (int)std::thread::hardware_concurrency();
   std::vector<LibertyCell> cells;
   for (auto& n : list_cells(env.root)) {
     LibertyCell lc;
     lc.spec = load_cell(env.root, n);
-    if (!liberty_kind(lc.spec)) continue;
+    if (!liberty_kind(lc.spec) || (!only_cells.empty() && !only_cells.count(n))) continue;
     std::string pj = read_file(env.build + "/place/" + n + ".json");
     auto num = [&](const std::string& key) {
       auto p = pj.find("\"" + key + "\":");
@@ -1438,7 +1439,7 @@ int cmd_liberty(const Env& env, int jobs, const std::string& outdir_in, const st
     cells.push_back(lc);
   }
   std::string outdir = outdir_in.empty() ? env.root + "/lib" : outdir_in;
-  std::string rundir = env.build + "/runs/liberty";
+  std::string rundir = outdir_in.empty() ? env.build + "/runs/liberty" : outdir + "/run";
   run("rm -rf " + shell_quote(rundir));
   auto t0 = std::chrono::steady_clock::now();
   std::string err = write_liberty(env, cells, outdir, rundir, jobs, corners);
@@ -1447,9 +1448,11 @@ int cmd_liberty(const Env& env, int jobs, const std::string& outdir_in, const st
     std::fprintf(stderr, "liberty: %s", err.c_str());
     return 1;
   }
-  std::vector<CellSpec> specs;  // the Verilog library has every cell, arrays too
-  for (auto& n : list_cells(env.root)) specs.push_back(load_cell(env.root, n));
-  write_file(outdir + "/gaslice.v", verilog_library(specs));
+  if (only_cells.empty()) {
+    std::vector<CellSpec> specs;  // the Verilog library has every cell, arrays too
+    for (auto& n : list_cells(env.root)) specs.push_back(load_cell(env.root, n));
+    write_file(outdir + "/gaslice.v", verilog_library(specs));
+  }
   std::printf("liberty: %zu cells, corners %s, %.1f s with %d jobs, written to %s\n", cells.size(),
               corners.empty() ? "all" : corners.c_str(), t, jobs, outdir.c_str());
   return 0;

@@ -9,6 +9,7 @@
 // one ngspice run covers the whole table of one arc (and one input state), runs go `jobs` at a time.
 // Output is written deterministically: fixed rounding (4 significant digits), cells in cells/ORDER.
 #pragma once
+#include <set>
 #include <string>
 #include <vector>
 
@@ -36,8 +37,10 @@ bool liberty_kind(const CellSpec&);
 // Every cell's Verilog model in one file, in cells/ORDER.
 std::string verilog_library(const std::vector<CellSpec>& cells);
 
-// `gaslice liberty [-j N] [--out DIR] [--corners tt,ss]`: characterise from the extracted netlists of an
-// earlier `gaslice all` (areas from <build>/place/<cell>.json). Exit 0 on success.
-int cmd_liberty(const Env& env, int jobs, const std::string& outdir, const std::string& corners);
+// `gaslice liberty [-j N] [--out DIR] [--corners tt,ss] [--cells a,b]`: characterise from the extracted netlists
+// of an earlier `gaslice all` (areas from <build>/place/<cell>.json). With --out the run folder is DIR/run (never
+// the build's own); with --cells only those cells (and no gaslice.v). Exit 0 on success.
+int cmd_liberty(const Env& env, int jobs, const std::string& outdir, const std::string& corners,
+                const std::set<std::string>& only_cells = {});
 
 }  // namespace gsl
