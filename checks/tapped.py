@@ -17,6 +17,14 @@
 #       -rd dir=<gds_dir> -rd cells=a,b,c -rd tap=<gsl_tap.gds> -rd out=<out.gds>
 #       -rd row_h=<um> -rd tap_pitch=<um>  (a tap is inserted before a cell would end farther than
 #       tap_pitch from the previous tap, as a placer must do; each row starts and ends with a tap)
+#   mode=kit_abut  every cell beside the kit's own cells (issue 15): a row (R0, y = 0 .. row_height) of
+#                kit cell | cell | kit cell | cell ... (the kit cells of kit_cells in turn), with a row of kit
+#                cells only mirrored about VDD above it and one mirrored about VSS below it, each closed with
+#                kit_fill to the same width; so every cell meets a kit cell on both sides and across both
+#                rails (the kit cells carry their own substrate and well ties). Top cell "gsl_kit_abut".
+#                Prints "cell <name> <x0> <x1>" (um, in the row) per cell, then "width_um W".
+#       -rd dir=<gds_dir> -rd cells=a,b,c -rd kit=<kit stdcell .gds> -rd kit_cells=k1,k2 -rd kit_fill=<kit cell>
+#       -rd row_h=<um> -rd tap=<gsl_tap.gds> -rd out=<out.gds>
 #
 # Cells are stepped by their prBoundary (189/4), never by the bbox. Every source cell is copied with
 # copy_tree into its own fresh cell and the result is flattened, so subcell names of different
@@ -44,11 +52,12 @@ def var(n, d=None):
 BND = (189, 4)
 
 class Src:
-    """One source GDS: its top cell and prBoundary box (dbu of the target layout)."""
-    def __init__(self, path, want=None):
-        self.ly = pya.Layout()
+    """One source GDS: its top cell and prBoundary box (dbu of the target layout). ly: a layout already read
+    from path (the kit's library, one read for all its cells)."""
+    def __init__(self, path, want=None, ly=None):
+        self.ly = ly or pya.Layout()
         try:
-            self.ly.read(path)
+            ly or self.ly.read(path)
         except Exception as e:
             fail("cannot read %s: %s" % (path, e))
         tops = self.ly.top_cells()
@@ -152,5 +161,34 @@ elif mode == "abut":
         add_tie_row(top, srcs, names, widths[0], row_h, tw, gdir)
     finish(ly, top, out)
     print("width_um %.3f %.3f %.3f" % tuple(widths))
+elif mode == "kit_abut":
+    gdir, kit, row_h = var("dir"), var("kit"), float(var("row_h"))
+    srcs = [Src(gdir + "/" + n + ".gds", n) for n in var("cells").split(",") if n]
+    kly = pya.Layout()
+    try:
+        kly.read(kit)
+    except Exception as e:
+        fail("cannot read %s: %s" % (kit, e))
+    ks = [Src(kit, n, kly) for n in var("kit_cells").split(",") if n]
+    kfill = Src(kit, var("kit_fill"), kly)
+    top = ly.create_cell("gsl_kit_abut")
+    x = 0.0
+    for i, s in enumerate(srcs):
+        x += place(top, ks[i % len(ks)], x)
+        print("cell %s %.3f %.3f" % (s.cell.name, x, x + s.box.width()))
+        x += place(top, s, x)
+    x += place(top, ks[len(srcs) % len(ks)], x)
+    width = x
+    for k, y in ((1, 2 * row_h), (2, 0.0)):  # kit rows mirrored about VDD (above) and about VSS (below)
+        x, i = 0.0, k
+        while x + ks[i % len(ks)].box.width() <= width + 1e-6:
+            x += place(top, ks[i % len(ks)], x, y, True)
+            i += 1
+        while x + kfill.box.width() <= width + 1e-6:
+            x += place(top, kfill, x, y, True)
+        if abs(x - width) > 1e-6:
+            fail("kit row %.3f um cannot match the row width %.3f um" % (x, width))
+    finish(ly, top, out)
+    print("width_um %.3f" % width)
 else:
     fail("unknown mode " + mode)

@@ -2742,6 +2742,36 @@ CheckResult run_abutment_check(const std::vector<CellSpec>& cells, const Templat
   return r;
 }
 
+CheckResult run_kit_abutment_check(const std::vector<CellSpec>& cells, const Template& tmpl, const Env& env,
+                                   const std::string& gds_dir, const std::string& rundir_in) {
+  // the kit's neighbours in turn (issue 15: an inverter, a flop, a complex gate, the ties, fill and more), and its
+  // fill closing the kit rows; each kit cell carries its own substrate and well ties
+  static const char* kNeighbours = "sg13g2_inv_1,sg13g2_dfrbp_1,sg13g2_a21oi_1,sg13g2_tiehi,sg13g2_tielo,sg13g2_fill_2,"
+                                   "sg13g2_nand2_1,sg13g2_buf_1";
+  Clock clk;
+  fs::create_directories(rundir_in);
+  std::string rundir = absp(rundir_in), list;
+  for (auto& c : cells)
+    if (c.kind != "tap" && c.kind != "array") list += (list.empty() ? "" : ",") + c.name;
+  std::string kit = env.kit + "/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds", out = rundir + "/gsl_kit_abut.gds";
+  int rc = sh(py(env) + " " + q(checks_dir(env) + "/tapped.py") + " mode=kit_abut dir=" + q(absp(gds_dir)) + " cells=" + q(list) +
+                  " kit=" + q(kit) + " kit_cells=" + kNeighbours + " kit_fill=sg13g2_fill_1 row_h=" + tmpl.str("row_height") +
+                  " tap=" + q(absp(gds_dir + "/gsl_tap.gds")) + " out=" + q(out),
+              rundir, rundir + "/tapped.log");
+  if (rc != 0 || !fs::exists(out))
+    return failed("kit_abutment", "building the rows failed: " + slurp(rundir + "/tapped.log").substr(0, 300), clk.s());
+  CheckResult r = drc_check(out, "gsl_kit_abut", env, rundir + "/drc");
+  r.name = "kit_abutment";
+  std::string per = capture(q(env.python) + " " + q(checks_dir(env) + "/drc_count.py") + " " + q(rundir + "/drc/out") + " 0 " +
+                            q(rundir + "/tapped.log"));
+  spit(rundir + "/per_cell.txt", per);
+  int n = 0;
+  for (auto& l : lines_of(per)) n += words(l).size() >= 3 && words(l)[0] == "cell";
+  if (n > 0) r.detail += " | " + std::to_string(n) + " cells with errors beside kit cells (" + rundir + "/per_cell.txt)";
+  r.seconds = clk.s();
+  return r;
+}
+
 // ---------------------------------------------------------------- comparison with the kit (docs/comparison.md)
 
 namespace {

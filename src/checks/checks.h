@@ -81,6 +81,13 @@ std::vector<CheckResult> run_cell_checks(const CellSpec&, const Template&, const
 CheckResult run_abutment_check(const std::vector<CellSpec>&, const Template&, const Env&,
                                const std::string& gds_dir, const std::string& rundir);
 
+// Every cell beside the kit's own cells (issue 15; checks/tapped.py mode=kit_abut): one row of kit cell | cell |
+// kit cell | cell ..., with a row of kit cells mirrored about VDD above it and one mirrored about VSS below it,
+// the kit's layouts read from its library at run time. pass = 0 kit DRC errors; the detail gives the rules and,
+// per cell, the errors at its place in the row.
+CheckResult run_kit_abutment_check(const std::vector<CellSpec>&, const Template&, const Env&,
+                                   const std::string& gds_dir, const std::string& rundir);
+
 // A block LEF of a layout alone (checks/lef_block.py: SIZE = prBoundary, each pin the metal under its labels,
 // every other metal an obstruction) written to out_lef, with the pin layers judged (output pin out_pin); returns
 // the script's report ("bad ..." lines, "ok 1" when none).

@@ -116,7 +116,8 @@ int cmd_lefcheck(const Env& env, const std::string& lef, const std::string& gds_
 // the cell widths not proven minimal (a flat cell whose width-1 query stayed undecided within the step limit),
 // the driver sizing's goal over all corners (driver/sizing.conf's result line) and every goal the driver datasheet
 // marks not met. CI prints it; no release is cut while it holds a row.
-static std::string not_met_list(const Env& env, const std::vector<CellSpec>& cells, std::map<std::string, Placement>& placed) {
+static std::string not_met_list(const Env& env, const std::vector<CellSpec>& cells, std::map<std::string, Placement>& placed,
+                                const CheckResult& kit_abut) {
   auto split_lines = [](const std::string& t) {
     std::vector<std::string> v;
     std::istringstream in(t);
@@ -143,6 +144,11 @@ static std::string not_met_list(const Env& env, const std::vector<CellSpec>& cel
   for (auto& l : split_lines(read_file(env.root + "/docs/driver-datasheet.md")))
     if (l.find("**not met**") != std::string::npos || l.find("**NOT met**") != std::string::npos)
       rows << "| driver datasheet | as the datasheet states | " << l << " | docs/driver-datasheet.md |\n";
+  if (!kit_abut.pass)
+    rows << "| abutment with the kit's cells | 0 kit DRC errors with every cell between kit cells and facing kit cells across VDD and "
+            "VSS (issue 15) | " << kit_abut.figure << ": " << kit_abut.detail.substr(0, kit_abut.detail.find(';'))
+         << " | the template's row edges (`tech/gaslice.tmpl`: NWell bottom, pSD band, NMOS band above the VSS rail, where the "
+            "kit's P+ tie sits) are not the kit's; the rules per cell in `build/runs/kit_abutment/per_cell.txt` |\n";
   std::string r = rows.str();
   if (r.empty()) return o.str() + "None: every goal is met.\n";
   return o.str() + "| figure | goal | measured | why |\n|---|---|---|---|\n" + r;
@@ -281,6 +287,11 @@ int cmd_all(const Env& env, const Template& t, const KitRules& rules, int jobs) 
   mkdirs(ab);
   CheckResult abut = run_abutment_check(cells, t, env, gdsdir, ab);
   std::printf("[check] abutment     %s %s %s\n", abut.pass ? "PASS" : "FAIL", abut.figure.c_str(), abut.detail.c_str());
+  // every cell beside the kit's cells (issue 15): not yet met, so it is a row of docs/not-met.md, not a failure
+  std::string kab = env.build + "/runs/kit_abutment";
+  run("rm -rf " + shell_quote(kab));
+  CheckResult kabut = run_kit_abutment_check(cells, t, env, gdsdir, kab);
+  std::printf("[check] kit abutment %s %s %s\n", kabut.pass ? "PASS" : "NOT MET", kabut.figure.c_str(), kabut.detail.c_str());
   stage("abutment DRC");
   // 4. our cells against the kit's (docs/comparison.md), from the extracted netlists of step 2
   std::vector<CompareCell> cmp;
@@ -360,6 +371,10 @@ int cmd_all(const Env& env, const Template& t, const KitRules& rules, int jobs) 
   }
   md << "\nAbutment (all cells in one row between taps, plus a row mirrored about VDD sharing its VDD rail and a row mirrored about VSS sharing its VSS rail): "
      << (abut.pass ? "pass" : "**FAIL**") << " (" << abut.figure << ")\n\n";
+  md << "Abutment with the kit's cells (every cell between kit cells, kit rows mirrored about VDD above and about VSS below; "
+        "issue 15): "
+     << (kabut.pass ? "pass" : "**not met** (docs/not-met.md)") << " (" << kabut.figure << (kabut.detail.empty() ? "" : "; " + kabut.detail)
+     << ")\n\n";
   // slew control (driver/slew.conf): the predriver's slew and the delay cell's spacing, not in the table's columns
   std::ostringstream sl;
   for (auto& c : cells)
@@ -459,7 +474,7 @@ int cmd_all(const Env& env, const Template& t, const KitRules& rules, int jobs) 
   }
   write_file(reports + "/summary.md", md.str());
   std::printf("wrote %s/summary.md (%s)\n", reports.c_str(), all_ok ? "all pass" : "FAILURES");
-  write_file(env.root + "/docs/not-met.md", not_met_list(env, cells, placed));
+  write_file(env.root + "/docs/not-met.md", not_met_list(env, cells, placed, kabut));
   std::printf("wrote docs/not-met.md\n");
   return all_ok ? 0 : 1;
 }

@@ -1439,7 +1439,8 @@ int cmd_liberty(const Env& env, int jobs, const std::string& outdir_in, const st
     cells.push_back(lc);
   }
   std::string outdir = outdir_in.empty() ? env.root + "/lib" : outdir_in;
-  std::string rundir = outdir_in.empty() ? env.build + "/runs/liberty" : outdir + "/run";
+  // absolute: the tools run with the run folder as their working directory and TMPDIR
+  std::string rundir = outdir_in.empty() ? env.build + "/runs/liberty" : fs::absolute(outdir).string() + "/run";
   run("rm -rf " + shell_quote(rundir));
   auto t0 = std::chrono::steady_clock::now();
   std::string err = write_liberty(env, cells, outdir, rundir, jobs, corners);

@@ -339,7 +339,9 @@ Plain `ADDITIONAL_LIBS` does not reach timing on this platform (only synthesis b
 platform sets `PLACE_SITE = CoreSite` after your file, hence `override`. `block/tapcell.tcl` puts a
 `gsl_tap` at each row's start, every `GSL_TAP_PITCH` µm (`tap_max_pitch` of `tech/gaslice.tmpl`)
 and at the row's end; the kit has no tap cell, and gaslice cells are tapless. These lines make every
-row `GslSite`; a design that mixes in kit cells (site `CoreSite`) is not what `gsl_block` tests. A core under about
+row `GslSite`; a design that mixes in kit cells (site `CoreSite`) is not what `gsl_block` tests, and does not work yet:
+`make` sets every cell between the kit's own cells (`kit_abutment`, issue 15) and the kit DRC finds errors at each
+boundary (pSD.j, pSD.d1: the template's row edges are not the kit's), a row of `docs/not-met.md`. A core under about
 100 µm also needs a power grid of its own (the platform's TopMetal ring does not fit):
 `block/pdn.tcl` is one (Metal1 rails fed from a Metal4/Metal5 ring). The driver segments carry
 their own supply `VDDX`/`VSSX` on Metal3 stripes that join when segments abut; your flow must wire

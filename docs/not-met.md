@@ -10,3 +10,4 @@ while it holds a row. Each row: the goal, the figure measured by this run, and w
 | gsl_pdrv width | proven minimal: the placement at one site fewer refuted (UNSAT) | 21 sites found, lower bound 14 | placed under the abutment hint of its cell.conf (`abut`), which no proof without the hint backs |
 | driver trim, one code per slice | some code within 1/2 LSB of 50 ohm at every one of the sizing's corners (driver/sizing/sizing.in tol_lsb) | goal (within 0.5 LSB) NOT met at 57 corners; worst 0.86 LSB at mos_fs res_wcs 125 C 1.08 V | the pull-up and pull-down legs drift apart over the MOS corners (sf/fs), and one code serves both (docs/driver-sizing.md) |
 | driver datasheet | as the datasheet states | Moonshot (issue 5: >= 5 Gb/s at tt, >= 3 Gb/s at ss into 50 ohm plus 200 fF), single-ended criterion, with the front end: tt 3 Gb/s **not met**; ss 2 Gb/s **not met**; | docs/driver-datasheet.md |
+| abutment with the kit's cells | 0 kit DRC errors with every cell between kit cells and facing kit cells across VDD and VSS (issue 15) | 174 errors: Act.b x3, CntB.a1 x1, CntB.b2 x1, NW.a x1, pSD.b x6, pSD.d1 x29, pSD.j x133 | the template's row edges (`tech/gaslice.tmpl`: NWell bottom, pSD band, NMOS band above the VSS rail, where the kit's P+ tie sits) are not the kit's; the rules per cell in `build/runs/kit_abutment/per_cell.txt` |
