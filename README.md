@@ -20,14 +20,13 @@ with CMake into `build/`.
 `.ci/run` runs what `make test` runs (`make`, then `tests/run.sh`) and ends with a time table:
 make's stages (also at the end of `build/reports/summary.md`), each test, and the totals. Cells are
 solved, drawn and checked `nproc` at a time, and the tests run `nproc` at a time.
-Measured 2026-12-16 18:40-19:12 on a clean clone of main at fd4c93c (`git clone /work/main /tmp/ci2/gaslice`,
-`shared/` copied beside it, no `.venv`: make created it with pip, nothing else running): `.ci/run` passed
-in **1917 s (31 min 57 s)**, 40/40 tests (1150 s wall, 8 at a time; the longest test_liberty_spot_covered
-1056 s: 282 fresh ngspice benches at a 1 ps step, then test_liberty_committed_equals_regenerated 873 s and
-test_lab_placer_constraint_dropped 576 s). make took 767 s (Liberty 222 s on 8 cores). The run of ea5c0c7,
-without test_liberty_spot_covered, took 1478 s (39 tests, 656 s). The run before the side-state merging
-(fb5adc5, on a machine shared with another full `make`, load average 11-17) took 2819 s, of which Liberty
-648 s; a machine shared with several other builds can still push a run towards the 60-minute budget.
+Measured 2026-12-17 09:27-10:15 on a clean clone of main at c37023a (`git clone /work/main /tmp/ci/gaslice`,
+`shared/` copied beside it, `env -i` with an empty HOME, no `.venv`: make created it with pip, 8 cores, nothing
+else running): `.ci/run` passed in **2871 s (47 min 51 s)**, 46/46 tests (999 s wall; the longest
+test_liberty_spot_covered 886 s and test_lab_references_pass 841 s); make took 1872 s (Liberty 561 s, the cell
+checks 416 s). The run before it (452480b, one test failing on a relative path, since fixed) took 2188 s with make
+at 1388 s; why make took 484 s longer the second time is not known (the same commands, nothing else of ours
+running). On 2 cores the whole run is over the 60-minute budget (issue 17).
 See [docs/ci.md](docs/ci.md) for the CI checks (kit XOR, LEF against GDS, the damage tests).
 
 Determinism: the placer never looks at a clock. Every z3 query runs under z3's resource limit
