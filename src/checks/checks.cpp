@@ -215,8 +215,10 @@ static std::string build_flat(const CellSpec& spec, const Env& env, const std::s
 
 // ---------------------------------------------------------------- DRC
 
+// spans (optional): a file of "cell <name> <x0> <x1>" lines (tapped.py kit_abut); drc_count.txt then also
+// holds the errors per cell
 static CheckResult drc_check(const std::string& flat, const std::string& top, const Env& env,
-                             const std::string& dir, double dx_um = 0) {
+                             const std::string& dir, double dx_um = 0, const std::string& spans = "") {
   Clock c;
   CheckResult r;
   r.name = "drc";
@@ -226,7 +228,9 @@ static CheckResult drc_check(const std::string& flat, const std::string& top, co
                   " --no_density --run_dir=" + q(dir + "/out"),
               dir, dir + "/drc.log");
   int crc = 0;
-  std::string cnt = capture(q(env.python) + " " + q(checks_dir(env) + "/drc_count.py") + " " + q(dir + "/out") + " " + fmt("%.3f", dx_um), &crc);
+  std::string cnt = capture(q(env.python) + " " + q(checks_dir(env) + "/drc_count.py") + " " + q(dir + "/out") + " " + fmt("%.3f", dx_um) +
+                                (spans.empty() ? "" : " " + q(spans)),
+                            &crc);
   spit(dir + "/drc_count.txt", cnt);
   long total = -1;
   std::string rules, first;
@@ -2501,8 +2505,9 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
     if (want("tiling")) res.push_back(tiling(spec, gds, env, rundir + "/tiling"));
     if (want("routes"))
       res.push_back(ext_ok || spec.fp_rows == 0 ? routes(spec, gds, flat, ext_ok ? &nl : nullptr, dx, env, rundir + "/routes") : failed("routes", eerr));
-    // the array's figures from the R+C netlist, in parallel: (name, how)
-    std::vector<std::pair<std::string, std::function<CheckResult()>>> figs;
+    // the array's figures, in parallel; all but lef_block come from the R+C netlist
+    struct Fig { std::string name; std::function<CheckResult()> how; bool needs_ext = true; };
+    std::vector<Fig> figs;
     if (is_driver_array(spec)) {
       // the full driver: output impedance per code on the extracted array at both corners, standby leakage, EM/IR
       for (const Corner* c : {&kTT, &kSS})
@@ -2512,17 +2517,13 @@ std::vector<CheckResult> run_cell_checks(const CellSpec& spec, const Template& t
     } else {
       // a part of the driver (the tiled-driver lab's 8 slices): impedance per code, extrapolated to n slices
       figs.push_back({"impedance", [&] { return impedance(spec, nl, env, rundir + "/impedance"); }});
-      figs.push_back({"lef_block", [&] { return lef_block(spec, gds, env, rundir + "/lef_block"); }});
+      figs.push_back({"lef_block", [&] { return lef_block(spec, gds, env, rundir + "/lef_block"); }, false});
       figs.push_back({"leak_standby", [&] { return leak_standby(spec, nl, env, rundir + "/leak_standby", tile_count(spec), driver_slices(env)); }});
     }
     std::vector<std::future<CheckResult>> fs_;
-    for (auto& f : figs) {
-      if (!want(f.first)) continue;
-      bool needs_ext = f.first != "lef_block";
-      fs_.push_back(std::async(std::launch::async, [&, needs_ext] {
-        return ext_ok || !needs_ext ? f.second() : failed(f.first, eerr);
-      }));
-    }
+    for (auto& f : figs)
+      if (want(f.name))
+        fs_.push_back(std::async(std::launch::async, [&] { return ext_ok || !f.needs_ext ? f.how() : failed(f.name, eerr); }));
     for (size_t i = 0; i < fs_.size(); ++i) {
       res.push_back(fs_[i].get());
       if (i == 0) res.back().seconds += text;  // the extraction counted with the first figure
@@ -2760,13 +2761,13 @@ CheckResult run_kit_abutment_check(const std::vector<CellSpec>& cells, const Tem
               rundir, rundir + "/tapped.log");
   if (rc != 0 || !fs::exists(out))
     return failed("kit_abutment", "building the rows failed: " + slurp(rundir + "/tapped.log").substr(0, 300), clk.s());
-  CheckResult r = drc_check(out, "gsl_kit_abut", env, rundir + "/drc");
+  CheckResult r = drc_check(out, "gsl_kit_abut", env, rundir + "/drc", 0, rundir + "/tapped.log");
   r.name = "kit_abutment";
-  std::string per = capture(q(env.python) + " " + q(checks_dir(env) + "/drc_count.py") + " " + q(rundir + "/drc/out") + " 0 " +
-                            q(rundir + "/tapped.log"));
-  spit(rundir + "/per_cell.txt", per);
+  std::string per;
   int n = 0;
-  for (auto& l : lines_of(per)) n += words(l).size() >= 3 && words(l)[0] == "cell";
+  for (auto& l : lines_of(slurp(rundir + "/drc/drc_count.txt")))
+    if (words(l).size() >= 3 && words(l)[0] == "cell") per += l + "\n", ++n;
+  spit(rundir + "/per_cell.txt", per);
   if (n > 0) r.detail += " | " + std::to_string(n) + " cells with errors beside kit cells (" + rundir + "/per_cell.txt)";
   r.seconds = clk.s();
   return r;

@@ -289,8 +289,8 @@ Placement place_cell(const CellSpec& cell, const Template& t, const KitRules& r,
   // of a series chain) needs no wiring when the two fingers share that diffusion: its two terminals are
   // then one strip, joined by the diffusion itself. Only where the PCell's own Metal1 on that strip (the
   // device width by the contact width, at least) makes M1.d area: a narrower strip needs its track stub.
-  const double m1d_area = opt.drop.count("M1.d") ? 0.0 : r.um("M1.d");
-  auto strip_area_ok = [&](int f) { return F[f].w * 1e-3 * r.um("Cnt.a") >= m1d_area; };
+  const double m1d_nm2 = G.m1d_len ? r.um("M1.d") * 1e6 : 0.0;  // Geo leaves M1.d out under --drop M1.d
+  auto strip_area_ok = [&](int f) { return double(F[f].w) * 2 * G.strip_half >= m1d_nm2; };
   for (int n = 0; n < NN; ++n) {
     auto& tv = terms[n];
     if (!gf[n].empty() || is_port[n] || tv.size() != 2 || tv[0].finger < 0 || tv[1].finger < 0 || tv[0].n != tv[1].n) continue;
